@@ -1,0 +1,66 @@
+Design notes
+============
+
+Each note records a failure met while the slice was designed, with its cause and the fix. The
+blocks were first closed on their own testbenches at tt, ss and ff, then joined in the lane.
+
+Channel
+-------
+
+Coupling too strong to be valid
+   The first set of line values (13.3 ps delay, Cm/C of 0.1) needed Lm/L of 0.88 to reach
+   -22 dB of far-end crosstalk, which makes the inductance matrix invalid. A Cm/C of 0.05 and
+   16 ps of delay bring Lm/L to 0.539.
+
+Control block ran the analysis twice
+   In batch mode ngspice ran the analysis again after a ``.control`` block and failed with
+   "no data saved". Every control block now ends with ``quit``.
+
+Inductor warnings in every section
+   ngspice flagged each section's three inductors as an incomplete coupling set. An explicit
+   zero coupling between the two outer lines removes the warnings.
+
+Threaded BLAS
+   The S-parameter FFT took 5.6 s on eight threads against 0.14 s on one.
+   ``channel/generate.py`` sets ``OPENBLAS_NUM_THREADS=1`` before numpy is imported.
+
+AC agreement limit too loose
+   A planted slip (full instead of half shunts at the ladder's ends) left the pulse within
+   1.7 % and the ac response within 0.056 dB, so the check passed it. The ac limit was tightened
+   from 0.1 dB to 0.02 dB, which catches it.
+
+Serializer and deserialiser
+---------------------------
+
+No operating point at ff
+   At 0 C, nodes that connect only through off devices or only to capacitors have almost no
+   DC conductance, and ngspice reported "Transient op failed" with NaN voltages. ``gmin`` did
+   not help. Every deck that holds these blocks sets ``.option rshunt=1e9``, which costs about
+   0.1 uW.
+
+Divider too slow for the last mux
+   The first divider2 had a NOR reset in its slave loop and unequal output buffers: 60 ps from
+   clock to output at ss with 13 ps of skew, which left 15 ps before the last mux2 selected the
+   data. A complementary slave with reset devices that only have to beat the keepers gives
+   29 ps with 3 ps of skew. The 8 GHz retiming now samples both streams on the ck8 rise, so its
+   margin no longer depends on the divider's delay.
+
+Retime clock phases skewed
+   The flops' clock was two inverters and its complement one, 11 ps apart at ss, which left the
+   master half open after the edge. A 4-fin single stage against a two-stage path brings the
+   phases within 3 ps.
+
+Bench clock error
+   Driving ck8 through one inverter put up to -1.9 ps of duty-cycle error into the serializer
+   at ss. Two inverters per phase bring it to 0.4 ps.
+
+Measurements
+------------
+
+Small values pass any relative test
+   ``pytest.approx`` with only ``rel`` still allows an absolute 1e-12, so a doubled femtojoule
+   energy passed. The energy tests compare in fJ and every time comparison gives ``abs``.
+
+Eye cut at the edge of the search
+   A narrow span of phases made a model eye read 0.707 UI against 0.976 UI on the waveform.
+   The eye measurement now raises when the eye is still open at either end of its span.
