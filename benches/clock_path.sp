@@ -1,6 +1,7 @@
 * clock_path testbench
 .param vt_sigma=0
 .param code=0
+.option rshunt=1e9
 .include circuits/clock_path.inc
 
 .subckt drive in out vdd vss fins=2
@@ -9,13 +10,11 @@ Np out in vdd vdd pmos_slvt l=20n nfin={fins} delvtrand={vt_sigma*agauss(0,1,1)}
 .ends drive
 
 Vpath vdd 0 {vdd}
+Vline vline 0 {vdd}
 Vbench vb 0 {vdd}
 
-* stand-in for the bias block: diode-connected PMOS on a resistor, about 56 uA
-Nbias vbp vbp vb vb pmos_lvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)}
-Rbias vbp 0 {4k*rscale}
-
-* clock_vref through the ladder's output resistance
+* bias and clock_vref, the reference through the ladder's output resistance
+Xbias vbp vbn vb 0 bias
 Vcvref cvref_src 0 0.095
 Rcvref cvref_src cvref {5k*rscale}
 
@@ -24,6 +23,11 @@ Vpad src 0 pulse(0 0.38 50p 41.7p 41.7p 20.8p 125p)
 Rsrc src pad {50*rscale}
 Xpad pad 0 pad
 Xterm pad 0 termination
+
+* divider reset, released while the clock is still held low
+Vrst nrst 0 pwl(0 0 20p 0 32p {vdd})
+Xrst nrst rst vb 0 drive
+Cw_rst rst 0 {0.15f*wire_scale}
 
 * code bits, groups in thermometer order
 Vc0 c0 0 {vdd*(code - 2*floor(code/2))}
@@ -37,18 +41,22 @@ Vg4 g4 0 {floor(code/8) > 4 ? vdd : 0}
 Vg5 g5 0 {floor(code/8) > 5 ? vdd : 0}
 Vg6 g6 0 {floor(code/8) > 6 ? vdd : 0}
 
-Xpath pad cvref vbp c0 c1 c2 g0 g1 g2 g3 g4 g5 g6 clk clkb spine vdd 0 clock_path
+* clock path and the victim's deskew line on its own supply
+Xpath pad cvref vbp rst spine rclk vdd 0 clock_path
+Xline spine c0 c1 c2 g0 g1 g2 g3 g4 g5 g6 clk clkb vline 0 deskew_line
 
-* samplers, dividers and the retime clock divider
+* samplers and dividers on clk and clkb, retime flops on rclk
 Xload clk sink vb 0 drive fins=8
 Xloadb clkb sinkb vb 0 drive fins=8
-Xretime spine retime vb 0 drive fins=2
+Xretime rclk retime vb 0 drive fins=6
 
 .option klu
-.save v(vdd) v(pad) v(clk) v(clkb) i(vpath)
-.save @n.xpath.xreceiver.ntail[ids] @n.xpath.xreceiver.npull_t[ids] @n.xpath.xreceiver.npull_c[ids] @n.xpath.xreceiver.nlatch_t[ids] @n.xpath.xreceiver.nlatch_c[ids] @n.xpath.xreceiver.nctail_p[ids] @n.xpath.xreceiver.nttail_p[ids] @n.xpath.xreceiver.nhold_tp[ids] @n.xpath.xreceiver.nhold_cp[ids] @n.xpath.xreceiver.nout_p[ids] @n.xpath.xreceiver.noutb_p[ids]
-.save @n.xpath.xfirst1.np[ids] @n.xpath.xsecond1.np[ids] @n.xpath.xbalance1.np[ids]
-.save @n.xpath.xpin2.np[ids] @n.xpath.xpin2_load.np[ids]
+.save v(vdd) v(pad) v(spine) v(xline.n4) v(xline.n8) v(xline.n12) v(clk) v(clkb) i(vpath) i(vline)
+.save @n.xpath.xreceiver.ntail[ids] @n.xpath.xreceiver.npull_t[ids] @n.xpath.xreceiver.npull_c[ids]
+.save @n.xpath.xreceiver.nlatch_t[ids] @n.xpath.xreceiver.nlatch_c[ids] @n.xpath.xreceiver.nctail_p[ids]
+.save @n.xpath.xreceiver.nttail_p[ids] @n.xpath.xreceiver.nhold_tp[ids] @n.xpath.xreceiver.nhold_cp[ids]
+.save @n.xpath.xreceiver.nout_p[ids] @n.xpath.xreceiver.noutb_p[ids]
+.save @n.xpath.xfirst1.np[ids] @n.xpath.xsecond1.np[ids] @n.xpath.xpin2.np[ids] @n.xpath.xpin2_load.np[ids]
 .tran 1p 950p
 .control
 foreach code 0 27 63
@@ -56,36 +64,50 @@ foreach code 0 27 63
   reset
   run
 
-  * pad to clk at mid levels, duty cycle and complement of clk
+  * follow the fourth pad edge to clk in steps shorter than a period
   let half = 0.5*v(vdd)[0]
-  meas tran t_pad when v(pad)=0.095 rise=5
-  meas tran t_rise when v(clk)=$&half rise=5
-  meas tran t_fall when v(clk)=$&half fall=5
-  meas tran t_comp when v(clkb)=$&half fall=5
+  meas tran t_pad when v(pad)=0.095 rise=4
+  meas tran t_spine when v(spine)=$&half rise=1 td=$&t_pad
+  meas tran t_quarter when v(xline.n4)=$&half fall=1 td=$&t_spine
+  meas tran t_half when v(xline.n8)=$&half fall=1 td=$&t_quarter
+  meas tran t_three when v(xline.n12)=$&half fall=1 td=$&t_half
+  meas tran t_rise when v(clk)=$&half rise=1 td=$&t_three
+  meas tran t_fall when v(clk)=$&half fall=1 td=$&t_rise
+  let before = t_rise - 20p
+  meas tran t_comp when v(clkb)=$&half fall=1 td=$&before
   let delay = (t_rise - t_pad)*1e12
+  let spine_delay = (t_spine - t_pad)*1e12
   let dce = (t_fall - t_rise)*1e12 - 62.5
   let skew = (t_comp - t_rise)*1e12
   echo clock.delay_$code = $&delay
+  echo clock.spine_delay_$code = $&spine_delay
   echo clock.dce_$code = $&dce
   echo clock.complement_skew_$code = $&skew
 
-  * supply current split by the PMOS channel currents over four periods
-  let receiver = @n.xpath.xreceiver.ntail[ids] + @n.xpath.xreceiver.npull_t[ids] + @n.xpath.xreceiver.npull_c[ids] + @n.xpath.xreceiver.nlatch_t[ids] + @n.xpath.xreceiver.nlatch_c[ids] + @n.xpath.xreceiver.nctail_p[ids] + @n.xpath.xreceiver.nttail_p[ids] + @n.xpath.xreceiver.nhold_tp[ids] + @n.xpath.xreceiver.nhold_cp[ids] + @n.xpath.xreceiver.nout_p[ids] + @n.xpath.xreceiver.noutb_p[ids]
-  let spine = 4*@n.xpath.xfirst1.np[ids] + 16*@n.xpath.xsecond1.np[ids] + 4*@n.xpath.xbalance1.np[ids]
+  * supply split by PMOS channel currents over four periods
+  let receiver = @n.xpath.xreceiver.ntail[ids] + @n.xpath.xreceiver.npull_t[ids] + @n.xpath.xreceiver.npull_c[ids]
+  let receiver = receiver + @n.xpath.xreceiver.nlatch_t[ids] + @n.xpath.xreceiver.nlatch_c[ids]
+  let receiver = receiver + @n.xpath.xreceiver.nctail_p[ids] + @n.xpath.xreceiver.nttail_p[ids]
+  let receiver = receiver + @n.xpath.xreceiver.nhold_tp[ids] + @n.xpath.xreceiver.nhold_cp[ids]
+  let receiver = receiver + @n.xpath.xreceiver.nout_p[ids] + @n.xpath.xreceiver.noutb_p[ids]
+  let spine = 4*@n.xpath.xfirst1.np[ids] + 16*@n.xpath.xsecond1.np[ids]
   let pins = 15*(@n.xpath.xpin2.np[ids] + @n.xpath.xpin2_load.np[ids])
-  meas tran total avg i(vpath) from=450p to=950p
+  meas tran path_avg avg i(vpath) from=450p to=950p
+  meas tran line_avg avg i(vline) from=450p to=950p
   meas tran receiver_avg avg receiver from=450p to=950p
   meas tran spine_avg avg spine from=450p to=950p
   meas tran pins_avg avg pins from=450p to=950p
-  let total_ua = -total*1e6
+  let path_ua = -path_avg*1e6
+  let line_ua = -line_avg*1e6
   let receiver_ua = abs(receiver_avg)*1e6
   let spine_ua = abs(spine_avg)*1e6
   let pins_ua = abs(pins_avg)*1e6
-  let line_ua = total_ua - receiver_ua - spine_ua - pins_ua
-  echo clock.supply_ua_$code = $&total_ua
+  let retime_ua = path_ua - receiver_ua - spine_ua - pins_ua
+  echo clock.path_ua_$code = $&path_ua
   echo clock.receiver_ua_$code = $&receiver_ua
   echo clock.spine_ua_$code = $&spine_ua
   echo clock.other_pins_ua_$code = $&pins_ua
+  echo clock.retime_divider_ua_$code = $&retime_ua
   echo clock.line_ua_$code = $&line_ua
   destroy $curplot
 end

@@ -34,8 +34,8 @@ Xload clk sink vb 0 drive fins=8
 Xloadb clkb sinkb vb 0 drive fins=8
 
 .option klu
-.save v(vdd) v(in) v(clk) v(clkb) i(vline)
-.tran 1p 800p
+.save v(vdd) v(in) v(xline.n4) v(xline.n8) v(xline.n12) v(clk) v(clkb) i(vline)
+.tran 1p 900p
 .control
 setplot const
 let delays = vector(64)
@@ -49,12 +49,17 @@ while code < 64
   reset
   run
 
-  * delay of the fourth rising edge, duty cycle and complement of clk
+  * follow the fourth rising edge through the line a quarter at a time
+  * Each quarter is shorter than a period, so an edge lost at start-up cannot shift the count.
   let half = 0.5*v(vdd)[0]
   meas tran t_in when v(in)=$&half rise=4
-  meas tran t_rise when v(clk)=$&half rise=4
-  meas tran t_fall when v(clk)=$&half fall=4
-  meas tran t_comp when v(clkb)=$&half fall=4
+  meas tran t_quarter when v(xline.n4)=$&half fall=1 td=$&t_in
+  meas tran t_half when v(xline.n8)=$&half fall=1 td=$&t_quarter
+  meas tran t_three when v(xline.n12)=$&half fall=1 td=$&t_half
+  meas tran t_rise when v(clk)=$&half rise=1 td=$&t_three
+  meas tran t_fall when v(clk)=$&half fall=1 td=$&t_rise
+  let before = t_rise - 20p
+  meas tran t_comp when v(clkb)=$&half fall=1 td=$&before
   let delay = (t_rise - t_in)*1e12
   let dce = abs((t_fall - t_rise)*1e12 - 62.5)
   let skew = abs(t_comp - t_rise)*1e12
@@ -80,7 +85,7 @@ while code < 64
 
   * line supply at the ends and near the zero-skew code
   if (code = 0) | (code = 27) | (code = 63)
-    meas tran supply avg i(vline) from=300p to=800p
+    meas tran supply avg i(vline) from=400p to=900p
     let supply_ua = -supply*1e6
     echo deskew.supply_ua_$&code = $&supply_ua
   end

@@ -1,13 +1,17 @@
 * driver testbench
 .param vt_sigma=0
 
-* Data source inverter, sized like the mux2 output stage
+* Raise the DC iteration limit because the operating point of four drivers can need more
+* than 100 Newton steps at ff, and gmin stepping then ends in NaN.
+.options itl1=500
+
+* Model the mux2 output stage
 .subckt source_inverter in out vdd vss
 Nsp out in vdd vdd pmos_rvt l=20n nfin=3 delvtrand={vt_sigma*agauss(0,1,1)}
 Nsn out in vss vss nmos_rvt l=20n nfin=3 delvtrand={vt_sigma*agauss(0,1,1)}
 .ends source_inverter
 
-* Rails
+* Supply the drivers on separate rails
 Vsource vs 0 {vdd}
 Vdd8 vdd8 0 {vdd}
 Vdd6 vdd6 0 {vdd}
@@ -16,7 +20,7 @@ Vq6 q6 0 {vddq}
 Vstatic vstatic 0 {vdd}
 Vqstatic qstatic 0 {vddq}
 
-* Pattern: idle, eight 1010 periods, one PRBS5 period
+* Send idle, eight 1010 periods, then one PRBS5 period
 Vpattern a 0 pwl(0 {vdd} 181.5p {vdd} 193.5p 0 244p 0 256p {vdd} 306.5p {vdd} 318.5p 0 369p 0 381p {vdd}
 + 431.5p {vdd} 443.5p 0 494p 0 506p {vdd} 556.5p {vdd} 568.5p 0 619p 0 631p {vdd} 681.5p {vdd}
 + 693.5p 0 744p 0 756p {vdd} 806.5p {vdd} 818.5p 0 869p 0 881p {vdd} 931.5p {vdd} 943.5p 0
@@ -29,17 +33,22 @@ Ecomplement ab 0 vs a 1
 Xsource_d ab d vs 0 source_inverter
 Xsource_db a db vs 0 source_inverter
 
-* Switching drivers: eight segments into the line, six into the pad and 50 ohm
+* Drive the line with eight segments
+* The line takes rel=10 because its default breakpoint control stalled the time step.
 Xfull d db vdd8 vdd8 vdd8 vdd8 vdd8 vdd8 vdd8 vdd8 pad8 q8 vdd8 0 driver
 Xpad8 pad8 0 pad
 Tline8 pad8 0 far8 0 z0=50 td=12p rel=10
 Xfarpad8 far8 0 pad
 Xterm8 far8 0 termination
+
+* Drive the pad and a fixed 50 ohm with six segments
+* The edge rates are read here, because the 60 ohm termination at ss steps the
+* line-loaded pad up again after the round trip and hides the 80 % point.
 Xsix d db vdd6 vdd6 vdd6 vdd6 vdd6 vdd6 0 0 pad6 q6 vdd6 0 driver
 Xpad6 pad6 0 pad
-Rline6 pad6 0 50
+Rload6 pad6 0 50
 
-* Pull-down resistance, pad held low against 50 ohm to the rail
+* Hold the pad low against 50 ohm to vddq
 Xlow8 0 vstatic vstatic vstatic vstatic vstatic vstatic vstatic vstatic vstatic low8 qstatic vstatic 0 driver
 Rlow8 low8 pull8 50
 Vpull8 pull8 0 {vddq}
@@ -48,7 +57,7 @@ Rlow6 low6 pull6 50
 Vpull6 pull6 0 {vddq}
 
 .control
-* Resistances at the mid level; both drivers start with the pad high
+* Measure resistance at the mid level, with the switching drivers high
 op
 let r_up = (v(q8) - v(pad8)) / (-i(vq8))
 let r_up6 = (v(q6) - v(pad6)) / (-i(vq6))
@@ -59,19 +68,19 @@ echo "driver.r_down_ohm = $&r_down"
 echo "driver.r_up6_ohm = $&r_up6"
 echo "driver.r_down6_ohm = $&r_down6"
 
-* Pattern run
+* Run the pattern
 tran 0.5p 3.15n 0 0.5p
 
-* Levels around the 11111 run, then the edges out of 11111 and 000
+* Measure levels and edges around the 11111 and 000 runs
 meas tran pad_high avg v(pad6) from=1325p to=1425p
 meas tran pad_low avg v(pad6) from=1557p to=1617p
 meas tran far_high avg v(far8) from=1325p to=1425p
-let low20 = pad_low + 0.2 * (pad_high - pad_low)
-let low80 = pad_low + 0.8 * (pad_high - pad_low)
-meas tran rise20 when v(pad6)=$&low20 rise=1 from=1600p
-meas tran rise80 when v(pad6)=$&low80 rise=1 from=1600p
-meas tran fall80 when v(pad6)=$&low80 fall=1 from=1420p
-meas tran fall20 when v(pad6)=$&low20 fall=1 from=1420p
+let level20 = pad_low + 0.2 * (pad_high - pad_low)
+let level80 = pad_low + 0.8 * (pad_high - pad_low)
+meas tran rise20 when v(pad6)=$&level20 rise=1 from=1600p
+meas tran rise80 when v(pad6)=$&level80 rise=1 from=1600p
+meas tran fall80 when v(pad6)=$&level80 fall=1 from=1420p
+meas tran fall20 when v(pad6)=$&level20 fall=1 from=1420p
 let rise = (rise80 - rise20) / 1p
 let fall = (fall20 - fall80) / 1p
 let high = far_high / 1m
@@ -79,7 +88,7 @@ echo "driver.rise_ps = $&rise"
 echo "driver.fall_ps = $&fall"
 echo "driver.high_mv = $&high"
 
-* Mean supply currents, whole 1010 and PRBS5 periods
+* Average the supply currents over whole 1010 and PRBS5 periods
 meas tran iq_1010 avg i(vq8) from=275p to=1025p
 meas tran id_1010 avg i(vdd8) from=275p to=1025p
 meas tran iq avg i(vq8) from=1150p to=3087.5p

@@ -1,10 +1,10 @@
 * clock_path
-.subckt clock_path pad vref vbp c0 c1 c2 g0 g1 g2 g3 g4 g5 g6 clk clkb spine vdd vss
+.subckt clock_path pad vref vbp rst spine rclk vdd vss
 
-* receiver
+* receiver, its complement output unused
 Xreceiver pad vref vbp rx_out rx_outb vdd vss clock_receiver
 
-* spine, two inverting stages of parallel clock_buffer copies
+* spine, 4 then 16 clock_buffer copies in parallel, non-inverting
 Xfirst1 rx_out spine_mid vdd vss clock_buffer
 Xfirst2 rx_out spine_mid vdd vss clock_buffer
 Xfirst3 rx_out spine_mid vdd vss clock_buffer
@@ -26,16 +26,13 @@ Xsecond14 spine_mid spine vdd vss clock_buffer
 Xsecond15 spine_mid spine vdd vss clock_buffer
 Xsecond16 spine_mid spine vdd vss clock_buffer
 
-* the receiver's complement sees the same load as its true output
-Xbalance1 rx_outb balance vdd vss clock_buffer
-Xbalance2 rx_outb balance vdd vss clock_buffer
-Xbalance3 rx_outb balance vdd vss clock_buffer
-Xbalance4 rx_outb balance vdd vss clock_buffer
+* retime clock, the spine divided by 4 and reset with every bit's dividers
+Xrtap spine rtapb vdd vss clock_buffer
+Xrtap2 rtapb rtap vdd vss clock_buffer
+Xrdiv2 rtap rtapb rst rhalf rhalfb vdd vss divider2
+Xrdiv4 rhalf rhalfb rst rclk rclkb vdd vss divider2
 
-* victim deskew line
-Xline spine c0 c1 c2 g0 g1 g2 g3 g4 g5 g6 clk clkb vdd vss deskew_line
-
-* the other 15 pins: a line's input stage, loaded by a copy of itself as its first node is
+* other 15 pins, each a line's input stage with a second copy as its first-node load
 Xpin2 spine pin2 vdd vss clock_buffer
 Xpin2_load pin2 pin2_load vdd vss clock_buffer
 Xpin3 spine pin3 vdd vss clock_buffer
@@ -68,8 +65,12 @@ Xpin16 spine pin16 vdd vss clock_buffer
 Xpin16_load pin16 pin16_load vdd vss clock_buffer
 
 * wire loads
+Cw_rtap rtap vss {2f*wire_scale}
+Cw_rtapb rtapb vss {2f*wire_scale}
+Cw_rhalf rhalf vss {2f*wire_scale}
+Cw_rhalfb rhalfb vss {2f*wire_scale}
+Cw_rclk rclk vss {2f*wire_scale}
 Cw_spine_mid spine_mid vss {2f*wire_scale}
-Cw_balance balance vss {2f*wire_scale}
 Cw_branch1 spine vss {2f*wire_scale}
 Cw_branch2 spine vss {2f*wire_scale}
 Cw_branch3 spine vss {2f*wire_scale}

@@ -2,11 +2,11 @@
 .subckt clock_receiver pad vref vbp out outb vdd vss
 
 * input pair
-Ntail tail vbp vdd vdd pmos_lvt l=20n nfin=8 delvtrand={vt_sigma*agauss(0,1,1)} $ 8 fins: twice the bias reference, about 110 uA
-Npad first_pad pad tail vdd pmos_slvt l=20n nfin=16 delvtrand={vt_sigma*agauss(0,1,1)} $ 16 fins: low overdrive, steers most of the tail on 95 mV
-Nref first_ref vref tail vdd pmos_slvt l=20n nfin=14 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins short of the pad side on purpose, see below
-* The reference device is narrower so that the stage trips about 8 mV above vref.
-* This cancels the high-time stretch that the pseudo-differential stages add, about 4.5 ps at tt.
+* The reference device is two fins narrower, so the receiver trips a few millivolts above vref.
+* That offsets the high phase stretch of about 5 ps that the pseudo-differential stages add.
+Ntail tail vbp vdd vdd pmos_lvt l=40n nfin=56 delvtrand={vt_sigma*agauss(0,1,1)} $ 56 fins at the bias density, about 115 uA at tt
+Npad first_pad pad tail vdd pmos_slvt l=20n nfin=18 delvtrand={vt_sigma*agauss(0,1,1)} $ 18 fins: low overdrive, steers most of the tail on 95 mV
+Nref first_ref vref tail vdd pmos_slvt l=20n nfin=16 delvtrand={vt_sigma*agauss(0,1,1)} $ 16 fins: sets the built-in offset
 
 * first-stage loads, diode with cross-coupled pair
 Nload_pad first_pad first_pad vss vss nmos_slvt l=20n nfin=6 delvtrand={vt_sigma*agauss(0,1,1)} $ 6 fins: sets the common mode near 0.3 V
@@ -47,8 +47,8 @@ Nhold_cn level_c level_t vss vss nmos_slvt l=20n nfin=1 delvtrand={vt_sigma*agau
 * output drivers
 Nout_p out level_c vdd vdd pmos_slvt l=20n nfin=6 delvtrand={vt_sigma*agauss(0,1,1)} $ 6 fins: first spine stage plus 2 fF
 Nout_n out level_c vss vss nmos_slvt l=20n nfin=6 delvtrand={vt_sigma*agauss(0,1,1)} $ equal fins give equal edges on slvt
-Noutb_p outb level_t vdd vdd pmos_slvt l=20n nfin=6 delvtrand={vt_sigma*agauss(0,1,1)} $ same load as out
-Noutb_n outb level_t vss vss nmos_slvt l=20n nfin=6 delvtrand={vt_sigma*agauss(0,1,1)} $ same load as out
+Noutb_p outb level_t vdd vdd pmos_slvt l=20n nfin=6 delvtrand={vt_sigma*agauss(0,1,1)} $ matches out
+Noutb_n outb level_t vss vss nmos_slvt l=20n nfin=6 delvtrand={vt_sigma*agauss(0,1,1)} $ matches out
 
 * wire loads
 Cw_tail tail vss {0.15f*wire_scale}

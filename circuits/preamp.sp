@@ -6,9 +6,9 @@ Nn_pass inp calb pad_gate vss nmos_lvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0
 Nn_tie pad_gate cal vref vss nmos_rvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)} $ rvt: leaks little between pad and ladder when open
 
 * input pair
-Np_tail tail vbp vdd vdd pmos_lvt l=20n nfin=40 delvtrand={vt_sigma*agauss(0,1,1)} $ 10x the bias reference, about 70 uA
-Np_pad outn pad_gate tail vdd pmos_lvt l=40n nfin=40 delvtrand={vt_sigma*agauss(0,1,1)} $ weak inversion for gm/Id near 15 at ss
-Np_vref outp vref tail vdd pmos_lvt l=40n nfin=40 delvtrand={vt_sigma*agauss(0,1,1)} $ 40n: keeps gm/gds near 10 at 105 C
+Np_tail tail vbp vdd vdd pmos_lvt l=40n nfin=36 delvtrand={vt_sigma*agauss(0,1,1)} $ 9x the bias reference, about 75 uA; 40n for output resistance
+Np_pad outn pad_gate tail vdd pmos_rvt l=40n nfin=40 delvtrand={vt_sigma*agauss(0,1,1)} $ rvt lifts the tail, so this side stays saturated with the pad at 0 V
+Np_vref outp vref tail vdd pmos_rvt l=40n nfin=40 delvtrand={vt_sigma*agauss(0,1,1)} $ 40n: gm/gds above 10 at 105 C
 
 * loads
 Rload_p outp vss {4.2k*rscale}

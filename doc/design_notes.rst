@@ -64,3 +64,30 @@ Small values pass any relative test
 Eye cut at the edge of the search
    A narrow span of phases made a model eye read 0.707 UI against 0.976 UI on the waveform.
    The eye measurement now raises when the eye is still open at either end of its span.
+
+Driver
+------
+
+Segment resistance could not meet both corners
+   The transistors alone are 1.33 to 1.39 times more resistive at ss than at tt, while 45 ohm
+   at ss with 8 segments and 50 ohm at tt with 6 needs exactly the resistors' ratio of 1.2. A
+   150 ohm ballast resistor in each device's path takes half of each segment's resistance and
+   brings the two cases together (8 segments: 37 ohm at tt, 48 ohm at ss).
+
+NOR pre-driver too slow at ss
+   A shared input inverter and NOR gates with stacked PMOS gave a 45 ps pad rise at ss. Each
+   gate now has its own NAND2 and inverter, with d driving the eight NANDs directly.
+
+Follower tail at ss
+   The pull-up is a source follower, so the pad reaches 80 % only when its gate is near VDD.
+   A 1-fin rvt PMOS in the last pre-driver stage gave a 40 ps rise at ss; a 1-fin slvt PMOS
+   fixes it.
+
+Fall edge and duty cycle
+   The pad falls as fast as the pull-up lets go, not as fast as the pull-down turns on. The
+   pull-up gate's NMOS at l=30n sets the fall on its own, which also cut the driver's
+   duty-cycle error at ss from 2.7 ps to 0.7 ps.
+
+Ideal line stalled the driver bench
+   The ideal T line in the driver bench stopped with "timestep too small" until it was given
+   ``rel=10``. A repeating PWL stopped the same way, so the pattern is written out.

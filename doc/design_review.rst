@@ -104,3 +104,60 @@ First review
      - moderate
      - faults aimed at short benches, the whole run timed
      - the wall time of one whole sign-off run is recorded in the README
+
+Second review
+-------------
+
+A second reading of the plan and the specification found five more cases. Each was checked
+against the design as built; the parts of the logic are not built yet, so their rules stand
+in ``signoff/pending`` until the training logic and its bench exist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 26 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A lock window of +-40 ps about the median of the centres can't tell 15 legal pins at
+       -20 ps with one at +20 ps from 15 at +20 ps with one at +60 ps. In codes the window is
+       18 at tt, 14 at ss and 23 at ff, so a fixed code window flags good pins at ff and locks
+       a late pin at ss.
+     - serious
+     - measure codes per UI from the eye edges of the alignment sweep, derive the zero-skew
+       code, and centre the window on it
+     - pending: ``lock_window_codes_per_ui``
+   * - 2
+     - Taking each pin's phase at its widest clean run lets early pins choose the next UI's
+       run, so the vote picks a late phase and flags good pins.
+     - serious
+     - vote for the common phase that gives the most pins a whole clean run inside the range,
+       the earliest on a tie
+     - pending: ``alignment_vote_common_phase``
+   * - 3
+     - Nothing restores the word boundary. At ss every pin has a whole eye in two UIs, and
+       PRBS7's odd period hides a one-bit word shift from every PRBS check.
+     - serious
+     - a marker word on all pins after centring sets the word shift in the RX logic; the logic
+       bench checks ordinary data words
+     - pending: ``word_boundary_marker``
+   * - 4
+     - A clock path of 1.5 UI leaves about 47 ps for the receiver, spine and an unloaded line,
+       which is too short; the next point, 2.5 UI, needs more range than 139 ps.
+     - serious
+     - the clock path is budgeted for 2.5 UI: the deskew line is sized for about 2.6 ps a code
+       and 164 ps of range at tt
+     - the lane bench's code sweep (``lane.deskew_step_max_ps``, ``lane.deskew_range_ps``); the
+       deskew bench at every corner is pending
+   * - 5
+     - From code 31 to 32 the locally decoded top bits can arrive late, drop the line to code 0
+       for a moment, shorten a half period below 62.5 ps and slip a divider.
+     - serious
+     - the seven groups are driven as a thermometer code from flops in the logic, not decoded in
+       the line, so a late bit moves the line by at most seven units
+     - the deskew line's ports (``g0`` to ``g6``); the lane's code sweep steps one code at a time
+       with the clock running; the bench case with skewed control bits is pending
+       (``deskew_control_skew_case``)

@@ -8,8 +8,8 @@ START = 1.0e-9
 APERTURE_STEPS = 24
 APERTURE_FIRST = -15e-12
 APERTURE_STEP = 3e-12
-RAMP_STEPS = 24
-RAMP_SPAN = 24e-3
+RAMP_STEPS = 30
+RAMP_SPAN = 30e-3
 PAD_HIGH = 0.19
 READ_AFTER = 0.8 * CLOCK_PERIOD
 
@@ -63,7 +63,7 @@ def stimulus_text(vref, vdd, probe):
             text += (f"{name} {node} 0 PWL(0 {low} {switch * 1e12:.3f}p {low} "
                      f"{(switch + EDGE) * 1e12:.3f}p {high})\n")
     stop = even_edges()[-1] + CLOCK_PERIOD
-    return text + f".tran 0.5p {stop * 1e12:.0f}p 0 1p\n"
+    return text + f".tran 0.5p {stop * 1e12:.0f}p 0 1p uic\n"
 
 
 def _decisions(time, output, moments, vdd):

@@ -1,6 +1,7 @@
 """Lane bench: block measurements, first-cut codes, then the transistor lane"""
 
 import argparse
+import json
 import os
 import sys
 from pathlib import Path
@@ -17,14 +18,15 @@ CELLS = ["dlatch", "mux2", "divider2", "driver", "pad", "termination", "bias", "
 
 # lane run
 SETTLE_WORDS = 8
-COMPARED_WORDS = 18
+COMPARED_WORDS = 17
 LATENCY_WORDS = 4
 NEIGHBOUR_OFFSETS = (17e-12, -23e-12)
 VREF_STEP = 4e-3
-TRIM_PROBE = 8
+TRIM_PROBE = 3
+PULSE_LEAD = 0.6e-9
 
 # code sweep, one code held for HOLD clock periods while the clock runs
-HOLD = 4
+HOLD = 3
 SWEEP_START = 3.4e-9
 
 
@@ -84,33 +86,34 @@ def lane_sources(bench, victim, neighbours, stop):
     text += stimulus.forwarded_clock_inputs("fc", bench.vdd)
     for (name, bits, first_edge) in neighbours:
         text += stimulus.neighbour(name, f"tpad_{name}", bits, first_edge, bench.vddq)
-    return text + f".tran 0.5p {stop * 1e12:.0f}p 0 1p\n"
+    return text + f".tran 0.5p {stop * 1e12:.0f}p 0 1p uic\n"
 
 
 # block measurements
 
 def pulse_responses(bench, codes):
     """Victim and neighbour pulses at the victim's far pad, each alone, with the low level taken off."""
-    words = 24
+    words = 12
     victim = np.zeros(8 * words, dtype=int)
-    pulse_bit = 8 * 6 + 3
+    pulse_bit = 8 * 5 + 3
     victim[pulse_bit] = 1
-    stop = stimulus.CLOCK_START + (words + LATENCY_WORDS) * WORD_TIME
     quiet = np.zeros(words * 8 + 64, dtype=int)
-    first_a = stimulus.CLOCK_START + 12 * WORD_TIME
-    first_b = stimulus.CLOCK_START + 18 * WORD_TIME
+    first_a = stimulus.CLOCK_START + 10 * WORD_TIME
+    first_b = stimulus.CLOCK_START + 14 * WORD_TIME
+    stop = first_b + 1.2e-9
     bits_a, bits_b = quiet.copy(), quiet.copy()
     bits_a[1] = 1
     bits_b[1] = 1
     extra = lane_sources(bench, victim, [("a", bits_a, first_a), ("b", bits_b, first_b)], stop)
-    bench.simulate("lane", "pulse", extra + static_sources(bench, codes))
-    time, (pad, *_rest) = bench.wave("pads.txt")
+    bench.simulate("lane_pulse", "pulse", extra + static_sources(bench, codes))
+    time, (pad,) = bench.wave("pads.txt")
 
     # split the record at the launches
     launch = stimulus.CLOCK_START + 4 * WORD_TIME
     low = float(np.median(pad[(time > launch - WORD_TIME) & (time < launch)]))
     pieces = []
-    for begin, end in ((launch, first_a), (first_a, first_b), (first_b, stop)):
+    lead = PULSE_LEAD
+    for begin, end in ((launch, first_a - lead), (first_a - lead, first_b - lead), (first_b - lead, stop)):
         inside = (time >= begin) & (time <= end)
         pieces.append((time[inside], pad[inside] - low))
     peak = pieces[0][0][np.argmax(pieces[0][1])]
@@ -124,7 +127,7 @@ def clock_sweep(bench, codes):
     stop = SWEEP_START + (steps + 1) * HOLD * CLOCK_PERIOD
     text = stimulus.clocks() + stimulus.forwarded_clock_inputs("fc", bench.vdd)
     text += stimulus.deskew_sweep(SWEEP_START, HOLD * CLOCK_PERIOD, bench.vdd)
-    text += static_sources(bench, codes) + f".tran 0.5p {stop * 1e12:.0f}p 0 1p\n"
+    text += static_sources(bench, codes) + f".tran 0.5p {stop * 1e12:.0f}p 0 1p uic\n"
     bench.simulate("lane_clock", "clock", text)
     time, (pad, clk, clkb) = bench.wave("clock.txt")
 
@@ -184,39 +187,34 @@ def front_end(bench, codes):
 
 # codes from a first-cut eye
 
-def choose_codes(bench, pulses, clock, front, codes):
-    """Reference, deskew and trims from the pulse responses and the block timing."""
-    span = pulses["victim"]
+def first_cut_eye(pulses, codes):
+    """The PRBS7 eye at the victim's far pad with both neighbours, by superposing the pulses."""
     bits = stimulus.pin_pattern(0, 127)
-    aggressors = [pulses["a"], pulses["b"]]
     aggressor_bits = [stimulus.pin_pattern(-1, 127), stimulus.pin_pattern(1, 127)]
+    launched = stimulus.CLOCK_START + stimulus.DATA_LEAD + pulses["pulse_bit"] * UI
     shifted = []
-    for (time, volts), launch, offset in zip(aggressors, (pulses["launch_a"], pulses["launch_b"]),
-                                              NEIGHBOUR_OFFSETS):
+    for name, offset in zip(("a", "b"), NEIGHBOUR_OFFSETS):
         # place each neighbour's pulse on the victim's bit grid, offset as in the lane
-        launched = stimulus.CLOCK_START + stimulus.DATA_LEAD + pulses["pulse_bit"] * UI
-        shift = launch - launched - codes["pad_lag"] + UI
+        time, volts = pulses[name]
+        shift = pulses[f"launch_{name}"] - launched - codes["pad_lag"] + UI
         shifted.append((time - shift + offset, volts))
     phases = np.linspace(pulses["peak"] - UI, pulses["peak"] + UI, 257)
-    eye = sequence_eye(span, bits, UI, phases, aggressor_pulses=shifted, aggressor_bits=aggressor_bits)
-
-    # absolute eye centre, modulo one UI
-    centre = eye.phase % UI
+    eye = sequence_eye(pulses["victim"], bits, UI, phases, aggressor_pulses=shifted, aggressor_bits=aggressor_bits)
     vref = int(round((eye.threshold + pulses["low"]) / VREF_STEP))
+    return eye, vref
 
-    # deskew code whose even and odd samples fall nearest the centre
+
+def pick_deskew(clock, front, centre):
+    """The deskew code whose even and odd samples fall nearest the eye centre, and its miss."""
     pad_edge = clock["pad_rise"][-1]
-    errors = []
+    misses = []
     for code in range(64):
         even = pad_edge + clock["rise"][code] - front["delay"]
         odd = pad_edge + clock["fall"][code] - front["delay"]
-        miss = [wrap(moment - centre) for moment in (even, odd)]
-        errors.append(max(abs(miss[0]), abs(miss[1])))
+        misses.append((wrap(even - centre), wrap(odd - centre)))
     usable = range(4, 60)
-    deskew = min(usable, key=lambda code: errors[code])
-    return dict(codes, vref=vref, deskew=deskew,
-                trim_even=trim(front["offset_even"], front["lsb_even"]),
-                trim_odd=trim(front["offset_odd"], front["lsb_odd"])), eye, errors[deskew]
+    code = min(usable, key=lambda one: max(abs(misses[one][0]), abs(misses[one][1])))
+    return code, misses[code]
 
 
 def wrap(offset):
@@ -262,10 +260,13 @@ def judge_lane(bench, codes, stop):
     sent = stimulus.pin_pattern(0, 254)
     errors, compared, shift = measure.compare(received, sent)
 
-    # pad eye with neighbours switching
-    window_start = start
+    # pad eye with neighbours switching, each UI judged by the bit sent in it
+    first_centre = stimulus.CLOCK_START + stimulus.DATA_LEAD + codes["pad_lag"]
+    first_bit = int(np.ceil((start - first_centre) / UI)) + 1
+    window_start = first_centre + first_bit * UI - UI / 2
     window_stop = window_start + 127 * UI
-    eye = measure.eye(time, pad, UI, window_start, window_stop)
+    levels = stimulus.pin_pattern(0, first_bit + 127)[first_bit:]
+    eye = measure.eye(time, pad, UI, window_start, window_stop, levels=levels)
 
     # energy from the separate supplies
     supply_time, (tx, vddq, rx, deskew, clock, clock_vddq) = bench.wave("supplies.txt")
@@ -278,7 +279,8 @@ def judge_lane(bench, codes, stop):
         "clock": (measure.energy(supply_time, clock, bench.vdd, moments[0], moments[-1], bits)
                   + measure.energy(supply_time, clock_vddq, bench.vddq, moments[0], moments[-1], bits)) / 16,
     }
-    return {"errors": errors, "compared": compared, "shift": shift, "eye": eye, "energy": parts}
+    return {"errors": errors, "compared": compared, "shift": shift, "eye": eye, "energy": parts,
+            "window": (window_start, window_stop)}
 
 
 def main():
@@ -290,15 +292,18 @@ def main():
         sys.exit("give --dir, or run under the sign-off")
     bench = Bench(args.corner, args.dir, os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"))
 
-    # register settings before training
+    # register settings before training; clock_vref stays at the middle of the 190 mV clock swing
     codes = {"segments": 8, "vref": 24, "clock_vref": 24, "trim_even": 0, "trim_odd": 0, "deskew": 27}
 
-    # measure the blocks
+    # measure the blocks, then pick the codes from a first-cut eye
     front = front_end(bench, codes)
     pulses = pulse_responses(bench, codes)
-    clock = clock_sweep(bench, codes)
     codes["pad_lag"] = pulses["peak"] - (stimulus.CLOCK_START + stimulus.DATA_LEAD + pulses["pulse_bit"] * UI)
-    codes, first_eye, miss = choose_codes(bench, pulses, clock, front, codes)
+    first_eye, codes["vref"] = first_cut_eye(pulses, codes)
+    clock = clock_sweep(bench, codes)
+    codes["deskew"], misses = pick_deskew(clock, front, first_eye.phase % UI)
+    codes["trim_even"] = trim(front["offset_even"], front["lsb_even"])
+    codes["trim_odd"] = trim(front["offset_odd"], front["lsb_odd"])
     steps = np.diff(clock["rise"])
 
     print(f"lane.pad_to_decision_ps = {front['delay'] * 1e12:.2f}")
@@ -313,8 +318,11 @@ def main():
     print(f"lane.vref_code = {codes['vref']}")
     print(f"lane.trim_even = {codes['trim_even']}")
     print(f"lane.trim_odd = {codes['trim_odd']}")
-    print(f"lane.sample_offset_ps = {miss * 1e12:.2f}")
-    print(f"lane.even_odd_skew_ps = {(clock['fall'][codes['deskew']] - clock['rise'][codes['deskew']] - UI) * 1e12:.2f}")
+    print(f"lane.sample_offset_even_ps = {misses[0] * 1e12:.2f}")
+    print(f"lane.sample_offset_odd_ps = {misses[1] * 1e12:.2f}")
+    print(f"lane.clock_vref_code = {codes['clock_vref']}")
+    skew = (clock["fall"][codes["deskew"]] - clock["rise"][codes["deskew"]]) % CLOCK_PERIOD - UI
+    print(f"lane.even_odd_skew_ps = {skew * 1e12:.2f}")
     residual = [front[f"offset_{side}"] + codes[f"trim_{side}"] * front[f"lsb_{side}"] for side in ("even", "odd")]
     print(f"lane.residual_offset_mv = {max(map(abs, residual)) * 1e3:.2f}")
 
@@ -329,6 +337,12 @@ def main():
     print(f"lane.pad_eye_mv = {result['eye'].height * 1e3:.1f}")
     print(f"lane.pad_eye_ui = {result['eye'].width:.3f}")
     print(f"lane.pj_per_bit = {total * 1e12:.4f}")
+
+    # keep what the plots need
+    record = {"corner": bench.corner, "codes": {key: float(value) for key, value in codes.items()},
+              "delay_rise_ps": (clock["rise"] * 1e12).tolist(), "delay_fall_ps": (clock["fall"] * 1e12).tolist(),
+              "eye_start": result["window"][0], "eye_stop": result["window"][1]}
+    (bench.folder / "lane.json").write_text(json.dumps(record, indent=1))
 
 
 if __name__ == "__main__":

@@ -12,8 +12,8 @@ PIN_ADVANCE = 11
 # start-up, shared by every lane deck so absolute times carry over
 RESET_TX_END = 250e-12
 CLOCK_START = 400e-12
-RESET_RX_END = 2.0e-9
-PATTERN_START = 2.2e-9
+RESET_RX_END = 1.6e-9
+PATTERN_START = 1.7e-9
 DATA_LEAD = 60e-12
 EDGE = 12e-12
 SOURCE_OHMS = 100
