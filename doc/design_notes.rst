@@ -91,3 +91,59 @@ Fall edge and duty cycle
 Ideal line stalled the driver bench
    The ideal T line in the driver bench stopped with "timestep too small" until it was given
    ``rel=10``. A repeating PWL stopped the same way, so the pattern is written out.
+
+Clock receiver and deskew line
+------------------------------
+
+Floating capacitor plates
+   An off unit of the deskew line left its MOS capacitor's plate floating, and the operating
+   point failed. A small NMOS grounds the plate while the unit is off.
+
+Eight stages could not give the range
+   At about 20 ps a stage the edges were too slow and the delay ran away above code 32. The
+   line has 16 stages, and each unit is a pair of cells on an odd and an even node, which also
+   evens out the rising and falling edges.
+
+NMOS-only switches lost a pulse
+   The first pulse after a held clock vanished above code 40 at tt, because held plates sat
+   higher than running ones. The switches are full transmission gates.
+
+Half-size cells for c0
+   Half-size cells gave about 73 % of a unit, because the plate's 0.15 fF wire load dominates.
+   Every bit uses identical cell pairs.
+
+Weak switches stretched the duty cycle
+   1-fin switches with 12-fin capacitors turned 2.6 ps of input duty-cycle error into 28 ps at
+   ss code 63, and lost the first pulse from code 58. 2-fin switches and 10-fin stages fix it
+   at the cost of range: 145 ps at tt instead of the 164 ps aimed for, still 67 ps early and
+   79 ps late of mid-code.
+
+Receiver's single-ended conversion
+   Plain inverters after the receiver's second stage gave 8 to 30 ps of duty-cycle error,
+   because that stage's common mode sits off their threshold. Self-biased differential
+   converters bring it to about 4.5 ps, and a built-in offset (18 fins on the pad side against
+   16) cancels the rest.
+
+Receiver on the real bias block
+   The receiver's tail was first sized against a resistor stand-in. On the bias block the path
+   was 14 ps slower with 6.4 ps of duty-cycle error, so the tail is 56 fins at l=40n.
+
+Lane
+----
+
+No operating point for the whole lane
+   The lane's DC operating point failed after nine minutes of gmin and source stepping, with
+   trouble reported at the RX reset node, although each part found its own. The lane decks
+   start from zero with ``uic`` while every divider is held in reset, so each run starts from
+   the same state and the clock and data edges of different decks line up in absolute time.
+
+Code sweep disturbed by the code steps
+   With each deskew code held for two clock periods, the edge measured one period after a
+   step read up to 2 ps off, and the sweep showed reversals at codes 1, 2 and 61 that the
+   line's own bench does not. Each code is held for three periods and the edge is read two
+   periods after the step.
+
+Neighbour pulses overlapped the victim's record
+   The first-cut eye needs each neighbour's crosstalk on the victim's time axis about the
+   victim's peak, but the neighbour's record began at its own launch, after that peak. The
+   neighbours launch later, and each record begins 0.6 ns before its launch.

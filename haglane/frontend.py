@@ -11,7 +11,8 @@ APERTURE_STEP = 3e-12
 RAMP_STEPS = 30
 RAMP_SPAN = 30e-3
 PAD_HIGH = 0.19
-READ_AFTER = 0.8 * CLOCK_PERIOD
+READ_AFTER = 0.95 * CLOCK_PERIOD
+FUZZY_STEPS = 2
 
 
 def even_edges():
@@ -41,9 +42,15 @@ def schedule(vref):
     return points
 
 
-def stimulus_text(vref, vdd, probe):
-    """Sources of the front-end deck: pad, sampling clocks, reset and trims stepping to the probe code."""
-    pad = " ".join(f"{moment * 1e12:.3f}p {2 * level:.6f}" for moment, level in schedule(vref))
+def stimulus_text(vref, vdd, probe, rscale):
+    """Sources of the front-end deck: pad, sampling clocks, reset and trims stepping to the probe code.
+
+    The pad source sits behind 50 ohm and the pin's termination is 50 ohm times rscale, so the
+    source is scaled to put the planned level on the pad.
+    """
+    termination = 50 * rscale
+    gain = termination / (50 + termination)
+    pad = " ".join(f"{moment * 1e12:.3f}p {level / gain:.6f}" for moment, level in schedule(vref))
     text = f"Vpad pad_src 0 PWL({pad})\nRpad pad_src pad 50\n"
     delay = START - CLOCK_PERIOD - EDGE / 2
     for name, first, second in (("clk", 0, "{vdd}"), ("clkb", "{vdd}", 0)):
@@ -89,8 +96,9 @@ def aperture(time, pad, output, edges, vref, vdd):
     """Delay from the pad crossing vref to the clock edge at which the decision flips, from alternating steps.
 
     At each edge the pad has just changed level. A decision equal to the new level means the
-    change came early enough. The delay is the midpoint between the latest early change that
-    was missed and the earliest that was caught; a caught change later than a missed one fails.
+    change came early enough. The delay is the threshold on the lead that explains the most
+    decisions; near it the sampler may resolve either way, so up to FUZZY_STEPS decisions may
+    disagree with it, and more than that fails.
     """
     decisions = _decisions(time, output, edges + READ_AFTER, vdd)
     leads, caught = [], []
@@ -102,12 +110,16 @@ def aperture(time, pad, output, edges, vref, vdd):
     leads, caught = np.array(leads), np.array(caught)
     if caught.all() or not caught.any():
         raise ValueError("every step was caught or every step was missed: the delay lies outside the sweep")
-    latest_missed = leads[~caught].max()
-    earliest_caught = leads[caught].min()
-    if earliest_caught < latest_missed:
-        raise ValueError(f"a step {earliest_caught * 1e12:.1f} ps ahead was caught after one "
-                         f"{latest_missed * 1e12:.1f} ps ahead was missed")
-    return 0.5 * (latest_missed + earliest_caught)
+
+    # threshold between sorted leads that leaves the fewest disagreements
+    order = np.argsort(leads)
+    leads, caught = leads[order], caught[order]
+    disagreements = [int(np.count_nonzero(caught[:split]) + np.count_nonzero(~caught[split:]))
+                     for split in range(1, leads.size)]
+    split = int(np.argmin(disagreements)) + 1
+    if disagreements[split - 1] > FUZZY_STEPS:
+        raise ValueError(f"{disagreements[split - 1]} decisions disagree with the best delay, more than {FUZZY_STEPS}")
+    return 0.5 * (leads[split - 1] + leads[split])
 
 
 def trip_point(time, pad, output, edges, vdd):
@@ -133,8 +145,9 @@ def judge(time, pad, vref_node, even, odd, vdd, probe):
               "delay_odd": aperture(time, pad, odd, aperture_odd, vref, vdd)}
     result["delay"] = 0.5 * (result["delay_even"] + result["delay_odd"])
     for name, output, shift in (("even", even, 0.0), ("odd", odd, CLOCK_PERIOD / 2)):
-        first = edges[2 * APERTURE_STEPS:2 * APERTURE_STEPS + RAMP_STEPS] + shift
-        second = edges[2 * APERTURE_STEPS + RAMP_STEPS:] + shift
+        # the last edge of each ramp is left out, since the next ramp starts within its decision
+        first = edges[2 * APERTURE_STEPS:2 * APERTURE_STEPS + RAMP_STEPS - 1] + shift
+        second = edges[2 * APERTURE_STEPS + RAMP_STEPS:-1] + shift
         untrimmed = trip_point(time, pad, output, first, vdd) - vref
         probed = trip_point(time, pad, output, second, vdd) - vref
         result[f"offset_{name}"] = untrimmed

@@ -22,6 +22,7 @@ COMPARED_WORDS = 17
 LATENCY_WORDS = 4
 NEIGHBOUR_OFFSETS = (17e-12, -23e-12)
 VREF_STEP = 4e-3
+NOMINAL_VDD = 0.7
 TRIM_PROBE = 3
 PULSE_LEAD = 0.6e-9
 
@@ -40,6 +41,10 @@ class Bench:
         settings = spice.corners()[corner]
         self.vdd = float(os.environ.get("SIGNOFF_VDD", settings["vdd"]))
         self.vddq = float(os.environ.get("SIGNOFF_VDDQ", settings["params"]["vddq"]))
+        self.rscale = float(os.environ.get("SIGNOFF_RSCALE", settings["params"]["rscale"]))
+
+        # the reference ladder runs from vdd, so its step follows the supply
+        self.vref_step = VREF_STEP * self.vdd / NOMINAL_VDD
         if header is None:
             header = self.folder / "header.spice"
             header.write_text(spice.header(corner))
@@ -132,7 +137,7 @@ def clock_sweep(bench, codes):
     time, (pad, clk, clkb) = bench.wave("clock.txt")
 
     # pad edges at the clock reference, sampler clock edges at vdd / 2
-    threshold = codes["clock_vref"] * VREF_STEP
+    threshold = codes["clock_vref"] * bench.vref_step
     pad_rise = crossings(time, pad, threshold, rising=True)
     rise = crossings(time, clk, bench.vdd / 2, rising=True)
     fall = crossings(time, clkb, bench.vdd / 2, rising=True)
@@ -179,7 +184,7 @@ def unwrap(delays):
 
 def front_end(bench, codes):
     """Pad-to-decision delay and pad-referred sampler offsets of the preamplifier and samplers."""
-    text = frontend.stimulus_text(codes["vref"] * VREF_STEP, bench.vdd, TRIM_PROBE)
+    text = frontend.stimulus_text(codes["vref"] * bench.vref_step, bench.vdd, TRIM_PROBE, bench.rscale)
     bench.simulate("lane_frontend", "frontend", text + static_sources(bench, codes, trims=False))
     time, (pad, vref, even, odd) = bench.wave("frontend.txt")
     return frontend.judge(time, pad, vref, even, odd, bench.vdd, TRIM_PROBE)
@@ -187,7 +192,7 @@ def front_end(bench, codes):
 
 # codes from a first-cut eye
 
-def first_cut_eye(pulses, codes):
+def first_cut_eye(pulses, codes, vref_step):
     """The PRBS7 eye at the victim's far pad with both neighbours, by superposing the pulses."""
     bits = stimulus.pin_pattern(0, 127)
     aggressor_bits = [stimulus.pin_pattern(-1, 127), stimulus.pin_pattern(1, 127)]
@@ -200,7 +205,7 @@ def first_cut_eye(pulses, codes):
         shifted.append((time - shift + offset, volts))
     phases = np.linspace(pulses["peak"] - UI, pulses["peak"] + UI, 257)
     eye = sequence_eye(pulses["victim"], bits, UI, phases, aggressor_pulses=shifted, aggressor_bits=aggressor_bits)
-    vref = int(round((eye.threshold + pulses["low"]) / VREF_STEP))
+    vref = int(round((eye.threshold + pulses["low"]) / vref_step))
     return eye, vref
 
 
@@ -299,7 +304,7 @@ def main():
     front = front_end(bench, codes)
     pulses = pulse_responses(bench, codes)
     codes["pad_lag"] = pulses["peak"] - (stimulus.CLOCK_START + stimulus.DATA_LEAD + pulses["pulse_bit"] * UI)
-    first_eye, codes["vref"] = first_cut_eye(pulses, codes)
+    first_eye, codes["vref"] = first_cut_eye(pulses, codes, bench.vref_step)
     clock = clock_sweep(bench, codes)
     codes["deskew"], misses = pick_deskew(clock, front, first_eye.phase % UI)
     codes["trim_even"] = trim(front["offset_even"], front["lsb_even"])

@@ -41,12 +41,22 @@ def test_aperture_fails_outside_the_sweep():
         frontend.aperture(time, pad, output, edges, VREF, VDD)
 
 
-def test_aperture_fails_on_a_caught_step_before_a_missed_one():
+def test_aperture_fails_when_decisions_disagree_too_often():
     edges = 1e-9 + CLOCK_PERIOD * np.arange(frontend.APERTURE_STEPS)
     time, pad, output = steps_and_decisions(20e-12, edges)
-    output = np.where(time > edges[-2], VDD - output, output)
-    with pytest.raises(ValueError):
+    output = np.where(time > edges[-frontend.FUZZY_STEPS - 2], VDD - output, output)
+    with pytest.raises(ValueError, match="disagree"):
         frontend.aperture(time, pad, output, edges, VREF, VDD)
+
+
+def test_aperture_takes_one_stray_decision_near_the_threshold():
+    edges = 1e-9 + CLOCK_PERIOD * np.arange(frontend.APERTURE_STEPS)
+    time, pad, output = steps_and_decisions(20e-12, edges)
+    stray = int((20e-12 - frontend.APERTURE_FIRST) / frontend.APERTURE_STEP) + 1
+    window = (time >= edges[stray] + 20e-12) & (time < edges[stray] + CLOCK_PERIOD + 20e-12)
+    output = np.where(window, VDD - output, output)
+    found = frontend.aperture(time, pad, output, edges, VREF, VDD)
+    assert found == pytest.approx(20e-12, abs=2 * frontend.APERTURE_STEP)
 
 
 def ramp(offset, edges):
