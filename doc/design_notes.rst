@@ -147,3 +147,19 @@ Neighbour pulses overlapped the victim's record
    The first-cut eye needs each neighbour's crosstalk on the victim's time axis about the
    victim's peak, but the neighbour's record began at its own launch, after that peak. The
    neighbours launch later, and each record begins 0.6 ns before its launch.
+
+Figures not read by the sign-off
+   The lane bench first printed its figures as ``lane.bit_errors = 0``. The sign-off reads a
+   bench's figures as bare ``name = value`` lines and qualifies them with the bench's name
+   itself, so it read none of them. The bench prints ``bit_errors = 0``.
+
+Open: ss lane stops at the word read
+   At ss the lane found 15 rising edges of the 2 GHz retime clock in the window where the
+   comparison needs 17, so no bits were compared. The retime clock is the spine divided by 4
+   in ``clock_path``; its behaviour at ss in the whole lane has not been traced yet.
+
+Open: code sweep too slow at ff
+   The code sweep deck (forwarded clock, clock path, deskew line and a quiet receiver, 64
+   codes held three clock periods each) takes about 39 minutes of CPU at tt and ran past 40
+   at ff. It needs a lighter receiver load or fewer steps before the lane can close at ff
+   within the time CI allows.

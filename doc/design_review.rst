@@ -23,7 +23,7 @@ First review
        so they are flagged and the ff lane gets no codes.
      - serious
      - 64 codes, range budgeted for 2.5 UI (see case 4 of the second review)
-     - the lane bench prints the clock delay at every code at its corner (``lane.deskew_range_ps``);
+     - the lane bench prints the clock delay at every code at its corner (``deskew_range_ps``);
        the deskew bench at every corner is pending (``haglane:spec:deskew_range_early``, ``_late``)
    * - 2
      - Alignment at one fixed code samples an unskewed pin on the crossing at ss and 19 ps early
@@ -36,7 +36,7 @@ First review
        duty-cycle error (7.7 ps per sigma at ss).
      - serious
      - train clock_vref on the median even-less-odd centre
-     - the lane prints the even and odd sampling-time difference (``lane.even_odd_skew_ps``);
+     - the lane prints the even and odd sampling-time difference (``even_odd_skew_ps``);
        training is pending (``clock_vref_training``), the 32-seed figure waits for the offset bench
    * - 4
      - Far-end crosstalk spikes on the neighbours' edges close 33 to 46 mV at ss when a
@@ -49,14 +49,14 @@ First review
        sit at the contour's edge at ss.
      - serious
      - a pad-to-decision timing bench at each corner
-     - the lane bench measures the pad-to-decision delay (``lane.pad_to_decision_ps``) and prints
-       the trained sampling position (``lane.sample_offset_ps``)
+     - the lane bench measures the pad-to-decision delay (``pad_to_decision_ps``) and prints
+       the trained sampling position (``sample_offset_even_ps`` and ``sample_offset_odd_ps``)
    * - 6
      - A binary-weighted code is not monotonic by construction at 31 to 32.
      - moderate
      - seven identical thermometer groups of 8 units spread over every node
-     - the lane bench sweeps all 64 codes at its corner (``lane.deskew_step_max_ps``,
-       ``lane.deskew_reversals``); the deskew bench is pending
+     - the lane bench sweeps all 64 codes at its corner (``deskew_step_max_ps``,
+       ``deskew_reversals``); the deskew bench is pending
    * - 7
      - CAL tied the pad to vref, so the termination loaded the ladder and left 11.5 mV across
        the inputs.
@@ -75,13 +75,13 @@ First review
      - Deserialiser outputs move with code and corner, so an unplaced capture edge can slip a word.
      - moderate
      - retime on a spine 2 GHz phase placed mid-window
-     - the transistor lane includes retime (``lane.bit_errors``)
+     - the transistor lane includes retime (``bit_errors``)
    * - 10
      - Trims trained on a model with seeded offsets were applied to transistors with none.
      - moderate
      - the lane measures the untrimmed offsets on the same netlist at that corner
      - the lane bench measures the nominal offsets pad-referred and prints the residual at the
-       chosen trims (``lane.residual_offset_mv``); the logic's trims are pending
+       chosen trims (``residual_offset_mv``); the logic's trims are pending
    * - 11
      - A code jump from 63 to 0 while the clock runs leaves a 14 ps runt that can drop a divider
        count.
@@ -98,7 +98,7 @@ First review
      - The ISI budget of 30 mV was short at ss, leaving a pad eye near 100 mV.
      - moderate
      - driver sized so 8 segments give about 45 ohm at ss, ISI budgeted at 40 mV
-     - the lane's pulse response and pad eye at every corner (``lane.pad_eye_mv``)
+     - the lane's pulse response and pad eye at every corner (``pad_eye_mv``)
    * - 14
      - The CPU budget left out the stretch lane and the faults.
      - moderate
@@ -150,7 +150,7 @@ in ``signoff/pending`` until the training logic and its bench exist.
      - serious
      - the clock path is budgeted for 2.5 UI: the deskew line is sized for about 2.6 ps a code
        and 164 ps of range at tt
-     - the lane bench's code sweep (``lane.deskew_step_max_ps``, ``lane.deskew_range_ps``); the
+     - the lane bench's code sweep (``deskew_step_max_ps``, ``deskew_range_ps``); the
        deskew bench at every corner is pending
    * - 5
      - From code 31 to 32 the locally decoded top bits can arrive late, drop the line to code 0

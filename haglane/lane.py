@@ -61,7 +61,7 @@ class Bench:
         body = body.replace(".include stimulus.spice", f".include {name}.stimulus.spice")
         text = f"* {name} at {self.corner}\n.include {self.header}\n.include {self.netlist}\n{body}"
         progress(f"running {name} at {self.corner}")
-        return spice.run(text, self.folder, name, minutes=40)
+        return spice.run(text, self.folder, name)
 
     def wave(self, name):
         return measure.read_wrdata(self.folder / name)
@@ -311,37 +311,37 @@ def main():
     codes["trim_odd"] = trim(front["offset_odd"], front["lsb_odd"])
     steps = np.diff(clock["rise"])
 
-    print(f"lane.pad_to_decision_ps = {front['delay'] * 1e12:.2f}")
-    print(f"lane.offset_even_mv = {front['offset_even'] * 1e3:.2f}")
-    print(f"lane.offset_odd_mv = {front['offset_odd'] * 1e3:.2f}")
-    print(f"lane.deskew_step_max_ps = {steps.max() * 1e12:.2f}")
-    print(f"lane.deskew_reversals = {int(np.count_nonzero(steps < 0))}")
-    print(f"lane.deskew_range_ps = {(clock['rise'][-1] - clock['rise'][0]) * 1e12:.1f}")
-    print(f"lane.first_cut_eye_mv = {first_eye.height * 1e3:.1f}")
-    print(f"lane.first_cut_eye_ui = {first_eye.width / UI:.3f}")
-    print(f"lane.deskew_code = {codes['deskew']}")
-    print(f"lane.vref_code = {codes['vref']}")
-    print(f"lane.trim_even = {codes['trim_even']}")
-    print(f"lane.trim_odd = {codes['trim_odd']}")
-    print(f"lane.sample_offset_even_ps = {misses[0] * 1e12:.2f}")
-    print(f"lane.sample_offset_odd_ps = {misses[1] * 1e12:.2f}")
-    print(f"lane.clock_vref_code = {codes['clock_vref']}")
+    print(f"pad_to_decision_ps = {front['delay'] * 1e12:.2f}")
+    print(f"offset_even_mv = {front['offset_even'] * 1e3:.2f}")
+    print(f"offset_odd_mv = {front['offset_odd'] * 1e3:.2f}")
+    print(f"deskew_step_max_ps = {steps.max() * 1e12:.2f}")
+    print(f"deskew_reversals = {int(np.count_nonzero(steps < 0))}")
+    print(f"deskew_range_ps = {(clock['rise'][-1] - clock['rise'][0]) * 1e12:.1f}")
+    print(f"first_cut_eye_mv = {first_eye.height * 1e3:.1f}")
+    print(f"first_cut_eye_ui = {first_eye.width / UI:.3f}")
+    print(f"deskew_code = {codes['deskew']}")
+    print(f"vref_code = {codes['vref']}")
+    print(f"trim_even = {codes['trim_even']}")
+    print(f"trim_odd = {codes['trim_odd']}")
+    print(f"sample_offset_even_ps = {misses[0] * 1e12:.2f}")
+    print(f"sample_offset_odd_ps = {misses[1] * 1e12:.2f}")
+    print(f"clock_vref_code = {codes['clock_vref']}")
     skew = (clock["fall"][codes["deskew"]] - clock["rise"][codes["deskew"]]) % CLOCK_PERIOD - UI
-    print(f"lane.even_odd_skew_ps = {skew * 1e12:.2f}")
+    print(f"even_odd_skew_ps = {skew * 1e12:.2f}")
     residual = [front[f"offset_{side}"] + codes[f"trim_{side}"] * front[f"lsb_{side}"] for side in ("even", "odd")]
-    print(f"lane.residual_offset_mv = {max(map(abs, residual)) * 1e3:.2f}")
+    print(f"residual_offset_mv = {max(map(abs, residual)) * 1e3:.2f}")
 
     # the whole transistor lane with those codes
     stop = run_lane(bench, codes)
     result = judge_lane(bench, codes, stop)
     total = sum(result["energy"].values())
     for part, value in result["energy"].items():
-        print(f"lane.fj_per_bit_{part} = {value * 1e15:.1f}")
-    print(f"lane.bit_errors = {result['errors']}")
-    print(f"lane.bits_compared = {result['compared']}")
-    print(f"lane.pad_eye_mv = {result['eye'].height * 1e3:.1f}")
-    print(f"lane.pad_eye_ui = {result['eye'].width:.3f}")
-    print(f"lane.pj_per_bit = {total * 1e12:.4f}")
+        print(f"fj_per_bit_{part} = {value * 1e15:.1f}")
+    print(f"bit_errors = {result['errors']}")
+    print(f"bits_compared = {result['compared']}")
+    print(f"pad_eye_mv = {result['eye'].height * 1e3:.1f}")
+    print(f"pad_eye_ui = {result['eye'].width:.3f}")
+    print(f"pj_per_bit = {total * 1e12:.4f}")
 
     # keep what the plots need
     record = {"corner": bench.corner, "codes": {key: float(value) for key, value in codes.items()},

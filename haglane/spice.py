@@ -54,8 +54,12 @@ def cells_text(names):
     return "".join((ROOT / "circuits" / f"{name}.sp").read_text() for name in names)
 
 
-def run(deck, folder, name, minutes=30):
-    """Run a deck in a folder; return the log. Any error, or a run that never ends its analysis, raises."""
+def run(deck, folder, name, minutes=None):
+    """Run a deck in a folder; return the log. Any error raises.
+
+    Runs are bounded by the sign-off's own bench time-out, not here, unless minutes is given
+    for design work.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
@@ -63,7 +67,7 @@ def run(deck, folder, name, minutes=30):
     env = dict(os.environ, SPICE_USERINIT_DIR=spiceinit(folder))
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env, capture_output=True,
-                              text=True, timeout=minutes * 60)
+                              text=True, timeout=None if minutes is None else minutes * 60)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
     log = done.stdout + done.stderr

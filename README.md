@@ -21,7 +21,35 @@ exported to ngspice, and the benches and measurements are Python around plain ng
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the transistor schematic in ngspice, from one whole sign-off run
+(`signoff run signoff/haglane.toml`) of this design; the figure names are those the lane bench
+prints. No figure comes from the statistical model, which is not built yet. A short run proves
+no low error rate: the bit count is the number of bits compared after settling.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Bit errors, PRBS7 at 16 Gb/s, neighbours switching (`bit_errors`) | 0 of 136 | not measured (1) | not measured (2) | 0, at least 127 compared |
+| Pad eye height (`pad_eye_mv`) | 155.7 mV | not measured (1) | not measured (2) | at least 90 mV at ss |
+| Pad eye width (`pad_eye_ui`) | 0.891 UI | not measured (1) | not measured (2) | at least 0.55 UI at ss |
+| Energy (`pj_per_bit`) | 0.117 pJ/bit | | | at most 0.8 (stretch 0.5) at tt |
+| First-cut eye from the pulse responses (`first_cut_eye_mv`, `_ui`) | 156 mV, 0.944 UI | 121 mV, 0.866 UI | not measured (2) | |
+| Pad-to-decision delay (`pad_to_decision_ps`) | -3.7 ps | 2.7 ps | | |
+| Nominal sampler offsets, even and odd, pad-referred | -0.77, -0.27 mV | -0.12, 0.38 mV | | |
+| Deskew code sweep with the clock running: range, largest step, reversals | 140.4 ps, 3.03 ps, 1 | 156.6 ps, 4.87 ps, 0 | not measured (2) | |
+| Chosen codes: deskew, vref, trims | 28, 22, 0 and 0 | 35, 21, 0 and 0 | | |
+| Even less odd sampling-time difference (`even_odd_skew_ps`) | 4.81 ps | -0.90 ps | | |
+
+(1) The ss lane run stops at the word read: the retime clock gave 15 of the 17 cycles that the
+comparison needs after settling. (2) In the recorded run the ff code sweep was stopped after
+40 minutes of CPU, a limit the bench no longer sets.
+
+Energy at tt by supply, in fJ/bit: serializer and pre-driver 9.8, driver rail 56.0, receiver
+16.1, deskew line 28.0, one sixteenth of the clock path 6.9.
+
+The whole sign-off run took 77 minutes of wall time on 8 cores, with the three corners and the
+doubled-wire stretch case side by side; the lane deck alone costs about 6.8 CPU seconds per
+simulated bit (1669 s for 246 UI at tt). That is well over the 30 minutes CI aims at, and the
+code sweep is the largest part.
 
 ## Using it
 
