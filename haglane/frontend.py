@@ -96,7 +96,7 @@ def aperture(time, pad, output, edges, vref, vdd):
     """Delay from the pad crossing vref to the clock edge at which the decision flips, from alternating steps.
 
     At each edge the pad has just changed level. A decision equal to the new level means the
-    change came early enough. The delay is the threshold on the lead that explains the most
+    change came early enough. The delay is the threshold on how far ahead the step came that explains the most
     decisions; near it the sampler may resolve either way, so up to FUZZY_STEPS decisions may
     disagree with it, and more than that fails.
     """
