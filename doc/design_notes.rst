@@ -163,3 +163,11 @@ Open: code sweep too slow at ff
    codes held three clock periods each) takes about 39 minutes of CPU at tt and ran past 40
    at ff. It needs a lighter receiver load or fewer steps before the lane can close at ff
    within the time CI allows.
+
+Open: sampler trim banks float
+   The sampler in the lane leaves its unused trim banks floating. A bank charges from its x
+   node during evaluation and gives the charge back during reset, which moved the trip point
+   at code 1 by about 10 mV on the sampler's own bench. Holding unused banks and bits at ground
+   fixes it in a reworked sampler, which also moves the trim to mirrored currents into the x
+   nodes with split tails. That sampler reaches only +-59 mV of trim at tt and steps 5.7 mV at
+   code -31 at ss, and no lane run has used it yet, so the lane keeps the earlier circuit.
