@@ -20,7 +20,6 @@ PULSE_START, PULSE_EDGE, PULSE_WIDTH = 20e-12, 10e-12, 62.5e-12
 PULSE_STOP, PULSE_STEP = 1e-9, 0.25e-12
 FFT_WINDOW = 2e-9
 
-PLOT = ROOT / "doc" / "channel_loss.png"
 
 LOADS = """\
 Rsource_a in_a 0 50
@@ -189,7 +188,7 @@ def failures(results):
     return found
 
 
-def plot(frequency, spice, model, path=PLOT):
+def plot(frequency, spice, model, path):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
@@ -227,6 +226,7 @@ def main():
     parser = argparse.ArgumentParser(description="Check the generated channel in ngspice against scikit-rf")
     parser.add_argument("--dir", default=str(ROOT / "build" / "channel"), help="run folder")
     parser.add_argument("--corner", default="tt", help="header corner; the line model itself has no corners")
+    parser.add_argument("--plot", help="where to write the loss and crosstalk plot (default: in the run folder)")
     args = parser.parse_args()
 
     try:
@@ -236,8 +236,9 @@ def main():
     for name, value in results.items():
         print(f"{name} = {value:.4g}")
 
-    print(f"channel: writing {PLOT.relative_to(ROOT)}", file=sys.stderr)
-    plot(frequency, spice, model)
+    path = Path(args.plot) if args.plot else Path(args.dir) / "channel_loss.png"
+    print(f"channel: writing {path}", file=sys.stderr)
+    plot(frequency, spice, model, path)
 
     found = failures(results)
     for message in found:
