@@ -1,0 +1,218 @@
+"""Pin interface for the logic testbench"""
+
+import numpy as np
+from numpy.lib.stride_tricks import sliding_window_view
+from scipy.special import ndtri
+
+from haglane.model import sampling
+from haglane.model.parameters import CODES, SAMPLERS
+from haglane.model.pulse import value_at
+
+DATA_PINS = 16
+PINS = DATA_PINS + 1
+REFERENCE = DATA_PINS
+JITTER_CLIP = 8
+DRAWS_PER_SAMPLE = 4 * PINS
+HALF_LSB = 2.0 ** -54
+TAIL = 1e-5
+
+
+def _pins(values, name, shape, low, high):
+    array = np.asarray(values)
+    if array.shape != shape:
+        raise ValueError(f"{name} must have shape {shape}, not {array.shape}")
+    if array.dtype == bool or not np.issubdtype(array.dtype, np.integer):
+        raise ValueError(f"{name} must hold integers")
+    if np.any(array < low) or np.any(array > high):
+        raise ValueError(f"{name} must lie from {low} to {high}")
+    return array.astype(np.int64)
+
+
+class _Source:
+    """A pulse record split into its phases of one UI, for superposing many bits at once.
+
+    Row r of the table holds the record at r + j steps for every bit j back, so the sum over
+    bits is one dot product per sample. A record whose step does not divide the UI is first
+    resampled to one that does.
+    """
+
+    def __init__(self, record, ui):
+        steps = int(np.ceil(ui / record.dt - 1e-9))
+        values = record.values
+        if abs(ui / steps - record.dt) > 1e-9 * record.dt:
+            count = int(np.ceil((record.stop - record.start) * steps / ui)) + 1
+            values = value_at(record, record.start + ui / steps * np.arange(count))
+
+        # Drop the tail below TAIL of the peak, because every UI of record costs a cursor per sample.
+        kept = np.flatnonzero(np.abs(values) >= TAIL * np.abs(values).max())
+        values = values[:kept[-1] + 1] if kept.size else values[:1]
+        self.start = record.start
+        self.ui = ui
+        self.steps = steps
+        self.dt = ui / steps
+        self.cursors = int(np.ceil(values.size / steps)) + 1
+        padded = np.zeros((self.cursors + 1) * steps + 1)
+        padded[:values.size] = values
+        rows = np.arange(steps + 1)[:, None] + steps * np.arange(self.cursors)[None, :]
+        table = padded[rows][:, ::-1]
+        self.table = np.stack((table[:-1], table[1:]), axis=1)
+
+    def newest_bit(self, moments):
+        """Latest bit whose record has begun at each moment (moments already less the skew)."""
+        return np.floor((moments - self.start) / self.ui).astype(np.int64)
+
+    def superpose(self, moments, bits, first_bit):
+        """Sum of bits[n - first_bit] record(moment - n ui) over the bits that reach each moment.
+
+        moments has shape (rows, samples) and bits (rows, count).
+        """
+        newest = self.newest_bit(moments)
+        position = (moments - newest * self.ui - self.start) / self.dt
+        index = np.minimum(position.astype(np.int64), self.steps - 1)
+        part = position - index
+        windows = sliding_window_view(bits, self.cursors, axis=1)
+        rows = np.arange(bits.shape[0])[:, None]
+        both = np.einsum("rsc,rskc->rsk", windows[rows, newest - (self.cursors - 1) - first_bit], self.table[index])
+        return both[..., 0] * (1 - part) + both[..., 1] * part
+
+
+class PinArray:
+    """The 16 data pins and the reference receiver, answering whole windows of sampler decisions."""
+
+    def __init__(self, params, skews_s, trips_v=None, clock_offset_v=0.0, seed=1, noise_v=1e-3, jitter_s=1e-12):
+        self.params = params
+        skews = np.asarray(skews_s, dtype=float)
+        if skews.shape != (DATA_PINS,) or not np.all(np.isfinite(skews)):
+            raise ValueError(f"skews_s must hold {DATA_PINS} finite arrival offsets")
+        self.skews = np.concatenate((skews, [0.0]))
+        if trips_v is None:
+            trips_v = np.tile([params.front_end.trip[sampler] for sampler in SAMPLERS], (PINS, 1))
+        self.trips = np.asarray(trips_v, dtype=float)
+        if self.trips.shape != (PINS, 2) or not np.all(np.isfinite(self.trips)):
+            raise ValueError(f"trips_v must be a finite ({PINS}, 2) array of [even, odd] trip points")
+        self.steps = np.array([params.front_end.trim_step[sampler] for sampler in SAMPLERS])
+        if not np.isfinite(clock_offset_v) or noise_v < 0 or jitter_s < 0:
+            raise ValueError("clock_offset_v must be finite and noise_v and jitter_s not negative")
+        self.clock_offset = float(clock_offset_v)
+        self.seed = int(seed)
+        self.noise = float(noise_v)
+        self.jitter = float(jitter_s)
+        self.ui = params.ui
+        self.victim = _Source(params.victim, self.ui)
+        self.neighbours = [_Source(record, self.ui) for record in params.neighbours]
+
+        # close the clock period on itself
+        clock = params.clock_pad
+        self.clock_start = clock.start
+        self.clock_dt = clock.dt
+        self.clock_values = np.concatenate((clock.values, clock.values[:1]))
+
+        # tabulate instants and clock shifts
+        self.tables = np.stack([params.sampling.even, params.sampling.odd])
+        every = np.arange(CODES)
+        self.shifts = np.stack([sampling.clock_shift(params, sampler, every, self.clock_offset)
+                                for sampler in SAMPLERS])
+
+    def _draws(self, first_sample, count):
+        """Standard normal draws for samples first_sample onwards, the same whatever the window.
+
+        A counter-based generator is keyed by the seed and set to the first sample's block,
+        so sample m always gets the same draws. Inverting uniforms keeps the count of raw draws
+        fixed per sample, which rejection sampling would not.
+        """
+        generator = np.random.Philox(key=self.seed)
+        generator.advance(first_sample * DRAWS_PER_SAMPLE // 4)
+        uniform = np.random.Generator(generator).random((count, 4, PINS))
+        return ndtri(uniform + HALF_LSB)
+
+    def _moments(self, deskew, clock_vref, first_sample, count, jitter):
+        """Sampling moments (pins, 2, count) on the launch grid."""
+        base = self.tables[:, deskew].T + self.shifts[:, clock_vref][None, :]
+        step = 2 * self.ui * (first_sample + np.arange(count))
+        clipped = np.clip(jitter, -JITTER_CLIP, JITTER_CLIP) * self.jitter
+        return base[:, :, None] + step[None, None, :] + clipped
+
+    def bits_needed(self, first_sample, count):
+        """(first_bit, last_bit), the TX bit span that decide() reads for a window at any codes."""
+        first_sample, count = self._window(first_sample, count)
+        jitter = JITTER_CLIP * self.jitter
+        earliest = (self.tables.min() + self.shifts.min() + 2 * self.ui * first_sample - jitter
+                    - self.skews.max())
+        latest = (self.tables.max() + self.shifts.max() + 2 * self.ui * (first_sample + count - 1) + jitter
+                  - self.skews.min())
+        first = int(self.victim.newest_bit(np.array(earliest))) - (self.victim.cursors - 1)
+        last = int(self.victim.newest_bit(np.array(latest)))
+        return first, last
+
+    @staticmethod
+    def _window(first_sample, count):
+        if isinstance(first_sample, bool) or not isinstance(first_sample, (int, np.integer)) or first_sample < 0:
+            raise ValueError(f"first_sample must be a non-negative integer, not {first_sample!r}")
+        if isinstance(count, bool) or not isinstance(count, (int, np.integer)) or count < 1:
+            raise ValueError(f"count must be a positive integer, not {count!r}")
+        return int(first_sample), int(count)
+
+    def decide(self, codes, tx_bits, first_sample, count, *, tx_bits_first=None):
+        """Interleaved decisions e_m o_m of every pin for samples first_sample .. first_sample + count - 1.
+
+        codes holds deskew, vref, trim_even and trim_odd (17 each, trims signed from -31 to 31),
+        cal and clock_vref. tx_bits holds the 16 data pins' TX bits from tx_bits_first on, by
+        default the first bit that bits_needed() gives. Returns an int8 array (17, 2 count).
+        """
+        first_sample, count = self._window(first_sample, count)
+        deskew = _pins(codes["deskew"], "deskew", (PINS,), 0, CODES - 1)
+        vref = _pins(codes["vref"], "vref", (PINS,), 0, CODES - 1)
+        trims = np.stack([_pins(codes[f"trim_{sampler}"], f"trim_{sampler}", (PINS,), -sampling.TRIM_LIMIT,
+                                sampling.TRIM_LIMIT) for sampler in SAMPLERS], axis=1)
+        clock_vref = int(_pins(codes["clock_vref"], "clock_vref", (), 0, CODES - 1))
+        cal = codes["cal"]
+        if not isinstance(cal, (bool, np.bool_)):
+            raise ValueError(f"cal must be a bool, not {cal!r}")
+        if tx_bits_first is None:
+            tx_bits_first = self.bits_needed(first_sample, count)[0]
+        bits = np.asarray(tx_bits)
+        if bits.ndim != 2 or bits.shape[0] != DATA_PINS or not np.all((bits == 0) | (bits == 1)):
+            raise ValueError(f"tx_bits must be a ({DATA_PINS}, N) array of 0 and 1")
+        first_bit, last_bit = self.bits_needed(first_sample, count)
+        if tx_bits_first > first_bit or tx_bits_first + bits.shape[1] - 1 < last_bit:
+            raise ValueError(f"tx_bits cover bits {tx_bits_first} to {tx_bits_first + bits.shape[1] - 1}, "
+                             f"but the window reads {first_bit} to {last_bit}")
+        bits = bits.astype(np.float64)
+
+        # draw jitter and noise
+        draws = self._draws(first_sample, count)
+        jitter = draws[:, 0:2, :].transpose(2, 1, 0)
+        noise = self.noise * draws[:, 2:4, :].transpose(2, 1, 0)
+
+        # compare with each threshold
+        offsets = self.trips + trims * self.steps[None, :]
+        if cal:
+            levels = np.zeros((PINS, 2, count))
+        else:
+            moments = self._moments(deskew, clock_vref, first_sample, count, jitter).reshape(PINS, 2 * count)
+            levels = self._pads(moments, bits, tx_bits_first).reshape(PINS, 2, count)
+            levels -= self.params.vref_levels[vref][:, None, None]
+        decisions = (levels - offsets[:, :, None] + noise > 0).astype(np.int8)
+
+        # interleave even and odd
+        return decisions.transpose(0, 2, 1).reshape(PINS, 2 * count)
+
+    def _pads(self, moments, bits, first_bit):
+        """Pad levels (pins, samples) at the sampling moments."""
+        levels = np.empty(moments.shape)
+        data = moments[:DATA_PINS]
+        skews = self.skews[:DATA_PINS, None]
+        levels[:DATA_PINS] = self.params.low + self.victim.superpose(data - skews, bits, first_bit)
+
+        # add crosstalk of pins k - 1 and k + 1
+        left, right = self.neighbours
+        levels[1:DATA_PINS] += left.superpose(data[1:] - skews[:-1], bits[:-1], first_bit)
+        levels[:DATA_PINS - 1] += right.superpose(data[:-1] - skews[1:], bits[1:], first_bit)
+
+        # put the forwarded clock on the reference
+        period = self.clock_values.size - 1
+        position = ((moments[REFERENCE] - self.clock_start) / self.clock_dt) % period
+        index = np.minimum(position.astype(np.int64), period - 1)
+        part = position - index
+        levels[REFERENCE] = self.clock_values[index] * (1 - part) + self.clock_values[index + 1] * part
+        return levels
