@@ -18,6 +18,20 @@ channel/channel.sp: channel/generate.py
 lane:
 	$(PYTHON) -m haglane.lane --corner $(CORNER) --dir $(RUNS)/lane-$(CORNER)
 
+# one leaf block's testbench at one corner, figures only (make block BLOCK=dlatch CORNER=ss)
+# The bench names its cells on a "* cells:" line, and BLOCKS moves the run folder from build/blocks.
+.PHONY: block
+block: BLOCKS ?= build/blocks
+block:
+	@test -n "$(BLOCK)" || { echo "set BLOCK, for example make block BLOCK=dlatch"; exit 1; }
+	@test -f benches/$(BLOCK).sp || { echo "no testbench benches/$(BLOCK).sp"; exit 1; }
+	@grep -q '^\* cells:' benches/$(BLOCK).sp || { echo "benches/$(BLOCK).sp names no cells"; exit 1; }
+	@mkdir -p $(BLOCKS)
+	@echo "running benches/$(BLOCK).sp at $(CORNER) in $(BLOCKS)/$(BLOCK)-$(CORNER)"
+	@$(PYTHON) -m haglane.spice benches/$(BLOCK).sp --corner $(CORNER) --dir $(BLOCKS)/$(BLOCK)-$(CORNER) \
+		--cells $$(sed -n 's/^\* cells://p' benches/$(BLOCK).sp) > $(BLOCKS)/$(BLOCK)-$(CORNER).values
+	@grep -E '^[A-Za-z_][A-Za-z0-9_]*\.[A-Za-z0-9_.]+ = ' $(BLOCKS)/$(BLOCK)-$(CORNER).values
+
 # unit tests of the measurements, the channel and the lane's own checks
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -1,4 +1,5 @@
 * clock_path testbench
+* cells: bias clock_receiver clock_buffer divider2 deskew_line pad termination
 .param vt_sigma=0
 .param code=0
 .option rshunt=1e9

@@ -1,4 +1,5 @@
 * deser4 testbench
+* cells: dlatch divider2
 .param vt_sigma=0
 .param tck=300p tdata=15p
 .include circuits/deser4.inc
@@ -61,9 +62,6 @@ run
 meas tran supply find v(vb) at=1p
 let half = supply/2
 meas tran first when v(clk)=$&half rise=1
-meas tran dedge when v(d)=$&half cross=1
-let dlag = dedge - first
-echo deser4.d_lag = $&dlag
 
 * word p holds the bits launched on clk rises 4p-3 to 4p; check words 1 to 7 at the ck2 rise mid-word
 compose bits values 1 0 1 1  0 0 1 0  1 1 1 0  1 0 0 0  0 1 1 0  1 1 0 1  0 0 1 1  1 0 0 1
@@ -88,16 +86,16 @@ echo deser4.errors = $&errors
 * q change after clk rise 4p, seen on q2 between words 1 and 2
 let start = first + 8*125p
 meas tran change when v(q2)=$&half cross=1 td=$&start
-let qlag = change - start
-echo deser4.q_lag = $&qlag
+let qlag = (change - start)*1e12
+echo deser4.q_lag_ps = $&qlag
 
 * energy per bit at 8 Gb/s over eight words
 let t0 = first + 500p
 let t1 = t0 + 4000p
 meas tran ides avg i(vdes) from=$&t0 to=$&t1
 meas tran iclk avg i(vclock) from=$&t0 to=$&t1
-let ebit = -ides*supply/8e9
-let eclk = -iclk*supply/8e9
-echo deser4.energy_per_bit = $&ebit
-echo deser4.clock_energy_per_bit = $&eclk
+let ebit = -ides*supply/8e9*1e15
+let eclk = -iclk*supply/8e9*1e15
+echo deser4.energy_per_bit_fj = $&ebit
+echo deser4.clock_energy_per_bit_fj = $&eclk
 .endc

@@ -1,4 +1,5 @@
 * deskew_line testbench
+* cells: deskew_line
 .param vt_sigma=0
 .param code=0
 

@@ -1,4 +1,5 @@
 * driver testbench
+* cells: driver pad termination
 .param vt_sigma=0
 
 * Raise the DC iteration limit because the operating point of four drivers can need more
@@ -87,6 +88,43 @@ let high = far_high / 1m
 echo "driver.rise_ps = $&rise"
 echo "driver.fall_ps = $&fall"
 echo "driver.high_mv = $&high"
+
+* Measure duty-cycle error over four 1010 periods, at the input, at the pad and past the line
+meas tran far_low avg v(far8) from=1557p to=1617p
+let pad_mid = (pad_high + pad_low)/2
+let far_mid = (far_high + far_low)/2
+let d_mid = v(vs)[0]/2
+meas tran pad_first when v(pad6)=$&pad_mid rise=1 from=480p
+meas tran far_first when v(far8)=$&far_mid rise=1 from=480p
+meas tran d_first when v(d)=$&d_mid rise=1 from=480p
+let pad_from = pad_first - 1p
+let far_from = far_first - 1p
+let d_from = d_first - 1p
+let pad_high_time = 0
+let far_high_time = 0
+let d_high_time = 0
+let n = 1
+while n <= 4
+  meas tran pad_up when v(pad6)=$&pad_mid rise=$&n td=$&pad_from
+  meas tran pad_down when v(pad6)=$&pad_mid fall=$&n td=$&pad_from
+  meas tran far_up when v(far8)=$&far_mid rise=$&n td=$&far_from
+  meas tran far_down when v(far8)=$&far_mid fall=$&n td=$&far_from
+  meas tran d_up when v(d)=$&d_mid rise=$&n td=$&d_from
+  meas tran d_down when v(d)=$&d_mid fall=$&n td=$&d_from
+  let pad_high_time = pad_high_time + pad_down - pad_up
+  let far_high_time = far_high_time + far_down - far_up
+  let d_high_time = d_high_time + d_down - d_up
+  let n = n + 1
+end
+meas tran pad_last when v(pad6)=$&pad_mid rise=5 td=$&pad_from
+meas tran far_last when v(far8)=$&far_mid rise=5 td=$&far_from
+meas tran d_last when v(d)=$&d_mid rise=5 td=$&d_from
+let pad_dce = (pad_high_time - (pad_last - pad_first)/2)/4/1p
+let far_dce = (far_high_time - (far_last - far_first)/2)/4/1p
+let d_dce = (d_high_time - (d_last - d_first)/2)/4/1p
+echo "driver.dce_ps = $&pad_dce"
+echo "driver.dce_far_ps = $&far_dce"
+echo "driver.dce_input_ps = $&d_dce"
 
 * Average the supply currents over whole 1010 and PRBS5 periods
 meas tran iq_1010 avg i(vq8) from=275p to=1025p

@@ -1,4 +1,5 @@
 * retime testbench
+* cells: retime
 .param vt_sigma=0
 .param tck=300p tdata=250p
 
@@ -62,7 +63,6 @@ let half = supply/2
 meas tran first when v(clk)=$&half rise=1
 meas tran dedge when v(d0)=$&half cross=1
 let lag = dedge - first
-echo retime.d_lag = $&lag
 let errors = 0
 let n = 2
 while n <= 8
@@ -85,12 +85,12 @@ echo retime.errors = $&errors
 * clock-to-q of bit 0, which toggles every cycle
 meas tran edge when v(clk)=$&half rise=4
 meas tran change when v(q0)=$&half cross=1 td=$&edge
-let delay = change - edge
-echo retime.clk_to_q = $&delay
+let delay = (change - edge)*1e12
+echo retime.clk_to_q_ps = $&delay
 
 * energy per cycle at 2 GHz
 let stop = edge + 2n
 meas tran iret avg i(vret) from=$&edge to=$&stop
-let ecycle = -iret*supply/2e9
-echo retime.energy_per_cycle = $&ecycle
+let ecycle = -iret*supply/2e9*1e15
+echo retime.energy_per_cycle_fj = $&ecycle
 .endc

@@ -1,4 +1,5 @@
 * serializer8 testbench
+* cells: dlatch mux2 divider2
 .param vt_sigma=0
 .param tck=300p tw=500p
 .include circuits/serializer8.inc
@@ -69,8 +70,8 @@ meas tran supply find v(vb) at=1p
 let half = supply/2
 meas tran first when v(ck8)=$&half rise=1
 meas tran ck2rise when v(ck2)=$&half rise=1
-let lag = ck2rise - first
-echo serializer8.ck2_lag = $&lag
+let lag = (ck2rise - first)*1e12
+echo serializer8.ck2_lag_ps = $&lag
 
 * compare 32 bits at mid-UI, 45 ps after the ck8 edge that selects them
 * bit d0 of the first word leaves on the ck8 fall 5.5 periods after the first rise
@@ -88,7 +89,9 @@ end
 echo serializer8.errors = $&errors
 
 * duty-cycle error over 8 periods, high time less half the period
+* ngspice reads $node_ps as one variable name, so the unit comes from a second variable.
 let start = first + 1000p
+set unit = _ps
 foreach node ck8 yc
   meas tran edge when v($node)=$&half rise=1 td=$&start
   let from = edge - 1p
@@ -101,8 +104,8 @@ foreach node ck8 yc
     let n = n + 1
   end
   meas tran last when v($node)=$&half rise=9 td=$&from
-  let dce = (high - (last - edge)/2)/8
-  echo serializer8.dce_$node = $&dce
+  let dce = (high - (last - edge)/2)/8*1e12
+  echo serializer8.dce_$node$unit = $&dce
 end
 
 * energy per bit over 32 bits at 16 Gb/s, ck8 drivers shared by both serializers
@@ -111,10 +114,10 @@ let t1 = t0 + 2000p
 meas tran iser avg i(vser) from=$&t0 to=$&t1
 meas tran ifwd avg i(vfwd) from=$&t0 to=$&t1
 meas tran ick8 avg i(vclock) from=$&t0 to=$&t1
-let ebit = -iser*supply/16e9
-let efwd = -ifwd*supply/16e9
-let eck8 = -ick8*supply/16e9/2
-echo serializer8.energy_per_bit = $&ebit
-echo serializer8.forwarded_energy_per_bit = $&efwd
-echo serializer8.ck8_energy_per_bit = $&eck8
+let ebit = -iser*supply/16e9*1e15
+let efwd = -ifwd*supply/16e9*1e15
+let eck8 = -ick8*supply/16e9/2*1e15
+echo serializer8.energy_per_bit_fj = $&ebit
+echo serializer8.forwarded_energy_per_bit_fj = $&efwd
+echo serializer8.ck8_energy_per_bit_fj = $&eck8
 .endc
