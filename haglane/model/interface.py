@@ -61,19 +61,31 @@ class _Source:
         """Latest bit whose record has begun at each moment (moments already less the skew)."""
         return np.floor((moments - self.start) / self.ui).astype(np.int64)
 
-    def superpose(self, moments, bits, first_bit):
-        """Sum of bits[n - first_bit] record(moment - n ui) over the bits that reach each moment.
+    def sweep(self, first, jitter, bits, first_bit):
+        """The superposed bits at samples every 2 UI from first (rows, 2), with jitter (rows, 2, count) to first order.
 
-        moments has shape (rows, samples) and bits (rows, count).
+        Every sample of a sampler sits at the same phase of its bit but for the jitter, so the
+        cursors are looked up once and the jitter enters through the record's slope. A picosecond
+        of jitter against edges of over ten picoseconds leaves the second-order term far below
+        the noise.
         """
-        newest = self.newest_bit(moments)
-        position = (moments - newest * self.ui - self.start) / self.dt
+        count = jitter.shape[-1]
+        newest = self.newest_bit(first)
+        position = (first - newest * self.ui - self.start) / self.dt
         index = np.minimum(position.astype(np.int64), self.steps - 1)
-        part = position - index
+        part = (position - index)[..., None]
+        table = self.table[index]
+        level = table[..., 0, :] * (1 - part) + table[..., 1, :] * part
+        slope = (table[..., 1, :] - table[..., 0, :]) / self.dt
+
+        # correlate every pin's bits with its cursors, then pick each sample's bit
         windows = sliding_window_view(bits, self.cursors, axis=1)
-        rows = np.arange(bits.shape[0])[:, None]
-        both = np.einsum("rsc,rskc->rsk", windows[rows, newest - (self.cursors - 1) - first_bit], self.table[index])
-        return both[..., 0] * (1 - part) + both[..., 1] * part
+        full_level = np.einsum("rnc,rsc->rsn", windows, level)
+        full_slope = np.einsum("rnc,rsc->rsn", windows, slope)
+        picks = (newest - (self.cursors - 1) - first_bit)[..., None] + 2 * np.arange(count)
+        rows = np.arange(bits.shape[0])[:, None, None]
+        samplers = np.arange(2)[None, :, None]
+        return full_level[rows, samplers, picks] + jitter * full_slope[rows, samplers, picks]
 
 
 class PinArray:
@@ -125,13 +137,6 @@ class PinArray:
         uniform = np.random.Generator(generator).random((count, 4, PINS))
         return ndtri(uniform + HALF_LSB)
 
-    def _moments(self, deskew, clock_vref, first_sample, count, jitter):
-        """Sampling moments (pins, 2, count) on the launch grid."""
-        base = self.tables[:, deskew].T + self.shifts[:, clock_vref][None, :]
-        step = 2 * self.ui * (first_sample + np.arange(count))
-        clipped = np.clip(jitter, -JITTER_CLIP, JITTER_CLIP) * self.jitter
-        return base[:, :, None] + step[None, None, :] + clipped
-
     def bits_needed(self, first_sample, count):
         """(first_bit, last_bit), the TX bit span that decide() reads for a window at any codes."""
         first_sample, count = self._window(first_sample, count)
@@ -181,7 +186,7 @@ class PinArray:
 
         # draw jitter and noise
         draws = self._draws(first_sample, count)
-        jitter = draws[:, 0:2, :].transpose(2, 1, 0)
+        jitter = np.clip(draws[:, 0:2, :].transpose(2, 1, 0), -JITTER_CLIP, JITTER_CLIP) * self.jitter
         noise = self.noise * draws[:, 2:4, :].transpose(2, 1, 0)
 
         # compare with each threshold
@@ -189,29 +194,31 @@ class PinArray:
         if cal:
             levels = np.zeros((PINS, 2, count))
         else:
-            moments = self._moments(deskew, clock_vref, first_sample, count, jitter).reshape(PINS, 2 * count)
-            levels = self._pads(moments, bits, tx_bits_first).reshape(PINS, 2, count)
+            first = self.tables[:, deskew].T + self.shifts[:, clock_vref][None, :] + 2 * self.ui * first_sample
+            levels = self._pads(first, jitter, bits, tx_bits_first)
             levels -= self.params.vref_levels[vref][:, None, None]
         decisions = (levels - offsets[:, :, None] + noise > 0).astype(np.int8)
 
         # interleave even and odd
         return decisions.transpose(0, 2, 1).reshape(PINS, 2 * count)
 
-    def _pads(self, moments, bits, first_bit):
-        """Pad levels (pins, samples) at the sampling moments."""
-        levels = np.empty(moments.shape)
-        data = moments[:DATA_PINS]
+    def _pads(self, first, jitter, bits, first_bit):
+        """Pad levels (pins, 2, samples) for samples every 2 UI from first (pins, 2), with jitter."""
+        count = jitter.shape[-1]
+        levels = np.empty((PINS, 2, count))
+        data = first[:DATA_PINS]
         skews = self.skews[:DATA_PINS, None]
-        levels[:DATA_PINS] = self.params.low + self.victim.superpose(data - skews, bits, first_bit)
+        levels[:DATA_PINS] = self.params.low + self.victim.sweep(data - skews, jitter[:DATA_PINS], bits, first_bit)
 
         # add crosstalk of pins k - 1 and k + 1
         left, right = self.neighbours
-        levels[1:DATA_PINS] += left.superpose(data[1:] - skews[:-1], bits[:-1], first_bit)
-        levels[:DATA_PINS - 1] += right.superpose(data[:-1] - skews[1:], bits[1:], first_bit)
+        levels[1:DATA_PINS] += left.sweep(data[1:] - skews[:-1], jitter[1:DATA_PINS], bits[:-1], first_bit)
+        levels[:DATA_PINS - 1] += right.sweep(data[:-1] - skews[1:], jitter[:DATA_PINS - 1], bits[1:], first_bit)
 
         # put the forwarded clock on the reference
+        moments = first[REFERENCE][:, None] + 2 * self.ui * np.arange(count) + jitter[REFERENCE]
         period = self.clock_values.size - 1
-        position = ((moments[REFERENCE] - self.clock_start) / self.clock_dt) % period
+        position = ((moments - self.clock_start) / self.clock_dt) % period
         index = np.minimum(position.astype(np.int64), period - 1)
         part = position - index
         levels[REFERENCE] = self.clock_values[index] * (1 - part) + self.clock_values[index + 1] * part

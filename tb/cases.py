@@ -1,0 +1,195 @@
+"""Cases of the logic bench and the checks of their results"""
+
+import json
+import os
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+
+from haglane.model import parameters, sampling
+from haglane.model.interface import PinArray
+from haglane.prbs import prbs7
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES_DIR = Path(os.environ.get("HAGLANE_PARAMETERS", ROOT / "tests" / "cases"))
+PINS = 16
+LANES = PINS + 1
+UI = 62.5e-12
+LEGAL_SKEW = 20e-12
+LATE_SKEW = 60e-12
+SKEW_SEED = 7
+TRIP_SPREAD = 20e-3
+CYCLE_BUDGET = 200_000
+CHECK_SAMPLES = 512
+EVEN_ODD_LIMIT = 2e-12
+
+
+class Case(NamedTuple):
+    name: str
+    corner: str
+    skews: np.ndarray
+    trips: np.ndarray
+    clock_offset: float = 0.0
+    cal_fail: tuple = ()
+    flagged: tuple = ()
+    data_check: bool = False
+    even_odd_check: bool = False
+
+
+def model_parameters(corner):
+    """The committed block parameters of a corner."""
+    return parameters.load(CASES_DIR / f"model_{corner}.json")
+
+
+def legal_skews(seed=SKEW_SEED):
+    """16 arrival offsets within the legal +-20 ps, from a fixed seed."""
+    return np.random.default_rng(seed).uniform(-LEGAL_SKEW, LEGAL_SKEW, PINS)
+
+
+def spread_trips(params, seed=SKEW_SEED):
+    """Untrimmed trip points of every sampler, spread about the nominal well inside the trim range."""
+    nominal = np.array([params.front_end.trip["even"], params.front_end.trip["odd"]])
+    return nominal + np.random.default_rng(seed + 1).uniform(-TRIP_SPREAD, TRIP_SPREAD, (LANES, 2))
+
+
+def beyond_range(params, trips, pin):
+    """Trips with the even sampler of one pin half as far again beyond its trim range."""
+    trips = trips.copy()
+    step = abs(params.front_end.trim_step["even"])
+    trips[pin, 0] = params.front_end.trip["even"] + 1.5 * sampling.TRIM_LIMIT * step
+    return trips
+
+
+def build(names=None):
+    """The cases of the logic bench, in order; names narrows them."""
+    found = []
+    for corner in ("tt", "ss", "ff"):
+        params = model_parameters(corner)
+        trips = spread_trips(params)
+        skews = legal_skews()
+        found.append(Case(f"legal_skew_{corner}", corner, skews, trips, data_check=True))
+        late = skews.copy()
+        late[5] = LATE_SKEW
+        found.append(Case(f"late_pin_{corner}", corner, late, trips, flagged=(5,)))
+    params = model_parameters("ss")
+    trips = spread_trips(params)
+    found.append(Case("trim_beyond_range_ss", "ss", legal_skews(), beyond_range(params, trips, 3), cal_fail=(3,)))
+    one_late = np.full(PINS, LEGAL_SKEW)
+    one_late[10] = LATE_SKEW
+    found.append(Case("early_majority_late_pin_ss", "ss", one_late, trips, flagged=(10,)))
+    one_early = np.full(PINS, -LEGAL_SKEW)
+    one_early[10] = LEGAL_SKEW
+    found.append(Case("late_minority_ss", "ss", one_early, trips))
+    found.append(Case("unskewed_ss", "ss", np.zeros(PINS), trips))
+    found.append(Case("clock_receiver_offset_ss", "ss", np.zeros(PINS), trips, clock_offset=15e-3,
+                      even_odd_check=True))
+    found.append(Case("unskewed_tt", "tt", np.zeros(PINS), spread_trips(model_parameters("tt"))))
+    if names:
+        found = [case for case in found if case.name in names]
+    return found
+
+
+def pin_model(case, noise=True):
+    params = model_parameters(case.corner)
+    extra = {} if noise else {"noise_v": 0.0, "jitter_s": 0.0}
+    return PinArray(params, case.skews, trips_v=case.trips, clock_offset_v=case.clock_offset, seed=11, **extra)
+
+
+def latency(model, settings, pin, first_sample=4000):
+    """The bit latency at which a pin's noiseless decisions at the given codes equal its PRBS, or None."""
+    first_bit, last_bit = model.bits_needed(first_sample, CHECK_SAMPLES)
+    indices = np.arange(first_bit, last_bit + 1)
+    sequence = prbs7(127 + 11 * PINS)
+    bits = np.array([sequence[(indices + 11 * k) % 127] for k in range(PINS)], dtype=np.int8)
+    decisions = model.decide(settings, bits, first_sample, CHECK_SAMPLES, tx_bits_first=first_bit)[pin]
+    sent = bits[pin] if pin < PINS else None
+    if sent is None:
+        raise ValueError("the reference pin sends no PRBS")
+    for shift in range(indices.size - decisions.size + 1):
+        if np.array_equal(decisions, sent[shift:shift + decisions.size]):
+            return (first_bit + shift - 2 * first_sample) % 127
+    return None
+
+
+def trained_settings(found, clock_vref):
+    pins = found["pins"]
+    return {"deskew": np.array([pin["deskew"] for pin in pins]), "vref": np.array([pin["vref"] for pin in pins]),
+            "trim_even": np.array([pin["trim_even"] for pin in pins]),
+            "trim_odd": np.array([pin["trim_odd"] for pin in pins]), "cal": False, "clock_vref": clock_vref}
+
+
+def even_odd_skew(params, case, settings, pin):
+    """Odd less even sampling instant, less one UI, at a pin's trained codes."""
+    deskew = int(settings["deskew"][pin])
+    even = sampling.instant(params, "even", deskew, settings["clock_vref"], case.clock_offset)
+    odd = sampling.instant(params, "odd", deskew, settings["clock_vref"], case.clock_offset)
+    return float(odd - even - UI)
+
+
+def judge(case, found):
+    """Failures of one case as a list of messages; empty when it passed."""
+    failures = []
+    pins = found["pins"]
+    if not found["done"] or found["sequence_error"]:
+        failures.append(f"sequence ended with done={found['done']} error={found['sequence_error']}")
+    if found["cycles"] > CYCLE_BUDGET:
+        failures.append(f"training took {found['cycles']} TX cycles, over {CYCLE_BUDGET}")
+
+    # calibration
+    for index, pin in enumerate(pins):
+        expected = index in case.cal_fail
+        if pin["cal_fail"] != expected or pin["cal_done"] == expected:
+            failures.append(f"pin {index}: cal_done={pin['cal_done']} cal_fail={pin['cal_fail']}, "
+                            f"expected cal_fail={expected}")
+
+    # training and flags of the data pins
+    for index, pin in enumerate(pins[:PINS]):
+        expected_flag = index in case.flagged or index in case.cal_fail
+        if pin["flagged"] != expected_flag or pin["trained"] == expected_flag:
+            failures.append(f"pin {index}: trained={pin['trained']} flagged={pin['flagged']}, "
+                            f"expected flagged={expected_flag}")
+
+    # no errors in the check window at the trained codes
+    for index, pin in enumerate(pins[:PINS]):
+        if pin["trained"] and (pin["errors_even"] or pin["errors_odd"]):
+            failures.append(f"pin {index}: {pin['errors_even']} even and {pin['errors_odd']} odd errors "
+                            f"in the check window")
+
+    # trained codes inside the model's passing region, all on one UI
+    model = pin_model(case, noise=False)
+    settings = trained_settings(found, found["clock_vref"])
+    latencies = {}
+    for index, pin in enumerate(pins[:PINS]):
+        if pin["trained"]:
+            latencies[index] = latency(model, settings, index)
+            if latencies[index] is None:
+                failures.append(f"pin {index}: trained codes deskew {pin['deskew']} vref {pin['vref']} "
+                                f"are outside the model's passing region")
+    found_latencies = [value for value in latencies.values() if value is not None]
+    if found_latencies:
+        common = max(set(found_latencies), key=found_latencies.count)
+        for index, value in latencies.items():
+            if value is not None and value != common:
+                failures.append(f"pin {index}: locked {value - common:+d} UI from the other pins")
+
+    if case.even_odd_check:
+        params = model_parameters(case.corner)
+        trained = [index for index, pin in enumerate(pins[:PINS]) if pin["trained"]]
+        before = dict(settings, clock_vref=params.sampling.clock_vref_code)
+        after = np.median([even_odd_skew(params, case, settings, pin) for pin in trained])
+        start = np.median([even_odd_skew(params, case, before, pin) for pin in trained])
+        if abs(after) > EVEN_ODD_LIMIT or abs(after) >= abs(start):
+            failures.append(f"even-odd skew {after * 1e12:.2f} ps after clock_vref training "
+                            f"(was {start * 1e12:.2f} ps at code {params.sampling.clock_vref_code})")
+    return failures
+
+
+def record(case, found, failures, path):
+    """Append one case's results to a JSON lines file."""
+    entry = {"case": case.name, "corner": case.corner, "failures": failures, "cycles": found.get("cycles"),
+             "clock_vref": found.get("clock_vref"), "zero_skew": found.get("zero_skew"),
+             "codes_per_ui": found.get("codes_per_ui"),
+             "pins": [{key: value for key, value in pin.items()} for pin in found.get("pins", [])]}
+    with open(path, "a") as handle:
+        handle.write(json.dumps(entry) + "\n")

@@ -1,0 +1,45 @@
+"""One training on the pin model, for the model and lane benches"""
+
+import json
+import os
+
+import cocotb
+import numpy as np
+from cocotb.triggers import ReadOnly, RisingEdge
+
+from haglane.model import parameters
+from haglane.model.interface import PinArray
+from tb.training import train
+
+SCAN_STEP = 5
+
+
+async def trace(dut, pin, points):
+    """Record one pin's even and odd error counts at every point of the eye scan."""
+    while True:
+        await RisingEdge(dut.dut.result_valid)
+        await ReadOnly()
+        if int(dut.dut.step.value) != SCAN_STEP:
+            continue
+        even = int(dut.dut.window_even.value) >> (16 * pin) & 0xFFFF
+        odd = int(dut.dut.window_odd.value) >> (16 * pin) & 0xFFFF
+        points.append((int(dut.dut.point_deskew.value), int(dut.dut.point_vref.value), even, odd))
+
+
+@cocotb.test()
+async def training(dut):
+    with open(os.environ["HAGLANE_TRAINING"]) as handle:
+        setup = json.load(handle)
+    params = parameters.load(setup["parameters"])
+    pins = PinArray(params, np.array(setup["skews_s"]), trips_v=np.array(setup["trips_v"]),
+                    clock_offset_v=setup.get("clock_offset_v", 0.0), seed=setup.get("seed", 1))
+    points = []
+    if setup.get("trace_pin") is not None:
+        cocotb.start_soon(trace(dut, setup["trace_pin"], points))
+    found = await train(dut, pins)
+    found["server"].cancel()
+    keep = {key: value for key, value in found.items() if key not in ("channel", "server")}
+    keep["model_seconds"] = found["channel"].seconds
+    keep["trace"] = points
+    with open(setup["output"], "w") as handle:
+        json.dump(keep, handle, indent=1)
