@@ -4,9 +4,10 @@ PYTHON ?= python3
 CORNER ?= tt
 RUNS ?= build/runs
 
-.PHONY: all channel lane test unit signoff clean
+.PHONY: all channel lane model logic test unit signoff clean
 
-all: channel test
+# plain make is the whole sign-off, as CI runs it
+all: test
 
 # regenerate the interposer model from its RLGC values
 channel: channel/channel.sp
@@ -14,9 +15,17 @@ channel: channel/channel.sp
 channel/channel.sp: channel/generate.py
 	$(PYTHON) channel/generate.py
 
-# the whole transistor lane at one corner, outside the sign-off
+# block measurements, training on the model and the contour at one corner, outside the sign-off
+model:
+	$(PYTHON) -m haglane.bench model --corner $(CORNER) --dir $(RUNS)/model-$(CORNER)
+
+# the same, then the whole transistor lane at the trained codes
 lane:
-	$(PYTHON) -m haglane.lane --corner $(CORNER) --dir $(RUNS)/lane-$(CORNER)
+	$(PYTHON) -m haglane.bench lane --corner $(CORNER) --dir $(RUNS)/lane-$(CORNER)
+
+# the training cases on the model and the reset test, in Icarus
+logic:
+	$(PYTHON) tb/logic_bench.py --dir $(RUNS)/logic
 
 # one leaf block's testbench at one corner, figures only (make block BLOCK=dlatch CORNER=ss)
 # The bench names its cells on a "* cells:" line, and BLOCKS moves the run folder from build/blocks.

@@ -1,4 +1,5 @@
 bias: operating point, start-up from zero and a preamplifier tail on vbp
+* cells: bias preamp clock_receiver
 .param vt_sigma=0
 .csparam supply={vdd}
 
@@ -25,12 +26,12 @@ let branch_ua = 1e6*@n.xbias.nn_diode[ids]
 let supply_ua = -1e6*i(vbias)
 let tail_ua = -1e6*i(vpre)
 let leak_na = 1e9*@n.xbias.nn_kick[ids]
-echo bias_vbp_mv = $&vbp_mv
-echo bias_vbn_mv = $&vbn_mv
-echo bias_branch_ua = $&branch_ua
-echo bias_supply_ua = $&supply_ua
-echo bias_tail_ua = $&tail_ua
-echo bias_startup_leak_na = $&leak_na
+echo bias.vbp_mv = $&vbp_mv
+echo bias.vbn_mv = $&vbn_mv
+echo bias.branch_ua = $&branch_ua
+echo bias.supply_ua = $&supply_ua
+echo bias.tail_ua = $&tail_ua
+echo bias.startup_leak_na = $&leak_na
 set vbp_final = "$&v(vbp)"
 set vbn_final = "$&v(vbn)"
 
@@ -45,14 +46,14 @@ let last = length(time) - 1
 if vbp_error[last] < 0.002
   meas tran vbp_settle when vbp_error=0.002 cross=last
   let settle_ps = 1e12*vbp_settle
-  echo bias_vbp_settle_ps = $&settle_ps
+  echo bias.vbp_settle_ps = $&settle_ps
 else
   echo vbp is outside its band at the end of the run
 end
 if vbn_error[last] < 0.002
   meas tran vbn_settle when vbn_error=0.002 cross=last
   let settle_ps = 1e12*vbn_settle
-  echo bias_vbn_settle_ps = $&settle_ps
+  echo bias.vbn_settle_ps = $&settle_ps
 else
   echo vbn is outside its band at the end of the run
 end
@@ -65,6 +66,6 @@ alter @vpre[pwl] = [ 0 0 100n $rail ]
 alter @vdd[pwl] = [ 0 0 100n $rail ]
 tran 10p 110n 0 50p uic
 let ramp_mv = 1e3*abs(v(vbp)[length(time) - 1] - $vbp_final)
-echo bias_ramp_error_mv = $&ramp_mv
+echo bias.ramp_error_mv = $&ramp_mv
 .endc
 .end

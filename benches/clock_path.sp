@@ -57,7 +57,8 @@ Xretime rclk retime vb 0 drive fins=6
 .save @n.xpath.xreceiver.nlatch_t[ids] @n.xpath.xreceiver.nlatch_c[ids] @n.xpath.xreceiver.nctail_p[ids]
 .save @n.xpath.xreceiver.nttail_p[ids] @n.xpath.xreceiver.nhold_tp[ids] @n.xpath.xreceiver.nhold_cp[ids]
 .save @n.xpath.xreceiver.nout_p[ids] @n.xpath.xreceiver.noutb_p[ids]
-.save @n.xpath.xfirst1.np[ids] @n.xpath.xsecond1.np[ids] @n.xpath.xpin2.np[ids] @n.xpath.xpin2_load.np[ids]
+.save @n.xpath.xspine.xfirst1.np[ids] @n.xpath.xspine.xsecond1.np[ids]
+.save @n.xpath.xspine.xlines.np_input[ids] @n.xpath.xspine.xlines.np_stage[ids]
 .tran 1p 950p
 .control
 foreach code 0 27 63
@@ -91,8 +92,8 @@ foreach code 0 27 63
   let receiver = receiver + @n.xpath.xreceiver.nctail_p[ids] + @n.xpath.xreceiver.nttail_p[ids]
   let receiver = receiver + @n.xpath.xreceiver.nhold_tp[ids] + @n.xpath.xreceiver.nhold_cp[ids]
   let receiver = receiver + @n.xpath.xreceiver.nout_p[ids] + @n.xpath.xreceiver.noutb_p[ids]
-  let spine = 4*@n.xpath.xfirst1.np[ids] + 16*@n.xpath.xsecond1.np[ids]
-  let pins = 15*(@n.xpath.xpin2.np[ids] + @n.xpath.xpin2_load.np[ids])
+  let spine = 4*@n.xpath.xspine.xfirst1.np[ids] + 16*@n.xpath.xspine.xsecond1.np[ids]
+  let pins = @n.xpath.xspine.xlines.np_input[ids] + @n.xpath.xspine.xlines.np_stage[ids]
   meas tran path_avg avg i(vpath) from=450p to=950p
   meas tran line_avg avg i(vline) from=450p to=950p
   meas tran receiver_avg avg receiver from=450p to=950p

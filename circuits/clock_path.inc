@@ -4,11 +4,26 @@
 * receiver, its complement output unused
 Xreceiver pad vref vbp rx_out rx_outb vdd vss clock_receiver
 
-* spine, 4 then 16 clock_buffer copies in parallel, non-inverting
-Xfirst1 rx_out spine_mid vdd vss clock_buffer
-Xfirst2 rx_out spine_mid vdd vss clock_buffer
-Xfirst3 rx_out spine_mid vdd vss clock_buffer
-Xfirst4 rx_out spine_mid vdd vss clock_buffer
+* spine with the other 16 line inputs
+Xspine rx_out spine rtap rtapb vdd vss clock_spine
+
+* retime clock, the spine divided by 4 and reset with every bit's dividers
+Xrdiv2 rtap rtapb rst rhalf rhalfb vdd vss divider2
+Xrdiv4 rhalf rhalfb rst rclk rclkb vdd vss divider2
+
+Cw_rhalf rhalf vss {2f*wire_scale}
+Cw_rhalfb rhalfb vss {2f*wire_scale}
+Cw_rclk rclk vss {2f*wire_scale}
+.ends clock_path
+
+* clock_spine
+.subckt clock_spine in spine rtap rtapb vdd vss
+
+* 4 then 16 clock_buffer copies in parallel, non-inverting
+Xfirst1 in spine_mid vdd vss clock_buffer
+Xfirst2 in spine_mid vdd vss clock_buffer
+Xfirst3 in spine_mid vdd vss clock_buffer
+Xfirst4 in spine_mid vdd vss clock_buffer
 Xsecond1 spine_mid spine vdd vss clock_buffer
 Xsecond2 spine_mid spine vdd vss clock_buffer
 Xsecond3 spine_mid spine vdd vss clock_buffer
@@ -26,65 +41,31 @@ Xsecond14 spine_mid spine vdd vss clock_buffer
 Xsecond15 spine_mid spine vdd vss clock_buffer
 Xsecond16 spine_mid spine vdd vss clock_buffer
 
-* retime clock, the spine divided by 4 and reset with every bit's dividers
+* retime tap
 Xrtap spine rtapb vdd vss clock_buffer
 Xrtap2 rtapb rtap vdd vss clock_buffer
-Xrdiv2 rtap rtapb rst rhalf rhalfb vdd vss divider2
-Xrdiv4 rhalf rhalfb rst rclk rclkb vdd vss divider2
 
-* other 15 pins, each a line's input stage with a second copy as its first-node load
-Xpin2 spine pin2 vdd vss clock_buffer
-Xpin2_load pin2 pin2_load vdd vss clock_buffer
-Xpin3 spine pin3 vdd vss clock_buffer
-Xpin3_load pin3 pin3_load vdd vss clock_buffer
-Xpin4 spine pin4 vdd vss clock_buffer
-Xpin4_load pin4 pin4_load vdd vss clock_buffer
-Xpin5 spine pin5 vdd vss clock_buffer
-Xpin5_load pin5 pin5_load vdd vss clock_buffer
-Xpin6 spine pin6 vdd vss clock_buffer
-Xpin6_load pin6 pin6_load vdd vss clock_buffer
-Xpin7 spine pin7 vdd vss clock_buffer
-Xpin7_load pin7 pin7_load vdd vss clock_buffer
-Xpin8 spine pin8 vdd vss clock_buffer
-Xpin8_load pin8 pin8_load vdd vss clock_buffer
-Xpin9 spine pin9 vdd vss clock_buffer
-Xpin9_load pin9 pin9_load vdd vss clock_buffer
-Xpin10 spine pin10 vdd vss clock_buffer
-Xpin10_load pin10 pin10_load vdd vss clock_buffer
-Xpin11 spine pin11 vdd vss clock_buffer
-Xpin11_load pin11 pin11_load vdd vss clock_buffer
-Xpin12 spine pin12 vdd vss clock_buffer
-Xpin12_load pin12 pin12_load vdd vss clock_buffer
-Xpin13 spine pin13 vdd vss clock_buffer
-Xpin13_load pin13 pin13_load vdd vss clock_buffer
-Xpin14 spine pin14 vdd vss clock_buffer
-Xpin14_load pin14 pin14_load vdd vss clock_buffer
-Xpin15 spine pin15 vdd vss clock_buffer
-Xpin15_load pin15 pin15_load vdd vss clock_buffer
-Xpin16 spine pin16 vdd vss clock_buffer
-Xpin16_load pin16 pin16_load vdd vss clock_buffer
+* The spine drives 17 lines (16 data pins and the reference receiver). The deck holds
+* one of them, so the other 16 are lumped here as one line input of 16-fold width.
+Xlines spine vdd vss line_input copies=16
 
-* wire loads
 Cw_rtap rtap vss {2f*wire_scale}
 Cw_rtapb rtapb vss {2f*wire_scale}
-Cw_rhalf rhalf vss {2f*wire_scale}
-Cw_rhalfb rhalfb vss {2f*wire_scale}
-Cw_rclk rclk vss {2f*wire_scale}
 Cw_spine_mid spine_mid vss {2f*wire_scale}
-Cw_branch1 spine vss {2f*wire_scale}
-Cw_branch2 spine vss {2f*wire_scale}
-Cw_branch3 spine vss {2f*wire_scale}
-Cw_branch4 spine vss {2f*wire_scale}
-Cw_branch5 spine vss {2f*wire_scale}
-Cw_branch6 spine vss {2f*wire_scale}
-Cw_branch7 spine vss {2f*wire_scale}
-Cw_branch8 spine vss {2f*wire_scale}
-Cw_branch9 spine vss {2f*wire_scale}
-Cw_branch10 spine vss {2f*wire_scale}
-Cw_branch11 spine vss {2f*wire_scale}
-Cw_branch12 spine vss {2f*wire_scale}
-Cw_branch13 spine vss {2f*wire_scale}
-Cw_branch14 spine vss {2f*wire_scale}
-Cw_branch15 spine vss {2f*wire_scale}
-Cw_branch16 spine vss {2f*wire_scale}
-.ends clock_path
+Cw_branches spine vss {17*2f*wire_scale}
+.ends clock_spine
+
+* line_input
+.subckt line_input in vdd vss copies=1
+
+* deskew_line input stage and its first delay stage
+Np_input first in vdd vdd pmos_slvt l=20n nfin={4*copies} delvtrand={vt_sigma*agauss(0,1,1)} $ copies of the line's 4-fin input stage
+Nn_input first in vss vss nmos_slvt l=20n nfin={4*copies} delvtrand={vt_sigma*agauss(0,1,1)} $ copies of the line's 4-fin input stage
+Np_stage second first vdd vdd pmos_slvt l=20n nfin={10*copies} delvtrand={vt_sigma*agauss(0,1,1)} $ copies of the 10-fin first delay stage
+Nn_stage second first vss vss nmos_slvt l=20n nfin={10*copies} delvtrand={vt_sigma*agauss(0,1,1)} $ copies of the 10-fin first delay stage
+
+* The first delay node's cells and next stage are a fixed 2 fF. Spine edges with 16 whole
+* lines in place of this block moved by under 0.01 ps for any load from 0 to 4 fF.
+Cw_first first vss {copies*0.15f*wire_scale}
+Cload_second second vss {copies*2f}
+.ends line_input

@@ -2,108 +2,177 @@
 .subckt sampler inp inn clk t0 t1 t2 t3 t4 t5 q qb vdd vss
 
 * clock inversion
-Nck_n clkb clk vss vss nmos_lvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ 4 fins: drives both tails and the reset devices plus 2 fF of wire
-Nck_p clkb clk vdd vdd pmos_lvt l=20n nfin=5 delvtrand={vt_sigma*agauss(0,1,1)} $ 5 fins: balances the 4-fin pull-down's rise and fall
+Nn_clock clkb clk vss vss nmos_slvt l=20n nfin=6 delvtrand={vt_sigma*agauss(0,1,1)} $ drives 2 fF of wire, both tails, the resets and the steering in about 9 ps at ss
+Np_clock clkb clk vdd vdd pmos_slvt l=20n nfin=8 delvtrand={vt_sigma*agauss(0,1,1)} $ 8 fins: matches the 6-fin pull-down
+
+* split tails
+Np_tail_p source_p clkb vdd vdd pmos_slvt l=20n nfin=6 delvtrand={vt_sigma*agauss(0,1,1)} $ 6 fins: 45 ps decision at ss with 5 mV of input
+Np_tail_n source_n clkb vdd vdd pmos_slvt l=20n nfin=6 delvtrand={vt_sigma*agauss(0,1,1)} $ matches Np_tail_p
+Rsplit source_p source_n {4k*rscale} $ shares a one-sided trim current between the two sources
+
+* input pair
+Np_in_p x_p inp source_p vdd pmos_slvt l=20n nfin=8 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: inputs sit between 0.15 and 0.2 V
+Np_in_n x_n inn source_n vdd pmos_slvt l=20n nfin=8 delvtrand={vt_sigma*agauss(0,1,1)} $ matches Np_in_p
+
+* regeneration
+Np_cross_p r_p r_n x_p vdd pmos_slvt l=20n nfin=6 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: conducts while x is still low
+Np_cross_n r_n r_p x_n vdd pmos_slvt l=20n nfin=6 delvtrand={vt_sigma*agauss(0,1,1)} $ matches Np_cross_p
+Nn_cross_p r_p r_n vss vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ 4 fins: pulls the losing side back quickly
+Nn_cross_n r_n r_p vss vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ matches Nn_cross_p
+
+* reset
+Nn_reset_xp x_p clkb vss vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: x is within 15 mV of ground before the next evaluation at ss
+Nn_reset_xn x_n clkb vss vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ matches Nn_reset_xp
+Nn_reset_rp r_p clkb vss vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)} $ 1 fin: light load on the latch
+Nn_reset_rn r_n clkb vss vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)} $ matches Nn_reset_rp
+
+* set-reset latch
+* The hold devices are lvt to weaken the latch near mid-supply, where the operating point of a
+* receiver finds it when the clock is static. With slvt holds that solve failed at some corners and
+* temperatures. The NMOS hold turns off sooner, so q is no slower.
+Nn_latch_qb qb r_n vss vss nmos_slvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: q rises two gates after r_n
+Nn_hold_qb qb q vss vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ lvt: see the note above the latch
+Np_latch_qb stack_qb r_n vdd vdd pmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ 4 fins: two in series
+Np_hold_qb qb q stack_qb vdd pmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ 4 fins: two in series
+Nn_latch_q q r_p vss vss nmos_slvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ mirror of the qb gate
+Nn_hold_q q qb vss vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ matches Nn_hold_qb
+Np_latch_q stack_q r_p vdd vdd pmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ mirror of the qb gate
+Np_hold_q q qb stack_q vdd pmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ mirror of the qb gate
+
+* trim reference
+* A resistor from vdd into one diode-connected unit sets the unit current, about 2.5 uA at tt,
+* 1.9 uA at ss and 3.5 uA at ff. It has one operating point, unlike a loop that holds a resistor
+* at a unit's gate voltage.
+Rreference vdd trim_bias {126k*rscale} $ 126 kohm: 68 mV of range at ss. At 122 kohm the top steps at ff already reach 4 mV
+Nn_reference trim_bias trim_bias ref_sign vss nmos_lvt l=200n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ one trim unit
+Nn_reference_sign ref_sign vdd ref_bit vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ copies a unit's sign switch
+Nn_reference_bit ref_bit vdd vss vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ copies a unit's bit switch
+
+* sign
+Nn_inv_t5 t5b t5 vss vss nmos_rvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)} $ static level
+Np_inv_t5 t5b t5 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)} $ static level
+
+* Each unit sinks its current from one source node during evaluation only. In reset the
+* steering opens and the hold device feeds the units from vdd, so they never stop and x sees
+* nothing. A bit that is off holds its unit source at vdd.
+* The steering closes one inverter delay before the tails turn on, so at full code the sink
+* pulls its source node down before the tail takes over. At ss the 2-fin hold device also lets
+* trim_n sag to about 0.13 V in reset at full code. Both effects are part of the measured
+* transfer, and four fins in the hold device cut the range at ss by about 10 mV.
+
+* trim bank on source_n, positive codes
+Nn_sign0_n bit0_n t5b stack0_n vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: one per unit fin, as in the reference
+Nn_bit0_n stack0_n t0 vss vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: one per unit fin, as in the reference
+Np_sign0_n bit0_n t5b vdd vdd pmos_rvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)} $ static level
+Np_bit0_n bit0_n t0 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)} $ static level
+Np_keep0_n stack0_n t0 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)} $ holds the stack node while the bit is off
+Nn_unit0_n trim_n trim_bias bit0_n vss nmos_lvt l=200n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 200n, 2 fins a unit: output resistance at 2.7 uA
+Nn_sign1_n bit1_n t5b stack1_n vss nmos_lvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ 4 fins: same drop per unit as bit 0
+Nn_bit1_n stack1_n t1 vss vss nmos_lvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ 4 fins: same drop per unit as bit 0
+Np_sign1_n bit1_n t5b vdd vdd pmos_rvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)} $ static level
+Np_bit1_n bit1_n t1 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)} $ static level
+Np_keep1_n stack1_n t1 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)} $ holds the stack node while the bit is off
+Nn_unit1_n trim_n trim_bias bit1_n vss nmos_lvt l=200n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 unit widths
+Nn_sign2_n bit2_n t5b stack2_n vss nmos_lvt l=20n nfin=8 delvtrand={vt_sigma*agauss(0,1,1)} $ 8 fins: same drop per unit as bit 0
+Nn_bit2_n stack2_n t2 vss vss nmos_lvt l=20n nfin=8 delvtrand={vt_sigma*agauss(0,1,1)} $ 8 fins: same drop per unit as bit 0
+Np_sign2_n bit2_n t5b vdd vdd pmos_rvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)} $ static level
+Np_bit2_n bit2_n t2 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)} $ static level
+Np_keep2_n stack2_n t2 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)} $ holds the stack node while the bit is off
+Nn_unit2_n trim_n trim_bias bit2_n vss nmos_lvt l=200n nfin=8 delvtrand={vt_sigma*agauss(0,1,1)} $ 4 unit widths
+Nn_sign3_n bit3_n t5b stack3_n vss nmos_lvt l=20n nfin=16 delvtrand={vt_sigma*agauss(0,1,1)} $ 16 fins: same drop per unit as bit 0
+Nn_bit3_n stack3_n t3 vss vss nmos_lvt l=20n nfin=16 delvtrand={vt_sigma*agauss(0,1,1)} $ 16 fins: same drop per unit as bit 0
+Np_sign3_n bit3_n t5b vdd vdd pmos_rvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)} $ static level
+Np_bit3_n bit3_n t3 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)} $ static level
+Np_keep3_n stack3_n t3 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)} $ holds the stack node while the bit is off
+Nn_unit3a_n trim_n trim_bias bit3_n vss nmos_lvt l=200n nfin=8 delvtrand={vt_sigma*agauss(0,1,1)} $ 4-unit segment: upper bits split for matching
+Nn_unit3b_n trim_n trim_bias bit3_n vss nmos_lvt l=200n nfin=8 delvtrand={vt_sigma*agauss(0,1,1)} $ 4-unit segment: upper bits split for matching
+Nn_sign4_n bit4_n t5b stack4_n vss nmos_lvt l=20n nfin=32 delvtrand={vt_sigma*agauss(0,1,1)} $ 32 fins: same drop per unit as bit 0
+Nn_bit4_n stack4_n t4 vss vss nmos_lvt l=20n nfin=32 delvtrand={vt_sigma*agauss(0,1,1)} $ 32 fins: same drop per unit as bit 0
+Np_sign4_n bit4_n t5b vdd vdd pmos_rvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)} $ static level
+Np_bit4_n bit4_n t4 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)} $ static level
+Np_keep4_n stack4_n t4 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)} $ holds the stack node while the bit is off
+Nn_unit4a_n trim_n trim_bias bit4_n vss nmos_lvt l=200n nfin=8 delvtrand={vt_sigma*agauss(0,1,1)} $ 4-unit segment: upper bits split for matching
+Nn_unit4b_n trim_n trim_bias bit4_n vss nmos_lvt l=200n nfin=8 delvtrand={vt_sigma*agauss(0,1,1)} $ 4-unit segment: upper bits split for matching
+Nn_unit4c_n trim_n trim_bias bit4_n vss nmos_lvt l=200n nfin=8 delvtrand={vt_sigma*agauss(0,1,1)} $ 4-unit segment: upper bits split for matching
+Nn_unit4d_n trim_n trim_bias bit4_n vss nmos_lvt l=200n nfin=8 delvtrand={vt_sigma*agauss(0,1,1)} $ 4-unit segment: upper bits split for matching
+Nn_steer_n source_n clk trim_n vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ 4 fins: the NMOS passes low source levels
+Np_steer_n trim_n clkb source_n vdd pmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ 4 fins: the PMOS passes high ones
+Np_hold_n trim_n clk vdd vdd pmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: feeds the units in reset
+
+* trim bank on source_p, negative codes
+Nn_sign0_p bit0_p t5 stack0_p vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: one per unit fin, as in the reference
+Nn_bit0_p stack0_p t0 vss vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: one per unit fin, as in the reference
+Np_sign0_p bit0_p t5 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)} $ static level
+Np_bit0_p bit0_p t0 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)} $ static level
+Np_keep0_p stack0_p t0 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)} $ holds the stack node while the bit is off
+Nn_unit0_p trim_p trim_bias bit0_p vss nmos_lvt l=200n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 200n, 2 fins a unit: output resistance at 2.7 uA
+Nn_sign1_p bit1_p t5 stack1_p vss nmos_lvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ 4 fins: same drop per unit as bit 0
+Nn_bit1_p stack1_p t1 vss vss nmos_lvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ 4 fins: same drop per unit as bit 0
+Np_sign1_p bit1_p t5 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)} $ static level
+Np_bit1_p bit1_p t1 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)} $ static level
+Np_keep1_p stack1_p t1 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)} $ holds the stack node while the bit is off
+Nn_unit1_p trim_p trim_bias bit1_p vss nmos_lvt l=200n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 unit widths
+Nn_sign2_p bit2_p t5 stack2_p vss nmos_lvt l=20n nfin=8 delvtrand={vt_sigma*agauss(0,1,1)} $ 8 fins: same drop per unit as bit 0
+Nn_bit2_p stack2_p t2 vss vss nmos_lvt l=20n nfin=8 delvtrand={vt_sigma*agauss(0,1,1)} $ 8 fins: same drop per unit as bit 0
+Np_sign2_p bit2_p t5 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)} $ static level
+Np_bit2_p bit2_p t2 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)} $ static level
+Np_keep2_p stack2_p t2 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)} $ holds the stack node while the bit is off
+Nn_unit2_p trim_p trim_bias bit2_p vss nmos_lvt l=200n nfin=8 delvtrand={vt_sigma*agauss(0,1,1)} $ 4 unit widths
+Nn_sign3_p bit3_p t5 stack3_p vss nmos_lvt l=20n nfin=16 delvtrand={vt_sigma*agauss(0,1,1)} $ 16 fins: same drop per unit as bit 0
+Nn_bit3_p stack3_p t3 vss vss nmos_lvt l=20n nfin=16 delvtrand={vt_sigma*agauss(0,1,1)} $ 16 fins: same drop per unit as bit 0
+Np_sign3_p bit3_p t5 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)} $ static level
+Np_bit3_p bit3_p t3 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)} $ static level
+Np_keep3_p stack3_p t3 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)} $ holds the stack node while the bit is off
+Nn_unit3a_p trim_p trim_bias bit3_p vss nmos_lvt l=200n nfin=8 delvtrand={vt_sigma*agauss(0,1,1)} $ 4-unit segment: upper bits split for matching
+Nn_unit3b_p trim_p trim_bias bit3_p vss nmos_lvt l=200n nfin=8 delvtrand={vt_sigma*agauss(0,1,1)} $ 4-unit segment: upper bits split for matching
+Nn_sign4_p bit4_p t5 stack4_p vss nmos_lvt l=20n nfin=32 delvtrand={vt_sigma*agauss(0,1,1)} $ 32 fins: same drop per unit as bit 0
+Nn_bit4_p stack4_p t4 vss vss nmos_lvt l=20n nfin=32 delvtrand={vt_sigma*agauss(0,1,1)} $ 32 fins: same drop per unit as bit 0
+Np_sign4_p bit4_p t5 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)} $ static level
+Np_bit4_p bit4_p t4 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)} $ static level
+Np_keep4_p stack4_p t4 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)} $ holds the stack node while the bit is off
+Nn_unit4a_p trim_p trim_bias bit4_p vss nmos_lvt l=200n nfin=8 delvtrand={vt_sigma*agauss(0,1,1)} $ 4-unit segment: upper bits split for matching
+Nn_unit4b_p trim_p trim_bias bit4_p vss nmos_lvt l=200n nfin=8 delvtrand={vt_sigma*agauss(0,1,1)} $ 4-unit segment: upper bits split for matching
+Nn_unit4c_p trim_p trim_bias bit4_p vss nmos_lvt l=200n nfin=8 delvtrand={vt_sigma*agauss(0,1,1)} $ 4-unit segment: upper bits split for matching
+Nn_unit4d_p trim_p trim_bias bit4_p vss nmos_lvt l=200n nfin=8 delvtrand={vt_sigma*agauss(0,1,1)} $ 4-unit segment: upper bits split for matching
+Nn_steer_p source_p clk trim_p vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ matches Nn_steer_n
+Np_steer_p trim_p clkb source_p vdd pmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ matches Np_steer_n
+Np_hold_p trim_p clk vdd vdd pmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ matches Np_hold_n
+
 Cw_clkb clkb vss {2f*wire_scale}
-
-* strongarm
-Ntail_p tailp clkb vdd vdd pmos_lvt l=20n nfin=5 delvtrand={vt_sigma*agauss(0,1,1)} $ lvt, 5 fins: full tail current within a few ps of the clock edge
-Ntail_n tailn clkb vdd vdd pmos_lvt l=20n nfin=5 delvtrand={vt_sigma*agauss(0,1,1)} $ matches Ntail_p
-Nin_p xp inp tailp vdd pmos_slvt l=20n nfin=8 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt, 8 fins: inputs sit near 0.25 V, gm sets the input-referred offset
-Nin_n xn inn tailn vdd pmos_slvt l=20n nfin=8 delvtrand={vt_sigma*agauss(0,1,1)} $ matches Nin_p
-Cw_tailp tailp vss {0.15f*wire_scale}
-Cw_tailn tailn vss {0.15f*wire_scale}
-Rs tailp tailn {1k*rscale} $ 1 kohm between the tails: degenerates the pair for a linear trim
-Nx_pp rp rn xp vdd pmos_lvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ 4 fins: regeneration starts while the x nodes are still low
-Nx_pn rn rp xn vdd pmos_lvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ matches Nx_pp
-Nx_np rp rn vss vss nmos_lvt l=20n nfin=3 delvtrand={vt_sigma*agauss(0,1,1)} $ 3 fins: pulls the losing side back in time for an 8 GHz decision
-Nx_nn rn rp vss vss nmos_lvt l=20n nfin=3 delvtrand={vt_sigma*agauss(0,1,1)} $ matches Nx_np
-Nr_xp xp clkb vss vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)} $ minimum: resets x during the 62.5 ps low phase
-Nr_xn xn clkb vss vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)} $ matches Nr_xp
-Nr_rp rp clkb vss vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)} $ minimum: light load on the latch nodes
-Nr_rn rn clkb vss vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)} $ matches Nr_rp
-Cw_xp xp vss {0.15f*wire_scale}
-Cw_xn xn vss {0.15f*wire_scale}
-Cw_rp rp vss {0.15f*wire_scale}
-Cw_rn rn vss {0.15f*wire_scale}
-
-* trim decode
-Nsg_n t5b t5 vss vss nmos_rvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)} $ minimum: static sign bit
-Nsg_p t5b t5 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)} $ minimum: static sign bit
-Cw_t5b t5b vss {0.15f*wire_scale}
-Nsp ap t5 vdd vdd pmos_lvt l=20n nfin=16 delvtrand={vt_sigma*agauss(0,1,1)} $ 16 fins: feeds the largest trim unit with little drop
-Nsn an t5b vdd vdd pmos_lvt l=20n nfin=16 delvtrand={vt_sigma*agauss(0,1,1)} $ matches Nsp
-Cw_ap ap vss {0.15f*wire_scale}
-Cw_an an vss {0.15f*wire_scale}
-Nib_n0 t0b t0 vss vss nmos_rvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)} $ minimum: static trim bit
-Nib_p0 t0b t0 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)} $ minimum: static trim bit
-Cw_t0b t0b vss {0.15f*wire_scale}
-Nib_n1 t1b t1 vss vss nmos_rvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)} $ minimum: static trim bit
-Nib_p1 t1b t1 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)} $ minimum: static trim bit
-Cw_t1b t1b vss {0.15f*wire_scale}
-Nib_n2 t2b t2 vss vss nmos_rvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)} $ minimum: static trim bit
-Nib_p2 t2b t2 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)} $ minimum: static trim bit
-Cw_t2b t2b vss {0.15f*wire_scale}
-Nib_n3 t3b t3 vss vss nmos_rvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)} $ minimum: static trim bit
-Nib_p3 t3b t3 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)} $ minimum: static trim bit
-Cw_t3b t3b vss {0.15f*wire_scale}
-Nib_n4 t4b t4 vss vss nmos_rvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)} $ minimum: static trim bit
-Nib_p4 t4b t4 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)} $ minimum: static trim bit
-Cw_t4b t4b vss {0.15f*wire_scale}
-Ravg_p inp vcm {500k*rscale} $ 500 kohm: senses the input common mode
-Ravg_n inn vcm {500k*rscale} $ matches Ravg_p
-Cw_vcm vcm vss {0.15f*wire_scale}
-Nrep vtn vss vdd vdd pmos_rvt l=400n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)} $ 400n, 1 fin: weak pull-up that sets the reference current
-Nrdn vtn vtn vss vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: diode of the trim reference
-Cw_vtn vtn vss {0.15f*wire_scale}
-Nrmn vtr vtn vss vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: mirrors the diode current into the PMOS reference
-Nref vtr vtr vdd vdd pmos_lvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ 4 fins: PMOS diode whose gate biases every trim unit
-Cw_vtr vtr vss {0.15f*wire_scale}
-Cdec vtr vdd {20f*cscale} $ 20 fF: holds the trim bias steady through each decision
-
-* trim units
-Nw_p0 ep0 t0b ap vdd pmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)} $ minimum: switch of the 1-LSB unit
-Nu_p0 xp vtr ep0 vdd pmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)} $ minimum: 1 LSB of trim current into xp
-Cw_ep0 ep0 vss {0.15f*wire_scale}
-Nw_n0 en0 t0b an vdd pmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)} $ matches Nw_p0
-Nu_n0 xn vtr en0 vdd pmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)} $ matches Nu_p0, into xn
-Cw_en0 en0 vss {0.15f*wire_scale}
-Nw_p1 ep1 t1b ap vdd pmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: switch sized with its unit
-Nu_p1 xp vtr ep1 vdd pmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: 2 LSB of trim current into xp
-Cw_ep1 ep1 vss {0.15f*wire_scale}
-Nw_n1 en1 t1b an vdd pmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ matches Nw_p1
-Nu_n1 xn vtr en1 vdd pmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ matches Nu_p1, into xn
-Cw_en1 en1 vss {0.15f*wire_scale}
-Nw_p2 ep2 t2b ap vdd pmos_lvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ 4 fins: switch sized with its unit
-Nu_p2 xp vtr ep2 vdd pmos_lvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ 4 fins: 4 LSB of trim current into xp
-Cw_ep2 ep2 vss {0.15f*wire_scale}
-Nw_n2 en2 t2b an vdd pmos_lvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ matches Nw_p2
-Nu_n2 xn vtr en2 vdd pmos_lvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ matches Nu_p2, into xn
-Cw_en2 en2 vss {0.15f*wire_scale}
-Nw_p3 ep3 t3b ap vdd pmos_lvt l=20n nfin=8 delvtrand={vt_sigma*agauss(0,1,1)} $ 8 fins: switch sized with its unit
-Nu_p3 xp vtr ep3 vdd pmos_lvt l=20n nfin=8 delvtrand={vt_sigma*agauss(0,1,1)} $ 8 fins: 8 LSB of trim current into xp
-Cw_ep3 ep3 vss {0.15f*wire_scale}
-Nw_n3 en3 t3b an vdd pmos_lvt l=20n nfin=8 delvtrand={vt_sigma*agauss(0,1,1)} $ matches Nw_p3
-Nu_n3 xn vtr en3 vdd pmos_lvt l=20n nfin=8 delvtrand={vt_sigma*agauss(0,1,1)} $ matches Nu_p3, into xn
-Cw_en3 en3 vss {0.15f*wire_scale}
-Nw_p4 ep4 t4b ap vdd pmos_lvt l=20n nfin=16 delvtrand={vt_sigma*agauss(0,1,1)} $ 16 fins: switch sized with its unit
-Nu_p4 xp vtr ep4 vdd pmos_lvt l=20n nfin=16 delvtrand={vt_sigma*agauss(0,1,1)} $ 16 fins: 16 LSB of trim current into xp
-Cw_ep4 ep4 vss {0.15f*wire_scale}
-Nw_n4 en4 t4b an vdd pmos_lvt l=20n nfin=16 delvtrand={vt_sigma*agauss(0,1,1)} $ matches Nw_p4
-Nu_n4 xn vtr en4 vdd pmos_lvt l=20n nfin=16 delvtrand={vt_sigma*agauss(0,1,1)} $ matches Nu_p4, into xn
-Cw_en4 en4 vss {0.15f*wire_scale}
-
-* sr latch
-Nl_a1 qb rn vss vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: sets qb low as soon as the latch decides
-Nl_a2 qb q vss vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: holds the state between decisions
-Nl_a3 ma rn vdd vdd pmos_lvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ 4 fins: two PMOS in series pull up
-Nl_a4 qb q ma vdd pmos_lvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ 4 fins: two PMOS in series pull up
-Nl_b1 q rp vss vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: sets q low as soon as the latch decides
-Nl_b2 q qb vss vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: holds the state between decisions
-Nl_b3 mb rp vdd vdd pmos_lvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ 4 fins: two PMOS in series pull up
-Nl_b4 q qb mb vdd pmos_lvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ 4 fins: two PMOS in series pull up
-Cw_ma ma vss {0.15f*wire_scale}
-Cw_mb mb vss {0.15f*wire_scale}
+Cw_source_p source_p vss {0.15f*wire_scale}
+Cw_source_n source_n vss {0.15f*wire_scale}
+Cw_x_p x_p vss {0.15f*wire_scale}
+Cw_x_n x_n vss {0.15f*wire_scale}
+Cw_r_p r_p vss {0.15f*wire_scale}
+Cw_r_n r_n vss {0.15f*wire_scale}
+Cw_stack_q stack_q vss {0.15f*wire_scale}
+Cw_stack_qb stack_qb vss {0.15f*wire_scale}
 Cw_q q vss {0.15f*wire_scale}
 Cw_qb qb vss {0.15f*wire_scale}
+Cw_ref_sign ref_sign vss {0.15f*wire_scale}
+Cw_ref_bit ref_bit vss {0.15f*wire_scale}
+Cw_trim_bias trim_bias vss {0.15f*wire_scale}
+Cw_t5b t5b vss {0.15f*wire_scale}
+Cw_bit0_n bit0_n vss {0.15f*wire_scale}
+Cw_bit1_n bit1_n vss {0.15f*wire_scale}
+Cw_bit2_n bit2_n vss {0.15f*wire_scale}
+Cw_bit3_n bit3_n vss {0.15f*wire_scale}
+Cw_bit4_n bit4_n vss {0.15f*wire_scale}
+Cw_stack0_n stack0_n vss {0.15f*wire_scale}
+Cw_stack1_n stack1_n vss {0.15f*wire_scale}
+Cw_stack2_n stack2_n vss {0.15f*wire_scale}
+Cw_stack3_n stack3_n vss {0.15f*wire_scale}
+Cw_stack4_n stack4_n vss {0.15f*wire_scale}
+Cw_trim_n trim_n vss {0.15f*wire_scale}
+Cw_bit0_p bit0_p vss {0.15f*wire_scale}
+Cw_bit1_p bit1_p vss {0.15f*wire_scale}
+Cw_bit2_p bit2_p vss {0.15f*wire_scale}
+Cw_bit3_p bit3_p vss {0.15f*wire_scale}
+Cw_bit4_p bit4_p vss {0.15f*wire_scale}
+Cw_stack0_p stack0_p vss {0.15f*wire_scale}
+Cw_stack1_p stack1_p vss {0.15f*wire_scale}
+Cw_stack2_p stack2_p vss {0.15f*wire_scale}
+Cw_stack3_p stack3_p vss {0.15f*wire_scale}
+Cw_stack4_p stack4_p vss {0.15f*wire_scale}
+Cw_trim_p trim_p vss {0.15f*wire_scale}
 .ends sampler

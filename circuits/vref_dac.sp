@@ -82,145 +82,145 @@ Rstep2 tap2 tap1 {400*rscale}
 Rstep1 tap1 vss {400*rscale}
 
 * tree level 1, selected by c0
-Nn_s1_0a vss c0b mux1_0 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s1_0b tap1 c0 mux1_0 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s1_1a tap2 c0b mux1_1 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s1_1b tap3 c0 mux1_1 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s1_2a tap4 c0b mux1_2 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s1_2b tap5 c0 mux1_2 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s1_3a tap6 c0b mux1_3 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s1_3b tap7 c0 mux1_3 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s1_4a tap8 c0b mux1_4 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s1_4b tap9 c0 mux1_4 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s1_5a tap10 c0b mux1_5 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s1_5b tap11 c0 mux1_5 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s1_6a tap12 c0b mux1_6 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s1_6b tap13 c0 mux1_6 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s1_7a tap14 c0b mux1_7 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s1_7b tap15 c0 mux1_7 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s1_8a tap16 c0b mux1_8 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s1_8b tap17 c0 mux1_8 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s1_9a tap18 c0b mux1_9 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s1_9b tap19 c0 mux1_9 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s1_10a tap20 c0b mux1_10 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s1_10b tap21 c0 mux1_10 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s1_11a tap22 c0b mux1_11 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s1_11b tap23 c0 mux1_11 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s1_12a tap24 c0b mux1_12 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s1_12b tap25 c0 mux1_12 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s1_13a tap26 c0b mux1_13 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s1_13b tap27 c0 mux1_13 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s1_14a tap28 c0b mux1_14 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s1_14b tap29 c0 mux1_14 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s1_15a tap30 c0b mux1_15 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s1_15b tap31 c0 mux1_15 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s1_16a tap32 c0b mux1_16 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s1_16b tap33 c0 mux1_16 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s1_17a tap34 c0b mux1_17 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s1_17b tap35 c0 mux1_17 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s1_18a tap36 c0b mux1_18 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s1_18b tap37 c0 mux1_18 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s1_19a tap38 c0b mux1_19 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s1_19b tap39 c0 mux1_19 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s1_20a tap40 c0b mux1_20 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s1_20b tap41 c0 mux1_20 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s1_21a tap42 c0b mux1_21 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s1_21b tap43 c0 mux1_21 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s1_22a tap44 c0b mux1_22 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s1_22b tap45 c0 mux1_22 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s1_23a tap46 c0b mux1_23 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s1_23b tap47 c0 mux1_23 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s1_24a tap48 c0b mux1_24 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s1_24b tap49 c0 mux1_24 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s1_25a tap50 c0b mux1_25 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s1_25b tap51 c0 mux1_25 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s1_26a tap52 c0b mux1_26 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s1_26b tap53 c0 mux1_26 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s1_27a tap54 c0b mux1_27 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s1_27b tap55 c0 mux1_27 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s1_28a tap56 c0b mux1_28 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s1_28b tap57 c0 mux1_28 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s1_29a tap58 c0b mux1_29 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s1_29b tap59 c0 mux1_29 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s1_30a tap60 c0b mux1_30 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s1_30b tap61 c0 mux1_30 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s1_31a tap62 c0b mux1_31 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s1_31b tap63 c0 mux1_31 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
+Nn_s1_0a vss c0b mux1_0 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s1_0b tap1 c0 mux1_0 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s1_1a tap2 c0b mux1_1 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s1_1b tap3 c0 mux1_1 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s1_2a tap4 c0b mux1_2 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s1_2b tap5 c0 mux1_2 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s1_3a tap6 c0b mux1_3 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s1_3b tap7 c0 mux1_3 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s1_4a tap8 c0b mux1_4 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s1_4b tap9 c0 mux1_4 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s1_5a tap10 c0b mux1_5 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s1_5b tap11 c0 mux1_5 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s1_6a tap12 c0b mux1_6 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s1_6b tap13 c0 mux1_6 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s1_7a tap14 c0b mux1_7 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s1_7b tap15 c0 mux1_7 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s1_8a tap16 c0b mux1_8 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s1_8b tap17 c0 mux1_8 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s1_9a tap18 c0b mux1_9 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s1_9b tap19 c0 mux1_9 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s1_10a tap20 c0b mux1_10 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s1_10b tap21 c0 mux1_10 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s1_11a tap22 c0b mux1_11 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s1_11b tap23 c0 mux1_11 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s1_12a tap24 c0b mux1_12 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s1_12b tap25 c0 mux1_12 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s1_13a tap26 c0b mux1_13 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s1_13b tap27 c0 mux1_13 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s1_14a tap28 c0b mux1_14 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s1_14b tap29 c0 mux1_14 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s1_15a tap30 c0b mux1_15 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s1_15b tap31 c0 mux1_15 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s1_16a tap32 c0b mux1_16 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s1_16b tap33 c0 mux1_16 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s1_17a tap34 c0b mux1_17 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s1_17b tap35 c0 mux1_17 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s1_18a tap36 c0b mux1_18 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s1_18b tap37 c0 mux1_18 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s1_19a tap38 c0b mux1_19 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s1_19b tap39 c0 mux1_19 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s1_20a tap40 c0b mux1_20 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s1_20b tap41 c0 mux1_20 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s1_21a tap42 c0b mux1_21 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s1_21b tap43 c0 mux1_21 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s1_22a tap44 c0b mux1_22 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s1_22b tap45 c0 mux1_22 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s1_23a tap46 c0b mux1_23 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s1_23b tap47 c0 mux1_23 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s1_24a tap48 c0b mux1_24 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s1_24b tap49 c0 mux1_24 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s1_25a tap50 c0b mux1_25 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s1_25b tap51 c0 mux1_25 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s1_26a tap52 c0b mux1_26 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s1_26b tap53 c0 mux1_26 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s1_27a tap54 c0b mux1_27 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s1_27b tap55 c0 mux1_27 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s1_28a tap56 c0b mux1_28 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s1_28b tap57 c0 mux1_28 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s1_29a tap58 c0b mux1_29 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s1_29b tap59 c0 mux1_29 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s1_30a tap60 c0b mux1_30 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s1_30b tap61 c0 mux1_30 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s1_31a tap62 c0b mux1_31 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s1_31b tap63 c0 mux1_31 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
 
 * tree level 2, selected by c1
-Nn_s2_0a mux1_0 c1b mux2_0 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s2_0b mux1_1 c1 mux2_0 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s2_1a mux1_2 c1b mux2_1 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s2_1b mux1_3 c1 mux2_1 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s2_2a mux1_4 c1b mux2_2 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s2_2b mux1_5 c1 mux2_2 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s2_3a mux1_6 c1b mux2_3 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s2_3b mux1_7 c1 mux2_3 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s2_4a mux1_8 c1b mux2_4 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s2_4b mux1_9 c1 mux2_4 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s2_5a mux1_10 c1b mux2_5 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s2_5b mux1_11 c1 mux2_5 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s2_6a mux1_12 c1b mux2_6 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s2_6b mux1_13 c1 mux2_6 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s2_7a mux1_14 c1b mux2_7 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s2_7b mux1_15 c1 mux2_7 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s2_8a mux1_16 c1b mux2_8 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s2_8b mux1_17 c1 mux2_8 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s2_9a mux1_18 c1b mux2_9 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s2_9b mux1_19 c1 mux2_9 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s2_10a mux1_20 c1b mux2_10 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s2_10b mux1_21 c1 mux2_10 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s2_11a mux1_22 c1b mux2_11 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s2_11b mux1_23 c1 mux2_11 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s2_12a mux1_24 c1b mux2_12 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s2_12b mux1_25 c1 mux2_12 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s2_13a mux1_26 c1b mux2_13 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s2_13b mux1_27 c1 mux2_13 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s2_14a mux1_28 c1b mux2_14 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s2_14b mux1_29 c1 mux2_14 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s2_15a mux1_30 c1b mux2_15 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s2_15b mux1_31 c1 mux2_15 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
+Nn_s2_0a mux1_0 c1b mux2_0 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s2_0b mux1_1 c1 mux2_0 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s2_1a mux1_2 c1b mux2_1 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s2_1b mux1_3 c1 mux2_1 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s2_2a mux1_4 c1b mux2_2 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s2_2b mux1_5 c1 mux2_2 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s2_3a mux1_6 c1b mux2_3 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s2_3b mux1_7 c1 mux2_3 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s2_4a mux1_8 c1b mux2_4 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s2_4b mux1_9 c1 mux2_4 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s2_5a mux1_10 c1b mux2_5 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s2_5b mux1_11 c1 mux2_5 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s2_6a mux1_12 c1b mux2_6 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s2_6b mux1_13 c1 mux2_6 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s2_7a mux1_14 c1b mux2_7 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s2_7b mux1_15 c1 mux2_7 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s2_8a mux1_16 c1b mux2_8 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s2_8b mux1_17 c1 mux2_8 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s2_9a mux1_18 c1b mux2_9 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s2_9b mux1_19 c1 mux2_9 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s2_10a mux1_20 c1b mux2_10 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s2_10b mux1_21 c1 mux2_10 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s2_11a mux1_22 c1b mux2_11 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s2_11b mux1_23 c1 mux2_11 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s2_12a mux1_24 c1b mux2_12 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s2_12b mux1_25 c1 mux2_12 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s2_13a mux1_26 c1b mux2_13 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s2_13b mux1_27 c1 mux2_13 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s2_14a mux1_28 c1b mux2_14 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s2_14b mux1_29 c1 mux2_14 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s2_15a mux1_30 c1b mux2_15 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s2_15b mux1_31 c1 mux2_15 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
 
 * tree level 3, selected by c2
-Nn_s3_0a mux2_0 c2b mux3_0 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s3_0b mux2_1 c2 mux3_0 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s3_1a mux2_2 c2b mux3_1 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s3_1b mux2_3 c2 mux3_1 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s3_2a mux2_4 c2b mux3_2 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s3_2b mux2_5 c2 mux3_2 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s3_3a mux2_6 c2b mux3_3 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s3_3b mux2_7 c2 mux3_3 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s3_4a mux2_8 c2b mux3_4 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s3_4b mux2_9 c2 mux3_4 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s3_5a mux2_10 c2b mux3_5 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s3_5b mux2_11 c2 mux3_5 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s3_6a mux2_12 c2b mux3_6 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s3_6b mux2_13 c2 mux3_6 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s3_7a mux2_14 c2b mux3_7 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s3_7b mux2_15 c2 mux3_7 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
+Nn_s3_0a mux2_0 c2b mux3_0 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s3_0b mux2_1 c2 mux3_0 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s3_1a mux2_2 c2b mux3_1 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s3_1b mux2_3 c2 mux3_1 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s3_2a mux2_4 c2b mux3_2 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s3_2b mux2_5 c2 mux3_2 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s3_3a mux2_6 c2b mux3_3 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s3_3b mux2_7 c2 mux3_3 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s3_4a mux2_8 c2b mux3_4 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s3_4b mux2_9 c2 mux3_4 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s3_5a mux2_10 c2b mux3_5 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s3_5b mux2_11 c2 mux3_5 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s3_6a mux2_12 c2b mux3_6 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s3_6b mux2_13 c2 mux3_6 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s3_7a mux2_14 c2b mux3_7 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
+Nn_s3_7b mux2_15 c2 mux3_7 vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: off switches here see only a few mV
 
 * tree level 4, selected by c3
-Nn_s4_0a mux3_0 c3b mux4_0 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s4_0b mux3_1 c3 mux4_0 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s4_1a mux3_2 c3b mux4_1 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s4_1b mux3_3 c3 mux4_1 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s4_2a mux3_4 c3b mux4_2 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s4_2b mux3_5 c3 mux4_2 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s4_3a mux3_6 c3b mux4_3 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s4_3b mux3_7 c3 mux4_3 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
+Nn_s4_0a mux3_0 c3b mux4_0 vss nmos_lvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ lvt: off switches here see up to 128 mV
+Nn_s4_0b mux3_1 c3 mux4_0 vss nmos_lvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ lvt: off switches here see up to 128 mV
+Nn_s4_1a mux3_2 c3b mux4_1 vss nmos_lvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ lvt: off switches here see up to 128 mV
+Nn_s4_1b mux3_3 c3 mux4_1 vss nmos_lvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ lvt: off switches here see up to 128 mV
+Nn_s4_2a mux3_4 c3b mux4_2 vss nmos_lvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ lvt: off switches here see up to 128 mV
+Nn_s4_2b mux3_5 c3 mux4_2 vss nmos_lvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ lvt: off switches here see up to 128 mV
+Nn_s4_3a mux3_6 c3b mux4_3 vss nmos_lvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ lvt: off switches here see up to 128 mV
+Nn_s4_3b mux3_7 c3 mux4_3 vss nmos_lvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ lvt: off switches here see up to 128 mV
 
 * tree level 5, selected by c4
-Nn_s5_0a mux4_0 c4b mux5_0 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s5_0b mux4_1 c4 mux5_0 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s5_1a mux4_2 c4b mux5_1 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s5_1b mux4_3 c4 mux5_1 vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
+Nn_s5_0a mux4_0 c4b mux5_0 vss nmos_lvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ lvt: off switches here see up to 128 mV
+Nn_s5_0b mux4_1 c4 mux5_0 vss nmos_lvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ lvt: off switches here see up to 128 mV
+Nn_s5_1a mux4_2 c4b mux5_1 vss nmos_lvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ lvt: off switches here see up to 128 mV
+Nn_s5_1b mux4_3 c4 mux5_1 vss nmos_lvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ lvt: off switches here see up to 128 mV
 
 * tree level 6, selected by c5
-Nn_s6_0a mux5_0 c5b vref vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
-Nn_s6_0b mux5_1 c5 vref vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 fins: about 3 kohm per switch
+Nn_s6_0a mux5_0 c5b vref vss nmos_lvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ lvt: off switches here see up to 128 mV
+Nn_s6_0b mux5_1 c5 vref vss nmos_lvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ lvt: off switches here see up to 128 mV
 
 * output decoupling
-Cdecouple vref vss {20f*cscale}
+Cdecouple vref vss {100f*cscale} $ 100 fF: holds the preamplifier's kickback near 2 mV, where 20 fF let vref ripple 10 to 19 mV with the data
 
 Cw_c0b c0b vss {0.15f*wire_scale}
 Cw_c1b c1b vss {0.15f*wire_scale}

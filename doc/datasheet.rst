@@ -3,9 +3,12 @@ haglane datasheet
 
 haglane is one host-side data slice of an HBM-style interface: 16 DQ pins and a forwarded
 clock at 16 Gb/s per pin over a 2 mm silicon-interposer line, on the ASAP7 predictive FinFET
-kit. Every figure below comes from the transistor schematic in ngspice (no layout is drawn on
-this kit), from the sign-off run named with each table. The statistical model is not built
-yet, so no figure here comes from the model.
+kit. Each pin sets its own sampling-clock delay (deskew) and its own reference by a
+two-dimensional eye scan, after its samplers' offsets are trimmed. A figure comes either from
+the transistor schematic in ngspice (no layout is drawn on this kit) or from the statistical
+model, and every table says which, with the run that gave it. The channel table is the
+channel model's own, and the training figures come from the logic running on the statistical
+model.
 
 Operating conditions
 --------------------
@@ -25,6 +28,49 @@ Operating conditions
      - ideal, rscale and cscale of 1.2 at ss and 0.8 at ff
    * - Wire loads
      - 0.15 fF on every local net, 2 fF on every clock net
+
+Channel
+-------
+
+The channel is the project's own model of a 2 mm interposer line with one coupled neighbour on
+each side. Three coupled RLGC lines with skin and dielectric loss are built in scikit-rf and
+exported to ngspice as a 40-section ladder. The table describes the line model, not a
+transistor figure, and the model has no corners. Loss, far-end crosstalk and the agreement
+figures come from ``python3 -m channel.check``, which runs the exported netlist in ngspice with
+50 ohm at every end and compares it with scikit-rf. Near-end crosstalk, Z0 and delay are the
+scikit-rf model's own figures, which ``python3 channel/generate.py`` prints when it writes the
+netlist. The 150 fF pads and the termination are blocks and are not included.
+
+.. list-table:: Channel model at 8 GHz
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Source
+   * - Insertion loss, victim between two neighbours
+     - 2.00 dB
+     - ngspice
+   * - Insertion loss, one line alone
+     - 1.78 dB
+     - ngspice
+   * - Far-end crosstalk from each neighbour
+     - -22.0 dB
+     - ngspice
+   * - Near-end crosstalk from each neighbour
+     - -20.0 dB
+     - scikit-rf
+   * - Characteristic impedance Z0
+     - 50.0 ohm
+     - scikit-rf
+   * - Delay over 2 mm
+     - 16.0 ps
+     - scikit-rf
+   * - ngspice against scikit-rf, 1 to 20 GHz
+     - within 0.001 dB
+     - both
+   * - ngspice pulse against an FFT of the scikit-rf S21
+     - within 0.62 % of the peak
+     - both
 
 Blocks
 ------
@@ -75,6 +121,267 @@ Blocks
      - d0..d7 clk q0..q7 vdd vss
      - eight positive-edge flip-flops on the 2 GHz spine phase
 
+Block characterisation
+----------------------
+
+Each figure in this section comes from the block's own testbench (``benches/BLOCK.sp``, run by
+``make block BLOCK=... CORNER=...``), recorded under ``runs/blocks/`` with its command and date.
+
+Registers
+---------
+
+The registers are in the TX word-clock domain (clk_tx_word, 1 GHz). reg_write and reg_read are
+single-cycle strobes on that clock with a 9-bit reg_addr and 16-bit data, and read data appears
+on reg_rdata in the cycle after reg_read. A host write wins over the sequencer in the same
+cycle. A word below is one 16-bit word of a pin at 1 GHz, 8 bits from each sampler.
+
+Each pin p has eight registers at address 8p + r. Pins 0 to 15 are the data pins and pin 16
+is the reference receiver on the clock pad, so the pin registers fill 0x000 to 0x087. Addresses
+of pins 17 to 31 read 0 and ignore writes.
+
+.. list-table:: Pin registers, at 8p + r
+   :header-rows: 1
+   :widths: 8 14 8 8 62
+
+   * - r
+     - Name
+     - Width
+     - Reset
+     - Meaning
+   * - 0
+     - deskew
+     - 6
+     - 32
+     - sampling-clock delay code. Bits 2:0 drive c0..c2, and bits 5:3 set how many of the
+       thermometer groups g0..g6 are on, driven from flops
+   * - 1
+     - vref
+     - 6
+     - 24
+     - reference DAC code, 4 mV a code at 0.7 V
+   * - 2
+     - trim_even
+     - 6
+     - 0
+     - even sampler trim, bit 5 sign and bits 4:0 magnitude
+   * - 3
+     - trim_odd
+     - 6
+     - 0
+     - odd sampler trim, coded as trim_even
+   * - 4
+     - shift
+     - 4
+     - 0
+     - word shift set from the marker. rx_data is the 16 bits that start this many bits into
+       the previous received word
+   * - 5
+     - status
+     - 5
+     - 0
+     - bit 0 cal_done, bit 1 cal_fail, bit 2 aligned, bit 3 trained, bit 4 flagged, all
+       cleared by every start
+   * - 6
+     - errors_even
+     - 16
+     - 0
+     - even-sampler errors of the last check window, saturating at 0xFFFF
+   * - 7
+     - errors_odd
+     - 16
+     - 0
+     - odd-sampler errors of the last check window, saturating at 0xFFFF
+
+.. list-table:: Global registers
+   :header-rows: 1
+   :widths: 8 14 8 8 62
+
+   * - Address
+     - Name
+     - Width
+     - Reset
+     - Meaning
+   * - 0x100
+     - control
+     - 16
+     - 0x07F8
+     - bit 0 start (a strobe, clears itself), bits 2:1 pattern (0 PRBS7, 1 marker, 2 data),
+       bits 10:3 driver segments en0..en7, bit 11 force codes
+   * - 0x101
+     - clock_vref
+     - 6
+     - 24
+     - clock receiver reference code
+   * - 0x102
+     - timeout
+     - 16
+     - 2048
+     - word-clock cycles that one window may take before the sequence ends with an error
+   * - 0x103
+     - window
+     - 8
+     - 164
+     - lock half-window in 1/256 UI (164 is 40 ps)
+   * - 0x104
+     - scan_words
+     - 8
+     - 8
+     - words counted at each calibration step, scan point and marker window
+   * - 0x105
+     - check_words
+     - 16
+     - 256
+     - words counted in the final check window
+   * - 0x106
+     - settle_words
+     - 4
+     - 4
+     - words waited after every window request before counting starts
+   * - 0x107
+     - result
+     - 16
+     - 0
+     - read only, zero-skew code in bits 5:0, codes per UI in bits 12:6
+   * - 0x108
+     - phase
+     - 16
+     - 0
+     - read only, common word phase in bits 6:0, sequence error bit 8, done bit 9, busy bit 10,
+       current step in bits 15:12
+   * - 0x109
+     - cycles (low)
+     - 16
+     - 0
+     - read only, TX cycles (clk_tx) from start to done, bits 15:0
+   * - 0x10A
+     - cycles (high)
+     - 16
+     - 0
+     - read only, the same count, bits 31:16
+   * - 0x10B
+     - flush_words
+     - 8
+     - 32
+     - words of the window that is run and discarded after each pattern change
+
+Other global addresses read 0. A write to control sets the pattern, the segments and force
+codes together with start, so write the values you want kept in the same word (0x07F9 starts a
+training with all 8 segments and PRBS7). With force codes set, the sequencer leaves deskew,
+vref, the trims and clock_vref as you write them. You must then move deskew one code at a time
+while the forwarded clock runs, because a jump such as 63 to 0 shortens a half period in flight
+to a runt that can drop a divider count. timeout must be longer than the longest window
+(settle_words plus check_words, and a few cycles for the handshake to the RX domain), or the
+check window ends the sequence with an error.
+
+Training sequence
+-----------------
+
+You start a training by writing control with bit 0 set. The start clears every pin's status
+and sets busy, and the step field of phase follows the steps below. The pins that take part in
+a step run it together, and every code moves one step at a time while the clocks run. Each
+measurement is a window that waits settle_words words and then counts the words its step asks
+for. The sequence ends with done set and busy cleared, and cycles then holds its length.
+
+1. Start-up. The forwarded clock pattern is held low for 16 word cycles, rx_reset (asserted
+   since reset) is held for 16 more and then released, and 16 cycles later the forwarded clock
+   sends 1010. Calibration starts 64 word cycles after that.
+2. Offset calibration. cal is asserted, and the trim of every sampler (17 pins, even and odd)
+   starts at -31 and steps up one code a window of scan_words words. The side of the first
+   window (ones above half the bits or not) is noted, and the trim stops at the first code
+   whose side differs, whichever the trim's polarity. A sampler that reaches +31 without
+   crossing has timed out. Its trim returns to 0 and its pin sets cal_fail, and the sequence
+   goes on. A pin whose two samplers both crossed sets cal_done. cal is released when every
+   sampler has finished.
+3. Zero-skew reference. The reference receiver stays at its own vref register, and its deskew
+   walks to 0 and is swept from 0 to 63 against the 1010 pattern. A code is clean when neither
+   sampler sees an error, with the polarity taken from the window's first bit. A run is a
+   stretch of clean codes of one polarity, and it is whole when it touches neither code 0 nor
+   63. The zero-skew code is the centre of the whole run nearest code 32, of either polarity.
+   Codes per UI come from the first two adjacent runs of opposite polarity, left edge to left
+   edge, or right edge to right edge when the earlier run starts at code 0. The reference then
+   sets trained and parks at the zero-skew code. With no whole run or no such pair of runs the
+   sequence ends with an error.
+4. Alignment. The data pins stay at their vref registers, and their deskew codes walk to 0 and
+   are swept from 0 to 63 while each checker seeds itself from the first received word and
+   counts errors over the rest. A pin's phase comes from its whole clean run of one phase whose
+   centre is nearest the zero-skew code and within half a UI of it, and the pin sets aligned.
+   A pin with no such run is flagged. The common word phase is the value of (phase - 11k)
+   mod 127 held by most aligned pins, the earliest pin's value on a tie. With no aligned pin
+   the sequence ends with an error.
+5. Eye scan. Every data pin counts even and odd errors against its expected phase
+   ((common phase + 11k) mod 127), so an eye in a neighbouring UI reads about half errors and
+   never passes. The scan is serpentine: vref row 0 sweeps deskew from 0 to 63, row 1 from 63
+   to 0, and so on to row 63. A point passes for a sampler with no error. Each pin keeps the
+   bounding box of the points where both samplers pass and the deskew extent where each
+   sampler passes alone. A pin with no point where both pass is flagged.
+6. Clock reference centring. The median over unflagged pins of the even extent's centre less
+   the odd extent's centre is nulled by stepping clock_vref one code at a time, upward first.
+   After each step every pin goes to the central row of its box and sweeps deskew to measure
+   the two extents again. The direction is reversed once if the median grows before it has
+   shrunk, and stepping stops when the median reaches zero or changes sign, grows again,
+   reaches a rail or after 16 steps. clock_vref then walks to the code with the smallest median.
+   The step is skipped when the median is already zero.
+7. Centring. Each unflagged pin sets vref to the central row of its box, sweeps deskew, and
+   takes the midpoint of the passing run that holds its central column. At that code it sweeps
+   vref and takes the midpoint of the run that holds the central row. The pin locks when both
+   runs exist, neither touches code 0 or 63, and the deskew midpoint lies within window x codes
+   per UI / 256 codes of the zero-skew code. A locked pin sets trained and parks at the two
+   midpoints. Any other pin is flagged (its centring has timed out) and parks at the zero-skew
+   code and vref 24.
+8. Word boundary. Every pin sends the marker, one window of flush_words words is discarded,
+   and a window of scan_words words searches every shift. An unflagged pin that finds the
+   marker at one shift in at least half the words, and at no other shift, takes that shift.
+   A pin that finds no marker is flagged, and its trained bit stays set. The pattern then
+   returns to PRBS7.
+9. Check window. After one discarded window of flush_words words, every pin counts even and odd
+   errors against its expected phase for check_words words at the trained codes, and
+   errors_even and errors_odd are written. The pattern then switches to data (tx_data), and
+   done is set.
+
+With force codes set, steps 2 to 7 are skipped. The sequencer goes from start-up to the word
+boundary, and the check window counts errors against each pin's self-seeded phase.
+
+A window that does not finish within timeout word cycles, for example because the RX clock has
+stopped, ends the sequence at once. The sequence error bit of phase is then set, cal is
+released, the codes stay where they are, the pattern returns to PRBS7, every pin that has not
+set trained is flagged, and done is set. The same ending follows when step 3 finds no zero-skew
+code or step 4 no common phase.
+
+.. list-table:: Status bits
+   :header-rows: 1
+   :widths: 8 14 78
+
+   * - Bit
+     - Name
+     - Set when
+   * - 0
+     - cal_done
+     - both samplers of the pin crossed in step 2
+   * - 1
+     - cal_fail
+     - a sampler of the pin reached trim +31 without crossing in step 2 (its trim is 0)
+   * - 2
+     - aligned
+     - a data pin found a whole clean run near the zero-skew code in step 4 (never on the
+       reference)
+   * - 3
+     - trained
+     - a data pin locked in step 7, or the reference found the zero-skew code and the codes per
+       UI in step 3
+   * - 4
+     - flagged
+     - a data pin found no run in step 4, no passing point in step 5, did not lock in step 7 or
+       found no marker in step 8, or any pin without trained when the sequence ends with an error
+
+.. list-table:: Training on the statistical model (logic bench, model parameters of tt, ss and ff)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Training length with the default registers
+     - 162k to 176k TX cycles (81 to 88 us at 2 GHz)
+
+
 Lane results
 ------------
 
@@ -121,5 +428,5 @@ Victim far pad at tt over the compared window, neighbours switching.
 
 .. image:: deskew_delay_tt.png
 
-Sampling-clock delay against deskew code at tt, from the lane's code sweep with the clock
-running.
+Sampling-clock delay against deskew code at tt, from the code sweep of the recorded lane run
+with the clock running. The lane no longer sweeps the codes.

@@ -1,8 +1,10 @@
 Design notes
 ============
 
-Each note records a failure met while the slice was designed, with its cause and the fix. The
-blocks were first closed on their own testbenches at tt, ss and ff, then joined in the lane.
+Each note records a failure met while the slice was designed, with its cause and the fix, or a
+choice that was made and its reason. The blocks were first closed on their own testbenches at tt,
+ss and ff, then joined in the lane. Figures are from the schematic in ngspice unless a note says
+otherwise, and a note whose title begins with "Open" describes a failure that is not fixed yet.
 
 Channel
 -------
@@ -54,17 +56,6 @@ Bench clock error
    Driving ck8 through one inverter put up to -1.9 ps of duty-cycle error into the serializer
    at ss. Two inverters per phase bring it to 0.4 ps.
 
-Measurements
-------------
-
-Small values pass any relative test
-   ``pytest.approx`` with only ``rel`` still allows an absolute 1e-12, so a doubled femtojoule
-   energy passed. The energy tests compare in fJ and every time comparison gives ``abs``.
-
-Eye cut at the edge of the search
-   A narrow span of phases made a model eye read 0.707 UI against 0.976 UI on the waveform.
-   The eye measurement now raises when the eye is still open at either end of its span.
-
 Driver
 ------
 
@@ -91,6 +82,140 @@ Fall edge and duty cycle
 Ideal line stalled the driver bench
    The ideal T line in the driver bench stopped with "timestep too small" until it was given
    ``rel=10``. A repeating PWL stopped the same way, so the pattern is written out.
+
+Bias
+----
+
+Bias too slow from power-up
+   vbp was the diode node of the constant-gm core and carried 60 fF of decoupling and about 128
+   fins of tail gates. The start-up kick let go at a vbn of 0.1 to 0.15 V, and the core's few
+   microamps then had to slew all of that. A separate output branch at eight times the core
+   (``Nn_out`` and ``Np_out``, 32 fins) now drives vbp and carries the decoupling and the tails.
+   On the bias bench (``benches/bias.sp``, about 2.5 CPU s a corner) vbp settles within 2 mV in
+   488, 629 and 342 ps at tt, ss and ff, against 7040, 15190 and 3970 ps before, and the bias
+   draws 84 uA at tt, 67 uA more than before (about 2.9 fJ/bit).
+
+Start-up kick not exercised by the bench
+   The core's 4:1 loop gain makes its zero-current state unstable on this kit, so the core
+   starts without the kick and the bias bench cannot show that the kick works. A sweep with the
+   loop cut shows that the kick gives about 400 times the restoring current. The 1 fF
+   ``Ckick`` fires the kick on a fast supply edge.
+
+Open: bias spread with mismatch
+   With 11 mV sigma of threshold mismatch, eight seeds at ss gave a branch current of 2.95 to
+   13.6 uA, vbp from 266 to 441 mV, a preamplifier tail of 13 to 100 uA and settling of up to
+   1.41 ns. The drop across the core's degeneration resistor is only 80 to 106 mV, which leaves
+   the current sensitive to threshold mismatch. No fix has been chosen yet.
+
+Preamplifier and reference
+--------------------------
+
+High-gain loads tried and not kept
+   A variant with 6.3 kohm loads, a 16-fin pass switch, a 20 nm input pair and a 24-fin tail
+   (about 50 uA) raised the gain at tt, ss and ff from 2.79, 2.40 and 2.95 to 3.39, 2.93 and
+   3.47, at 18.5, 18.3 and 20.8 GHz of bandwidth (raising the loads alone had pushed the
+   pad-side device into triode above 0.23 V at ss). With ideal drivers the variant and the
+   reference's larger decoupling opened the PRBS decision eye at ss from 127.0 to 135.3 mV.
+   The preamplifier keeps its 4.2 kohm loads, because the variant compresses at ss (a gain of
+   1.22 at -64 mV against 2.95 at 0 V). Behind the variant the sampler's pad-referred trim range
+   fell to +62.0 and -61.6 mV at tt and +55.5 mV at ss, short of 64 mV.
+
+Output common mode below the plan
+   The preamplifier's outputs sit at 145 to 205 mV of common mode over the corners, not near
+   the 0.25 V the plan assumed. The sampler's trim range and decision times are measured
+   behind the real preamplifier, so they include this.
+
+Reference kickback
+   The preamplifier kicks back through its reference gate, and with 20 fF of decoupling vref
+   rippled 10 to 19 mV with the data, which cost about 9 mV of eye at tt. The ladder now has
+   100 fF, which leaves 1.7, 1.3 and 2.0 mV of kickback at tt, ss and ff and cuts the glitch
+   of a step between codes 31 and 32 from 7 mV to 1 mV. With the reworked first-level switches,
+   which were kept, the worst step error is 0.21, 2.6 and 0.09 %, and a step from 31 to 32
+   settles in 3.0, 0.6 and 3.2 ns, one from 0 to 63 in 15.4, 23.1 and 10.0 ns.
+
+Receiver wire loads missing
+   ``rx_bit`` put no routing load on vref, outp, outn, qe, qo, rst or the deserialiser outputs
+   e0 to e3 and o0 to o3. Each of them now carries 0.15 fF times wire_scale, which costs the
+   preamplifier about 10 % of its bandwidth.
+
+Sampler
+-------
+
+Trim not clocked and banks floating
+   The trim current was not clocked and was sunk by the 1-fin reset devices, so at ss code +31
+   left x_p at 109 to 126 mV after reset, and the unselected bank's supply floated (115 mV at
+   tt, 432 mV at ss). The trim was non-linear and moved with corner, and a first rework reached
+   only +-59 mV at tt and stepped 5.7 mV at code -31 at ss. In the reworked sampler each trim
+   unit sinks current from the input pair's source node only while clk is high, a hold device
+   feeds the units from vdd in reset, and every bit that is off holds its unit at vdd. Behind
+   the committed preamplifier its range is +75.7 and -73.2 mV at tt, +68.3 and -78.1 mV at ss
+   and +89.0 and -86.3 mV at ff, with largest steps of 3.10, 3.36 and 3.55 mV, on the sampler's
+   own bench (records ``runs/blocks/sampler_*.txt``).
+
+Trim current into x
+   A clocked trim current into the x nodes doubled the steps from 1.5 to 3.1 mV and clamped at
+   codes +-30 and +-31. The trim now sinks NMOS current banks (2 fins at l=200n a unit) from the
+   source nodes of the input pair. NMOS-only steering was weak with those nodes at 0.5 to
+   0.6 V and PMOS-only steering saturated at +-37 mV, so each bank is steered by a transmission
+   gate.
+
+Kick coupled through a shared tail
+   A common tail with degeneration coupled the kicks of the two sides and put a zig-zag of 1.5
+   to 6 mV into the trim steps. The tails are split (6 fins each) with 4 kohm between them.
+
+Trim reference rang
+   The trim reference loop rang and took over 10 ns to start. A 20 kohm resistor keeps the
+   units' gate load off the loop, the mirror is 4:1 and 5 fF sets the dominant pole. The
+   reference holds a unit's gate voltage across 29 kohm for about 2.7 uA at tt (25 % less at
+   ss, 36 % more at ff) and starts within 4 ns at ss.
+
+Trim reference pumped by the clock
+   Once the clock started, the reworked trim reference rose from 0.104 to 0.178 V within a
+   period and relaxed over about 4 ns, and the trip points drifted 5 mV over 5 ns. The
+   committed sampler drifts too, by -0.25 mV/ns. The trip searches of the block measurements
+   fail on a trip that drifts by 1 mV a nanosecond or more, so a drifting sampler gives no
+   figure.
+
+Hold device too wide
+   A 4-fin hold device cut the trim range at ss by about 10 mV, so it has 2 fins.
+
+Bench clocks put the reset kick in the even aperture
+   The bench made the odd clock with one more inverter than the even, which put the odd
+   sampler's reset kick inside the even sampler's aperture and moved its trip by 16 mV at code
+   +31. Both clocks now come through matched chains.
+
+Latches at mid-supply
+   The SR latches came out at mid-supply in the operating point. The bench sets them with
+   ``.ic`` lines.
+
+Self-biased trim reference broke the lane's operating point
+   The self-biased reference (follower, 4:1 mirror, compensation and start-up kick) has a
+   zero-current state and only about 80 mV across its mirror at ss, and the whole lane's
+   operating point failed at ss with it. A plain reference, 126 kohm from vdd into one
+   diode-connected trim unit, has one operating point. Its unit current is 2.54, 1.93 and
+   3.50 uA at tt, ss and ff. A resistor-fed unit moves by 1.82 times from ss to ff, so the
+   resistor balances the range at ss against the step at ff: 114 kohm stepped 3.72 mV at ss,
+   117 and 122 kohm stepped 3.96 mV at ff, 130 kohm left +67.2 mV at ss.
+
+Balanced output latches in the operating point
+   With the clock static, both output latches and the evaluating pair are symmetric bistables,
+   and the receiver deck at ss went to NaN on gmin and source stepping. Hold devices of lvt in
+   the output latches fix it, at a cost of 0.5 ps on the 5 mV decision at ss (44.8 and 39.1 ps).
+   A 2 Mohm resistor giving the latch a preferred state did not remove the balanced solution,
+   and a whole lvt latch was 3 ps slower.
+
+Trip depends on the other sampler's decision
+   Each sampler's reset kicks the preamplifier outputs at the other sampler's sampling instant,
+   so one sampler's trip depends on the other's last decision over a band of 1 to 3.5 mV. Two
+   samplers searching together locked into opposite decisions and walked across that band, and
+   the block measurements read it as drift. The searches now step both samplers coarsely, then
+   search each alone while the pad forces the other to alternate, and take the mean of the two
+   trips. The model does not represent this band.
+
+Open: trim reference ripple and mismatch
+   trim_bias carries about 50 mV of ripple inside each clock period. Mismatch of the reference
+   devices scales the whole trim by several percent, against margins of 7 % on the range at ss
+   and 11 % on the step at ff. Neither has been simulated over seeds.
 
 Clock receiver and deskew line
 ------------------------------
@@ -128,20 +253,111 @@ Receiver on the real bias block
    The receiver's tail was first sized against a resistor stand-in. On the bias block the path
    was 14 ps slower with 6.4 ps of duty-cycle error, so the tail is 56 fins at l=40n.
 
+Open: receiver hysteresis and offset
+   The clock receiver has 5.4 mV of DC hysteresis at tt and 9.2 mV at ss, where the design
+   aimed for none. Its offset is 11.1, 18.5 and 9.3 mV at tt, ss and ff, and its output carries
+   3.6, -0.68 and 5.0 ps of duty-cycle error before clock_vref is trained, over the 2 ps target
+   at tt and ff. One clock_vref code moves the rising edge by +0.90, +1.29 and +0.58 ps and the
+   falling edge by -1.08, -1.54 and -0.65 ps, and clock reference centring trains on that.
+
+Leaf benches
+------------
+
+Deskew steps of the lane's sweep
+   The lane's code sweep showed a largest step of 4.87 ps at ss, over the 4 ps row. On the
+   line's own bench the largest step is 2.64, 3.15 and 2.34 ps at tt, ss and ff, and no code
+   reverses. The range is 145.4, 176.7 and 128.1 ps, of which 66.7, 83.5 and 58.2 ps lie early
+   and 78.7, 93.2 and 69.9 ps late of mid-code. That points at the sweep rather than the line
+   (see Code sweep disturbed by the code steps).
+
+Open: mux and driver at ss
+   mux2's 8 GHz output stage has 2.75 ps of duty-cycle error at y at ss, against a target of at
+   most 2 ps, with 1.07 ps of it already on the bench's ck8, so the mux adds about 1.7 ps. With
+   8 segments the driver gives 47.7 to 48.2 ohm at ss against about 45, and its duty-cycle error
+   is -4.4 ps at the pad at ss (-1.9 ps at its input). The circuits have not been changed.
+
+Clock path bench on the reworked netlist
+   ``clock_path.inc`` was reworked into ``clock_spine`` and ``line_input`` subcircuits, with the
+   16 other line inputs lumped as one instance of 16, and the bench's current probes named
+   devices that no longer existed. The probes now name the spine's stages and the lumped line
+   inputs, and the bench runs at tt, ss and ff (records ``runs/blocks/clock_path_*.txt``).
+
+Open: zero-skew code too low at tt
+   The clock pad to sampling clock delay is 108.7, 139.3 and 92.4 ps at code 0 at tt, ss and ff.
+   The 2.5 UI point then lies at code 23 at tt, only 46 ps after code 0, while ss uses the
+   3.5 UI point near code 30 and ff the 2.5 UI point near code 35. A pin 20 ps early at tt has
+   a passing region that reaches code 0, so the logic flags it, as the architecture's rule
+   requires. A spine of one inverting stage of 24 buffers on the receiver's complement output,
+   with the receiver's second stage and converters doubled, cut the fixed delay by 8.5, 12.9 and
+   6.3 ps and left 54.7 ps of early margin at tt, but the whole lane's operating point and a
+   power-up transient from zero then failed at every corner (trouble at ck8 and rst_rx), also
+   with the earlier receiver, with node sets from the receiver's own operating point and with
+   16 spine buffers. The two-stage spine is kept. On the committed tt parameters the logic
+   bench's cases with a pin at -19.8 ps pass, but the model bench at tt flags that pin, so the
+   placement has no margin at tt.
+
+Measurements
+------------
+
+Small values pass any relative test
+   ``pytest.approx`` with only ``rel`` still allows an absolute 1e-12, so a doubled femtojoule
+   energy passed. The energy tests compare in fJ and every time comparison gives ``abs``.
+
+Eye cut at the edge of the search
+   A narrow span of phases made a model eye read 0.707 UI against 0.976 UI on the waveform.
+   The eye measurement now raises when the eye is still open at either end of its span.
+
+Block measurements
+------------------
+
+Line deck edges near a code step
+   In the line deck an edge that straddled a code step read up to 1.5 ps off, so every step is
+   followed by a settling time before edges are read. A group step at ss needed 120 ps to come
+   within 0.2 ps. Holding every code for 437 to 625 ps made the full 64-code deck 34.3 ns long
+   and cost about 400 CPU s at a 2 ps step. The deck now measures the codes at the group
+   boundaries (0, 8, 16, 24, 32, 40, 48, 56 and 63), and the model interpolates between them.
+
+Time step of the line and pulse decks
+   Against a 1 ps run, a 4 ps step put 3.9 to 6.0 ps of error on the line's delay at codes 0 to
+   9 and a 2 ps step 0.8 to 1.5 ps, and gear integration was worse. In the pulse deck a 2 ps
+   step left the victim within 0.69 mV and the spine edge within 0.21 ps, and a 4 ps step
+   3.5 mV and 1.05 ps. The pulse deck runs at 2 ps and the line deck at 1.25 ps.
+
+Receiver edges from a code still settling
+   After a clock_vref code step the ladder settled with a time constant of 300 to 400 ps, so
+   receiver edges read during a sweep of codes were still moving. The receiver's edges at each
+   measured code (16, 20, 24, 28 and 32) now come from a deck that holds every code on its own
+   copy of the receiver, spine, bias and ladder. Each copy's pad is driven by a Fourier-series
+   source that repeats one measured period of the clock pad, which puts no breakpoints in the
+   run.
+
+Sampler threshold with memory
+   A sampler's threshold and delay move with its previous decisions by a few tenths of a
+   millivolt and of a picosecond, so a trip search dithers about a narrow band. The search
+   takes the middle of that band, and a step that the latch did not resolve is left out.
+
+Clocks checked before they are measured
+   The first lane measured edges and levels without checking that the clock ran at its period,
+   although at ss the clock receiver gave no full swing for its first 7 ns. Every block
+   measurement now checks that the edges it reads are one clock period apart (within 1 ps),
+   that a held code gives the same delay on two successive edges and that the levels it uses
+   have settled, and it fails otherwise.
+
 Lane
 ----
 
 No operating point for the whole lane
-   The lane's DC operating point failed after nine minutes of gmin and source stepping, with
-   trouble reported at the RX reset node, although each part found its own. The lane decks
-   start from zero with ``uic`` while every divider is held in reset, so each run starts from
-   the same state and the clock and data edges of different decks line up in absolute time.
+   The first lane's DC operating point failed after nine minutes of gmin and source stepping,
+   with trouble reported at the RX reset node, although each part found its own. Those decks
+   started from zero with ``uic`` while every divider was held in reset. That start has been
+   replaced (see Lane started before the bias settled and Operating point of the whole lane).
 
 Code sweep disturbed by the code steps
-   With each deskew code held for two clock periods, the edge measured one period after a
-   step read up to 2 ps off, and the sweep showed reversals at codes 1, 2 and 61 that the
-   line's own bench does not. Each code is held for three periods and the edge is read two
-   periods after the step.
+   In the lane's code sweep, since removed (see Code sweep left the lane), each deskew code was
+   first held for two clock periods. The edge measured one period after a step read up to 2 ps
+   off, and the sweep showed reversals at codes 1, 2 and 61 that the line's own bench does not.
+   Holding each code for three periods and reading the edge two periods after the step fixed
+   it, and the line deck of the block measurements also waits after every step.
 
 Neighbour pulses overlapped the victim's record
    The first-cut eye needs each neighbour's crosstalk on the victim's time axis about the
@@ -153,21 +369,109 @@ Figures not read by the sign-off
    bench's figures as bare ``name = value`` lines and qualifies them with the bench's name
    itself, so it read none of them. The bench prints ``bit_errors = 0``.
 
-Open: ss lane stops at the word read
-   At ss the lane found 15 rising edges of the 2 GHz retime clock in the window where the
-   comparison needs 17, so no bits were compared. The retime clock is the spine divided by 4
-   in ``clock_path``; its behaviour at ss in the whole lane has not been traced yet.
+Lane started before the bias settled
+   Every lane deck started from zero with ``uic``. At ss the bias needed about 12 ns to
+   settle, so the clock receiver gave no full swing until about 7 ns and the retime clock
+   started late, which is why the first ss lane found 15 of 17 retime cycles. The bias now
+   drives vbp from a scaled output branch (see Bias), and every lane deck starts from its
+   operating point: the sources are held at their time-zero values, the operating point is
+   solved with KLU, and its node voltages become ``.nodeset`` lines of the real run.
 
-Open: code sweep too slow at ff
-   The code sweep deck (forwarded clock, clock path, deskew line and a quiet receiver, 64
-   codes held three clock periods each) takes about 39 minutes of CPU at tt and ran past 40
-   at ff. It needs a lighter receiver load or fewer steps before the lane can close at ff
-   within the time CI allows.
+Operating point of the whole lane
+   The operating point failed at the bench's reset and clock nets, which sit behind 100 ohm
+   series resistors. Those resistors carry no DC current, so the held deck cuts them to
+   1 ohm, and the operating point then converges in about 10 CPU s.
 
-Open: sampler trim banks float
-   The sampler in the lane leaves its unused trim banks floating. A bank charges from its x
-   node during evaluation and gives the charge back during reset, which moved the trip point
-   at code 1 by about 10 mV on the sampler's own bench. Holding unused banks and bits at ground
-   fixes it in a reworked sampler, which also moves the trim to mirrored currents into the x
-   nodes with split tails. That sampler reaches only +-59 mV of trim at tt and steps 5.7 mV at
-   code -31 at ss, and no lane run has used it yet, so the lane keeps the earlier circuit.
+Held start stopped at coarse steps
+   A first settled start ran the deck with its sources held, and with steps of 5 ps or more it
+   stopped with "timestep too small" where a clock edge met a divider held in reset. The rest
+   state is now solved as an operating point.
+
+Odd deserialiser counted first
+   With the RX reset released early, the clock pad still rested high, the first sampling
+   clock edge was a fall and the odd deserialiser counted first, so every word came out with
+   its bits paired wrongly (25 to 31 word errors). The RX reset now ends at 1.25 ns, after the
+   sampling clocks have gone low and before the first sampling edge (1.52 ns at tt, 1.61 ns at
+   ss), and the lane fails unless clk is low when the reset ends.
+
+Words settled and compared
+   With the deck starting settled, the first valid word arrives at 2.459 ns at tt and 2.515 ns
+   at ss. Five settle words start the compared window at 2.6 ns, and 16 words (128 bits) are
+   compared in an 11.1 ns run.
+
+Breakpoints doubled the lane's time points
+   Every PWL corner is a breakpoint, and ngspice restarts at a tenth of the step after each.
+   The bench clock and the neighbour drivers are tanh-edged behavioural sources with the same
+   edge centres and 10 to 90 % times, which cut the lane's CPU by 30 % at a 2 ps step.
+
+Time step of the lane
+   At 4 ps the sampling clocks came out 2.4 ps late at tt, and at 2 ps 0.6 ps late, almost
+   all of it a constant extra delay through the deskew line. A 1.75 ps cap keeps every clock
+   edge within 0.5 ps and the far pad within 1 mV of a 1 ps run at tt and ss, at 3.0 CPU s
+   a simulated bit against 7.0 at 1 ps. KLU is 3 to 6 % cheaper with identical waveforms, and
+   ``bypass=1`` changes nothing with the OSDI devices. The lane then costs 485 CPU s at tt
+   (10 s of them for the operating point) and 472 CPU s at ss.
+
+Code sweep left the lane
+   Stepping all 64 deskew codes in the whole lane took about 39 CPU minutes at tt. The model
+   bench measures the line's delay at the group boundaries in a deck that holds only the line
+   and the loads it drives, and the lane runs at the codes the logic trained.
+
+Open: three bit errors at ss
+   The ss lane compared 128 bits and found 3 errors, with a pad eye of 115.3 mV and 0.720 UI.
+   The even sampler read three zeros, at 26 to 37 mV on the pad against a reference of 79.8 mV,
+   as ones. That run used the committed sampler with its floating trim banks, and the cause
+   has not been traced yet. At tt the lane compared 128 bits without error, with a pad eye of
+   156.0 mV and 0.893 UI and 0.120 pJ/bit.
+
+Open: retime margin at ss
+   At ss with deskew code 35 the deserialiser outputs change 12.6 ps before the retime clock's
+   edge, against 62 ps at tt.
+
+Logic and its bench
+-------------------
+
+Logic bench run time
+   A training on the model takes 162k to 176k TX cycles. A case costs about 45 CPU s, and
+   Icarus takes about two thirds of that, the model and cocotb the rest. The model answers a
+   whole window of every pin at a time, never one decision per call.
+
+Pattern change reached the checker late
+   After the pattern changed to the marker or back to PRBS7, the next window still counted
+   words of the old pattern. The logic bench delays the TX words by a channel latency of 56 TX
+   cycles (28 ns), while a window waits only settle_words (4 words by default) after its
+   request. The sequencer now runs one window of flush_words (32 words by default) after every
+   pattern change and ignores its counts, so flush_words must cover the latency from a pattern
+   change to the checker.
+
+Words written in the read-only phase were lost
+   The cocotb harness reads the codes and the TX history in the ReadOnly phase of a time step,
+   and the model's words it first wrote back in that phase were lost. It now waits 1 ps after
+   the read and then writes, well before the next clock edge.
+
+Simulator
+---------
+
+Seed in a deck body ignored
+   ``.option seed=N`` in a deck's body does not override the ``seed=1`` of the header, and a
+   second ``.option seed`` has no effect either. A bench that needs another seed must set it
+   where the header sets it.
+
+Comparisons in let
+   In a control block's ``let``, ``>`` and ``<`` are read as output redirection, so comparisons
+   use ``gt`` and ``lt``. A name such as ``$node_ps`` is read as one variable name, not as
+   ``$node`` followed by ``_ps``.
+
+Parameters set from the command line
+   ``haglane/spice.py`` writes its ``--set`` lines ahead of the deck body, so they cannot
+   override a ``.param`` that the deck sets itself. A deck that takes a value from ``--set``
+   must not set that parameter itself.
+
+KLU lost operating points
+   With KLU the operating point failed at the bias's pgate in the receiver deck at ss and at qo
+   in the front-end deck at ff. The block measurements rerun such a deck without KLU.
+
+Progress of a paused run
+   The lane reports its progress by pausing ngspice from a control loop. A resume after the
+   analysis has finished starts it again, so the loop stops at the run's stop time. The total
+   analysis time that ngspice reports is not the CPU time of a run that pauses.

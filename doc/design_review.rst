@@ -4,7 +4,9 @@ Design review
 The plan of the slice was reviewed before design work by reviewers who had no part in it. They
 worked concrete cases through it by hand and ran no simulation. Each finding below changed the
 plan. The last column names the test or run that covers the finding today or, where its part is
-not built yet, the row of ``signoff/pending`` that will.
+not built yet, the row of ``signoff/pending`` that will. Bench names are those of
+``signoff/haglane.toml`` (``model``, ``lane``, ``logic``); logic bench cases are named as
+``tb/cases.py`` names them.
 
 First review
 ------------
@@ -23,94 +25,98 @@ First review
        so they are flagged and the ff lane gets no codes.
      - serious
      - 64 codes, range budgeted for 2.5 UI (see case 4 of the second review)
-     - the lane bench prints the clock delay at every code at its corner (``deskew_range_ps``);
-       the deskew bench at every corner is pending (``haglane:spec:deskew_range_early``, ``_late``)
+     - the model bench measures the sampling instant of the deskew line at each corner and
+       prints the zero-skew code the logic found; the logic bench's ``legal_skew_ss`` and
+       ``legal_skew_ff`` train 16 pins skewed within +-20 ps on ss and ff parameters; the deskew
+       bench at every corner is pending (``haglane:spec:deskew_range_early``, ``_late``)
    * - 2
      - Alignment at one fixed code samples an unskewed pin on the crossing at ss and 19 ps early
        at ff, so the word-phase vote is taken on noise.
      - serious
      - align during a deskew sweep with self-seeding checkers
-     - pending: ``haglane:spec:logic_failures`` and ``alignment_vote_common_phase``
+     - logic bench cases at tt, ss and ff parameters (``legal_skew_*``, ``late_pin_*``)
    * - 3
      - Even and odd samplers share one code, so the clock receiver's threshold error becomes
        duty-cycle error (7.7 ps per sigma at ss).
      - serious
      - train clock_vref on the median even-less-odd centre
-     - the lane prints the even and odd sampling-time difference (``even_odd_skew_ps``);
-       training is pending (``clock_vref_training``), the 32-seed figure waits for the offset bench
+     - logic bench case ``clock_receiver_offset_ss``; the 32-seed duty-cycle figure waits for the
+       offset bench (``haglane:spec:offset_residual``)
    * - 4
      - Far-end crosstalk spikes on the neighbours' edges close 33 to 46 mV at ss when a
        neighbour arrives 10 to 30 ps off.
      - serious
      - xtalk bench sweeps the arrival offset over -40 to +40 ps
-     - pending: ``haglane:spec:crosstalk_loss``
+     - the model's contour takes each neighbour at its worst arrival within +-40 ps (model
+       bench); the xtalk bench is pending (``haglane:spec:crosstalk_loss``)
    * - 5
      - The preamp delay and the sampler aperture were never measured, so the trained code can
        sit at the contour's edge at ss.
      - serious
      - a pad-to-decision timing bench at each corner
-     - the lane bench measures the pad-to-decision delay (``pad_to_decision_ps``) and prints
-       the trained sampling position (``sample_offset_even_ps`` and ``sample_offset_odd_ps``)
+     - the model and lane benches measure the pad-to-decision delay of both samplers; the lane
+       prints the trained sampling position against the model's (``sampling_position_even_ps``,
+       ``_odd_ps``)
    * - 6
      - A binary-weighted code is not monotonic by construction at 31 to 32.
      - moderate
      - seven identical thermometer groups of 8 units spread over every node
-     - the lane bench sweeps all 64 codes at its corner (``deskew_step_max_ps``,
-       ``deskew_reversals``); the deskew bench is pending
+     - the deskew line's own bench at tt, ss and ff (``runs/blocks/deskew_line_*.txt``); the
+       deskew bench is pending (``haglane:spec:deskew_monotonic``)
    * - 7
      - CAL tied the pad to vref, so the termination loaded the ladder and left 11.5 mV across
        the inputs.
      - moderate
      - a series pad switch opened by CAL, with the tie on the gate side
-     - the preamplifier's CAL switch is built; the offset bench with the termination on the pad
-       is pending (``haglane:spec:offset_residual``)
+     - the preamplifier bench prints the gate error under CAL (``preamp.cal_error_mv``); the
+       offset bench with the termination on the pad is pending (``haglane:spec:offset_residual``)
    * - 8
      - A reset with the forwarded clock held also stops the RX clock, so a synchronous RX reset
        never acts.
      - moderate
      - sequencer in the TX domain, RX reset asynchronous
-     - the lane resets every divider while the clocks are held; the Icarus reset test is pending
-       (``haglane:spec:logic_reset``)
+     - the Icarus reset test (``logic_reset``) holds the RX clocks stopped through reset and
+       after it; the logic bench's harness stops the RX clock whenever the forwarded clock is held
    * - 9
      - Deserialiser outputs move with code and corner, so an unplaced capture edge can slip a word.
      - moderate
      - retime on a spine 2 GHz phase placed mid-window
-     - the transistor lane includes retime (``bit_errors``)
+     - the transistor lane includes retime (``bit_errors``); the deserialiser's own bench records
+       its output lag at each corner
    * - 10
      - Trims trained on a model with seeded offsets were applied to transistors with none.
      - moderate
      - the lane measures the untrimmed offsets on the same netlist at that corner
-     - the lane bench measures the nominal offsets pad-referred and prints the residual at the
-       chosen trims (``residual_offset_mv``); the logic's trims are pending
+     - the model bench gives the model the trip points measured on the corner's netlist; the
+       lane bench prints the residual trip point at the trims the logic found
+       (``residual_offset_even_mv``, ``_odd_mv``)
    * - 11
      - A code jump from 63 to 0 while the clock runs leaves a 14 ps runt that can drop a divider
        count.
      - moderate
      - codes move one step at a time (serpentine scan)
-     - pending: ``deskew_control_skew_case``
+     - the logic walks every code one step at a time, and the harness fails any deskew output
+       that is not a thermometer code; the deskew bench's divider-phase check is pending
+       (``deskew_control_skew_case``)
    * - 12
      - A failed .meas keeps its old value, so an out-of-range seed inherits an earlier trip point.
      - moderate
      - every search step must give a fresh finite value or the bench fails
-     - ``tests/test_measure.py`` and ``tests/test_lane.py`` feed missing, garbled and
-       out-of-range inputs, which must raise
+     - ``tests/test_frontend.py`` and ``tests/test_blocks.py`` feed searches that do not settle,
+       missing and garbled records, which must raise
    * - 13
      - The ISI budget of 30 mV was short at ss, leaving a pad eye near 100 mV.
      - moderate
      - driver sized so 8 segments give about 45 ohm at ss, ISI budgeted at 40 mV
-     - the lane's pulse response and pad eye at every corner (``pad_eye_mv``)
+     - the model bench's pulse at every corner and the lane's pad eye (``pad_eye_mv``)
    * - 14
      - The CPU budget left out the stretch lane and the faults.
      - moderate
      - faults aimed at short benches, the whole run timed
-     - the wall time of one whole sign-off run is recorded in the README
+     - CPU minutes and wall time of the last whole sign-off run in the README
 
 Second review
 -------------
-
-A second reading of the plan and the specification found five more cases. Each was checked
-against the design as built; the parts of the logic are not built yet, so their rules stand
-in ``signoff/pending`` until the training logic and its bench exist.
 
 .. list-table::
    :header-rows: 1
@@ -123,41 +129,155 @@ in ``signoff/pending`` until the training logic and its bench exist.
      - Covered by
    * - 1
      - A lock window of +-40 ps about the median of the centres can't tell 15 legal pins at
-       -20 ps with one at +20 ps from 15 at +20 ps with one at +60 ps. In codes the window is
-       18 at tt, 14 at ss and 23 at ff, so a fixed code window flags good pins at ff and locks
-       a late pin at ss.
+       -20 ps with one at +20 ps from 15 at +20 ps with one at +60 ps.
      - serious
-     - measure codes per UI from the eye edges of the alignment sweep, derive the zero-skew
-       code, and centre the window on it
-     - pending: ``lock_window_codes_per_ui``
+     - centre the window on the zero-skew code from the reference receiver, converted with the
+       codes per UI it measures
+     - logic bench cases ``early_majority_late_pin_ss`` and ``late_minority_ss``
    * - 2
      - Taking each pin's phase at its widest clean run lets early pins choose the next UI's
        run, so the vote picks a late phase and flags good pins.
      - serious
-     - vote for the common phase that gives the most pins a whole clean run inside the range,
-       the earliest on a tie
-     - pending: ``alignment_vote_common_phase``
+     - phase from the whole clean run nearest the zero-skew code (see R1)
+     - logic bench cases at ss parameters (see R1)
    * - 3
-     - Nothing restores the word boundary. At ss every pin has a whole eye in two UIs, and
-       PRBS7's odd period hides a one-bit word shift from every PRBS check.
+     - Nothing restores the word boundary, and PRBS7's odd period hides a one-bit word shift.
      - serious
-     - a marker word on all pins after centring sets the word shift in the RX logic; the logic
-       bench checks ordinary data words
-     - pending: ``word_boundary_marker``
+     - a marker word on all pins sets each pin's word shift
+     - ``tb/reset/marker_test.v`` (the marker at every bit offset) and the data-word check of the
+       logic bench's ``legal_skew_*`` cases
    * - 4
-     - A clock path of 1.5 UI leaves about 47 ps for the receiver, spine and an unloaded line,
-       which is too short; the next point, 2.5 UI, needs more range than 139 ps.
+     - A clock path of 1.5 UI leaves too little time for the receiver, spine and line.
      - serious
-     - the clock path is budgeted for 2.5 UI: the deskew line is sized for about 2.6 ps a code
-       and 164 ps of range at tt
-     - the lane bench's code sweep (``deskew_step_max_ps``, ``deskew_range_ps``); the
-       deskew bench at every corner is pending
+     - the clock path is budgeted for 2.5 UI
+     - the model bench prints the zero-skew code at each corner
    * - 5
-     - From code 31 to 32 the locally decoded top bits can arrive late, drop the line to code 0
-       for a moment, shorten a half period below 62.5 ps and slip a divider.
+     - From code 31 to 32 the locally decoded top bits can arrive late and drop the line to
+       code 0 for a moment.
      - serious
-     - the seven groups are driven as a thermometer code from flops in the logic, not decoded in
-       the line, so a late bit moves the line by at most seven units
-     - the deskew line's ports (``g0`` to ``g6``); the lane's code sweep steps one code at a time
-       with the clock running; the bench case with skewed control bits is pending
-       (``deskew_control_skew_case``)
+     - the seven groups are driven as a thermometer code from flops in the logic
+     - the logic's deskew outputs (``rtl/haglane_pin.sv``) and the harness's thermometer check;
+       the bench case with skewed control bits is pending (``deskew_control_skew_case``)
+
+Review of the revised logic, model and CPU budget
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 26 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Voting for the phase with the most whole clean runs lets outliers decide at ss, where
+       every legal pin has two whole runs.
+     - serious
+     - zero-skew code first, each pin's phase from its whole clean run nearest it, majority of
+       (phase - 11k)
+     - logic bench cases ``early_majority_late_pin_ss``, ``unskewed_ss``, ``late_minority_ss``
+   * - R2
+     - The reference's 1010 has a 2-UI ambiguity, so a fixed expected polarity finds no whole run,
+       or one a UI away, at one of tt and ss.
+     - serious
+     - accept either polarity and take the whole run nearest mid-code
+     - logic bench cases ``unskewed_tt`` and ``unskewed_ss``; the model bench prints the
+       zero-skew code at each corner
+   * - R3
+     - Under CAL the pin model decided from the data, so a sampler beyond its trim never failed,
+       and there was no clock_vref plant.
+     - serious
+     - CAL decisions on offset, trim and noise only; clock receiver edge shift per clock_vref code
+       from its bench; the reference as a 17th model pin
+     - logic bench cases ``trim_beyond_range_ss`` and ``clock_receiver_offset_ss``
+   * - R4
+     - The CPU table exceeded the 150-minute cap once the faults were counted.
+     - serious
+     - budgets cut and faults counted
+     - CPU minutes of the last whole sign-off run in the README
+   * - R5
+     - A per-decision model call would cost about an hour of CPU.
+     - serious
+     - the model answers a whole window per pin per code point
+     - the logic bench prints its CPU seconds and the model windows of each training
+
+Review of the first lane
+------------------------
+
+The first transistor lane and its recorded runs were also reviewed, and each finding below
+changed the circuits or the benches. Where a fix is not yet proven at every corner, the last
+column names the row of ``signoff/pending`` that stands for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 28 28
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - Every lane deck started from zero with ``uic``, and at ss the bias took about 12 ns to
+       settle (vbp 0.651 V at time zero, 0.48 V at 6 ns, 0.324 V at its operating point). The
+       clock receiver gave no full swing before about 7 ns, so the ss lane found 15 of the 17
+       retime cycles it needed and compared no bits.
+     - vbp driven from an output branch at eight times the core, settling within 1 ns at
+       every corner; every lane deck starts from its operating point
+     - the bias bench (``benches/bias.sp``) at tt, ss and ff and ``tests/test_bias.py``, which
+       fails a bias that does not settle within 1 ns; the lane fails unless its clocks run at
+       125 +- 1 ps before the compared window; the ss lane rows stay pending
+       (``haglane:spec:prbs``, ``haglane:spec:pad_eye_height``, ``haglane:spec:pad_eye_width``)
+   * - L2
+     - A block measurement taken on a clock that was not yet running at its period, or on
+       edges and trip points that were still drifting, gave a plausible figure instead of
+       failing.
+     - every block measurement checks the period of the edges it reads, the stability of each
+       held code over two edges and the settling of its levels; a trip search fails on a trip
+       that drifts by 1 mV a nanosecond or more
+     - ``haglane/blocks.py`` with ``tests/test_blocks.py`` (a clock 2 ps slow, one late edge, a
+       drifting delay, a level still moving and a clock_vref still stepping must fail) and
+       ``tests/test_frontend.py`` (a drifting trip must fail)
+   * - L3
+     - The first lane cost 6.8 CPU s a simulated bit (1669 s for 246 UI at tt, 81 % of it in
+       device evaluation with the 1 ps step cap binding) and its code sweep 39 CPU minutes at
+       tt, against 12 CPU minutes a corner for the whole lane bench.
+     - the code sweep leaves the lane for the model bench's line deck at the group-boundary
+       codes; the lane deck runs with a 1.75 ps cap, KLU, tanh-edged bench sources and an
+       operating-point start (3.0 CPU s a bit, 485 CPU s at tt and 472 at ss)
+     - the model bench's line deck; the lane bench, which prints ``lane_cpu_s`` and
+       ``cpu_s_per_bit``; CPU minutes of the whole sign-off run in the README; the lane at ff
+       has not run yet (``haglane:spec:prbs``)
+   * - L4
+     - The sampler's trim current was not clocked and was sunk by the 1-fin reset devices, and
+       the unselected bank's supply floated (115 mV at tt, 432 mV at ss), so the trim was
+       non-linear and moved with corner. A first rework reached only +-59 mV at tt and stepped
+       5.7 mV at code -31 at ss.
+     - trim units sink current from the input pair's source nodes through transmission gates
+       only while clk is high; bits that are off and unused banks are held at vdd; split tails
+     - the sampler bench (``benches/sampler.sp``) at tt, ss and ff, which withholds its figures
+       when a search clamps (range at least +-69.2 mV pad-referred, steps at most 3.55 mV);
+       the lane still runs the earlier sampler (``sampler_floating_trim_banks``,
+       ``sampler_trim_range``)
+   * - L5
+     - The clock receiver's threshold error moves the rising and falling edges of the sampling
+       clock in opposite directions, so it reaches the even and odd samplers as duty-cycle
+       error.
+     - the model shifts the even instant by the receiver's measured rise shift and the odd by
+       its fall shift at each clock_vref code, an extra offset acting as a change of code; the
+       logic trains clock_vref on the median even-less-odd centre
+     - ``haglane/model/sampling.py`` on the shifts that the block measurements take at
+       clock_vref codes 16 to 32 (+0.90 and -1.08 ps a code at tt); logic bench case
+       ``clock_receiver_offset_ss``; the 32-seed duty-cycle figure waits for the offset bench
+       (``haglane:spec:offset_residual``)
+   * - L6
+     - The latch, mux, divider, spine buffer, pad and termination had no testbench of their
+       own, and no command ran one block at one corner, so a user of the IP could not check a
+       block's figures.
+     - a testbench for every leaf block that prints ``name = value`` lines; ``make block
+       BLOCK=... CORNER=...`` runs one; every run is recorded with its command and date,
+       failures too
+     - ``make block`` and the records in ``runs/blocks/`` (eleven blocks at tt, ss and ff); the
+       clock path bench has not been run on its reworked netlist, and mux2's duty-cycle error
+       and the driver's resistance at ss miss their design targets (see the design notes)

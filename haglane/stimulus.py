@@ -1,5 +1,7 @@
 """Bench sources for the lane decks"""
 
+import re
+
 import numpy as np
 
 from haglane.prbs import prbs7
@@ -10,10 +12,13 @@ WORD_TIME = 8 * UI
 PIN_ADVANCE = 11
 
 # start-up, shared by every lane deck so absolute times carry over
-RESET_TX_END = 250e-12
-CLOCK_START = 400e-12
-RESET_RX_END = 1.6e-9
-PATTERN_START = 1.7e-9
+# The clock pad rests high until the serializer's first zeros reach it, about 0.8 ns after CLOCK_START.
+# The RX reset must end after the sampling clocks have gone low and before the first 1010 edge arrives,
+# or the odd deserialiser counts first and every word comes out with its bits paired wrongly.
+RESET_TX_END = 50e-12
+CLOCK_START = 100e-12
+RESET_RX_END = 1.25e-9
+PATTERN_START = 0.6e-9
 DATA_LEAD = 60e-12
 EDGE = 12e-12
 SOURCE_OHMS = 100
@@ -35,15 +40,36 @@ def pwl(name, node, levels, start, step, edge=EDGE, ohms=SOURCE_OHMS):
     return f"V{name} {node}_src 0 PWL({text})\nR{name} {node}_src {node} {ohms}\n"
 
 
+def _tau(edge):
+    """The tanh time constant whose 10 to 90 % time matches that of a linear edge of the given length."""
+    return 0.8 * edge / (2 * np.arctanh(0.8))
+
+
+def smooth(name, node, levels, start, step, edge=EDGE, ohms=SOURCE_OHMS):
+    """A behavioural source through a series resistor, each change a tanh edge.
+
+    A PWL corner is a breakpoint, and ngspice restarts at a tenth of the step after every one. These
+    edges have no corners, so the bench drivers set no breakpoints.
+    """
+    tau = _tau(edge)
+    terms = [f"{levels[0]:g}"]
+    for index in range(1, len(levels)):
+        change = levels[index] - levels[index - 1]
+        if change:
+            moment = start + index * step
+            terms.append(f"{change / 2:+g}*(1+tanh((time-{moment:.6e})/{tau:.4e}))")
+    lines = [" ".join(terms[k:k + 4]) for k in range(0, len(terms), 4)]
+    return f"B{name} {node}_src 0 V=" + "\n+ ".join(lines) + f"\nR{name} {node}_src {node} {ohms}\n"
+
+
 def clocks():
-    """The 8 GHz bench clock, held low (its complement high) until CLOCK_START, and the two resets."""
-    half = UI
-    high = f"pulse(0 {{vdd}} {(CLOCK_START - EDGE / 2) * 1e12:.3f}p {EDGE * 1e12:g}p {EDGE * 1e12:g}p " \
-           f"{(half - EDGE) * 1e12:.3f}p {CLOCK_PERIOD * 1e12:g}p)"
-    low = f"pulse({{vdd}} 0 {(CLOCK_START - EDGE / 2) * 1e12:.3f}p {EDGE * 1e12:g}p {EDGE * 1e12:g}p " \
-          f"{(half - EDGE) * 1e12:.3f}p {CLOCK_PERIOD * 1e12:g}p)"
-    text = f"Vck8 ck8_src 0 {high}\nRck8 ck8_src ck8 {SOURCE_OHMS}\n"
-    text += f"Vck8b ck8b_src 0 {low}\nRck8b ck8b_src ck8b {SOURCE_OHMS}\n"
+    """The 8 GHz bench clock with tanh edges, held low (its complement high) until CLOCK_START, and the two
+    resets."""
+    gate = CLOCK_START - CLOCK_PERIOD / 4
+    omega = 2 * np.pi / CLOCK_PERIOD
+    swing = f"tanh({1 / (omega * _tau(EDGE)):.4f}*sin({omega:.6e}*(time-{CLOCK_START:.6e})))"
+    text = f"Bck8 ck8_src 0 V=time<{gate:.6e} ? 0 : {{vdd}}*(1+{swing})/2\nRck8 ck8_src ck8 {SOURCE_OHMS}\n"
+    text += f"Bck8b ck8b_src 0 V=time<{gate:.6e} ? {{vdd}} : {{vdd}}*(1-{swing})/2\nRck8b ck8b_src ck8b {SOURCE_OHMS}\n"
     text += f"Vrst_tx rst_tx_src 0 PWL(0 {{vdd}} {RESET_TX_END * 1e12:g}p {{vdd}} {(RESET_TX_END + EDGE) * 1e12:g}p 0)\n"
     text += f"Rrst_tx rst_tx_src rst_tx {SOURCE_OHMS}\n"
     text += f"Vrst_rx rst_rx_src 0 PWL(0 {{vdd}} {RESET_RX_END * 1e12:g}p {{vdd}} {(RESET_RX_END + EDGE) * 1e12:g}p 0)\n"
@@ -76,7 +102,7 @@ def forwarded_clock_inputs(prefix, vdd):
 def neighbour(name, node, bits, first_edge, vddq):
     """A bench driver on a neighbour line: 50 ohm Thevenin source with real edges at 16 Gb/s."""
     levels = [vddq * int(bit) for bit in bits]
-    return pwl(name, node, levels, first_edge - UI, UI, edge=1.4 * EDGE, ohms=50)
+    return smooth(name, node, levels, first_edge - UI, UI, edge=1.4 * EDGE, ohms=50)
 
 
 def pin_pattern(pin, count):
@@ -108,14 +134,23 @@ def trim_code(prefix, millivolts_code, vdd):
     return codes(prefix, value, 6, vdd)
 
 
-def deskew_sweep(start, hold, vdd):
-    """Deskew code bits stepping from 0 to 63, one step every hold from start, as a scan moves them."""
-    step_codes = list(range(64))
-    text = ""
-    for k in range(3):
-        levels = [vdd * ((code >> k) & 1) for code in step_codes]
-        text += pwl(f"dc{k}", f"dc{k}", levels, start, hold, ohms=SOURCE_OHMS)
-    for k in range(7):
-        levels = [vdd * int(k < code >> 3) for code in step_codes]
-        text += pwl(f"dg{k}", f"dg{k}", levels, start, hold, ohms=SOURCE_OHMS)
-    return text
+def held(text):
+    """The same sources held at their values at time zero, with any .tran line left out.
+
+    The 100 ohm bench resistors carry no DC current, so they are cut to 1 ohm. The operating point of
+    the whole lane failed after ten minutes of stepping with them in place and converges within a
+    minute without them.
+    """
+    def first(match):
+        values = match.group(2).split()
+        return values[1] if match.group(1).lower() == "pwl" else values[0]
+
+    held_lines = []
+    for line in text.splitlines():
+        if line.lower().startswith(".tran"):
+            continue
+        if line[:1] in "Bb+":
+            line = re.sub(r"\btime\b", "0", line)
+        line = re.sub(rf"^(R\S+ \S+_src \S+) {SOURCE_OHMS}$", r"\1 1", line)
+        held_lines.append(re.sub(r"\b(pwl|pulse)\(([^)]*)\)", first, line, flags=re.I))
+    return "".join(line + "\n" for line in held_lines)

@@ -38,6 +38,7 @@ module haglane_pin (
   localparam logic [2:0] TRIM_ODD    = 3'd3;
   localparam logic [2:0] SHIFT       = 3'd4;
   localparam logic [2:0] STATUS      = 3'd5;
+  localparam int         FLAGGED     = 4;
   localparam logic [2:0] ERRORS_EVEN = 3'd6;
   localparam logic [2:0] ERRORS_ODD  = 3'd7;
 
@@ -91,8 +92,9 @@ module haglane_pin (
         trim_odd  <= trim_odd_value;
       end
       if (shift_write) shift <= shift_value;
+      // A pin flagged after it locked, at the marker or at the end, is no longer trained.
       if (status_clear) status <= status_set;
-      else status <= status | status_set;
+      else status <= (status | status_set) & ~{1'b0, status_set[FLAGGED], 3'b000};
       if (errors_write) begin
         errors_even <= errors_even_value;
         errors_odd  <= errors_odd_value;

@@ -190,6 +190,7 @@ def record(case, found, failures, path):
     entry = {"case": case.name, "corner": case.corner, "failures": failures, "cycles": found.get("cycles"),
              "clock_vref": found.get("clock_vref"), "zero_skew": found.get("zero_skew"),
              "codes_per_ui": found.get("codes_per_ui"),
-             "pins": [{key: value for key, value in pin.items()} for pin in found.get("pins", [])]}
+             "pins": [{key: value for key, value in pin.items()} for pin in found.get("pins", [])],
+             "trace": found.get("trace")}
     with open(path, "a") as handle:
         handle.write(json.dumps(entry) + "\n")

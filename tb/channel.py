@@ -3,7 +3,7 @@
 import time
 
 import numpy as np
-from cocotb.triggers import Edge, ReadOnly, Timer
+from cocotb.triggers import ReadOnly, Timer
 
 PINS = 16
 LANES = PINS + 1
@@ -95,7 +95,7 @@ class ModelChannel:
 
     async def run(self):
         while True:
-            await Edge(self.dut.request)
+            await self.dut.request.value_change
             await ReadOnly()
             load, base = self.window()
 

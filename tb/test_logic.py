@@ -5,9 +5,11 @@ import os
 import cocotb
 
 from tb import cases
-from tb.training import data_check, data_latency, train
+from tb.training import data_check, data_latency, trace, train
 
 RECORD = os.environ.get("HAGLANE_RECORD", "cases.jsonl")
+TRACE_CASE = "legal_skew_ss"
+TRACE_PIN = 8
 
 
 @cocotb.test()
@@ -17,7 +19,12 @@ async def training_cases(dut):
     dut._log.info(f"{len(selected)} cases")
     for case in selected:
         dut._log.info(f"case {case.name}")
+        points = []
+        tracer = cocotb.start_soon(trace(dut, TRACE_PIN, points)) if case.name == TRACE_CASE else None
         found = await train(dut, cases.pin_model(case))
+        if tracer:
+            tracer.cancel()
+            found["trace"] = {"pin": TRACE_PIN, "points": points}
         failures = cases.judge(case, found)
 
         # send ordinary data words after the marker

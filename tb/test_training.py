@@ -5,26 +5,10 @@ import os
 
 import cocotb
 import numpy as np
-from cocotb.triggers import ReadOnly, RisingEdge
 
 from haglane.model import parameters
 from haglane.model.interface import PinArray
-from tb.training import train
-
-SCAN_STEP = 5
-
-
-async def trace(dut, pin, points):
-    """Record one pin's even and odd error counts at every point of the eye scan."""
-    while True:
-        await RisingEdge(dut.dut.result_valid)
-        await ReadOnly()
-        if int(dut.dut.step.value) != SCAN_STEP:
-            continue
-        even = int(dut.dut.window_even.value) >> (16 * pin) & 0xFFFF
-        odd = int(dut.dut.window_odd.value) >> (16 * pin) & 0xFFFF
-        points.append((int(dut.dut.point_deskew.value), int(dut.dut.point_vref.value), even, odd))
-
+from tb.training import trace, train
 
 @cocotb.test()
 async def training(dut):

@@ -20,7 +20,20 @@ STATUS_BITS = ("cal_done", "cal_fail", "aligned", "trained", "flagged")
 SEGMENTS = 0xFF
 PATTERN_DATA = 2
 CYCLE_LIMIT = 400_000
+SCAN_STEP = 5
 TX_PERIOD_PS = 500
+
+
+async def trace(dut, pin, points):
+    """Record one pin's even and odd error counts at every point of the eye scan."""
+    while True:
+        await RisingEdge(dut.dut.result_valid)
+        await ReadOnly()
+        if int(dut.dut.step.value) != SCAN_STEP:
+            continue
+        even = int(dut.dut.window_even.value) >> (16 * pin) & 0xFFFF
+        odd = int(dut.dut.window_odd.value) >> (16 * pin) & 0xFFFF
+        points.append((int(dut.dut.point_deskew.value), int(dut.dut.point_vref.value), even, odd))
 
 
 async def write(dut, address, value):

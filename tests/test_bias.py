@@ -12,8 +12,8 @@ import pytest  # noqa: E402
 from haglane.spice import ROOT, SimulationError, cells_text, corners, header, run, values  # noqa: E402
 
 BENCH = ROOT / "benches" / "bias.sp"
-FIGURES = ["bias_vbp_mv", "bias_vbn_mv", "bias_branch_ua", "bias_supply_ua", "bias_tail_ua",
-           "bias_startup_leak_na", "bias_vbp_settle_ps", "bias_vbn_settle_ps", "bias_ramp_error_mv"]
+FIGURES = ["bias.vbp_mv", "bias.vbn_mv", "bias.branch_ua", "bias.supply_ua", "bias.tail_ua",
+           "bias.startup_leak_na", "bias.vbp_settle_ps", "bias.vbn_settle_ps", "bias.ramp_error_mv"]
 
 # stand-in ringing on vbp, single pole on vbn
 RING_R, RING_L, RING_C = 7.0, 0.633e-9, 10e-12
@@ -63,35 +63,35 @@ def stand_in(tmp_path_factory):
 # Known answers from the stand-in
 
 def test_levels(stand_in):
-    assert stand_in["bias_vbp_mv"] == pytest.approx(300, abs=0.01)
-    assert stand_in["bias_vbn_mv"] == pytest.approx(200, abs=0.01)
+    assert stand_in["bias.vbp_mv"] == pytest.approx(300, abs=0.01)
+    assert stand_in["bias.vbn_mv"] == pytest.approx(200, abs=0.01)
 
 
 def test_currents(stand_in):
     supply = corners()["tt"]["vdd"]
-    assert stand_in["bias_branch_ua"] == pytest.approx(5.0, abs=1e-3)
-    assert stand_in["bias_startup_leak_na"] == pytest.approx(2.0, abs=0.01)
-    assert stand_in["bias_supply_ua"] == pytest.approx(1e6 * (supply / 100e3 + 5e-6 + 2e-9), abs=0.01)
-    assert 20 < stand_in["bias_tail_ua"] < 200
+    assert stand_in["bias.branch_ua"] == pytest.approx(5.0, abs=1e-3)
+    assert stand_in["bias.startup_leak_na"] == pytest.approx(2.0, abs=0.01)
+    assert stand_in["bias.supply_ua"] == pytest.approx(1e6 * (supply / 100e3 + 5e-6 + 2e-9), abs=0.01)
+    assert 20 < stand_in["bias.tail_ua"] < 200
 
 
 def test_settling_takes_the_last_exit_from_the_band(stand_in):
-    assert stand_in["bias_vbp_settle_ps"] == pytest.approx(1e12 * ringing_settle(), abs=3)
+    assert stand_in["bias.vbp_settle_ps"] == pytest.approx(1e12 * ringing_settle(), abs=3)
 
 
 def test_settling_of_vbn_is_its_own(stand_in):
-    assert stand_in["bias_vbn_settle_ps"] == pytest.approx(1e12 * VBN_TAU * math.log(100), abs=2)
+    assert stand_in["bias.vbn_settle_ps"] == pytest.approx(1e12 * VBN_TAU * math.log(100), abs=2)
 
 
 def test_ramp_error(stand_in):
-    assert stand_in["bias_ramp_error_mv"] == pytest.approx(5.0, abs=0.05)
+    assert stand_in["bias.ramp_error_mv"] == pytest.approx(5.0, abs=0.05)
 
 
 # Inputs that must fail
 
 def test_unsettled_node_leaves_its_figure_missing(tmp_path):
     slow = STAND_IN.replace(f"Csettle vbn vss {VBN_TAU / 1e3}", "Csettle vbn vss 2p")
-    with pytest.raises(SimulationError, match="bias_vbn_settle_ps"):
+    with pytest.raises(SimulationError, match="bias.vbn_settle_ps"):
         values(bench(tmp_path, "slow", "tt", slow), FIGURES)
 
 
@@ -112,7 +112,7 @@ def test_garbled_subcircuit_fails(tmp_path):
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_bias_settles_within_a_nanosecond(tmp_path, corner):
     found = values(bench(tmp_path, "bias", corner, cells_text(["bias"])), FIGURES)
-    assert found["bias_vbp_settle_ps"] < 1000
-    assert found["bias_vbn_settle_ps"] < 1000
-    assert found["bias_startup_leak_na"] < 1
-    assert found["bias_ramp_error_mv"] < 2
+    assert found["bias.vbp_settle_ps"] < 1000
+    assert found["bias.vbn_settle_ps"] < 1000
+    assert found["bias.startup_leak_na"] < 1
+    assert found["bias.ramp_error_mv"] < 2

@@ -78,14 +78,13 @@ class _Source:
         level = table[..., 0, :] * (1 - part) + table[..., 1, :] * part
         slope = (table[..., 1, :] - table[..., 0, :]) / self.dt
 
-        # correlate every pin's bits with its cursors, then pick each sample's bit
+        # pick the bits before each sample, then correlate them with the cursors
         windows = sliding_window_view(bits, self.cursors, axis=1)
-        full_level = np.einsum("rnc,rsc->rsn", windows, level)
-        full_slope = np.einsum("rnc,rsc->rsn", windows, slope)
         picks = (newest - (self.cursors - 1) - first_bit)[..., None] + 2 * np.arange(count)
         rows = np.arange(bits.shape[0])[:, None, None]
-        samplers = np.arange(2)[None, :, None]
-        return full_level[rows, samplers, picks] + jitter * full_slope[rows, samplers, picks]
+        picked = windows[rows, picks]
+        return (np.einsum("rsnc,rsc->rsn", picked, level)
+                + jitter * np.einsum("rsnc,rsc->rsn", picked, slope))
 
 
 class PinArray:

@@ -3,7 +3,7 @@
 set -euo pipefail
 here="$(cd "$(dirname "$0")" && pwd)"
 rtl="$here/../../rtl"
-build="${BUILD:-$here/../../build/tb_reset}"
+build="${1:-${BUILD:-$here/../../build/tb_reset}}"
 mkdir -p "$build"
 
 echo "compiling the reset test"

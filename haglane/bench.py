@@ -1,0 +1,162 @@
+"""Model and lane benches: blocks at one corner, training on the model, contour, transistor lane"""
+
+import argparse
+import json
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from haglane import blocks, frontend, lane, spice, stimulus
+from haglane.blocks import progress
+from haglane.model import parameters, pulse, sampling, stateye
+from haglane.stimulus import CLOCK_PERIOD, UI
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from tb.logic_bench import run_training  # noqa: E402
+
+CELLS = ["dlatch", "mux2", "divider2", "driver", "pad", "termination", "bias", "vref_dac", "preamp", "sampler",
+         "clock_receiver", "clock_buffer", "deskew_line", "retime"]
+PINS = 16
+VICTIM = 8
+SKEW_SEED = 7
+LEGAL_SKEW = 20e-12
+
+
+def model_skews():
+    """Arrival offsets of the 16 pins: the victim on time, its neighbours as in the lane, the rest within 20 ps."""
+    skews = np.random.default_rng(SKEW_SEED).uniform(-LEGAL_SKEW, LEGAL_SKEW, PINS)
+    skews[VICTIM] = 0.0
+    skews[VICTIM - 1], skews[VICTIM + 1] = lane.NEIGHBOUR_OFFSETS
+    return skews
+
+
+def nominal_trips(params):
+    """Every sampler of the 17 pins at the untrimmed trip points measured on this netlist."""
+    return np.tile([params.front_end.trip["even"], params.front_end.trip["odd"]], (PINS + 1, 1))
+
+
+def train(folder, path, params):
+    """Run the logic's whole training on the model in Icarus; returns the registers it left."""
+    setup = {"parameters": str(path), "skews_s": model_skews().tolist(), "trips_v": nominal_trips(params).tolist(),
+             "seed": 1}
+    progress("training the logic on the model in Icarus")
+    found = run_training(Path(folder) / "training", setup)
+    trained = sum(pin["trained"] for pin in found["pins"][:PINS])
+    progress(f"training done in {found['cycles']} TX cycles, {trained} of {PINS} pins trained")
+    return found
+
+
+def victim_codes(found):
+    pin = found["pins"][VICTIM]
+    return {"deskew": pin["deskew"], "vref": pin["vref"], "trim_even": pin["trim_even"],
+            "trim_odd": pin["trim_odd"], "clock_vref": found["clock_vref"], "segments": 8}
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+
+
+def model_bench(bench, folder):
+    """Blocks, parameters, training and the contour at the victim's trained codes."""
+    details = {}
+    record = blocks.measure(bench, details)
+    path = Path(folder) / "parameters.json"
+    path.write_text(json.dumps(record))
+    params = parameters.check(record)
+    found = train(folder, path, params)
+    codes = victim_codes(found)
+    pin = found["pins"][VICTIM]
+    figures = {"training_cycles": found["cycles"], "victim_trained": int(pin["trained"]),
+               "victim_flagged": int(pin["flagged"]), "zero_skew_code": found["zero_skew"],
+               "codes_per_ui": found["codes_per_ui"]}
+    figures.update({f"victim_{name}": value for name, value in codes.items() if name != "segments"})
+    print_figures(figures)
+
+    # the 1e-16 contour at the trained codes, pad-referred
+    progress("statistical eye at the victim's trained codes")
+    contour = stateye.contour_figures(params, codes["deskew"], codes["vref"], codes["trim_even"], codes["trim_odd"],
+                                      clock_vref=codes["clock_vref"], trips_v=nominal_trips(params)[VICTIM])
+    print(stateye.figure_lines(contour), end="", flush=True)
+    return params, found, codes, details
+
+
+def percent_error(model, transistors):
+    return 100 * abs(model - transistors) / abs(transistors)
+
+
+def lane_bench(bench, folder, params, found, codes, details):
+    """The whole transistor lane at the victim's trained codes, compared with the model."""
+
+    # residual offset of the transistor samplers at the transferred trims
+    progress("front end at the trained trims")
+    trips = frontend.trip_points(bench, codes["trim_even"], codes["trim_odd"])
+    residual = {side: trips[side] for side in ("even", "odd")}
+    print_figures({f"residual_offset_{side}_mv": round(value * 1e3, 3) for side, value in residual.items()})
+
+    # the lane
+    stop = lane.run_lane(bench, codes, details["pulse"]["near_latency"])
+    seconds = bench.cpu["lane_op"] + bench.cpu["lane"]
+    result = lane.judge_lane(bench, codes, stop, details["pulse"]["peak_time"])
+    simulated = (stop - stimulus.CLOCK_START) / UI
+    figures = {f"{name}_period_ps": round(period * 1e12, 3) for name, period in result["periods"].items()}
+    figures.update({f"fj_per_bit_{part}": round(value * 1e15, 2) for part, value in result["energy"].items()})
+    figures.update({"bit_errors": result["errors"], "bits_compared": result["compared"],
+                    "pad_eye_mv": round(result["eye"].height * 1e3, 2), "pad_eye_ui": round(result["eye"].width, 4),
+                    "pj_per_bit": round(sum(result["energy"].values()) * 1e12, 4),
+                    "lane_cpu_s": round(seconds, 1), "cpu_s_per_bit": round(seconds / simulated, 3)})
+
+    # the model's noiseless pad eye for the lane's own sequences and arrivals
+    victim = stimulus.pin_pattern(0, 127)
+    neighbours = tuple(np.roll(stimulus.pin_pattern(pin, 127), -1) for pin in (-1, 1))
+    model_eye = pulse.pad_eye(params, victim, neighbours, tuple(result["offsets"]))
+    figures.update({"model_pad_eye_mv": round(model_eye.height * 1e3, 2), "model_pad_eye_ui": round(model_eye.width, 4),
+                    "model_height_error_pct": round(percent_error(model_eye.height, result["eye"].height), 2),
+                    "model_width_error_pct": round(percent_error(model_eye.width, result["eye"].width), 2),
+                    "arrival_a_ps": round(result["offsets"][0] * 1e12, 2),
+                    "arrival_b_ps": round(result["offsets"][1] * 1e12, 2)})
+
+    # trained sampling position, transistors against the model
+    for side in ("even", "odd"):
+        model = float(sampling.instant(params, side, codes["deskew"], codes["clock_vref"]))
+        transistors = result["clock_edges"][side] - params.front_end.pad_to_decision[side]
+        miss = (transistors - model + CLOCK_PERIOD / 2) % CLOCK_PERIOD - CLOCK_PERIOD / 2
+        figures[f"sampling_position_{side}_ps"] = round(miss * 1e12, 2)
+    print_figures(figures)
+
+    # keep what the plots need
+    record = {"corner": bench.corner, "codes": codes, "eye_start": result["window"][0],
+              "eye_stop": result["window"][1], "figures": figures}
+    (Path(folder) / "lane.json").write_text(json.dumps(record, indent=1))
+
+
+def main():
+    parser = argparse.ArgumentParser(description="haglane model and lane benches")
+    parser.add_argument("bench", choices=("model", "lane"))
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    args = parser.parse_args()
+    if not args.dir:
+        sys.exit("give --dir, or run under the sign-off")
+    sys.stdout.reconfigure(line_buffering=True)
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if netlist is None:
+        Path(args.dir).mkdir(parents=True, exist_ok=True)
+        netlist = Path(args.dir) / "cells.spice"
+        netlist.write_text(spice.cells_text(CELLS))
+    bench = blocks.Bench(args.corner, args.dir, os.environ.get("SIGNOFF_HEADER"), netlist)
+    params, found, codes, details = model_bench(bench, args.dir)
+    if args.bench == "lane":
+        lane_bench(bench, args.dir, params, found, codes, details)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime:.1f}")
+
+
+if __name__ == "__main__":
+    main()

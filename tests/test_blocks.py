@@ -1,0 +1,500 @@
+"""Block measurements for the model: checks, edges, line delays and their composition"""
+
+import json
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from haglane import blocks
+from haglane.model import parameters, synthetic
+from haglane.stimulus import CLOCK_PERIOD, EDGE, UI
+
+VDD = 0.7
+STEP = 0.25e-12
+
+
+def clock(period, stop=2e-9, first=100e-12):
+    """A clock rising at first and every period after, with linear edges centred on those times."""
+    time = np.arange(0, stop, STEP)
+    events = np.sort(np.concatenate([first + period * np.arange(int(stop / period)) + offset
+                                     for offset in (0.0, period / 2)]))
+    return time, trace(time, events, 0.0)
+
+
+def trace(time, events, first_level, edge=4e-12):
+    """A logic waveform that changes at each event time with a linear edge centred on it."""
+    volts = np.full(time.size, float(first_level))
+    level = float(first_level)
+    for moment in events:
+        new = VDD - level
+        share = np.clip((time - moment) / edge + 0.5, 0, 1)
+        volts = np.where(time > moment - edge, level + (new - level) * share, volts)
+        level = new
+    return volts
+
+
+# checks
+
+def test_a_clock_at_its_period_passes_and_two_ps_slow_fails():
+    time, volts = clock(CLOCK_PERIOD)
+    blocks.check_period(blocks.crossings(time, volts, VDD / 2, rising=True), "bench clock")
+    time, volts = clock(127e-12)
+    with pytest.raises(ValueError, match="127.00 ps"):
+        blocks.check_period(blocks.crossings(time, volts, VDD / 2, rising=True), "bench clock")
+
+
+def test_one_late_edge_fails_the_period_check():
+    edges = 100e-12 + CLOCK_PERIOD * np.arange(8)
+    edges[5] += 1.5e-12
+    with pytest.raises(ValueError, match="bench clock"):
+        blocks.check_period(edges, "bench clock")
+
+
+def test_a_delay_that_drifts_fails_and_a_steady_one_passes():
+    blocks.check_stable(60.0e-12, 60.3e-12, "code 5")
+    with pytest.raises(ValueError, match="code 5"):
+        blocks.check_stable(60.0e-12, 61.0e-12, "code 5")
+    with pytest.raises(ValueError, match="code 5"):
+        blocks.check_stable(61.0e-12, 60.0e-12, "code 5")
+    with pytest.raises(ValueError, match="not finite"):
+        blocks.check_stable(60e-12, float("nan"), "code 5")
+
+
+def test_a_level_still_moving_fails_the_settling_check():
+    time = np.arange(0, 3e-9, STEP)
+    ripple = 2e-3 * np.sin(2 * np.pi * time / CLOCK_PERIOD)
+    blocks.check_settled(time, 0.36 + ripple, 0.5e-9, 2.9e-9, 1e-3, "vbp")
+    with pytest.raises(ValueError, match="vbp"):
+        blocks.check_settled(time, 0.36 + ripple + 2e-3 * np.exp(-time / 1e-9), 0.5e-9, 2.9e-9, 1e-3, "vbp")
+
+
+def test_crossing_near_needs_exactly_one_crossing():
+    time, volts = clock(CLOCK_PERIOD)
+    assert blocks.crossing_near(time, volts, VDD / 2, 600e-12, 40e-12, True) == pytest.approx(600e-12, abs=0.1e-12)
+    with pytest.raises(ValueError, match="expected one"):
+        blocks.crossing_near(time, volts, VDD / 2, 600e-12, 200e-12, True)
+    with pytest.raises(ValueError, match="expected one"):
+        blocks.crossing_near(time, volts, VDD / 2, 660e-12, 20e-12, True)
+
+
+def test_missing_and_garbled_waveform_files_fail(tmp_path):
+    bench = blocks.Bench("tt", tmp_path)
+    with pytest.raises(ValueError, match="cannot read"):
+        bench.wave("line.txt", 2)
+    (tmp_path / "line.txt").write_text("0 0.1 0.2\n1e-12 0.1 oops\n")
+    with pytest.raises(ValueError, match="not a table"):
+        bench.wave("line.txt", 2)
+    (tmp_path / "line.txt").write_text("0 0.1 0.2\n1e-12 0.1 0.3\n")
+    with pytest.raises(ValueError, match="expected 3"):
+        bench.wave("line.txt", 3)
+
+
+# clock pad and spine
+
+def clock_run(pad_rise, pad_fall, spine_rise, spine_fall, far_latency=690e-12, stop=3e-9):
+    """Clock pad and spine whose edges sit at known times after every even launch."""
+    time = np.arange(0, stop, STEP)
+    launches = blocks.launch(2 * np.arange(int(stop / CLOCK_PERIOD) + 2))
+    pad = trace(time, np.sort(np.concatenate((launches + pad_rise, launches + pad_fall))), 0.0, edge=20e-12) / VDD
+    pad *= 0.19
+    spine = trace(time, np.sort(np.concatenate((launches + spine_rise, launches + spine_fall))), 0.0)
+    return blocks.clock_edges(time, pad, np.full(time.size, 0.095), spine, far_latency, VDD)
+
+
+def test_spine_edges_are_placed_on_the_launch_grid():
+    found = clock_run(690e-12, 755e-12, 739e-12, 806e-12)
+    assert found["edges"]["pad_rise"] == pytest.approx(690e-12, abs=0.2e-12)
+    assert found["edges"]["pad_fall"] == pytest.approx(755e-12, abs=0.2e-12)
+    assert found["edges"]["spine_rise"] == pytest.approx(739e-12, abs=0.1e-12)
+    assert found["edges"]["spine_fall"] == pytest.approx(806e-12, abs=0.1e-12)
+    assert found["clock_pad"].size == round(CLOCK_PERIOD / blocks.SAMPLE)
+
+
+def test_a_clock_whose_ones_are_odd_bits_fails():
+    with pytest.raises(ValueError, match="not on an even bit"):
+        clock_run(690e-12 + UI, 755e-12 + UI, 739e-12 + UI, 806e-12 + UI)
+
+
+def test_the_receiver_pad_source_repeats_the_period_it_is_given():
+    offsets = blocks.SAMPLE * np.arange(round(CLOCK_PERIOD / blocks.SAMPLE))
+    period = 0.1 + 0.09 * np.tanh(4 * np.sin(2 * np.pi * (offsets - 40e-12) / CLOCK_PERIOD))
+    text = blocks.pad_source(period, 2.8e-9)
+    series = re.search(r"v\(pad_on\)\*\((.*)\)$", text.splitlines()[-1]).group(1)
+    constant = series.split("+", 1)[0]
+    terms = re.findall(r"([-0-9.e]+)\*cos\(([-0-9.e+]+)\*time\+([-0-9.e]+)\)", series)
+    time = np.arange(0, 3 * CLOCK_PERIOD, 0.1e-12)
+    volts = float(constant) + sum(float(a) * np.cos(float(w) * time + float(phase)) for a, w, phase in terms)
+    expected = np.interp(time, offsets, period, period=CLOCK_PERIOD)
+    assert np.abs(volts - expected).max() < 0.5e-3
+    for rising in (True, False):
+        found = blocks.crossings(time, volts, 0.1, rising)
+        wanted = blocks.crossings(time, expected, 0.1, rising)
+        assert np.allclose(found, wanted, atol=0.05e-12)
+
+    # switched on at the period's lowest point, the first after the start
+    switch = float(re.search(r"pwl\(0 0 ([0-9.]+)p 0", text).group(1)) * 1e-12 + 5e-12
+    assert switch >= 2.8e-9 and switch - 2.8e-9 < CLOCK_PERIOD
+    assert np.interp(switch % CLOCK_PERIOD, offsets, period) == pytest.approx(period.min(), abs=1e-4)
+
+
+# clock receiver at each code
+
+def code_run(rise_of, fall_of, creep=0.0, drift_code=None, stop=0.8e-9):
+    """Pad and per-code spine and clock_vref waves with spine delays rise_of(code) and fall_of(code)."""
+    time = np.arange(0, stop, STEP)
+    launches = 150e-12 + CLOCK_PERIOD * np.arange(int(stop / CLOCK_PERIOD) + 1)
+    pad = trace(time, np.sort(np.concatenate((launches, launches + UI))), 0.0, edge=20e-12) / VDD * 0.19
+    waves = [pad]
+    for code in blocks.CLOCK_VREF_CODES:
+        late = np.where(np.arange(launches.size) % 2, 0.6e-12, 0.0) if code == drift_code else np.zeros(launches.size)
+        events = np.sort(np.concatenate((launches + rise_of(code) + late, launches + UI + fall_of(code))))
+        waves.append(trace(time, events, 0.0))
+        waves.append(4e-3 * code + creep * time / CLOCK_PERIOD)
+    return time, waves
+
+
+def test_code_edges_read_each_codes_spine_against_the_pad():
+    found = blocks.code_edges(*code_run(lambda code: 30e-12 + 1e-12 * code, lambda code: 70e-12 - 1.2e-12 * code), VDD)
+    for code in blocks.CLOCK_VREF_CODES:
+        assert found[f"rise_{code}"] == pytest.approx(30 + code, abs=0.05)
+        assert found[f"fall_{code}"] == pytest.approx(70 - 1.2 * code, abs=0.05)
+
+
+def test_a_clock_vref_still_stepping_or_an_edge_that_moves_fails_by_code():
+    rise, fall = (lambda code: 40e-12), (lambda code: 60e-12)
+    blocks.code_edges(*code_run(rise, fall, creep=0.1e-3), VDD)
+    with pytest.raises(ValueError, match="clock_vref at code 16"):
+        blocks.code_edges(*code_run(rise, fall, creep=2e-3), VDD)
+    with pytest.raises(ValueError, match="clock_vref code 28, spine rise"):
+        blocks.code_edges(*code_run(rise, fall, drift_code=28), VDD)
+
+
+def test_a_spine_too_late_for_the_last_pad_edge_fails_by_code():
+    with pytest.raises(ValueError, match="clock_vref code 16: no spine rise after a pad rise"):
+        blocks.code_edges(*code_run(lambda code: 120e-12, lambda code: 60e-12, stop=0.74e-9), VDD)
+
+
+def test_the_code_deck_holds_each_code_on_its_own_receiver():
+    bench = type("Bench", (), {"vdd": VDD})()
+    offsets = blocks.SAMPLE * np.arange(round(CLOCK_PERIOD / blocks.SAMPLE))
+    deck = blocks.codes_deck(bench, 0.1 + 0.09 * np.sin(2 * np.pi * offsets / CLOCK_PERIOD))
+    for code in blocks.CLOCK_VREF_CODES:
+        bits = [float(line.split()[3]) for line in deck.splitlines() if line.startswith(f"Vk{code}_")]
+        assert bits == [VDD * ((code >> bit) & 1) for bit in range(6)]
+        assert f"Xcode{code} pad " in deck and f" spine{code} cvref{code} vdd 0 receiver_code" in deck
+        assert f".ic v(xcode{code}.xreceiver.level_c)={VDD}" in deck
+
+
+def test_the_code_deck_feeds_its_spine_from_the_receiver_output_the_clock_path_uses():
+    path = (blocks.ROOT / "circuits" / "clock_path.inc").read_text()
+    receiver = re.search(r"^Xreceiver pad vref vbp (\S+) (\S+) vdd vss clock_receiver$", path, re.M)
+    spine = re.search(r"^Xspine (\S+) spine ", path, re.M).group(1)
+    used = dict(zip(receiver.groups(), ("rx_out", "rx_outb")))[spine]
+    bench = type("Bench", (), {"vdd": VDD})()
+    deck = blocks.codes_deck(bench, np.full(round(CLOCK_PERIOD / blocks.SAMPLE), 0.1))
+    assert re.search(rf"^Xspine {used} spine ", deck, re.M)
+    assert re.search(rf"^Xspine {used} spine ", (blocks.ROOT / "benches" / "clock_receiver.sp").read_text(), re.M)
+
+
+# pulses
+
+def pulse_run(victim_peak=0.19, neighbour_peak=0.02, latency=680e-12, channel=15e-12, tail=0.0, plan=None):
+    """Near and far pads with a victim bit and two neighbour bits at known times.
+
+    tail adds a slow decay of that many volts to the victim's pulse, starting at its peak.
+    """
+    plan = plan or blocks.pulse_plan()
+    time = np.arange(0, plan["stop"] + 50e-12, STEP)
+    launched = blocks.launch(blocks.VICTIM_BIT)
+
+    def bump(centre, width=25e-12):
+        return np.exp(-0.5 * ((time - centre) / width) ** 2)
+
+    def step(centre, edge=15e-12):
+        return np.clip((time - centre) / edge + 0.5, 0, 1)
+
+    def hump(centre, half=60e-12):
+        return np.where(np.abs(time - centre) < half, np.cos(0.5 * np.pi * (time - centre) / half) ** 2, 0.0)
+
+    near_v = 0.25 * (step(launched + latency) - step(launched + latency + UI))
+    peak = launched + latency + channel + 35e-12
+    far_v = 0.004 + victim_peak * hump(peak) + tail * np.where(time > peak, np.exp(-(time - peak) / 150e-12), 0.0)
+    near = {}
+    for name, derivative in (("a", 1.0), ("b", -1.0)):
+        near[name] = 0.2 * (step(plan[name]) - step(plan[name] + UI))
+        far_v += derivative * neighbour_peak * (bump(plan[name] + channel, 10e-12)
+                                                - bump(plan[name] + channel + UI, 10e-12))
+    return blocks.victim_and_neighbours(time, near_v, near["a"], near["b"], far_v, plan)
+
+
+def test_pulses_are_on_the_victim_time_axis_with_the_low_level_removed():
+    found = pulse_run()
+    assert found["low"] == pytest.approx(0.004, abs=1e-6)
+    assert found["near_latency"] == pytest.approx(680e-12, abs=0.3e-12)
+    offsets = found["start"] + blocks.SAMPLE * np.arange(found["records"]["victim"].size)
+    victim = found["records"]["victim"]
+    assert victim.max() == pytest.approx(0.19, abs=1e-4)
+    assert offsets[np.argmax(victim)] == pytest.approx(680e-12 + 15e-12 + 35e-12, abs=0.6e-12)
+
+    # each neighbour at zero arrival offset: its first spike where the victim's bit would arrive
+    for name, sign in (("a", 1.0), ("b", -1.0)):
+        record = found["records"][name]
+        spike = np.argmax(sign * record)
+        assert sign * record[spike] == pytest.approx(0.02, abs=1e-4)
+        assert offsets[spike] == pytest.approx(680e-12 + 15e-12, abs=0.6e-12)
+
+
+def test_neighbour_records_are_cut_and_padded_with_zeros_to_the_victims_length():
+    found = pulse_run()
+    kept = int(round(blocks.NEIGHBOUR_RECORD / blocks.SAMPLE))
+    for name in ("a", "b"):
+        record = found["records"][name]
+        assert record.size == found["records"]["victim"].size
+        assert np.all(record[kept:] == 0.0)
+        assert np.abs(record[:kept]).max() > 0.01
+
+
+def test_a_small_victim_pulse_fails():
+    with pytest.raises(ValueError, match="mV high"):
+        pulse_run(victim_peak=0.02)
+
+
+def test_a_record_that_cuts_off_a_tail_above_a_thousandth_of_the_peak_fails():
+    pulse_run(tail=0.001)
+    with pytest.raises(ValueError, match="victim record reaches [0-9.]+ mV in its last UI"):
+        pulse_run(tail=0.01)
+
+
+def test_records_that_overlap_fail_by_name():
+    plan = blocks.pulse_plan()
+    with pytest.raises(ValueError, match="the b record starts (299|300) ps before the previous record ends"):
+        pulse_run(plan={**plan, "b": plan["a"] + blocks.NEIGHBOUR_RECORD - 300e-12})
+
+
+def test_the_plan_ends_each_neighbour_record_before_the_next_begins():
+    plan = blocks.pulse_plan()
+    assert plan["b"] - plan["a"] == pytest.approx(blocks.NEIGHBOUR_RECORD)
+    launched = blocks.launch(blocks.VICTIM_BIT)
+    assert plan["b"] + blocks.NEIGHBOUR_RECORD - blocks.NEAR_LATENCY_LEAST == pytest.approx(launched)
+    assert plan["a"] > blocks.RECORD_LEAD
+    assert plan["stop"] > launched + blocks.NEAR_LATENCY_LEAST + blocks.RECORD
+
+
+def bench_clock_volts(text, time):
+    """Evaluate the bench clock's B source at the given times."""
+    expression = text.split("V=", 1)[1].split("\n", 1)[0]
+    held, running = re.match(r"time<([-0-9.e+]+) \? ([0-9.]+) : (.*)$", expression).group(1, 2), None
+    running = expression.split(" : ", 1)[1].replace("tanh", "np.tanh").replace("sin", "np.sin")
+    return np.where(time < float(held[0]), float(held[1]), eval(running, {"np": np, "time": time}))
+
+
+@pytest.mark.parametrize("inverted", [False, True])
+def test_the_bench_clock_holds_then_swings_at_its_period_from_its_start(inverted):
+    time = np.arange(0, 1e-9, STEP)
+    volts = bench_clock_volts(blocks.bench_clock("ck8", 200e-12, VDD, inverted), time)
+    assert volts[time < 100e-12] == pytest.approx(VDD if inverted else 0.0, abs=1e-3)
+    first = blocks.crossings(time, volts, VDD / 2, rising=not inverted)
+    assert first[0] == pytest.approx(200e-12, abs=0.05e-12)
+    blocks.check_period(first, "bench clock", tolerance=0.05e-12)
+    assert np.abs(np.diff(volts)).max() < VDD * STEP / 5e-12
+
+
+def test_a_settled_serializer_holds_even_and_odd_bits_in_its_latches():
+    lines = blocks.settled_serializer("xtxc.xser", 1, 0, VDD).splitlines()
+    levels = dict(re.findall(r"v\(xtxc\.xser\.(\w+)\)=([0-9.]+)", "\n".join(lines)))
+    assert all(line.startswith(".ic ") for line in lines)
+    for node in ("h0", "h4", "l6", "r26", "re"):
+        assert (float(levels[node]), float(levels[node + "b"])) == (VDD, 0.0)
+    for node in ("h1", "h7", "l5", "r37", "no", "ro"):
+        assert (float(levels[node]), float(levels[node + "b"])) == (0.0, VDD)
+
+
+# deskew line
+
+ORDER = blocks.LINE_CODES[::-1]
+
+
+def line_run(delay_of, drift_code=None):
+    """Node waveforms of a line whose segments take delay_of(segment, code) when an edge enters them."""
+    _, ends, steps = blocks.windows(ORDER)
+    stop = ends[-1] + 20e-12
+    time = np.arange(0, stop, 1e-12)
+    names = ["spine"] + blocks.DELAY_NODES
+    events = {name: [] for name in names + ["clk"]}
+    for count, entry in enumerate(blocks.LINE_CLOCK_START + 22e-12 + UI * np.arange(int(stop / UI))):
+        rising = count % 2 == 0
+        events["spine"].append(entry)
+        moment = entry
+        for segment, (name, _) in enumerate(blocks.chain(rising)[1:]):
+            code = ORDER[int(np.searchsorted(steps, moment, side="right"))]
+            delay = delay_of(segment, code)
+            if code == drift_code and segment == 5 and rising and count % 4 == 0:
+                delay += 1e-12
+            moment += delay
+            events["clk" if name in ("clk", "clkb") else name].append(moment)
+    waves = {name: trace(time, events[name], 0.0 if name == "spine" else VDD * (1 - int(name[1:]) % 2))
+             for name in names}
+
+    # clk follows the spine's rises and falls, clkb the opposite
+    waves["clk"] = trace(time, events["clk"], 0.0)
+    waves["clkb"] = trace(time, events["clk"], VDD)
+    return time, waves
+
+
+NODES = {"c0": {1, 2}, "c1": {3, 4, 5, 6}, "c2": set(range(7, 15)),
+         **{f"g{group}": set(range(1, 17)) for group in range(7)}}
+
+
+def linear_delay(segment, code):
+    """4 ps a segment plus 0.3 ps for each unit of the code on the segment's nodes."""
+    near = {segment - 1, segment}
+    units = sum(int(group < code >> 3) for group in range(7)) * len(near & set(range(1, 17)))
+    units += sum((code >> bit) & 1 for bit, name in enumerate(("c0", "c1", "c2")) if NODES[name] & near)
+    return 4e-12 + 0.3e-12 * units
+
+
+def test_line_delays_add_up_each_segment_at_every_measured_code():
+    time, waves = line_run(linear_delay)
+    found = blocks.line_delays(time, waves, VDD, ORDER)
+    expected = np.array([sum(linear_delay(segment, code) for segment in range(18)) for code in ORDER])
+    assert np.allclose(found["even"], expected, atol=0.05e-12)
+    assert np.allclose(found["odd"], expected, atol=0.05e-12)
+    assert expected[0] > CLOCK_PERIOD
+
+
+def test_a_code_whose_delay_drifts_between_edges_fails_by_name():
+    time, waves = line_run(linear_delay, drift_code=40)
+    with pytest.raises(ValueError, match="code 40, even path"):
+        blocks.line_delays(time, waves, VDD, ORDER)
+
+
+def test_a_segment_too_slow_for_its_window_fails_by_code():
+    time, waves = line_run(lambda segment, code: 4e-12 + 0.4e-12 * code)
+    with pytest.raises(ValueError, match="code 63: 1 (even|odd)-path edges crossed segment [0-9]+ while"):
+        blocks.line_delays(time, waves, VDD, ORDER)
+
+
+def test_the_even_path_ends_on_clk_and_the_odd_on_clkb():
+    assert blocks.chain(True)[-1] == ("clk", True)
+    assert blocks.chain(False)[-1] == ("clkb", True)
+    assert blocks.chain(True)[1] == ("n0", False)
+    assert blocks.chain(False)[17] == ("n16", True)
+
+
+def test_windows_leave_each_step_its_settling_time_and_close_before_the_next():
+    starts, ends, steps = blocks.windows(ORDER)
+    length = 2 * CLOCK_PERIOD + blocks.SEGMENT_HOLD
+    assert np.all(ends - starts > length)
+    assert starts[0] >= blocks.LINE_CLOCK_START + blocks.LINE_WARM + blocks.LINE_DELAY_FIRST + 63 * blocks.LINE_DELAY_PER_CODE
+    assert np.all(ends[:-1] <= steps - EDGE / 2)
+    assert np.allclose(starts[1:] - steps - EDGE / 2, [blocks.settling(code) for code in ORDER[1:]])
+    assert blocks.settling(56) > blocks.settling(8)
+
+
+SAMPLER = """* sampler
+.subckt sampler inp inn clk t0 t1 t2 t3 t4 t5 q qb vdd vss
+Nn_clock clkb clk vss vss nmos_slvt l=20n nfin=6
+Np_in_p x_p inp source vdd pmos_slvt l=20n nfin=8
+Np_tail source clkb vdd vdd pmos_slvt l=20n nfin=6
+Nn_latch q x_p vss vss nmos_slvt l=20n nfin=2
+Nn_steer source clk trim vss nmos_slvt l=20n nfin=4
+Rreference vdd trim_bias {122k*rscale}
+Nn_reference trim_bias trim_bias vss vss nmos_lvt l=200n nfin=2
+Nn_inv_t5 t5b t5 vss vss nmos_rvt l=20n nfin=1
+Nn_sign bit t5b stack vss nmos_lvt l=20n nfin=2
+Nn_bit stack t0 vss vss nmos_lvt l=20n nfin=2
+Nn_unit trim trim_bias bit vss nmos_lvt l=200n nfin=2
+Cw_trim trim vss {0.15f*wire_scale}
+Cw_bit bit vss {0.15f*wire_scale}
+Cw_trim_bias trim_bias vss {0.15f*wire_scale}
+.ends sampler
+"""
+
+
+def test_the_clock_load_keeps_the_sampler_less_its_trim_bank_and_reference():
+    text = blocks.clock_load(SAMPLER)
+    names = [line.split()[0] for line in text.splitlines()[1:-1]]
+    assert text.startswith(".subckt sampler_load inp inn clk t0 t1 t2 t3 t4 t5 q qb vdd vss\n")
+    assert names == ["Nn_clock", "Np_in_p", "Np_tail", "Nn_latch", "Nn_steer", "Cw_trim"]
+    assert text.rstrip().endswith(".ends sampler_load")
+
+
+def test_a_clock_load_of_a_missing_or_clockless_or_continued_subcircuit_fails():
+    with pytest.raises(ValueError, match="no subcircuit sampler"):
+        blocks.clock_load(SAMPLER.replace("sampler", "latch"))
+    with pytest.raises(ValueError, match="no device on its clock clk"):
+        blocks.clock_load(SAMPLER.replace(" clkb clk ", " clkb t1 ").replace("source clk trim", "source t2 trim"))
+    with pytest.raises(ValueError, match="continues a line"):
+        blocks.clock_load(SAMPLER.replace("nfin=6\nNp_in_p", "\n+ nfin=6\nNp_in_p"))
+
+
+def test_the_line_sources_step_each_control_bit_at_its_own_codes(tmp_path):
+    (tmp_path / "cells.spice").write_text(SAMPLER)
+    bench = type("Bench", (), {"vdd": VDD, "netlist": tmp_path / "cells.spice"})()
+    text = blocks.line_sources(bench, ORDER)
+    assert text.startswith(".subckt sampler_load ")
+    _, _, steps = blocks.windows(ORDER)
+    corners = {line.split()[0][1:]: line for line in text.splitlines() if line.startswith("Vd")}
+    assert set(corners) == {f"dc{bit}" for bit in range(3)} | {f"dg{group}" for group in range(7)}
+
+    # c0 falls at the first step (63 to 56), g6 at the second (56 to 48) and g0 at the last (8 to 0)
+    for name, step in (("dc0", steps[0]), ("dg6", steps[1]), ("dg0", steps[-1])):
+        points = corners[name].split("PWL(")[1].rstrip(")").split()
+        moments = [float(token[:-1]) * 1e-12 for token in points[0::2]]
+        levels = [float(token) for token in points[1::2]]
+        assert moments[1:] == pytest.approx([step - EDGE / 2, step + EDGE / 2], abs=1e-15)
+        assert levels == [VDD, VDD, 0.0]
+
+
+def test_every_code_is_linear_between_the_measured_codes():
+    codes = blocks.LINE_CODES
+    values = 60e-12 + 2e-12 * np.asarray(codes) + 0.5e-12 * (np.asarray(codes) % 16 == 8)
+    found = blocks.every_code(codes, values)
+    assert found.size == 64
+    assert np.allclose(found[list(codes)], values)
+    assert found[4] == pytest.approx(0.5 * (values[0] + values[1]))
+    assert found[60] == pytest.approx(values[-2] + (values[-1] - values[-2]) * 4 / 7)
+    with pytest.raises(ValueError, match="do not rise from 0 to 63"):
+        blocks.every_code(codes[:-1], values[:-1])
+    with pytest.raises(ValueError, match="do not rise from 0 to 63"):
+        blocks.every_code(codes[::-1], values[::-1])
+
+
+# composition
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_sampling_instants_keep_even_and_odd_apart(order):
+    edges = {"spine_rise": 740e-12, "spine_fall": 806e-12}
+    even_line, odd_line = 100e-12 + 2e-12 * np.arange(64), 103e-12 + 2.1e-12 * np.arange(64)
+    delays = {"even": -2e-12, "odd": 3e-12}
+    if order < 0:
+        edges = {"spine_rise": 806e-12, "spine_fall": 740e-12}
+        even_line, odd_line = odd_line, even_line
+        delays = {"even": 3e-12, "odd": -2e-12}
+    even, odd = blocks.sampling_instants(edges, {"even": even_line, "odd": odd_line}, delays)
+    assert even[10] == pytest.approx(edges["spine_rise"] + even_line[10] - delays["even"], abs=1e-16)
+    assert odd[10] == pytest.approx(edges["spine_fall"] + odd_line[10] - delays["odd"], abs=1e-16)
+    assert (odd[0] - even[0]) * order == pytest.approx(66e-12 + 3e-12 - 5e-12, abs=1e-16)
+
+
+def test_the_model_reads_a_record_that_names_its_measured_codes():
+    record = synthetic.parameter_set()
+    plain = parameters.check(record)
+    record["sampling"]["measured_codes"] = list(blocks.LINE_CODES)
+    named = parameters.check(record)
+    assert np.array_equal(named.sampling.even, plain.sampling.even)
+    assert np.array_equal(named.sampling.odd, plain.sampling.odd)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_the_committed_parameter_files_load_and_say_how_they_were_made(corner):
+    path = Path(__file__).parent / "cases" / f"model_{corner}.json"
+    record = json.loads(path.read_text())
+    assert record["generated_by"].startswith(f"python3 -m haglane.blocks --corner {corner} ")
+    assert "generated file" in record["generated_by"]
+    assert record["corner"] == corner
+    assert record["sampling"]["measured_codes"] == list(blocks.LINE_CODES)
+    loaded = parameters.load(path)
+    assert np.all(np.diff(loaded.vref_levels) > 0)
