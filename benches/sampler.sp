@@ -1,4 +1,5 @@
 sampler: trim transfer at the pad and decision time behind the preamplifier
+* cells: pad termination bias preamp sampler
 .param vt_sigma=0
 .csparam supply={vdd}
 .csparam rterm={50*rscale}
