@@ -87,7 +87,7 @@ meas tran clock_rise when v(clk)=$&level rise=2
 meas tran clock_next when v(clk)=$&level rise=3
 let period = (clock_next - clock_rise)*1e12
 destroy all
-echo clock_period_ps = $&period
+echo sampler.clock_period_ps = $&period
 let clock_good = abs(period - 125) lt 1
 if clock_good = 0
   echo clock period off, no search run
@@ -210,10 +210,10 @@ while index < 64
     let value = trips[index]
     if index < 32
       let magnitude = 31 - index
-      echo trim_trip_minus$&magnitude{}_mv = $&value
+      echo sampler.trim_trip_minus$&magnitude{}_mv = $&value
     else
       let magnitude = index - 32
-      echo trim_trip_plus$&magnitude{}_mv = $&value
+      echo sampler.trim_trip_plus$&magnitude{}_mv = $&value
     end
   end
   let index = index + 1
@@ -239,20 +239,20 @@ while index < 63
 end
 
 * figures of the transfer, withheld when a search clamped
-echo trim_searches_clamped = $&clamped
-echo trim_searches_retried = $&retried
+echo sampler.trim_searches_clamped = $&clamped
+echo sampler.trim_searches_retried = $&retried
 if (clamped = 0) & (clock_good > 0)
   let value = trips[32]
-  echo trim_offset_code0_mv = $&value
+  echo sampler.trim_offset_code0_mv = $&value
   let value = trips[32] - trips[31]
-  echo trim_zero_split_mv = $&value
+  echo sampler.trim_zero_split_mv = $&value
   let value = trips[63] - trips[32]
-  echo trim_range_plus_mv = $&value
+  echo sampler.trim_range_plus_mv = $&value
   let value = trips[32] - trips[0]
-  echo trim_range_minus_mv = $&value
-  echo trim_steps_measured = $&count
-  echo trim_step_max_mv = $&largest
-  echo trim_step_min_mv = $&smallest
+  echo sampler.trim_range_minus_mv = $&value
+  echo sampler.trim_steps_measured = $&count
+  echo sampler.trim_step_max_mv = $&largest
+  echo sampler.trim_step_min_mv = $&smallest
 end
 
 * preamplifier gain about the code-0 trip point, for the input levels below
@@ -274,7 +274,7 @@ op
 let lower = v(outp) - v(outn)
 destroy all
 let gain = abs(upper - lower)/0.02
-echo preamp_gain = $&gain
+echo sampler.preamp_gain = $&gain
 
 * decision time from the clock edge to q at half supply, input swapped every even cycle
 foreach millivolts 5 50
@@ -298,8 +298,8 @@ foreach millivolts 5 50
   let rise_time = (q_rise - edge_rise)*1e12
   let fall_time = (q_fall - edge_fall)*1e12
   if (abs(period - 125) < 1) & (q_rise > edge_rise) & (q_fall > edge_fall)
-    echo decision_rise_$millivolts{}mv_ps = $&rise_time
-    echo decision_fall_$millivolts{}mv_ps = $&fall_time
+    echo sampler.decision_rise_$millivolts{}mv_ps = $&rise_time
+    echo sampler.decision_fall_$millivolts{}mv_ps = $&fall_time
   else
     echo wrong or missing decision at $millivolts mV, no decision time
   end
