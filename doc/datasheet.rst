@@ -126,6 +126,71 @@ Block characterisation
 
 Each figure in this section comes from the block's own testbench (``benches/BLOCK.sp``, run by
 ``make block BLOCK=... CORNER=...``), recorded under ``runs/blocks/`` with its command and date.
+All are schematic figures with no mismatch (vt_sigma = 0), in the form tt / ss / ff.
+
+.. list-table:: Block characterisation, schematic, from ``runs/blocks/BLOCK_CORNER.txt``
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - Block
+     - Figure
+     - tt / ss / ff
+   * - driver
+     - pull-up and pull-down resistance, 8 segments
+     - 36.9, 37.0 / 48.2, 47.7 / 28.7, 29.6 ohm
+   * - driver
+     - pad rise and fall (20 to 80 %), duty-cycle error at the pad
+     - 15.7, 15.1 / 23.1, 21.9 / 11.5, 11.7 ps; -1.98 / -4.38 / -0.19 ps
+   * - mux2
+     - select to output, duty-cycle error at y (bench ck8 alone)
+     - 13.2 / 17.7 / 10.5 ps; 1.64 (0.62) / 2.75 (1.07) / 1.18 (0.44) ps
+   * - serializer8
+     - energy a bit, errors at 16 Gb/s
+     - 5.66 / 4.88 / 6.75 fJ; 0 / 0 / 0
+   * - pad, termination
+     - capacitance, resistance
+     - 150 / 180 / 120 fF; 50 / 60 / 40 ohm
+   * - bias
+     - vbp, settling from power-up within 2 mV, supply current
+     - 361 / 324 / 393 mV; 488 / 629 / 342 ps; 84 / 93 / 98 uA
+   * - preamp
+     - gain, bandwidth, output common mode, current
+     - 2.79 / 2.40 / 2.95; 20.5 / 18.3 / 22.8 GHz; 153 / 198 / 145 mV; 73 / 78 / 86 uA
+   * - sampler (behind the preamp)
+     - pad-referred trim range, largest trim step, untrimmed offset
+     - +75.7 and -73.2, 3.10, -1.85 / +68.3 and -78.1, 3.36, -0.82 / +89.0 and -86.3, 3.55, -0.37 mV
+   * - sampler (behind the preamp)
+     - decision time at 5 mV, rise and fall
+     - 34.3, 27.5 / 44.8, 39.1 / 28.3, 22.7 ps
+   * - vref_dac
+     - step, smallest and largest step, code 63
+     - 4.00, 3.99, 4.00, 252 / 3.80, 3.70, 3.83, 239 / 4.20, 4.20, 4.20, 265 mV
+   * - clock_receiver
+     - input offset, duty-cycle error at its output and at the spine, current
+     - 11.2 / 18.6 / 9.35 mV; 0.44, 0.43 / 1.14, 0.74 / -3.16, -2.88 ps; 348 / 361 / 422 uA
+   * - clock_path
+     - clock pad to sampling clock at codes 0, 27, 63
+     - 108.7, 162.8, 253.5 / 139.3, 207.5, 316.9 / 92.4, 139.5, 220.4 ps
+   * - clock_path
+     - sampling clock duty-cycle error at codes 0 and 63, current
+     - 1.54, 2.01 / -1.01, -4.34 / 0.78, 0.39 ps; 1167 / 1130 / 1347 uA
+   * - deskew_line
+     - largest step, range, early and late of mid-code, reversals
+     - 2.64, 145.4, 66.7, 78.7, 0 / 3.15, 176.7, 83.5, 93.2, 0 / 2.34, 128.1, 58.2, 69.9, 0 ps
+   * - dlatch
+     - clock to q, rise and fall
+     - 16.4, 19.1 / 22.4, 26.7 / 12.8, 14.7 ps
+   * - divider2
+     - clock to q, highest toggle rate
+     - 21.5 / 30.0 / 16.5 ps; 21.4 / 14.9 / 28.6 GHz
+   * - retime
+     - clock to q, errors
+     - 36.6 / 51.0 / 27.7 ps; 0 / 0 / 0
+   * - rx_timing
+     - sampler aperture against the clock edge, receiver current
+     - -0.14 / -1.85 / +1.04 ps; 365 / 357 / 428 uA
+
+Every record in ``runs/blocks/`` also holds the block's other figures.
 
 Registers
 ---------
@@ -385,35 +450,76 @@ code or step 4 no common phase.
 Lane results
 ------------
 
-.. list-table:: Lane at tt, one whole sign-off run, schematic
+The lane bench measures the blocks at the corner, trains the logic on the model in Icarus for
+16 pins and the reference receiver, and runs the whole transistor lane on the victim's trained
+codes: one victim pin with both neighbours switching (bench drivers with a 50 ohm source, PRBS7
+advanced 11 bits for each pin index, arriving about 20 ps late and 18 ps early as measured),
+the forwarded clock on its own driver and line, the reference receiver on the clock pad, and the
+other 16 deskew lines as loads on the spine. Each column comes from the run recorded in
+``runs/benches/lane_CORNER.txt``. A short run proves no low error rate: the bit counts are the
+bits compared after settling.
+
+.. list-table:: Lane and model at each corner
    :header-rows: 1
 
    * - Figure
-     - Value
+     - Tag
+     - tt
+     - ss
+     - ff
      - Limit
    * - Bit errors, PRBS7, neighbours switching
-     - 0 of 136 compared
-     - 0, at least 127
-   * - Pad eye height and width
-     - 155.7 mV, 0.891 UI
-     - at least 90 mV and 0.55 UI at ss
+     - schematic
+     - 0 of 128
+     - 0 of 128
+     - 0 of 128
+     - 0, at least 127 compared
+   * - Pad eye height
+     - schematic
+     - 148.6 mV
+     - 120.8 mV
+     - 152.5 mV
+     - at least 90 mV at ss
+   * - Pad eye width
+     - schematic
+     - 0.940 UI
+     - 0.782 UI
+     - 0.954 UI
+     - at least 0.55 UI at ss
    * - Energy
-     - 0.117 pJ/bit
-     - at most 0.8 pJ/bit
-   * - Energy by supply
-     - serializer and pre-driver 9.8, driver rail 56.0, receiver 16.1, deskew line 28.0, clock
-       path share 6.9 fJ/bit
+     - schematic
+     - 0.119 pJ/bit
+     - 0.101 pJ/bit
+     - 0.161 pJ/bit
+     - at most 0.8 pJ/bit at tt
+   * - Model pad eye, height and width
+     - model
+     - 149.5 mV, 0.971 UI
+     - 122.3 mV, 0.948 UI
+     - 153.8 mV, 0.976 UI
+     - within 20 % of the schematic
+   * - 1e-16 contour at the trained codes, height and width
+     - model
+     - 62.0 mV, 0.387 UI
+     - 51.5 mV, 0.342 UI
+     - 66.8 mV, 0.486 UI
+     - at least 60 mV and 0.2 UI at ss
+   * - Trained codes: deskew, vref, trims, clock_vref
+     - logic on the model
+     - 24, 24, +1 and +1, 26
+     - 31, 22, +1 and +1, 24
+     - 35, 23, +1 and +1, 26
      -
-   * - Trained codes (Python search on the first-cut eye)
-     - deskew 28, vref 22, trims 0 and 0, clock_vref 24
-     -
+   * - Residual offset at the trained trims, even and odd
+     - schematic
+     - 2.13, 1.93 mV
+     - 2.15, 2.08 mV
+     - 2.47, 2.13 mV
+     - at most 10 mV (32 seeds, not run)
 
-The ss and ff lanes are not closed yet; ``signoff/pending`` gives the reasons.
-
-The lane bench runs one victim pin with both neighbours switching (bench drivers with a
-50 ohm source, PRBS7 advanced 11 bits for each pin index, arriving 17 ps late and 23 ps
-early), the forwarded clock on its own driver and line, and the other 15 pins as clock loads.
-A short run proves no low error rate: the bit counts are the bits compared after settling.
+The model's width misses its agreement at ss because it superposes one pulse response and so
+carries none of the transmitter's duty-cycle error, and the ss contour height misses its row;
+both stand in ``signoff/pending``. The contour assumes 1 mV rms noise and 1 ps rms jitter.
 
 Plots
 -----
@@ -424,9 +530,21 @@ Insertion loss and far-end crosstalk of the channel model, scikit-rf against ngs
 
 .. image:: lane_eye_tt.png
 
-Victim far pad at tt over the compared window, neighbours switching.
+Victim far pad at tt over the compared window, neighbours switching (``runs/benches/lane_tt.txt``).
+
+.. image:: lane_eye_ss.png
+
+Victim far pad at ss over the compared window, neighbours switching (``runs/benches/lane_ss.txt``).
 
 .. image:: deskew_delay_tt.png
 
-Sampling-clock delay against deskew code at tt, from the code sweep of the recorded lane run
-with the clock running. The lane no longer sweeps the codes.
+Sampling instants of the even and odd samplers against deskew code at tt, from the committed
+model parameters (``tests/cases/model_tt.json``): the group-boundary codes are measured with the
+clock running and the codes between are interpolated.
+
+.. image:: training_trace.png
+
+Eye scan of pin 8 in the logic bench's case ``legal_skew_ss`` (``runs/benches/logic_part1.txt``),
+with the codes the logic chose.
+
+The plots are made by ``python3 -m haglane.plots`` from the runs they name.

@@ -449,6 +449,16 @@ Words written in the read-only phase were lost
    and the model's words it first wrote back in that phase were lost. It now waits 1 ps after
    the read and then writes, well before the next clock edge.
 
+Pin trained and flagged at once
+   A pin that locked and then failed the marker step ended with both trained and flagged set,
+   because status bits were only ever set during a training. A flag set after the lock now
+   clears the pin's trained bit, so a flagged pin never reads as locked.
+
+Model called per window in the scan
+   The model's sweep correlated every bit position with the cursors and then picked each
+   sample's position, twice the work needed. It now picks the bits before each sample first,
+   which cut a window from 0.95 to 0.77 ms with identical decisions.
+
 Simulator
 ---------
 

@@ -227,8 +227,8 @@ column names the row of ``signoff/pending`` that stands for it.
        every corner; every lane deck starts from its operating point
      - the bias bench (``benches/bias.sp``) at tt, ss and ff and ``tests/test_bias.py``, which
        fails a bias that does not settle within 1 ns; the lane fails unless its clocks run at
-       125 +- 1 ps before the compared window; the ss lane rows stay pending
-       (``haglane:spec:prbs``, ``haglane:spec:pad_eye_height``, ``haglane:spec:pad_eye_width``)
+       125 +- 1 ps before the compared window; the lane bench at ss, which compared 128 bits
+       with no error (``runs/benches/lane_ss.txt``)
    * - L2
      - A block measurement taken on a clock that was not yet running at its period, or on
        edges and trip points that were still drifting, gave a plausible figure instead of
@@ -247,8 +247,8 @@ column names the row of ``signoff/pending`` that stands for it.
        codes; the lane deck runs with a 1.75 ps cap, KLU, tanh-edged bench sources and an
        operating-point start (3.0 CPU s a bit, 485 CPU s at tt and 472 at ss)
      - the model bench's line deck; the lane bench, which prints ``lane_cpu_s`` and
-       ``cpu_s_per_bit``; CPU minutes of the whole sign-off run in the README; the lane at ff
-       has not run yet (``haglane:spec:prbs``)
+       ``cpu_s_per_bit`` (2.6 to 3.1 CPU s a bit, ``runs/benches/lane_*.txt``); the logic
+       bench is over its budget (``logic_bench_cpu``)
    * - L4
      - The sampler's trim current was not clocked and was sunk by the 1-fin reset devices, and
        the unselected bank's supply floated (115 mV at tt, 432 mV at ss), so the trim was
@@ -257,9 +257,9 @@ column names the row of ``signoff/pending`` that stands for it.
      - trim units sink current from the input pair's source nodes through transmission gates
        only while clk is high; bits that are off and unused banks are held at vdd; split tails
      - the sampler bench (``benches/sampler.sp``) at tt, ss and ff, which withholds its figures
-       when a search clamps (range at least +-69.2 mV pad-referred, steps at most 3.55 mV);
-       the lane still runs the earlier sampler (``sampler_floating_trim_banks``,
-       ``sampler_trim_range``)
+       when a search clamps (records ``runs/blocks/sampler_*.txt``); the lane bench runs this
+       sampler at every corner; its reference's mismatch is not simulated yet
+       (``haglane:spec:offset_residual``)
    * - L5
      - The clock receiver's threshold error moves the rising and falling edges of the sampling
        clock in opposite directions, so it reaches the even and odd samplers as duty-cycle
@@ -278,6 +278,18 @@ column names the row of ``signoff/pending`` that stands for it.
      - a testbench for every leaf block that prints ``name = value`` lines; ``make block
        BLOCK=... CORNER=...`` runs one; every run is recorded with its command and date,
        failures too
-     - ``make block`` and the records in ``runs/blocks/`` (eleven blocks at tt, ss and ff); the
-       clock path bench has not been run on its reworked netlist, and mux2's duty-cycle error
-       and the driver's resistance at ss miss their design targets (see the design notes)
+     - ``make block`` and ``runs/record_block.sh``, and the records in ``runs/blocks/`` (every
+       block bench, the bias, preamplifier, sampler, reference ladder, clock receiver, clock
+       path and receiver timing included, at tt, ss and ff); mux2's duty-cycle error and the
+       driver's resistance at ss miss their design targets (``mux_driver_duty_cycle_ss``)
+   * - L7
+     - Lesser items left to the designers: the preamplifier's gain was only 7.5 dB at ss with
+       24 GHz of bandwidth; at ff the 8 driver segments give about 26 ohm against the 50 ohm
+       line; rx_bit put no routing load on outp, outn or the deserialiser outputs; the retime
+       tap's two phases overlap 20 to 23 ps at ss with doubled wires.
+     - rx_bit carries 0.15 fF on every internal net it routes; higher preamplifier loads were
+       tried and not kept, because they cut the sampler's pad-referred trim range at ss to
+       55.5 mV (see the design notes)
+     - ``benches/rx_timing.sp`` and ``benches/preamp.sp`` (records in ``runs/blocks/``); the
+       driver segments at ff and the retime tap stay open (``driver_segments_ff``,
+       ``retime_margin_ss``)
