@@ -10,8 +10,14 @@ Np out in vdd vdd pmos_slvt l=20n nfin={fins} delvtrand={vt_sigma*agauss(0,1,1)}
 
 Vdd vdd 0 {vdd}
 
-* pad, its 50 ohm source is in the stimulus
-Rpad pad_src pad 50
+* pad edge
+* The edge is shaped as a 50 ohm source shapes it into the pad and termination at their design
+* values, and then buffered onto the pad. Delays and trips are referred to the pad, so the pad's
+* own load, which the pulse deck carries, must not move them.
+Rpad pad_src edge 50
+Cedge edge 0 {150f*cscale}
+Redge edge 0 {50*rscale}
+Epad pad 0 edge 0 1
 Xpad pad 0 pad
 Xterm pad 0 termination
 

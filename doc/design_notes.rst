@@ -459,6 +459,23 @@ Model called per window in the scan
    sample's position, twice the work needed. It now picks the bits before each sample first,
    which cut a window from 0.95 to 0.77 ms with identical decisions.
 
+Front-end measurement shaped by the pad
+   The front-end deck drove its pad through 50 ohm into the pad and termination, so the pad's
+   own capacitance shaped the edge the delay search measures from. With a pad ten times too
+   large the crossing came 18 ps later at ss, beyond the search's 9 ps reach, and the model bench
+   stopped instead of reporting the fault. The edge is now shaped by a fixed 50 ohm, 150 fF and
+   50 ohm network and copied onto the pad by a unity buffer, so the pad cell only loads it; the
+   pulse deck carries the pad's effect on the eye. Every parameter moved by under 0.1 ps and
+   0.1 mV. An ideal drive without the shaping moved the odd delay at ss by 0.31 ps.
+
+Forwarded clock lost with a large pad
+   With a 1.5 pF pad the forwarded clock reaches its far pad with 32 mV of swing at ss, and the
+   clock receiver gives no spine edge at any clock_vref code from 20 to 30. The pulse deck now
+   checks that the clock pad toggles at its period and that the spine follows it. When the
+   spine stays still under a toggling pad, no bit can be sampled, so the model bench prints
+   ``clock_received = 0`` with the pad's swing and a closed contour, and the lane bench fails.
+   Any other failure of a measurement still stops the bench.
+
 Simulator
 ---------
 

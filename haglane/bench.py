@@ -62,10 +62,26 @@ def print_figures(figures):
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
 
 
+def closed_eye(lost):
+    """Figures of a lane whose forwarded clock is not received at the pulse deck's clock_vref code.
+
+    That code is clock_vref's reset value, and the training moves clock_vref only after its eye
+    scan, which needs sampled data, so the training never samples a bit and the contour is closed.
+    """
+    progress(f"{lost}, so no bit is sampled and the eye is closed")
+    print_figures({"clock_received": 0, "clock_pad_swing_mv": round(lost.swing * 1e3, 2),
+                   "clock_pad_middle_mv": round(lost.middle * 1e3, 2), "clock_vref_mv": round(lost.clock_vref * 1e3, 2),
+                   "contour_height_mv": 0.0, "contour_width_ui": 0.0})
+
+
 def model_bench(bench, folder):
-    """Blocks, parameters, training and the contour at the victim's trained codes."""
+    """Blocks, parameters, training and the contour at the victim's trained codes; None for a closed eye."""
     details = {}
-    record = blocks.measure(bench, details)
+    try:
+        record = blocks.measure(bench, details)
+    except blocks.ClockLost as lost:
+        closed_eye(lost)
+        return None
     path = Path(folder) / "parameters.json"
     path.write_text(json.dumps(record))
     params = parameters.check(record)
@@ -150,12 +166,14 @@ def main():
         netlist = Path(args.dir) / "cells.spice"
         netlist.write_text(spice.cells_text(CELLS))
     bench = blocks.Bench(args.corner, args.dir, os.environ.get("SIGNOFF_HEADER"), netlist)
-    params, found, codes, details = model_bench(bench, args.dir)
-    if args.bench == "lane":
-        lane_bench(bench, args.dir, params, found, codes, details)
+    built = model_bench(bench, args.dir)
+    if args.bench == "lane" and built is not None:
+        lane_bench(bench, args.dir, *built)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime:.1f}")
+    if args.bench == "lane" and built is None:
+        sys.exit("the forwarded clock is not received, so there is no transistor lane to compare")
 
 
 if __name__ == "__main__":

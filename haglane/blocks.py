@@ -347,6 +347,9 @@ def pulses(bench):
     if time[-1] < plan["stop"] - 1e-12:
         raise ValueError(f"pulse.txt ends at {time[-1]:g} s, before {plan['stop']:g} s")
     check_settled(time, vbp, launch(VICTIM_BIT), plan["stop"], SETTLED_VOLTS, "vbp in the pulse deck")
+
+    # A clock that is not received closes the eye whatever the pulses are, so it is judged first.
+    check_received(time, clock_pad, clock_vref, spine, bench.vdd)
     result = victim_and_neighbours(time, near_v, near_a, near_b, far_v, plan)
     result.update(clock_edges(time, clock_pad, clock_vref, spine, result["far_latency"], bench.vdd))
     return result
@@ -414,6 +417,29 @@ def victim_and_neighbours(time, near_v, near_a, near_b, far_v, plan):
         records[name] = np.concatenate([records[name], np.zeros(offsets.size - records[name].size)])
     return {"records": records, "start": float(start), "low": low, "near_latency": latency,
             "far_latency": far - launched, "peak_time": float(time[peak] - launched)}
+
+
+class ClockLost(ValueError):
+    """The forwarded clock reaches its far pad at its period, and the clock receiver gives no spine edge."""
+
+    def __init__(self, swing, middle, clock_vref):
+        self.swing, self.middle, self.clock_vref = swing, middle, clock_vref
+        super().__init__(f"the clock receiver gives no spine edge while the clock pad swings {swing * 1e3:.1f} mV "
+                         f"about {middle * 1e3:.1f} mV at its period, against a clock_vref of {clock_vref * 1e3:.1f} mV")
+
+
+def check_received(time, pad, clock_vref, spine, vdd):
+    """Fail with ClockLost if the spine holds still over the run's last periods while the clock pad swings.
+
+    The pad must cross its own middle at the clock period, or the check fails as any other. A
+    pad that never crosses clock_vref counts as a clock the receiver did not take.
+    """
+    late = time > time[-1] - (CLOCK_PERIODS + 1) * CLOCK_PERIOD
+    middle = 0.5 * (pad[late].max() + pad[late].min())
+    check_period(crossings(time[late], pad[late], middle, rising=True), "clock pad about its middle")
+    if any(crossings(time[late], spine[late], vdd / 2, rising).size for rising in (True, False)):
+        return
+    raise ClockLost(float(np.ptp(pad[late])), float(middle), float(np.median(clock_vref[late])))
 
 
 def clock_edges(time, pad, clock_vref, spine, far_latency, vdd):

@@ -117,6 +117,51 @@ def test_a_clock_whose_ones_are_odd_bits_fails():
         clock_run(690e-12 + UI, 755e-12 + UI, 739e-12 + UI, 806e-12 + UI)
 
 
+@pytest.mark.parametrize("held", [0.0, VDD])
+def test_a_spine_that_holds_still_while_the_clock_pad_swings_loses_the_clock(held):
+    time, swing = clock(CLOCK_PERIOD)
+    pad = 0.08 + 0.032 * swing / VDD
+    clock_vref = np.full(time.size, 0.0906)
+    with pytest.raises(blocks.ClockLost, match="swings 32.0 mV about 96.0 mV") as lost:
+        blocks.check_received(time, pad, clock_vref, np.full(time.size, held), VDD)
+    assert lost.value.clock_vref == pytest.approx(0.0906)
+    _, spine = clock(CLOCK_PERIOD, first=140e-12)
+    blocks.check_received(time, pad, clock_vref, spine, VDD)
+
+
+def test_a_clock_pad_that_stops_or_runs_slow_fails_without_losing_the_clock():
+    time, slow = clock(CLOCK_PERIOD + 2e-12)
+    for pad in (np.full(time.size, 0.1), 0.19 * slow / VDD):
+        with pytest.raises(ValueError, match="clock pad about its middle") as failed:
+            blocks.check_received(time, pad, np.full(time.size, 0.095), np.zeros(time.size), VDD)
+        assert not isinstance(failed.value, blocks.ClockLost)
+
+
+def test_the_pulse_decks_clock_vref_code_is_the_registers_reset_value():
+    registers = (blocks.ROOT / "rtl" / "haglane_registers.sv").read_text()
+    assert int(re.search(r"clock_vref\s*<=\s*6'd(\d+);", registers).group(1)) == blocks.CLOCK_VREF_CODE
+
+
+def test_a_lost_clock_prints_a_closed_eye_and_any_other_failure_stops_the_bench(monkeypatch, tmp_path, capsys):
+    from haglane import bench
+
+    def lose(*_):
+        raise blocks.ClockLost(0.0322, 0.0966, 0.0906)
+
+    monkeypatch.setattr(blocks, "measure", lose)
+    assert bench.model_bench(None, tmp_path) is None
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert printed == {"clock_received": "0", "clock_pad_swing_mv": "32.2", "clock_pad_middle_mv": "96.6",
+                       "clock_vref_mv": "90.6", "contour_height_mv": "0", "contour_width_ui": "0"}
+
+    def stop(*_):
+        raise ValueError("the victim's pulse is 1.0 mV high")
+
+    monkeypatch.setattr(blocks, "measure", stop)
+    with pytest.raises(ValueError, match="pulse is 1.0 mV high"):
+        bench.model_bench(None, tmp_path)
+
+
 def test_the_receiver_pad_source_repeats_the_period_it_is_given():
     offsets = blocks.SAMPLE * np.arange(round(CLOCK_PERIOD / blocks.SAMPLE))
     period = 0.1 + 0.09 * np.tanh(4 * np.sin(2 * np.pi * (offsets - 40e-12) / CLOCK_PERIOD))

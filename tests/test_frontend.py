@@ -5,7 +5,8 @@ import re
 import numpy as np
 import pytest
 
-from haglane import frontend
+from haglane import blocks, frontend, spice
+from haglane.measure import read_wrdata
 from haglane.stimulus import CLOCK_PERIOD, UI
 
 VDD = 0.7
@@ -424,3 +425,36 @@ def test_a_marginal_decision_or_a_missing_vector_fails():
     del waves["odd_n"]
     with pytest.raises(ValueError, match="lack odd_n"):
         frontend.judge(time, waves, schedule, VDD)
+
+
+# pad drive
+
+def pad_step(folder, farads):
+    """Time, source and pad of the front-end deck's pad drive after a 1 V step, on a pad of the given capacitance."""
+    deck = (spice.ROOT / "benches" / "model_frontend.sp").read_text()
+    drive = re.search(r"^\* pad edge[^\n]*\n(.*?)\n\n", deck, re.M | re.S)
+    assert drive, "benches/model_frontend.sp has no pad edge block"
+    cells, count = re.subn(r"^(Cpad \S+ \S+) \S+", rf"\g<1> {farads:g}", spice.cells_text(["pad", "termination"]),
+                           flags=re.M)
+    assert count == 1
+    text = ("* pad drive\n.param cscale=1 rscale=1\n" + cells + "Vpad pad_src 0 pwl(0 0 10p 0 10.2p 1)\n"
+            + drive.group(1) + "\n.control\ntran 0.02p 60p\nwrdata pad.txt v(pad_src) v(pad)\nquit\n.endc\n")
+    name = f"pad_{farads * 1e15:.0f}f"
+    spice.run(text, folder / name, name)
+    time, (source, pad) = read_wrdata(folder / name / "pad.txt")
+    return time, source, pad
+
+
+def test_the_pad_edge_keeps_its_shape_whatever_the_pads_capacitance(tmp_path):
+    edges = {}
+    for farads in (150e-15, 1500e-15):
+        time, source, pad = pad_step(tmp_path, farads)
+        start = blocks.crossing_near(time, source, 0.5, 10e-12, 5e-12, rising=True)
+        edges[farads] = np.interp(np.arange(0, 50e-12, 0.1e-12), time, pad)
+        lag = blocks.crossing_near(time, pad, 0.25, 35e-12, 25e-12, rising=True) - start
+        print(f"pad of {farads * 1e15:.0f} fF: final {pad[-1]:.4f} V, half way {lag * 1e12:.2f} ps after the source")
+
+        # 50 ohm into 50 ohm and 150 fF: half the step, 3.75 ps time constant
+        assert pad[-1] == pytest.approx(0.5, abs=1e-3)
+        assert lag == pytest.approx(np.log(2) * 3.75e-12, abs=0.2e-12)
+    assert np.abs(edges[150e-15] - edges[1500e-15]).max() < 0.1e-3

@@ -71,8 +71,9 @@ then `signoff run signoff/haglane.toml`) is recorded in `runs/signoff.txt`: it e
 782 CPU s for the lane bench at tt, ss and ff, 217 s for the model bench at ss and 556 s for the
 logic bench, against budgets of 12, 4 and 8 CPU minutes, so the lane bench at every corner (by up to a
 minute) and the logic bench are over budget (`bench_cpu_budgets` in `signoff/pending`). The doubled-wire stretch lane
-stopped in its block measurements and is not measured yet, and the planted pad capacitance fault
-is not caught yet; both are listed there too.
+stopped in its block measurements and is not measured yet, which is listed there too. In that
+run the planted pad capacitance fault was not caught, because the model bench stopped in its
+front-end measurement; the design notes describe the change that followed.
 
 Every leaf block also has its own testbench; `runs/blocks/` records each at tt, ss and ff with
 its command and date, and the datasheet tabulates them.
