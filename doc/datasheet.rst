@@ -456,7 +456,7 @@ codes: one victim pin with both neighbours switching (bench drivers with a 50 oh
 advanced 11 bits for each pin index, arriving about 20 ps late and 18 ps early as measured),
 the forwarded clock on its own driver and line, the reference receiver on the clock pad, and the
 other 16 deskew lines as loads on the spine. Each column comes from the run recorded in
-``runs/benches/lane_CORNER.txt``. A short run proves no low error rate: the bit counts are the
+``runs/benches/lane_CORNER.txt``, taken from the whole sign-off run in ``runs/signoff.txt``. A short run proves no low error rate: the bit counts are the
 bits compared after settling.
 
 .. list-table:: Lane and model at each corner
@@ -500,9 +500,9 @@ bits compared after settling.
      - within 20 % of the schematic
    * - 1e-16 contour at the trained codes, height and width
      - model
-     - 62.0 mV, 0.387 UI
-     - 51.5 mV, 0.342 UI
-     - 66.8 mV, 0.486 UI
+     - 61.9 mV, 0.386 UI
+     - 51.5 mV, 0.344 UI
+     - 66.9 mV, 0.488 UI
      - at least 60 mV and 0.2 UI at ss
    * - Trained codes: deskew, vref, trims, clock_vref
      - logic on the model
@@ -512,9 +512,9 @@ bits compared after settling.
      -
    * - Residual offset at the trained trims, even and odd
      - schematic
-     - 2.13, 1.93 mV
+     - 2.12, 1.93 mV
      - 2.15, 2.08 mV
-     - 2.47, 2.13 mV
+     - 2.46, 2.12 mV
      - at most 10 mV (32 seeds, not run)
 
 The model's width misses its agreement at ss because it superposes one pulse response and so
@@ -544,7 +544,7 @@ clock running and the codes between are interpolated.
 
 .. image:: training_trace.png
 
-Eye scan of pin 8 in the logic bench's case ``legal_skew_ss`` (``runs/benches/logic_part1.txt``),
-with the codes the logic chose.
+Eye scan of pin 8 in the logic bench's case ``legal_skew_ss``, with the codes the logic chose
+(``runs/benches/logic.txt``).
 
 The plots are made by ``python3 -m haglane.plots`` from the runs they name.

@@ -247,8 +247,8 @@ column names the row of ``signoff/pending`` that stands for it.
        codes; the lane deck runs with a 1.75 ps cap, KLU, tanh-edged bench sources and an
        operating-point start (3.0 CPU s a bit, 485 CPU s at tt and 472 at ss)
      - the model bench's line deck; the lane bench, which prints ``lane_cpu_s`` and
-       ``cpu_s_per_bit`` (2.6 to 3.1 CPU s a bit, ``runs/benches/lane_*.txt``); the logic
-       bench is over its budget (``logic_bench_cpu``)
+       ``cpu_s_per_bit`` (2.7 to 2.9 CPU s a bit, ``runs/benches/lane_*.txt``); the logic
+       bench and the ff lane bench are slightly over budget (``bench_cpu_budgets``)
    * - L4
      - The sampler's trim current was not clocked and was sunk by the 1-fin reset devices, and
        the unselected bank's supply floated (115 mV at tt, 432 mV at ss), so the trim was

@@ -29,8 +29,9 @@ the transistor lane then runs on the codes that the logic found.
 ## Results
 
 Each figure below comes from a run recorded under `runs/benches/` with its command and date:
-`lane_tt.txt`, `lane_ss.txt` and `lane_ff.txt` (the lane bench, which includes the model bench)
-and `logic_part1.txt` to `logic_part3.txt` (the logic bench's 12 cases in three runs). The tag
+`lane_tt.txt`, `lane_ss.txt` and `lane_ff.txt` (the lane bench, which includes the model bench),
+`model_ss.txt` and `logic.txt` (the logic bench's 12 cases), all from the whole sign-off run
+recorded in `runs/signoff.txt`. The tag
 says whether a figure comes from the transistor schematic in ngspice or from the statistical
 model. The limits are the specification's; a short run proves no low error rate, and the bit
 count is the number of bits compared after settling.
@@ -44,8 +45,8 @@ count is the number of bits compared after settling.
 | Energy (`pj_per_bit`) | schematic | 0.119 pJ/bit | 0.101 | 0.161 | at most 0.8 at tt (stretch 0.5) |
 | Model pad eye height error (`model_height_error_pct`) | model against schematic | 0.65 % | 1.26 % | 0.84 % | at most 20 % |
 | Model pad eye width error (`model_width_error_pct`) | model against schematic | 3.31 % | 21.2 % (missed) | 2.28 % | at most 20 % |
-| 1e-16 contour height at the trained codes (`contour_height_mv`) | model | 62.0 mV | 51.5 mV (missed) | 66.8 mV | at least 60 mV at ss |
-| 1e-16 contour width (`contour_width_ui`) | model | 0.387 UI | 0.342 UI | 0.486 UI | at least 0.2 UI at ss |
+| 1e-16 contour height at the trained codes (`contour_height_mv`) | model | 61.9 mV | 51.5 mV (missed) | 66.9 mV | at least 60 mV at ss |
+| 1e-16 contour width (`contour_width_ui`) | model | 0.386 UI | 0.344 UI | 0.488 UI | at least 0.2 UI at ss |
 | Logic bench failures, cases (`failures`, `cases`) | logic on the model | 0 of 12 over tt, ss and ff parameters | | | 0 failures, 12 cases |
 | Unknown outputs after reset (`reset_unknown_outputs`) | logic | 0 | | | 0 |
 | Crosstalk loss, residual offset, deskew rows | schematic | not built | | | see `signoff/pending` |
@@ -55,25 +56,24 @@ Other figures of the same runs:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Training time (`training_cycles`, TX cycles at 2 GHz) | 168768 | 161726 | 168768 |
+| Training time (`training_cycles`, TX cycles at 2 GHz) | 168768 | 161728 | 166406 |
 | Zero-skew code and codes per UI found by the logic | 23, 27 | 29, 21 | 35, 28 |
 | Victim's trained codes: deskew, vref, trims, clock_vref | 24, 24, +1 and +1, 26 | 31, 22, +1 and +1, 24 | 35, 23, +1 and +1, 26 |
-| Residual sampler offset at the trained trims, even and odd, pad-referred (schematic) | 2.13, 1.93 mV | 2.15, 2.08 mV | 2.47, 2.13 mV |
+| Residual sampler offset at the trained trims, even and odd, pad-referred (schematic) | 2.12, 1.93 mV | 2.15, 2.08 mV | 2.46, 2.12 mV |
 | Trained sampling instant, transistors less model, even and odd | 0.17, 0.07 ps | 0.31, 0.02 ps | 0.08, 0.01 ps |
 | Energy by supply: serializer, driver rail, receiver, deskew line, clock path share (fJ/bit) | 9.7, 56.2, 19.3, 26.1, 8.0 | 7.9, 43.6, 17.8, 24.8, 6.8 | 12.0, 73.2, 23.6, 41.8, 9.9 |
-| Lane deck CPU (`lane_cpu_s`, `cpu_s_per_bit`) | 455 s, 2.59 s/bit | 497 s, 2.82 s/bit | 547 s, 3.11 s/bit |
-| Whole lane bench CPU, model bench included (`cpu_s`) | 624 s | 681 s | 754 s |
+| Lane deck CPU (`lane_cpu_s`, `cpu_s_per_bit`) | 481 s, 2.74 s/bit | 467 s, 2.66 s/bit | 501 s, 2.85 s/bit |
+| Whole lane bench CPU, model bench included (`cpu_s`) | 701 s | 669 s | 730 s |
 
-The whole sign-off of this design (`.ci/run` on a clean clone, which runs the unit tests and
-then `signoff run signoff/haglane.toml`) is recorded in `runs/signoff.txt`: it ended
-`SIGNOFF OPEN` with every miss listed in `signoff/pending`, in 21 min 49 s of wall time on
-8 cores and 61 CPU minutes, its figures equal to those above. Its bench runs took 750, 727 and
-782 CPU s for the lane bench at tt, ss and ff, 217 s for the model bench at ss and 556 s for the
-logic bench, against budgets of 12, 4 and 8 CPU minutes, so the lane bench at every corner (by up to a
-minute) and the logic bench are over budget (`bench_cpu_budgets` in `signoff/pending`). The doubled-wire stretch lane
-stopped in its block measurements and is not measured yet, which is listed there too. In that
-run the planted pad capacitance fault was not caught, because the model bench stopped in its
-front-end measurement; the design notes describe the change that followed.
+The whole sign-off of this design (`.ci/run` on a clean clone of commit 51de5a2, which runs the
+unit tests and then `signoff run signoff/haglane.toml`) is recorded in `runs/signoff.txt`. It
+ended `SIGNOFF OPEN` with every miss listed in `signoff/pending`, and both planted faults were
+caught. It took 19 min 35 s of wall time on 8 cores and 57 CPU minutes, faults and the
+doubled-wire stretch lane included. Its bench runs took 701, 669 and 730 CPU s for the lane
+bench at tt, ss and ff, 201 s for the model bench at ss and 523 s for the logic bench, against
+budgets of 12, 4 and 8 CPU minutes. The lane bench at ff and the logic bench are therefore
+slightly over budget (`bench_cpu_budgets` in `signoff/pending`). The doubled-wire stretch lane
+stopped in its block measurements and is not measured yet, which is listed there too.
 
 Every leaf block also has its own testbench; `runs/blocks/` records each at tt, ss and ff with
 its command and date, and the datasheet tabulates them.
