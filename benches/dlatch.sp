@@ -2,7 +2,7 @@
 * cells: dlatch mux2
 .param vt_sigma=0
 .param tck=300p period=125p
-.param lead_rise=55p lead_fall=55p
+.param advance_rise=55p advance_fall=55p
 
 * Shunt every node with 1 Gohm to ground. The FF operating point fails to converge without it,
 * because stack nodes between two off devices are left with almost no conductance at 0 C.
@@ -32,7 +32,7 @@ Cw_clkb clkb 0 {2f*wire_scale}
 * drive the data, inverted at the source
 * The setup trials sit before the second and fourth clock falls. Clock-to-q launches follow
 * in low phases, and d-to-q launches in high phases.
-.param rise_setup={tck+1.5*period-lead_rise} fall_setup={tck+3.5*period-lead_fall}
+.param rise_setup={tck+1.5*period-advance_rise} fall_setup={tck+3.5*period-advance_fall}
 .param rise_ckq={tck+4.5*period+30p} fall_ckq={tck+5.5*period+30p}
 .param rise_dq={tck+7*period+20p} fall_dq={tck+8*period+20p}
 Vd nd 0 pwl(0 {vdd} {rise_setup-6p} {vdd} {rise_setup+6p} 0 {fall_setup-6p} 0 {fall_setup+6p} {vdd}
@@ -48,16 +48,16 @@ Xmuxb 0 qb clk clkb yb vb 0 mux2
 
 .tran 1p {tck+9*period+100p}
 .control
-* start from the search bounds of the lead before the clock fall
+* start from the search bounds of the advance before the clock fall
 setplot const
-let low_lead = -30e-12
-let high_lead = 55e-12
-let lead_r = high_lead
-let lead_f = high_lead
-let low_rise = low_lead
-let low_fall = low_lead
-let high_rise = high_lead
-let high_fall = high_lead
+let low_advance = -30e-12
+let high_advance = 55e-12
+let advance_r = high_advance
+let advance_f = high_advance
+let low_rise = low_advance
+let low_fall = low_advance
+let high_rise = high_advance
+let high_fall = high_advance
 let setup_rise = 0
 let setup_fall = 0
 let clk_q_rise = 0
@@ -66,18 +66,18 @@ let d_q_rise = 0
 let d_q_fall = 0
 let trial = 0
 
-* run the passing bound, the failing bound, then bisect both leads together
+* run the passing bound, the failing bound, then bisect both advances together
 while trial < 10
   if trial = 1
-    let lead_r = low_lead
-    let lead_f = low_lead
+    let advance_r = low_advance
+    let advance_f = low_advance
   end
   if trial > 1
-    let lead_r = (low_rise + high_rise)/2
-    let lead_f = (low_fall + high_fall)/2
+    let advance_r = (low_rise + high_rise)/2
+    let advance_f = (low_fall + high_fall)/2
   end
-  alterparam lead_rise = $&lead_r
-  alterparam lead_fall = $&lead_f
+  alterparam advance_rise = $&advance_r
+  alterparam advance_fall = $&advance_f
   reset
   run
 
@@ -109,8 +109,8 @@ while trial < 10
     if (pass_rise = 0) | (pass_fall = 0)
       echo "Error: setup trial at the passing bound failed"
     end
-    let high_rise = lead_r
-    let high_fall = lead_f
+    let high_rise = advance_r
+    let high_fall = advance_f
     let setup_rise = (close_rise - d_rise)*1e12
     let setup_fall = (close_fall - d_fall)*1e12
   end
@@ -118,21 +118,21 @@ while trial < 10
     if (pass_rise = 1) | (pass_fall = 1)
       echo "Error: setup trial at the failing bound passed"
     end
-    let low_rise = lead_r
-    let low_fall = lead_f
+    let low_rise = advance_r
+    let low_fall = advance_f
   end
   if trial > 1
     if pass_rise = 1
-      let high_rise = lead_r
+      let high_rise = advance_r
       let setup_rise = (close_rise - d_rise)*1e12
     else
-      let low_rise = lead_r
+      let low_rise = advance_r
     end
     if pass_fall = 1
-      let high_fall = lead_f
+      let high_fall = advance_f
       let setup_fall = (close_fall - d_fall)*1e12
     else
-      let low_fall = lead_f
+      let low_fall = advance_f
     end
   end
 

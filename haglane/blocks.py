@@ -12,7 +12,7 @@ import numpy as np
 
 from haglane import spice, stimulus
 from haglane.measure import read_wrdata
-from haglane.stimulus import CLOCK_PERIOD, EDGE, SOURCE_OHMS, UI, WORD_TIME
+from haglane.stimulus import CLOCK_PERIOD, DATA_ADVANCE, EDGE, SOURCE_OHMS, UI, WORD_TIME
 
 ROOT = spice.ROOT
 CELLS = ["dlatch", "mux2", "divider2", "driver", "pad", "termination", "bias", "vref_dac", "preamp", "sampler",
@@ -51,10 +51,9 @@ NOMINAL_VDD = 0.7
 PULSE_RESET_TX = 100e-12
 PULSE_RESET_RX = 150e-12
 PULSE_CLOCK_START = 200e-12
-DATA_LEAD = 60e-12
 VICTIM_BIT = 0
 NEAR_LATENCY_LEAST = 660e-12
-RECORD_LEAD = 80e-12
+RECORD_ADVANCE = 80e-12
 RECORD = 525e-12
 NEIGHBOUR_RECORD = 400e-12
 SAMPLE = 0.5e-12
@@ -257,14 +256,14 @@ def static_codes(bench, vref_codes, clock_vref=None):
 
 def launch(bit):
     """Nominal launch of a bit in the pulse deck: its serializer word's start plus its place in the word."""
-    return PULSE_CLOCK_START + DATA_LEAD + bit * UI
+    return PULSE_CLOCK_START + DATA_ADVANCE + bit * UI
 
 
 def pulse_plan():
     """Near-pad edge times of the neighbours and the deck's stop time.
 
     Neighbour b's record ends where the victim's begins for any transmitter latency from
-    NEAR_LATENCY_LEAST up, and a's ends where b's begins. The victim's record starts RECORD_LEAD
+    NEAR_LATENCY_LEAST up, and a's ends where b's begins. The victim's record starts RECORD_ADVANCE
     before its arrival, about its transmitter latency after its launch, so the stop leaves half a
     UI for the latency to exceed NEAR_LATENCY_LEAST.
     """
@@ -327,7 +326,7 @@ def pulse_sources(bench):
     bits = np.zeros(8 * words, dtype=int)
     bits[8 + VICTIM_BIT] = 1
     for k, levels in enumerate(stimulus.word_levels(bits, words, vdd)):
-        text += stimulus.pwl(f"vd{k}", f"vd{k}", levels, PULSE_CLOCK_START + DATA_LEAD - WORD_TIME, WORD_TIME)
+        text += stimulus.pwl(f"vd{k}", f"vd{k}", levels, PULSE_CLOCK_START + DATA_ADVANCE - WORD_TIME, WORD_TIME)
 
     # neighbours, one bit each
     count = int(np.ceil(plan["stop"] / UI)) + 2
@@ -383,7 +382,7 @@ def victim_and_neighbours(time, near_v, near_a, near_b, far_v, plan):
     latency = near - launched
     far = crossing_near(time, far_v, low + 0.5 * height, time[peak], 60e-12, rising=True)
     arrival = time[np.nonzero((time < time[peak]) & (far_v - low < 0.02 * height))[0][-1]]
-    start = np.floor((arrival - launched - RECORD_LEAD) / 5e-12) * 5e-12
+    start = np.floor((arrival - launched - RECORD_ADVANCE) / 5e-12) * 5e-12
     offsets = start + SAMPLE * np.arange(int(round(RECORD / SAMPLE)))
 
     # neighbours first, then the victim, each record clear of the one before
@@ -454,8 +453,14 @@ def clock_edges(time, pad, clock_vref, spine, far_latency, vdd):
     spine_rising = crossings(time, spine, vdd / 2, rising=True)
     spine_falling = crossings(time, spine, vdd / 2, rising=False)
 
-    # the last whole periods of the run, each with its spine edges
-    rising = rising[rising < time[-1] - CLOCK_PERIOD][-CLOCK_PERIODS - 1:]
+    # the last whole periods of the run whose spine edges fall inside the record
+    rising = rising[rising < time[-1] - CLOCK_PERIOD]
+    whole = [edge for edge in rising if falling[falling > edge].size
+             and spine_rising[spine_rising > edge].size and spine_falling[spine_falling > falling[falling > edge][0]].size]
+    rising = np.array(whole)[-CLOCK_PERIODS - 1:]
+    if rising.size < CLOCK_PERIODS + 1:
+        raise ValueError(f"the pulse deck holds {rising.size} clock periods with their spine edges, "
+                         f"not {CLOCK_PERIODS + 1}")
     check_period(rising, "clock pad")
     rows = []
     for edge in rising[1:]:

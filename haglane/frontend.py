@@ -15,8 +15,8 @@ SIDES = ("even", "odd")
 # delay searches
 # Each search halves its step every period, then walks in equal steps around its result. A
 # sampler's threshold moves by a few tenths of a picosecond with the decisions before it, so the
-# tail dithers across that band, and its centre is taken from the largest lead that missed the
-# edge and the smallest that caught it. Delay states are held in nanoseconds. A lead of zero
+# tail dithers across that band, and its centre is taken from the largest advance that missed the
+# edge and the smallest that caught it. Delay states are held in nanoseconds. An advance of zero
 # puts the pad's crossing about 4 ps after the sampling edge, so the search reaches 9 ps.
 DELAY_TAIL = 4
 DELAY_STEPS = (4e-12, 2e-12, 1e-12, 0.5e-12) + DELAY_TAIL * (0.375e-12,)
@@ -83,7 +83,7 @@ TRIM_SETTLED = 1e-3
 # Runs that only search trips take a 3 ps cap. Against 1.5 ps at tt it moved the untrimmed
 # trips by 0.19 mV and those at code 8 by 0.25 mV, within the search's resolution. At 4 ps the
 # trips at code 8 moved by 1.3 mV and the time step collapsed at ff. A run with delay searches
-# keeps 2 ps, since 3 ps moved the leads by 0.31 ps.
+# keeps 2 ps, since 3 ps moved the advances by 0.31 ps.
 TRIP_ONLY_STEP = 3e-12
 
 
@@ -96,7 +96,7 @@ class Schedule:
 
     A phase is ("delay", edge), in which the pad crosses vref ahead of both samplers' edges,
     rising before the even edge and falling before the odd one for "rise" and the other way for
-    "fall", and each sampler searches its own lead; or ("trip",), which searches both samplers'
+    "fall", and each sampler searches its own advance; or ("trip",), which searches both samplers'
     trip points, each the mean of the trips after a 0 and a 1 of the other sampler, or
     ("trip", "lower"), which searches only the trips after a 0. Each phase starts with an idle
     period.
@@ -104,7 +104,7 @@ class Schedule:
     A trip phase keeps a row per period and sampler in trip_rows: the weights of the sampler's
     two states in its pad level, the forcing offset in volts, the update weights of the two
     states, the step, and the role: "coarse", "test" (with the state it tests) or "forced" (with
-    the decision it forces). A "lead" period sets up the first forced decision before the tests.
+    the decision it forces). A "prime" period sets up the first forced decision before the tests.
     """
 
     def __init__(self, phases, trims=(0, 0)):
@@ -144,7 +144,7 @@ class Schedule:
             period += 1
 
         # Each sampler then searches alone, the even one first. An even test follows the odd
-        # decision of the period before, so the first is forced in a lead period, and an odd
+        # decision of the period before, so the first is forced in a prime period, and an odd
         # test follows the even decision of its own period. Under "lower" every test follows
         # a 0, and both states move together.
         phase["tests"] = {}
@@ -152,7 +152,7 @@ class Schedule:
         states = [0 if lower else index % 2 for index in range(len(FINE_STEPS) * (1 if lower else 2))]
         for side in SIDES:
             if side == "even":
-                rows[period] = {"even": self._row(weights=(0.5, 0.5), role="lead"),
+                rows[period] = {"even": self._row(weights=(0.5, 0.5), role="prime"),
                                 "odd": self._forced(states[0], settled=False)}
                 period += 1
                 forced = states[1:] + states[:1]
@@ -317,10 +317,10 @@ def stimulus_text(schedule, vdd, vref, rscale, vref_code=blocks.VREF_CODE):
         clipped = f"min(1,max(0,{share}))"
         return f"({clipped})^3*(10-15*({clipped})+6*({clipped})^2)"
 
-    lead_even = "v(de)*v(use_even)*1000"
-    lead_odd = "v(do)*v(use_odd)*1000"
-    first = ramp(f"({phase}-{even_at:g}+{lead_even})/{edge:g}+0.5")
-    second = ramp(f"({even_at + UI * 1e12:g}-{lead_odd}-{phase})/{edge:g}+0.5")
+    advance_even = "v(de)*v(use_even)*1000"
+    advance_odd = "v(do)*v(use_odd)*1000"
+    first = ramp(f"({phase}-{even_at:g}+{advance_even})/{edge:g}+0.5")
+    second = ramp(f"({even_at + UI * 1e12:g}-{advance_odd}-{phase})/{edge:g}+0.5")
     pulse = f"({first})*({second})"
     edges = f"{2 * vref:.6g}*(v(even_rises)*{pulse}+(1-v(even_rises))*(1-{pulse}))"
     for side in SIDES:
@@ -369,7 +369,7 @@ def _resolved(time, positive, negative, start, stop, vdd):
 def judge(time, waves, schedule, vdd):
     """Delays and trip points of both samplers from one front-end run.
 
-    waves holds the deck's vectors by the names in VECTORS. Delays are the lead of the pad's
+    waves holds the deck's vectors by the names in VECTORS. Delays are the advance of the pad's
     crossing of vref before the sampler's clock crossing at vdd / 2 that is just caught. Trips
     are the pad level less vref at which decisions turn from 0 to 1. Only decisions that the
     sampler resolved in its own evaluation count.
@@ -429,14 +429,14 @@ def judge(time, waves, schedule, vdd):
                 rising = rises(side, kind[1])
                 edge = "rise" if rising else "fall"
                 periods = phase["tail"]
-                leads = [clock_edge(side, period) - blocks.crossing_near(time, pad - vref, 0.0, clock_edge(side, period),
+                advances = [clock_edge(side, period) - blocks.crossing_near(time, pad - vref, 0.0, clock_edge(side, period),
                                                                         UI / 2, rising) for period in periods]
                 caught = [steps[side, period][1] == int(rising) for period in periods]
                 resolved = [steps[side, period][2] for period in periods]
                 result["unresolved"][f"{side}_{edge}"] = resolved.count(False)
                 what = f"the {side} sampler's {edge}-edge search"
-                lead = _centre(leads, caught, resolved, phase["steps"][-1], what, "ps", 1e12)
-                result["delay"].setdefault(side, {})[edge] = lead
+                advance = _centre(advances, caught, resolved, phase["steps"][-1], what, "ps", 1e12)
+                result["delay"].setdefault(side, {})[edge] = advance
         else:
             _judge_trips(schedule, phase, steps, result)
     return result
@@ -521,20 +521,25 @@ def _judge_trips(schedule, phase, steps, result):
             result["trip"][side] = trips[side][0]
 
 
+def _split(values, turned, resolved, what, unit, scale):
+    """The largest resolved value that left the decision unturned and the smallest that turned it."""
+    values = np.asarray(values, dtype=float)
+    turned = np.asarray(turned, dtype=bool)
+    resolved = np.asarray(resolved, dtype=bool)
+    shown = ", ".join(f"{scale * value:.2f} {unit}: {int(flag) if counts else 'unresolved'}"
+                      for value, flag, counts in zip(values, turned, resolved))
+    values, turned = values[resolved], turned[resolved]
+    if turned.all() or not turned.any():
+        raise ValueError(f"{what} did not settle on its result ({shown})")
+    return values[~turned].max(), values[turned].min(), shown
+
+
 def _bracket(levels, ones, resolved, what):
     """Middle of the highest level that decided 0 and the lowest that decided 1, from resolved tests.
 
     The two may overlap by OVERLAP_LIMIT at most.
     """
-    levels = np.asarray(levels, dtype=float)
-    ones = np.asarray(ones, dtype=bool)
-    resolved = np.asarray(resolved, dtype=bool)
-    shown = ", ".join(f"{value * 1e3:.2f} mV: {int(flag) if counts else 'unresolved'}"
-                      for value, flag, counts in zip(levels, ones, resolved))
-    levels, ones = levels[resolved], ones[resolved]
-    if ones.all() or not ones.any():
-        raise ValueError(f"{what} did not settle on its result ({shown})")
-    below, above = levels[~ones].max(), levels[ones].min()
+    below, above, shown = _split(levels, ones, resolved, what, "mV", 1e3)
     if below - above > OVERLAP_LIMIT:
         raise ValueError(f"{what} decided 0 up to {(below - above) * 1e3:.2f} mV above a 1, so the trip drifted ({shown})")
     return 0.5 * (below + above)
@@ -546,15 +551,7 @@ def _centre(values, turned, resolved, step, what, unit, scale):
     Only resolved steps count. Both kinds must occur among them, and they may lie at most
     TAIL_SPREAD steps apart either way.
     """
-    values = np.asarray(values, dtype=float)
-    turned = np.asarray(turned, dtype=bool)
-    resolved = np.asarray(resolved, dtype=bool)
-    shown = ", ".join(f"{scale * value:.2f} {unit}: {int(flag) if counts else 'unresolved'}"
-                      for value, flag, counts in zip(values, turned, resolved))
-    values, turned = values[resolved], turned[resolved]
-    if turned.all() or not turned.any():
-        raise ValueError(f"{what} did not settle on its result ({shown})")
-    below, above = values[~turned].max(), values[turned].min()
+    below, above, shown = _split(values, turned, resolved, what, unit, scale)
     if abs(below - above) > TAIL_SPREAD * step:
         raise ValueError(f"{what} turned over a band wider than {TAIL_SPREAD} steps ({shown})")
     return 0.5 * (below + above)

@@ -163,7 +163,7 @@ def clock_period(time, volts, level, period, start, stop, name):
 
 def launch(bit):
     """Nominal launch of a victim bit: its serializer word's start plus its place in the word."""
-    return stimulus.CLOCK_START + stimulus.DATA_LEAD + bit * UI
+    return stimulus.CLOCK_START + stimulus.DATA_ADVANCE + bit * UI
 
 
 def run_lane(bench, codes, near_latency):

@@ -19,7 +19,7 @@ RESET_TX_END = 50e-12
 CLOCK_START = 100e-12
 RESET_RX_END = 1.25e-9
 PATTERN_START = 0.6e-9
-DATA_LEAD = 60e-12
+DATA_ADVANCE = 60e-12
 EDGE = 12e-12
 SOURCE_OHMS = 100
 
@@ -87,7 +87,7 @@ def word_levels(bits, words, vdd):
 
 def serializer_inputs(prefix, bits, words, vdd):
     """Eight PWL sources feeding a serializer8 one word every WORD_TIME after CLOCK_START."""
-    start = CLOCK_START + DATA_LEAD
+    start = CLOCK_START + DATA_ADVANCE
     return "".join(pwl(f"{prefix}{k}", f"{prefix}{k}", levels, start, WORD_TIME)
                    for k, levels in enumerate(word_levels(bits, words, vdd)))
 

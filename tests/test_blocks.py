@@ -112,6 +112,18 @@ def test_spine_edges_are_placed_on_the_launch_grid():
     assert found["clock_pad"].size == round(CLOCK_PERIOD / blocks.SAMPLE)
 
 
+@pytest.mark.parametrize("stop", [2.95e-9, 3.0e-9, 3.05e-9, 3.1e-9])
+def test_a_period_whose_spine_edges_run_past_the_record_is_left_out(stop):
+    found = clock_run(690e-12, 755e-12, 800e-12, 865e-12, stop=stop)
+    assert found["edges"]["spine_rise"] == pytest.approx(800e-12, abs=0.1e-12)
+    assert found["edges"]["spine_fall"] == pytest.approx(865e-12, abs=0.1e-12)
+
+
+def test_too_few_periods_with_their_spine_edges_fail():
+    with pytest.raises(ValueError, match="clock periods with their spine edges"):
+        clock_run(690e-12, 755e-12, 800e-12, 865e-12, stop=1.5e-9)
+
+
 def test_a_clock_whose_ones_are_odd_bits_fails():
     with pytest.raises(ValueError, match="not on an even bit"):
         clock_run(690e-12 + UI, 755e-12 + UI, 739e-12 + UI, 806e-12 + UI)
@@ -323,7 +335,7 @@ def test_the_plan_ends_each_neighbour_record_before_the_next_begins():
     assert plan["b"] - plan["a"] == pytest.approx(blocks.NEIGHBOUR_RECORD)
     launched = blocks.launch(blocks.VICTIM_BIT)
     assert plan["b"] + blocks.NEIGHBOUR_RECORD - blocks.NEAR_LATENCY_LEAST == pytest.approx(launched)
-    assert plan["a"] > blocks.RECORD_LEAD
+    assert plan["a"] > blocks.RECORD_ADVANCE
     assert plan["stop"] > launched + blocks.NEAR_LATENCY_LEAST + blocks.RECORD
 
 

@@ -211,8 +211,8 @@ def waves_of(time, schedule, pad, even, odd, unresolved=(), disagree=()):
             "even_trim": np.full(time.size, 0.37), "odd_trim": np.full(time.size, 0.37)}
 
 
-def delay_run(leads, flip=(), shares=DELAY_SHARES, unresolved=()):
-    """A rising-edge delay phase with known leads: the even sampler's rising and the odd one's falling.
+def delay_run(advances, flip=(), shares=DELAY_SHARES, unresolved=()):
+    """A rising-edge delay phase with known advances: the even sampler's rising and the odd one's falling.
 
     The tail sits at the given multiples of the last step about the answers, and flip names
     periods whose decisions come out the other way.
@@ -226,8 +226,8 @@ def delay_run(leads, flip=(), shares=DELAY_SHARES, unresolved=()):
         edge = schedule.edge(period)
         whole = (time >= edge - UI / 2) & (time < edge + CLOCK_PERIOD - UI / 2)
         shift = offsets.get(period, 0.0)
-        rise = np.clip((time - (edge - leads[0] - shift)) / 30e-12 + 0.5, 0, 1)
-        fall = np.clip((edge + UI - leads[1] - shift - time) / 30e-12 + 0.5, 0, 1)
+        rise = np.clip((time - (edge - advances[0] - shift)) / 30e-12 + 0.5, 0, 1)
+        fall = np.clip((edge + UI - advances[1] - shift - time) / 30e-12 + 0.5, 0, 1)
         pad[whole] = (2 * VREF * rise * fall)[whole]
     caught = [int(offsets.get(period, 0.0) > 0) for period in range(schedule.periods)]
     for period in flip:
@@ -295,7 +295,7 @@ def trip_run(pair, trims=(0, 0), disagree=(), mode="centre"):
     return frontend.judge(time, waves, schedule, VDD)
 
 
-def test_the_delay_tail_gives_the_leads_it_dithers_about():
+def test_the_delay_tail_gives_the_advances_it_dithers_about():
     found, _ = delay_run((4e-12, -2e-12))
     assert found["delay"]["even"]["rise"] == pytest.approx(4e-12, abs=0.05e-12)
     assert found["delay"]["odd"]["fall"] == pytest.approx(-2e-12, abs=0.05e-12)
