@@ -131,6 +131,7 @@ class Bench:
             netlist.write_text(spice.cells_text(CELLS))
         self.header = Path(header)
         self.netlist = Path(netlist)
+        self.segments = SEGMENTS
         self.cpu = {}
 
     @classmethod
@@ -243,7 +244,7 @@ def check_settled(time, volts, start, stop, tolerance, what):
 
 def static_codes(bench, vref_codes, clock_vref=None):
     """Driver segments, CAL released, and reference codes as DC levels."""
-    text = stimulus.codes("en", 2 ** SEGMENTS - 1, 8, bench.vdd)
+    text = stimulus.codes("en", 2 ** bench.segments - 1, 8, bench.vdd)
     text += f"Vcal cal 0 0\nVcalb calb 0 {bench.vdd}\n"
     for prefix, code in vref_codes.items():
         text += stimulus.codes(prefix, code, 6, bench.vdd)
