@@ -66,7 +66,9 @@ CLOCK_PERIODS = 4
 # and clock_vref ladder. The ladder's output settles with a time constant of about 2 ns, so a
 # code stepped during a run is still moving when its edges are read. Against 1 ps, a 3 ps cap
 # moved the edges' shifts from code 24 by at most 0.09 ps, and 4 ps by 0.36 ps. Four periods
-# put every edge within 0.05 ps of five at tt, ss and ff.
+# put every edge within 0.05 ps of five at tt, ss and ff. The deck runs half a period past the
+# fifth, because at ss with doubled wire loads the spine rises up to 92 ps after its pad at code
+# 28, which ran past a record that ended half a period after the last pad rise used.
 PAD_HARMONICS = 16
 CLOCK_ON = 2.3e-9
 CODES_CLOCK_ON = 50e-12
@@ -84,11 +86,13 @@ CLOCK_VREF_CREEP = 0.5e-3
 # The codes are held from the top down. After a step the line's own control inverters take a
 # while to swing the switch gates, and at ss the delay is within 0.05 ps of its final value after
 # 200 ps at code 56 and 80 ps at code 8, so each step waits LINE_SETTLE_FIRST plus
-# LINE_SETTLE_PER_CODE times the new code. Steps up settle more slowly.
+# LINE_SETTLE_PER_CODE times the new code. Steps up settle more slowly. With doubled wire loads at
+# ss, code 56's odd path still moved 0.55 ps between its two edges after 200 ps, so the wait per
+# code is 3.5 ps, not 2.5 ps. That moved the ss delays at single wire loads by at most 0.14 ps.
 LINE_CLOCK_START = 50e-12
 LINE_WARM = 2 * CLOCK_PERIOD
 LINE_SETTLE_FIRST = 60e-12
-LINE_SETTLE_PER_CODE = 2.5e-12
+LINE_SETTLE_PER_CODE = 3.5e-12
 SEGMENT_HOLD = 20e-12
 STEP_MARGIN = 5e-12
 LINE_DELAY_FIRST = 85e-12
@@ -478,11 +482,15 @@ def clock_edges(time, pad, clock_vref, spine, far_latency, vdd):
         for one, two in zip(rows[:-1], rows[1:]):
             check_stable(one[name], two[name], f"clock_vref code {CLOCK_VREF_CODE}, {name.replace('_', ' ')}")
 
-    # one period of the pad from the last even launch, its levels checked against the period before
+    # The pad's period is taken a whole number of periods after the last even launch, where the
+    # periods used above run, and checked against the period before. At the launch itself it lay
+    # about a transmitter latency earlier, in the clock's first periods, which at ss with doubled
+    # wire loads still carry the pad's long first high level.
     last = rows[-1]["bit"]
+    begin = launch(last) + CLOCK_PERIOD * np.floor((rising[-1] - launch(last)) / CLOCK_PERIOD)
     offsets = SAMPLE * np.arange(int(round(CLOCK_PERIOD / SAMPLE)))
-    period = np.interp(launch(last) + offsets, time, pad)
-    earlier = np.interp(launch(last - 2) + offsets, time, pad)
+    period = np.interp(begin + offsets, time, pad)
+    earlier = np.interp(begin - CLOCK_PERIOD + offsets, time, pad)
     for name, pick in (("high", np.max), ("low", np.min)):
         if abs(pick(period) - pick(earlier)) > SETTLED_VOLTS:
             raise ValueError(f"the clock pad's {name} level moves {abs(pick(period) - pick(earlier)) * 1e3:.2f} mV "
@@ -601,11 +609,13 @@ def chain(rising):
     return points
 
 
-def segments(time, waves, rising, vdd):
+def segments(time, waves, rising, vdd, after=0.0):
     """Each segment's crossings by edges that entered the line in one direction: (entries, delays) pairs.
 
     A segment runs from one node of the chain to the next, and an edge's exit is the first
-    crossing of the next node after its entry.
+    crossing of the next node after its entry. Only edges that enter from after on must cross
+    within SEGMENT_LONGEST, because at ss with doubled wire loads the line at code 63 swallows the
+    clock's first pulse at n12 while it warms up.
     """
     points = chain(rising)
     edges = [crossings(time, waves[name], vdd / 2, direction) for name, direction in points]
@@ -614,8 +624,9 @@ def segments(time, waves, rising, vdd):
         index = np.searchsorted(exits, entries)
         entries = entries[index < exits.size]
         delays = exits[index[index < exits.size]] - entries
-        if np.any(delays > SEGMENT_LONGEST):
-            raise ValueError(f"an edge takes {delays.max() * 1e12:.1f} ps to reach {name}")
+        late = delays[entries >= after]
+        if np.any(late > SEGMENT_LONGEST):
+            raise ValueError(f"an edge takes {late.max() * 1e12:.1f} ps to reach {name}")
         found.append((entries, delays))
     return found
 
@@ -629,7 +640,7 @@ def line_delays(time, waves, vdd, codes=LINE_CODES[::-1]):
     starts, ends, _ = windows(codes)
     result = {}
     for side, rising in (("even", True), ("odd", False)):
-        found = segments(time, waves, rising, vdd)
+        found = segments(time, waves, rising, vdd, after=starts[0])
         entries = found[0][0]
         check_period(entries[entries > LINE_CLOCK_START + LINE_WARM], f"line input, {side} path")
         values = []
@@ -700,7 +711,7 @@ def codes_deck(bench, clock_pad):
         bits = " ".join(f"k{code}_{bit}" for bit in range(6))
         lines.append(f"Xcode{code} pad {bits} spine{code} cvref{code} vdd 0 receiver_code")
         lines.append(f".ic v(xcode{code}.xreceiver.level_c)={bench.vdd}")
-    stop = CODES_CLOCK_ON + (CODES_PERIODS + 1) * CLOCK_PERIOD
+    stop = CODES_CLOCK_ON + (CODES_PERIODS + 1.5) * CLOCK_PERIOD
     vectors = " ".join(["v(pad)"] + [f"v(spine{code}) v(cvref{code})" for code in CLOCK_VREF_CODES])
     lines += [".control", f"tran 0.5p {stop * 1e12:.0f}p 0 {CODES_STEP * 1e12:g}p", f"wrdata codes.txt {vectors}",
               "quit", ".endc", ".end"]
@@ -718,12 +729,13 @@ def code_edges(time, waves, vdd):
     """Spine rise and fall delays after the pad's crossings at each code, from the code deck's waves.
 
     The waves are the pad and then each code's spine and clock_vref. Each code's edges come from
-    the last two periods, which must agree, and its clock_vref must hold still over them.
+    the last two periods that begin a whole period before the record ends, which must agree, and
+    its clock_vref must hold still over them.
     """
     pad = waves[0]
     rising = crossings(time, pad, PAD_LEVEL, rising=True)
     falling = crossings(time, pad, PAD_LEVEL, rising=False)
-    rising = rising[rising < time[-1] - CLOCK_PERIOD / 2][-3:]
+    rising = rising[rising < time[-1] - CLOCK_PERIOD][-3:]
     check_period(rising, "pad of the code deck")
     values = {}
     for index, code in enumerate(CLOCK_VREF_CODES):

@@ -93,12 +93,15 @@ def test_missing_and_garbled_waveform_files_fail(tmp_path):
 
 # clock pad and spine
 
-def clock_run(pad_rise, pad_fall, spine_rise, spine_fall, far_latency=690e-12, stop=3e-9):
-    """Clock pad and spine whose edges sit at known times after every even launch."""
+def clock_run(pad_rise, pad_fall, spine_rise, spine_fall, far_latency=690e-12, stop=3e-9, settled=0.0):
+    """Clock pad and spine whose edges sit at known times after every even launch.
+
+    The pad's high level is 5 mV higher before settled.
+    """
     time = np.arange(0, stop, STEP)
     launches = blocks.launch(2 * np.arange(int(stop / CLOCK_PERIOD) + 2))
     pad = trace(time, np.sort(np.concatenate((launches + pad_rise, launches + pad_fall))), 0.0, edge=20e-12) / VDD
-    pad *= 0.19
+    pad *= np.where(time < settled, 0.195, 0.19)
     spine = trace(time, np.sort(np.concatenate((launches + spine_rise, launches + spine_fall))), 0.0)
     return blocks.clock_edges(time, pad, np.full(time.size, 0.095), spine, far_latency, VDD)
 
@@ -117,6 +120,18 @@ def test_a_period_whose_spine_edges_run_past_the_record_is_left_out(stop):
     found = clock_run(690e-12, 755e-12, 800e-12, 865e-12, stop=stop)
     assert found["edges"]["spine_rise"] == pytest.approx(800e-12, abs=0.1e-12)
     assert found["edges"]["spine_fall"] == pytest.approx(865e-12, abs=0.1e-12)
+
+
+def test_the_pad_period_comes_from_the_periods_used_not_the_clocks_first_ones():
+    found = clock_run(690e-12, 755e-12, 739e-12, 806e-12, settled=2.17e-9)
+    assert found["clock_pad"].max() == pytest.approx(0.19, abs=1e-6)
+    assert blocks.crossings(np.arange(found["clock_pad"].size) * blocks.SAMPLE, found["clock_pad"], 0.095,
+                            rising=True) == pytest.approx([690e-12 % CLOCK_PERIOD], abs=0.2e-12)
+
+
+def test_a_pad_level_still_moving_in_the_periods_used_fails():
+    with pytest.raises(ValueError, match="high level moves 5.00 mV"):
+        clock_run(690e-12, 755e-12, 739e-12, 806e-12, settled=2.795e-9)
 
 
 def test_too_few_periods_with_their_spine_edges_fail():
@@ -198,8 +213,11 @@ def test_the_receiver_pad_source_repeats_the_period_it_is_given():
 
 # clock receiver at each code
 
-def code_run(rise_of, fall_of, creep=0.0, drift_code=None, stop=0.8e-9):
-    """Pad and per-code spine and clock_vref waves with spine delays rise_of(code) and fall_of(code)."""
+def code_run(rise_of, fall_of, creep=0.0, drift_code=None, stop=0.8e-9, held_code=None, held_from=0.0):
+    """Pad and per-code spine and clock_vref waves with spine delays rise_of(code) and fall_of(code).
+
+    The spine of held_code makes no edge after held_from.
+    """
     time = np.arange(0, stop, STEP)
     launches = 150e-12 + CLOCK_PERIOD * np.arange(int(stop / CLOCK_PERIOD) + 1)
     pad = trace(time, np.sort(np.concatenate((launches, launches + UI))), 0.0, edge=20e-12) / VDD * 0.19
@@ -207,6 +225,8 @@ def code_run(rise_of, fall_of, creep=0.0, drift_code=None, stop=0.8e-9):
     for code in blocks.CLOCK_VREF_CODES:
         late = np.where(np.arange(launches.size) % 2, 0.6e-12, 0.0) if code == drift_code else np.zeros(launches.size)
         events = np.sort(np.concatenate((launches + rise_of(code) + late, launches + UI + fall_of(code))))
+        if code == held_code:
+            events = events[:np.searchsorted(events, held_from) // 2 * 2]
         waves.append(trace(time, events, 0.0))
         waves.append(4e-3 * code + creep * time / CLOCK_PERIOD)
     return time, waves
@@ -228,9 +248,16 @@ def test_a_clock_vref_still_stepping_or_an_edge_that_moves_fails_by_code():
         blocks.code_edges(*code_run(rise, fall, drift_code=28), VDD)
 
 
-def test_a_spine_too_late_for_the_last_pad_edge_fails_by_code():
-    with pytest.raises(ValueError, match="clock_vref code 16: no spine rise after a pad rise"):
-        blocks.code_edges(*code_run(lambda code: 120e-12, lambda code: 60e-12, stop=0.74e-9), VDD)
+@pytest.mark.parametrize("stop", [0.74e-9, 0.8e-9, 0.86e-9])
+def test_a_spine_up_to_a_period_late_is_read_wherever_the_record_ends(stop):
+    found = blocks.code_edges(*code_run(lambda code: 105e-12, lambda code: 65e-12, stop=stop), VDD)
+    assert found["rise_16"] == pytest.approx(105, abs=0.05)
+    assert found["fall_32"] == pytest.approx(65, abs=0.05)
+
+
+def test_a_spine_that_stops_fails_by_code():
+    with pytest.raises(ValueError, match="clock_vref code 20: no spine rise after a pad rise"):
+        blocks.code_edges(*code_run(lambda code: 40e-12, lambda code: 60e-12, held_code=20, held_from=0.55e-9), VDD)
 
 
 def test_the_code_deck_holds_each_code_on_its_own_receiver():
@@ -419,6 +446,31 @@ def test_line_delays_add_up_each_segment_at_every_measured_code():
     assert np.allclose(found["even"], expected, atol=0.05e-12)
     assert np.allclose(found["odd"], expected, atol=0.05e-12)
     assert expected[0] > CLOCK_PERIOD
+
+
+def swallowed(time, waves, node, before):
+    """The waves with the node's first pulse, and any other toggle before that time, taken out."""
+    moved = dict(waves)
+    edges = np.sort(np.concatenate([blocks.crossings(time, waves[node], VDD / 2, rising) for rising in (True, False)]))
+    held = edges[edges < before]
+    cut = held[held.size // 2 * 2 - 1] + 5e-12 if held.size >= 2 else 0.0
+    moved[node] = np.where(time < cut, waves[node][0], waves[node])
+    return moved
+
+
+@pytest.mark.parametrize("before, fails", [(460e-12, False), (1200e-12, True)])
+def test_a_pulse_swallowed_in_the_warm_up_is_left_alone_and_one_in_a_window_fails(before, fails):
+    time, waves = line_run(linear_delay)
+    waves = swallowed(time, waves, "n12", before)
+    if fails:
+        with pytest.raises(ValueError, match="to reach n12"):
+            blocks.line_delays(time, waves, VDD, ORDER)
+    else:
+        found = blocks.line_delays(time, waves, VDD, ORDER)
+        expected = np.array([sum(linear_delay(segment, code) for segment in range(18)) for code in ORDER])
+        assert np.allclose(found["even"], expected, atol=0.05e-12)
+        with pytest.raises(ValueError, match="to reach n12"):
+            blocks.segments(time, waves, True, VDD)
 
 
 def test_a_code_whose_delay_drifts_between_edges_fails_by_name():
