@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from haglane import blocks, frontend, lane, spice, stimulus
+from haglane import blocks, frontend, lane, segments, spice, stimulus
 from haglane.blocks import progress
 from haglane.model import parameters, pulse, sampling, stateye
 from haglane.stimulus import CLOCK_PERIOD, UI
@@ -51,10 +51,10 @@ def train(folder, path, params):
     return found
 
 
-def victim_codes(found):
+def victim_codes(found, segment_count):
     pin = found["pins"][VICTIM]
     return {"deskew": pin["deskew"], "vref": pin["vref"], "trim_even": pin["trim_even"],
-            "trim_odd": pin["trim_odd"], "clock_vref": found["clock_vref"], "segments": 8}
+            "trim_odd": pin["trim_odd"], "clock_vref": found["clock_vref"], "segments": segment_count}
 
 
 def print_figures(figures):
@@ -86,7 +86,7 @@ def model_bench(bench, folder):
     path.write_text(json.dumps(record))
     params = parameters.check(record)
     found = train(folder, path, params)
-    codes = victim_codes(found)
+    codes = victim_codes(found, bench.segments)
     pin = found["pins"][VICTIM]
     figures = {"training_cycles": found["cycles"], "victim_trained": int(pin["trained"]),
                "victim_flagged": int(pin["flagged"]), "zero_skew_code": found["zero_skew"],
@@ -166,6 +166,10 @@ def main():
         netlist = Path(args.dir) / "cells.spice"
         netlist.write_text(spice.cells_text(CELLS))
     bench = blocks.Bench(args.corner, args.dir, os.environ.get("SIGNOFF_HEADER"), netlist)
+
+    # pick the segment count before the pulse deck, which enables that many
+    print_figures(segments.figures(segments.calibrate(bench)))
+
     built = model_bench(bench, args.dir)
     if args.bench == "lane" and built is not None:
         lane_bench(bench, args.dir, *built)

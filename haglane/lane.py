@@ -26,11 +26,14 @@ CLOCK_TOLERANCE = 1e-12
 REFERENCE_VREF = 24
 NEIGHBOUR_OFFSETS = (17e-12, -23e-12)
 OFFSET_SPREAD = 6e-12
+SEGMENTS = 8
 
 def static_sources(bench, codes, trims=True):
     """Register outputs of a lane: segments, CAL, reference, trims and clock reference."""
     vdd = bench.vdd
-    text = stimulus.codes("en", 2 ** codes["segments"] - 1, 8, vdd)
+    if not 1 <= codes["segments"] <= SEGMENTS:
+        raise ValueError(f"{codes['segments']} driver segments, not 1 to {SEGMENTS}")
+    text = stimulus.codes("en", 2 ** codes["segments"] - 1, SEGMENTS, vdd)
     text += f"Vcal cal 0 0\nVcalb calb 0 {vdd}\n"
     text += stimulus.codes("vc", codes["vref"], 6, vdd)
     text += stimulus.codes("cv", codes["clock_vref"], 6, vdd)

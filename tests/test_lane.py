@@ -142,6 +142,36 @@ def test_static_sources_set_the_reference_receiver_ladder():
     assert code == lane.REFERENCE_VREF == 24
 
 
+@pytest.mark.parametrize("count", [5, 8, 1])
+def test_static_sources_enable_the_lowest_segments(count):
+    bench = type("Bench", (), {"vdd": 0.7})()
+    codes = {"segments": count, "vref": 22, "clock_vref": 24, "trim_even": 0, "trim_odd": 0}
+    levels = {line.split()[1]: float(line.split()[3]) for line in lane.static_sources(bench, codes).splitlines()}
+    assert [levels[f"en{k}"] for k in range(8)] == [0.7] * count + [0.0] * (8 - count)
+
+
+@pytest.mark.parametrize("count", [0, 9])
+def test_static_sources_fail_on_a_count_outside_the_driver(count):
+    bench = type("Bench", (), {"vdd": 0.7})()
+    codes = {"segments": count, "vref": 22, "clock_vref": 24, "trim_even": 0, "trim_odd": 0}
+    with pytest.raises(ValueError, match="driver segments"):
+        lane.static_sources(bench, codes)
+
+
+def test_segment_enables_reach_the_victim_and_clock_drivers_only():
+    text = (spice.ROOT / "benches" / "lane.sp").read_text().replace("\n+", "")
+    takers = {line.split()[0]: line.split() for line in text.splitlines()
+              if line.startswith("X") and "en0" in line.split()}
+    assert sorted(takers) == ["Xtx", "Xtxc"]
+    assert all(line[-1] == "tx_lane" and line[12:20] == [f"en{k}" for k in range(8)] for line in takers.values())
+    assert [line[20] for line in takers.values()] == ["tpad_v", "tpad_c"]
+
+    # check that only a pad cell and the channel sit on each neighbour pad
+    for pad in ("tpad_a", "tpad_b"):
+        users = [line.split()[0] for line in text.splitlines() if line.startswith("X") and pad in line.split()]
+        assert sorted(users) == ["Xch", f"X{pad}"]
+
+
 @pytest.mark.parametrize("deck", ["lane"])
 def test_clock_pad_carries_the_reference_receiver(deck):
     text = (spice.ROOT / "benches" / f"{deck}.sp").read_text()
