@@ -83,6 +83,35 @@ Ideal line stalled the driver bench
    The ideal T line in the driver bench stopped with "timestep too small" until it was given
    ``rel=10``. A repeating PWL stopped the same way, so the pattern is written out.
 
+Segments chosen by impedance calibration
+   With all 8 segments the driver gives 29 ohm at ff and 37 ohm at tt against the 50 ohm line,
+   a near-end reflection of -0.26 at ff. A short deck now holds the driver high into 50 ohm to
+   ground and low against 50 ohm to vddq, as a host's calibration against an external resistor
+   would, and measures both resistances for 8 down to 1 segments. The count whose larger
+   resistance is nearest 50 ohm, never above 55 ohm, is used: 6 at tt (48.3 and 49.9 ohm), 8 at
+   ss (47.5 and 47.7 ohm) and 5 at ff (45.4 and 48.0 ohm). Matching buys little ISI (the ff
+   post-cursors moved from 4.1, 1.7 and 0.7 mV to 4.1, 1.2 and 0.5 mV) and lowers the victim's
+   pulse peak from 196.8 to 163.0 mV at ff and from 189.2 to 166.8 mV at tt, close to the
+   190 mV the driver is sized for and to the ss pulse. The lanes at tt and ff still compare 128
+   bits with no error (pad eye 128.3 mV at tt and 126.1 mV at ff, against 148.6 and 152.5 mV
+   with 8 segments) and the energy falls from 0.119 to 0.111 pJ/bit at tt. The model's contour
+   falls by about 21 mV at tt and ff (40.9 and 45.1 mV), because the lane's neighbours are bench
+   sources that keep their full swing while the victim's shrinks. Without ``.option
+   rshunt=1e9`` each operating point of the calibration deck met a singular matrix at the gates
+   of the disabled segments and cost twice the CPU.
+
+Open: crosstalk at ss
+   The crosstalk bench reads a loss of 44.0 mV at ss against 35 mV, with the neighbours at
+   -22 and -17.5 ps (quiet eye 140.9 mV, worst switching eye 96.9 mV). Each neighbour's spike
+   peaks at 15.2 mV. Slower pre-driver gates (lengths 20 to 30 nm in the pull-up gate's PMOS,
+   30 to 45 nm in its NMOS and 20 to 30 nm in the pull-down gate's PMOS) met the row at 33.9 mV
+   but cut the quiet eye to 113.9 mV and the worst switching eye to 80.0 mV. Twice those lengths
+   gave 27.2 mV and a quiet eye of 77.9 mV. Loading each segment's NAND output with k times
+   0.4 fF, to turn the segments on in sequence, closed the eye. Slowing the gates costs about
+   2.7 mV of quiet eye for each millivolt of loss removed, because the far-end edge at ss
+   already takes about a UI and the gates' RC tails add ISI while the spikes follow the steepest
+   part of the edge (15.2, 13.9 and 12.8 mV per neighbour).
+
 Bias
 ----
 
@@ -342,6 +371,46 @@ Clocks checked before they are measured
    measurement now checks that the edges it reads are one clock period apart (within 1 ps),
    that a held code gives the same delay on two successive edges and that the levels it uses
    have settled, and it fails otherwise.
+
+Clock pad read before the periods used
+   With doubled wire loads at ss the pulse deck stopped on a clock pad whose high level moved
+   4.8 mV between periods. The pad was settled from its third period (169.8 +- 0.05 mV). Its
+   period was sampled at the launch of the last bit, a transmitter latency (about 700 ps) before
+   the pad edges that were used, and that window reached back into the first period, whose
+   high lasts longer (175.6 mV). The period is now taken a whole number of clock periods later,
+   inside the periods used, with the same 1 mV check. At wire_scale 1 the parameters at ss moved
+   by at most 0.23 mV on the clock pad and 0.14 ps on the sampling instants.
+
+Decks too short for doubled wire loads
+   With doubled wire loads at ss the spine rose up to 92 ps after its pad at clock_vref code 28,
+   past the end of the codes deck, which now runs half a period longer and uses only pad rises
+   a whole period before its end. The line deck then failed at code 63, where the line swallows
+   the clock's first pulse at n12 while it warms up, so the 40 ps segment check now starts at
+   the first measurement window. Code 56's odd-path delay still moved 0.55 ps between its two
+   edges, so the wait after each code grew from 2.5 to 3.5 ps a code (about 4 % more CPU).
+
+Model width at ss
+   The model's pad eye at ss was 0.948 UI wide against 0.782 UI on transistors (21.2 %). The
+   even and odd, rising and falling mean crossings of the transistor pad lie within 2.1 ps of
+   each other and the forwarded clock's high lasts 60.96 ps, so the transmitter's duty-cycle
+   error is not the cause. Within each group of edges the crossings spread 8.5 to 13.3 ps on
+   transistors against 2 to 2.8 ps in the model: runs of ones sit well above the superposed
+   pulses (187.5 against 171 mV after three ones), because the follower pull-up creeps on a rise
+   while a fall is fast and complete. Against the ss lane's waveform, a least-squares pulse gave
+   0.875 UI (11.9 %), pulses built from the rising step 0.949 UI, separate rising and falling
+   steps 0.686 UI with levels that disagree by 50 mV rms, and a run-length superposition (the
+   1-UI pulse for lone ones, the rising step and the fall after three bits for longer runs)
+   0.852 UI (8.9 %, height 2 %).
+
+Crosstalk from isolated edges
+   The crosstalk bench first superposed isolated rising and falling responses and mispredicted a
+   quiet 1010 run by up to 29 mV at ss, because the pull-up gate is still slewing a UI later.
+   Each transmitter's whole PRBS7 period is now superposed instead. With every transmitter built
+   in full that deck cost 203 CPU s at ss; one bias and reference ladder shared by the lines and
+   quiet transmitters reduced to their held output stage bring it to 75 to 100 CPU s, and the
+   direct check with every transmitter in full reads the quiet levels within 0.1 mV. At ff the
+   victim's pad repeated within 0.35 mV from one period to the next, so the periodicity limit is
+   0.5 mV. Superposition reads 0.5 to 3.8 mV more loss than the direct runs.
 
 Lane
 ----
