@@ -3,8 +3,9 @@
 PYTHON ?= python3
 CORNER ?= tt
 RUNS ?= build/runs
+JOBS ?= 2
 
-.PHONY: all channel lane model logic test unit signoff clean
+.PHONY: all channel lane model logic doubled crossed test unit signoff clean
 
 # plain make is the whole sign-off, as CI runs it
 all: test
@@ -40,6 +41,14 @@ block:
 	@$(PYTHON) -m haglane.spice benches/$(BLOCK).sp --corner $(CORNER) --dir $(BLOCKS)/$(BLOCK)-$(CORNER) \
 		--cells $$(sed -n 's/^\* cells://p' benches/$(BLOCK).sp) > $(BLOCKS)/$(BLOCK)-$(CORNER).values
 	@grep -E '^[A-Za-z_][A-Za-z0-9_]*\.[A-Za-z0-9_.]+ = ' $(BLOCKS)/$(BLOCK)-$(CORNER).values
+
+# every transistor bench at tt, ss and ff with wire loads doubled; records in runs/doubled
+doubled:
+	$(PYTHON) runs/doubled.py --jobs $(JOBS)
+
+# every block testbench at the crossed corners; records in runs/crossed
+crossed:
+	bash runs/crossed.sh $(RUNS)/crossed $(JOBS)
 
 # unit tests of the measurements, the channel and the lane's own checks
 unit:

@@ -22,15 +22,38 @@ class SimulationError(RuntimeError):
     pass
 
 
+# crossed corners inside the specification's ranges
+CROSSINGS = {
+    "ss_cold": {"process": "ss", "vdd": 0.665, "temp": 0,
+                "params": {"vddq": 0.38, "rscale": 1.2, "cscale": 1.2, "wire_scale": 1}},
+    "ff_hot_low": {"process": "ff", "vdd": 0.665, "temp": 105,
+                   "params": {"vddq": 0.38, "rscale": 0.8, "cscale": 0.8, "wire_scale": 1}},
+    "ss_passives": {"process": "ss", "vdd": 0.665, "temp": 105,
+                    "params": {"vddq": 0.38, "rscale": 0.8, "cscale": 0.8, "wire_scale": 1}},
+    "ff_passives": {"process": "ff", "vdd": 0.735, "temp": 0,
+                    "params": {"vddq": 0.42, "rscale": 1.2, "cscale": 1.2, "wire_scale": 1}},
+}
+
+
 def corners():
     """The corners of the specification, by name."""
     with open(LIMITS, "rb") as handle:
         return {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
 
 
+def setting(name):
+    """A locked corner or a crossing, by name. An unknown name raises."""
+    known = corners()
+    if name in known:
+        return known[name]
+    if name in CROSSINGS:
+        return {"name": name, **CROSSINGS[name]}
+    raise ValueError(f"no corner or crossing named {name!r}: known are {', '.join([*known, *CROSSINGS])}")
+
+
 def header(corner_name):
-    """A header like the sign-off's, for design runs outside it."""
-    corner = corners()[corner_name]
+    """A header like the sign-off's, for design runs outside it, at a corner or a crossing."""
+    corner = setting(corner_name)
     models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/ngspice" / f"7nm_{corner['process'].upper()}.pm"
     lines = [f"* {corner_name}", f".include {models}", ".option seed=1", f".temp {corner['temp']}",
              f".param vdd={corner['vdd']}"]
@@ -94,15 +117,19 @@ def values(log, expected=()):
 def main():
     parser = argparse.ArgumentParser(description="Run an ngspice deck at one corner for design work")
     parser.add_argument("deck")
-    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--corner", default="tt", help="a locked corner or a crossing: " + ", ".join(CROSSINGS))
     parser.add_argument("--cells", nargs="*", default=[], help="leaf blocks from circuits/")
     parser.add_argument("--dir", required=True, help="run folder")
     parser.add_argument("--set", nargs="*", default=[], help="extra .param NAME=VALUE lines")
     args = parser.parse_args()
 
+    try:
+        top = header(args.corner)
+    except ValueError as error:
+        sys.exit(str(error))
     body = Path(args.deck).read_text().split("\n", 1)[1]
     params = "".join(f".param {item}\n" for item in args.set)
-    deck = f"* {Path(args.deck).stem} at {args.corner}\n{header(args.corner)}{params}{cells_text(args.cells)}{body}"
+    deck = f"* {Path(args.deck).stem} at {args.corner}\n{top}{params}{cells_text(args.cells)}{body}"
     try:
         log = run(deck, args.dir, Path(args.deck).stem)
     except SimulationError as error:
