@@ -6,6 +6,10 @@
 * than 100 Newton steps at ff, and gmin stepping then ends in NaN.
 .options itl1=500
 
+* Shunt every node to ground as the other block benches do, because without it the operating
+* point at ss and 0 C met a singular matrix at a disabled segment's gate.
+.option rshunt=1e9
+
 * Model the mux2 output stage
 .subckt source_inverter in out vdd vss
 Nsp out in vdd vdd pmos_rvt l=20n nfin=3 delvtrand={vt_sigma*agauss(0,1,1)}

@@ -100,17 +100,62 @@ Segments chosen by impedance calibration
    rshunt=1e9`` each operating point of the calibration deck met a singular matrix at the gates
    of the disabled segments and cost twice the CPU.
 
-Open: crosstalk at ss
-   The crosstalk bench reads a loss of 44.0 mV at ss against 35 mV, with the neighbours at
-   -22 and -17.5 ps (quiet eye 140.9 mV, worst switching eye 96.9 mV). Each neighbour's spike
-   peaks at 15.2 mV. Slower pre-driver gates (lengths 20 to 30 nm in the pull-up gate's PMOS,
-   30 to 45 nm in its NMOS and 20 to 30 nm in the pull-down gate's PMOS) met the row at 33.9 mV
-   but cut the quiet eye to 113.9 mV and the worst switching eye to 80.0 mV. Twice those lengths
-   gave 27.2 mV and a quiet eye of 77.9 mV. Loading each segment's NAND output with k times
-   0.4 fF, to turn the segments on in sequence, closed the eye. Slowing the gates costs about
-   2.7 mV of quiet eye for each millivolt of loss removed, because the far-end edge at ss
-   already takes about a UI and the gates' RC tails add ISI while the spikes follow the steepest
-   part of the edge (15.2, 13.9 and 12.8 mV per neighbour).
+Crosstalk at ss and the segments turned on in sequence
+   With all segments switched at once the crosstalk bench read a loss of 44.0 mV at ss against
+   35 mV, with the neighbours at -22 and -17.5 ps (quiet eye 140.9 mV, worst switching eye
+   96.9 mV) and a spike of 15.2 mV from each neighbour. Slower pre-driver gates (lengths 20 to
+   30 nm in the pull-up gate's PMOS, 30 to 45 nm in its NMOS and 20 to 30 nm in the pull-down
+   gate's PMOS) met the row at 33.9 mV but cut the quiet eye to 113.9 mV and the worst switching
+   eye to 80.0 mV, and twice those lengths gave 27.2 mV with a quiet eye of 77.9 mV. Slowing the
+   gates cost about 2.7 mV of quiet eye for each millivolt of loss removed, because their RC
+   tails add ISI while the spikes follow the steepest part of the edge. Loading each segment's
+   NAND output with k times 0.4 fF, to turn the segments on in sequence, closed the eye.
+
+   The data now runs through two interleaved chains of 1-fin slvt inverters (about 6.5 ps a
+   stage at ss), one from d and one from db, and segment k takes tap k, with segments 6 and 7
+   on tap 6, so the pad ramps in steps over about 40 ps at ss while each step ends fast. The
+   pull-up gate inverters grew from 1 to 3 fins so that each step finishes quickly. The attempts
+   at ss, as loss, quiet eye and worst switching eye:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Driver
+        - Loss (mV)
+        - Quiet eye (mV)
+        - Switching eye (mV)
+      * - all segments at once
+        - 44.0
+        - 140.9
+        - 96.9
+      * - four taps of two segments, 1-fin rvt chain (11 ps a stage)
+        - 27.8
+        - 100.7
+        - 72.9
+      * - the same with 2-fin pull-up gate inverters
+        - 31.5
+        - 129.1
+        - 97.6
+      * - eight taps, 1-fin slvt chain, 3-fin gate inverters
+        - 27.3
+        - 126.0
+        - 98.8
+      * - the same with 2-fin chain PMOS
+        - 33.5
+        - 137.8
+        - 104.3
+      * - eight taps with segments 6 and 7 on one tap (kept)
+        - 29.3
+        - 130.0
+        - 100.7
+
+   The kept driver loses about 1 mV of quiet eye for each millivolt of loss removed. Its worst
+   pair of arrivals (+25.5 and +29.5 ps) lies inside the swept range, where the eight-tap driver
+   without the shared tap put it at the +40 ps end. The direct transistor check reads 26.8 mV.
+   The rise and fall at ss are 23.6 and 24.8 ps (23.1 and 21.9 ps before) and the duty-cycle
+   error at the pad 0.35 ps (-4.38 ps before). The current between segments in mixed states
+   during the ramp adds about 5 fJ/bit at tt. At ff the loss rose from 60.8 to 63.8 mV while
+   each spike fell from 28.4 to 19.7 mV; the row binds only at ss.
 
 Bias
 ----
@@ -325,6 +370,31 @@ Open: zero-skew code too low at tt
    bench's cases with a pin at -19.8 ps pass, but the model bench at tt flags that pin, so the
    placement has no margin at tt.
 
+Deskew bench reads settled edges
+   The deskew bench steps the code one at a time with the clock running. A step disturbs the
+   next two or three edges through the pulse widths it leaves: at ss the edge just after a
+   step read 1.4 ps off its held delay, the next 0.5 ps, the third 0.1 ps and the fourth
+   0.02 ps. Each code is therefore read on the third and fourth edges after its controls settle.
+   Reading the second edge saved about 4 ns of the 25 ns deck but left 0.47 ps of error at ss,
+   and the end check (codes 0 and 63 read again a period later within 0.25 ps) failed. About
+   330 ps a code on a deck of 830 devices at a 1.25 ps step cost 5.5 CPU minutes a corner.
+
+Control bits skewed by routing
+   The control bits are skewed by 130 ps, an estimate for 100 um more unbuffered wire on one bit
+   driven by the kit's smallest flop at ss (6.4 ps/fF on 17 fF of wire, 0.173 fF/um, plus the
+   wire's own RC at 32.3 ohm/um). That is longer than a period, so the intermediate code is
+   fully played. The 7 to 8 boundary, where a drop in delay shortens a half period most, is
+   crossed up and down with the c bits first and with the g bits first; the other boundaries are
+   crossed upward with the c bits first at 24, 40 and 56 and the g bits first at 16, 32 and 48.
+   No runt (shortest phase 47.6 ps at ss) and no lost divider count was found at any corner.
+
+Odd path's carry steps
+   On the odd (clkb) path at ss the steps that carry into c1 or c2 (33 to 34, 35 to 36, 37 to
+   38) are about 3.4 to 3.5 ps against about 2.8 ps elsewhere, which sets the largest step at
+   ss (3.5 ps against 4 ps). Part of the zigzag is the divider: successive periods differ by
+   about 0.1 ps with its state. The rest looks like a difference between the c0 unit and the c1
+   and c2 units on that path, which has not been isolated.
+
 Measurements
 ------------
 
@@ -400,7 +470,10 @@ Model width at ss
    0.875 UI (11.9 %), pulses built from the rising step 0.949 UI, separate rising and falling
    steps 0.686 UI with levels that disagree by 50 mV rms, and a run-length superposition (the
    1-UI pulse for lone ones, the rising step and the fall after three bits for longer runs)
-   0.852 UI (8.9 %, height 2 %).
+   0.852 UI (8.9 %, height 2 %). The driver whose segments turn on in sequence (see Crosstalk
+   at ss and the segments turned on in sequence) has no such creep, and the single-pulse model
+   then agrees within 8.5 % at ss, 3.8 % at tt and 2.4 % at ff (lane benches run on that driver
+   before it was committed), so the model was kept as it is.
 
 Crosstalk from isolated edges
    The crosstalk bench first superposed isolated rising and falling responses and mispredicted a
