@@ -334,6 +334,19 @@ Open: receiver hysteresis and offset
    at tt and ff. One clock_vref code moves the rising edge by +0.90, +1.29 and +0.58 ps and the
    falling edge by -1.08, -1.54 and -0.65 ps, and clock reference centring trains on that.
 
+Crossed corners
+   Every block testbench was run at four crossings inside the specification's ranges: ss at
+   0.665 V and 0 C, ff at 0.665 V and 105 C, ss with rscale and cscale 0.8, and ff at 0.735 V and
+   0 C with rscale and cscale 1.2 (records and summary in ``runs/crossed/``). The driver bench
+   lost its operating point at ss and 0 C, a singular matrix at a disabled segment's gate,
+   because it lacked the node shunt of the other benches; with it the bench converges and moves
+   no ss figure by more than 0.1 %. No other block stopped working. Margins that shrank: the
+   driver's far-end high level at ss with 0.8 passives is 187.2 mV against the 190 mV of the
+   voltage budget, the clock receiver's duty-cycle error at a fixed clock_vref reaches +4.55 ps
+   at ss and 0 C and the clock path's -16.6 ps at code 63 at ss with 0.8 passives (both before
+   clock_vref training), the preamplifier's gain is 2.08 at ss with 0.8 passives against a
+   target of 2, and the sampler's negative trim range is 64.8 mV at ss and 0 C against 64 mV.
+
 Leaf benches
 ------------
 
@@ -394,6 +407,34 @@ Odd path's carry steps
    ss (3.5 ps against 4 ps). Part of the zigzag is the divider: successive periods differ by
    about 0.1 ps with its state. The rest looks like a difference between the c0 unit and the c1
    and c2 units on that path, which has not been isolated.
+
+Offset bench driven from Python
+   The offset bench runs one ngspice session a seed and stops the transient twice a period to
+   read each decision and set the next pad level, CAL or trim bits. Moving all twelve trim bits
+   over 10 ps in a stopped transient collapsed the time step, and so did stepping DC sources
+   directly, so controls now ramp between two levels over 50 ps from a start time. A draw
+   written as ``{vt_sigma*+0.3}`` made ngspice stop on a yes-or-no question, so draws are
+   parenthesised and the session fails on any question. Reading vref with its kickback ripple
+   kept the searches from closing, so vref is read once a phase. A walk that ended by stepping
+   back up left the trim reference 7 mV low, so a hold of six periods follows the walk and the
+   reference must be steady during the residual search.
+
+Open: offset under mismatch
+   With 11 mV sigma on every device the worst residual over 32 seeds is 43.5, 50.9 and 40.8 mV
+   at tt, ss and ff. Seed 1 lies beyond the trim range: its pad trips at trims 0 and +31 are
+   -44.6 and -9.4 mV (even) and -38.3 and -2.1 mV (odd) at tt, a range of about 35 mV against
+   73.5 mV without mismatch, while untrimmed offsets reach 80.8, 69.3 and 85.5 mV. At the 7 to 8
+   carry of the binary trim units a step of 16 mV appears (seed 17 even at tt: -7.7, -1.7,
+   +14.4 and +17.8 mV at trims -9 to -6), which sets the worst trimmed residual of 12.9 mV at
+   tt. The preamplifier's tail spans 24.6 to 175 uA at tt, so weak seeds see pad-referred trim
+   steps of 5 to 6 mV. Under CAL each sampler is trimmed after the other's constant decision, so
+   the residual carries up to half the kick band (5.7 mV on seed 14 at tt).
+
+Open: clock receiver under mismatch
+   On the offset bench's seeds the clock receiver stops toggling for 2, 10 and 0 of 32 seeds at
+   tt, ss and ff, and its duty-cycle error at clock_vref code 24 reaches 40.9, 29.1 and 57.9 ps.
+   On ss seed 10, zeroing the draws of its load, mirror and pull devices restores the clock
+   (23.5 ps); zeroing the bias, the input pair or the cross-coupled pairs does not.
 
 Measurements
 ------------

@@ -5,7 +5,8 @@ The plan of the slice was reviewed before design work by reviewers who had no pa
 worked concrete cases through it by hand and ran no simulation. Each finding below changed the
 plan. The last column names the test or run that covers the finding today or, where its part is
 not built yet, the row of ``signoff/pending`` that will. Bench names are those of
-``signoff/haglane.toml`` (``model``, ``lane``, ``logic``); logic bench cases are named as
+``signoff/haglane.toml`` (``model``, ``lane``, ``logic``, ``offset``, ``deskew``,
+``xtalk``); logic bench cases are named as
 ``tb/cases.py`` names them.
 
 First review
@@ -25,10 +26,10 @@ First review
        so they are flagged and the ff lane gets no codes.
      - serious
      - 64 codes, range budgeted for 2.5 UI (see case 4 of the second review)
-     - the model bench measures the sampling instant of the deskew line at each corner and
-       prints the zero-skew code the logic found; the logic bench's ``legal_skew_ss`` and
-       ``legal_skew_ff`` train 16 pins skewed within +-20 ps on ss and ff parameters; the deskew
-       bench at every corner is pending (``haglane:spec:deskew_range_early``, ``_late``)
+     - the deskew bench at tt, ss and ff (``range_early_ps`` and ``range_late_ps`` about
+       mid-code); the model bench prints the zero-skew code the logic found; the logic bench's
+       ``legal_skew_ss`` and ``legal_skew_ff`` train 16 pins skewed within +-20 ps on ss and ff
+       parameters
    * - 2
      - Alignment at one fixed code samples an unskewed pin on the crossing at ss and 19 ps early
        at ff, so the word-phase vote is taken on noise.
@@ -40,15 +41,17 @@ First review
        duty-cycle error (7.7 ps per sigma at ss).
      - serious
      - train clock_vref on the median even-less-odd centre
-     - logic bench case ``clock_receiver_offset_ss``; the 32-seed duty-cycle figure waits for the
-       offset bench (``haglane:spec:offset_residual``)
+     - logic bench case ``clock_receiver_offset_ss``; the offset bench prints the clock
+       receiver's duty-cycle error over its 32 seeds (``clock_dce_ps``), which is still open
+       (``clock_receiver_mismatch``)
    * - 4
      - Far-end crosstalk spikes on the neighbours' edges close 33 to 46 mV at ss when a
        neighbour arrives 10 to 30 ps off.
      - serious
      - xtalk bench sweeps the arrival offset over -40 to +40 ps
-     - the model's contour takes each neighbour at its worst arrival within +-40 ps (model
-       bench); the xtalk bench is pending (``haglane:spec:crosstalk_loss``)
+     - the xtalk bench at ss (``eye_loss_mv``), which sweeps each neighbour's arrival on its
+       own over -40 to +40 ps with the product's driver on both neighbours; the model's contour
+       takes each neighbour at its worst arrival within +-40 ps (model bench)
    * - 5
      - The preamp delay and the sampler aperture were never measured, so the trained code can
        sit at the contour's edge at ss.
@@ -61,15 +64,17 @@ First review
      - A binary-weighted code is not monotonic by construction at 31 to 32.
      - moderate
      - seven identical thermometer groups of 8 units spread over every node
-     - the deskew line's own bench at tt, ss and ff (``runs/blocks/deskew_line_*.txt``); the
-       deskew bench is pending (``haglane:spec:deskew_monotonic``)
+     - the deskew bench at tt, ss and ff (``step_max_ps``, ``reversals``) and its planted fault
+       ``deskew_group_miswired`` (group 0 wired to the g1 bit), which fails
+       ``deskew_monotonic``
    * - 7
      - CAL tied the pad to vref, so the termination loaded the ladder and left 11.5 mV across
        the inputs.
      - moderate
      - a series pad switch opened by CAL, with the tie on the gate side
-     - the preamplifier bench prints the gate error under CAL (``preamp.cal_error_mv``); the
-       offset bench with the termination on the pad is pending (``haglane:spec:offset_residual``)
+     - the offset bench at tt, ss and ff trims under CAL with the termination on the pad and
+       reads the residual from the pad (``residual_mv``, still open); the preamplifier bench
+       prints the gate error under CAL (``preamp.cal_error_mv``)
    * - 8
      - A reset with the forwarded clock held also stops the RX clock, so a synchronous RX reset
        never acts.
@@ -95,15 +100,16 @@ First review
        count.
      - moderate
      - codes move one step at a time (serpentine scan)
-     - the logic walks every code one step at a time, and the harness fails any deskew output
-       that is not a thermometer code; the deskew bench's divider-phase check is pending
-       (``deskew_control_skew_case``)
+     - the deskew bench steps every code with the clock running and fails a lost or added
+       divider count or a runt clock phase; the logic walks every code one step at a time, and
+       the harness fails any deskew output that is not a thermometer code
    * - 12
      - A failed .meas keeps its old value, so an out-of-range seed inherits an earlier trip point.
      - moderate
      - every search step must give a fresh finite value or the bench fails
-     - ``tests/test_frontend.py`` and ``tests/test_blocks.py`` feed searches that do not settle,
-       missing and garbled records, which must raise
+     - ``tests/test_frontend.py``, ``tests/test_blocks.py`` and ``tests/test_offset.py`` feed
+       searches that do not settle, missing and garbled records, which must raise; the offset
+       bench fails a seed whose offset lies beyond the trim range and names it
    * - 13
      - The ISI budget of 30 mV was short at ss, leaving a pad eye near 100 mV.
      - moderate
@@ -156,8 +162,9 @@ Second review
        code 0 for a moment.
      - serious
      - the seven groups are driven as a thermometer code from flops in the logic
-     - the logic's deskew outputs (``rtl/haglane_pin.sv``) and the harness's thermometer check;
-       the bench case with skewed control bits is pending (``deskew_control_skew_case``)
+     - the deskew bench skews the control bits by 130 ps in both orders at the group
+       boundaries and checks for runts and the dividers' phase; the logic's deskew outputs
+       (``rtl/haglane_pin.sv``) and the harness's thermometer check
 
 Review of the revised logic, model and CPU budget
 -------------------------------------------------
@@ -258,8 +265,8 @@ column names the row of ``signoff/pending`` that stands for it.
        only while clk is high; bits that are off and unused banks are held at vdd; split tails
      - the sampler bench (``benches/sampler.sp``) at tt, ss and ff, which withholds its figures
        when a search clamps (records ``runs/blocks/sampler_*.txt``); the lane bench runs this
-       sampler at every corner; its reference's mismatch is not simulated yet
-       (``haglane:spec:offset_residual``)
+       sampler at every corner; the offset bench puts mismatch on every device of it, its
+       reference included (``haglane:spec:offset_residual``, still open)
    * - L5
      - The clock receiver's threshold error moves the rising and falling edges of the sampling
        clock in opposite directions, so it reaches the even and odd samplers as duty-cycle
@@ -269,8 +276,8 @@ column names the row of ``signoff/pending`` that stands for it.
        logic trains clock_vref on the median even-less-odd centre
      - ``haglane/model/sampling.py`` on the shifts that the block measurements take at
        clock_vref codes 16 to 32 (+0.90 and -1.08 ps a code at tt); logic bench case
-       ``clock_receiver_offset_ss``; the 32-seed duty-cycle figure waits for the offset bench
-       (``haglane:spec:offset_residual``)
+       ``clock_receiver_offset_ss``; the offset bench's 32-seed duty-cycle figure
+       (``clock_receiver_mismatch``)
    * - L6
      - The latch, mux, divider, spine buffer, pad and termination had no testbench of their
        own, and no command ran one block at one corner, so a user of the IP could not check a
@@ -281,7 +288,8 @@ column names the row of ``signoff/pending`` that stands for it.
      - ``make block`` and ``runs/record_block.sh``, and the records in ``runs/blocks/`` (every
        block bench, the bias, preamplifier, sampler, reference ladder, clock receiver, clock
        path and receiver timing included, at tt, ss and ff); mux2's duty-cycle error and the
-       driver's resistance at ss miss their design targets (``mux_driver_duty_cycle_ss``)
+       driver's resistance at ss miss their design targets (``mux_driver_duty_cycle_ss``);
+       ``make crossed`` runs every block testbench at four crossed corners (``runs/crossed/``)
    * - L7
      - Lesser items left to the designers: the preamplifier's gain was only 7.5 dB at ss with
        24 GHz of bandwidth; at ff the 8 driver segments give about 26 ohm against the 50 ohm
@@ -291,5 +299,6 @@ column names the row of ``signoff/pending`` that stands for it.
        tried and not kept, because they cut the sampler's pad-referred trim range at ss to
        55.5 mV (see the design notes)
      - ``benches/rx_timing.sp`` and ``benches/preamp.sp`` (records in ``runs/blocks/``); the
-       driver segments at ff and the retime tap stay open (``driver_segments_ff``,
-       ``retime_margin_ss``)
+       model and lane benches calibrate the driver's segments against 50 ohm at each corner
+       (6 at tt, 8 at ss, 5 at ff) and the lane at ff shows the eye; the retime tap stays open
+       (``retime_margin_ss``)
