@@ -514,7 +514,16 @@ Model width at ss
    0.852 UI (8.9 %, height 2 %). The driver whose segments turn on in sequence (see Crosstalk
    at ss and the segments turned on in sequence) has no such creep, and the single-pulse model
    then agrees within 8.5 % at ss, 3.8 % at tt and 2.4 % at ff (lane benches run on that driver
-   before it was committed), so the model was kept as it is.
+   before it was committed). The run-length superposition was built all the same, because the
+   training and the contour use the same model: the pulse deck sends a run of three ones after
+   the lone one (two ones left runs of 3 to 12 up to 22 mV off their own records, three at most
+   1.1 mV, four 0.3 mV for one more UI of deck), and the pad level is the low level plus a pulse
+   for every one plus a fall correction at every first zero, after a lone one or after two or
+   more. The statistical eye enumerates the patterns the corrections reach and takes older bits
+   as independent cursors. On the committed driver the model then agrees with the lanes within
+   0.90 % in width at ss, 0.00 % at tt and 0.02 % at ff. Ending the step at the fall's launch
+   first put the lone pulse's fall into the step (22.7 mV errors at ss), so the step ends a UI
+   later, and the tail after a run at ff needed one more UI of record than the lone one's.
 
 Crosstalk from isolated edges
    The crosstalk bench first superposed isolated rising and falling responses and mispredicted a

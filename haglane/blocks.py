@@ -55,6 +55,18 @@ VICTIM_BIT = 0
 NEAR_LATENCY_LEAST = 660e-12
 RECORD_ADVANCE = 80e-12
 RECORD = 525e-12
+
+# The victim then sends a run of RUN_LENGTH ones, launched once its lone one's record has ended.
+# The model follows the run's record as the rising step until one UI after the run's fall is
+# launched. At ss the lone one's own fall is still 23 mV above the low level 1.5 UI after its
+# arrival and 2.3 mV after 2.7 UI, so 2 ones left runs of 3 to 12 up to 22 mV from their own
+# records, where 3 ones leave at most 1.1 mV. With 4 ones the errors fall to 0.3 mV and the
+# eye moves by 0.0002 UI, so 3 is used. The tail after a run's fall is about twice the lone
+# one's, so the run's record is a UI longer than the lone one's and the run's extra bits. At ff
+# with 8 segments its last UI read 0.25 mV, above TAIL_SHARE of the peak, without that UI.
+RUN_LENGTH = 3
+RUN_BIT = VICTIM_BIT + int(np.ceil(RECORD / UI))
+RUN_RECORD = RECORD + RUN_LENGTH * UI
 NEIGHBOUR_RECORD = 400e-12
 SAMPLE = 0.5e-12
 TAIL_SHARE = 1e-3
@@ -268,14 +280,14 @@ def pulse_plan():
     """Near-pad edge times of the neighbours and the deck's stop time.
 
     Neighbour b's record ends where the victim's begins for any transmitter latency from
-    NEAR_LATENCY_LEAST up, and a's ends where b's begins. The victim's record starts RECORD_ADVANCE
-    before its arrival, about its transmitter latency after its launch, so the stop leaves half a
-    UI for the latency to exceed NEAR_LATENCY_LEAST.
+    NEAR_LATENCY_LEAST up, and a's ends where b's begins. The victim's records start
+    RECORD_ADVANCE before their arrival, about a transmitter latency after their launch, so the
+    stop leaves half a UI after the run's record for the latency to exceed NEAR_LATENCY_LEAST.
     """
     launched = launch(VICTIM_BIT)
     first_b = launched + NEAR_LATENCY_LEAST - NEIGHBOUR_RECORD
     first_a = first_b - NEIGHBOUR_RECORD
-    stop = np.ceil((launched + NEAR_LATENCY_LEAST + RECORD + UI / 2) * 1e12) * 1e-12
+    stop = np.ceil((launch(RUN_BIT) + NEAR_LATENCY_LEAST + RUN_RECORD + UI / 2) * 1e12) * 1e-12
     return {"a": first_a, "b": first_b, "stop": stop}
 
 
@@ -326,10 +338,11 @@ def pulse_sources(bench):
     # 170 of the operating point's 700 iterations.
     text += f".ic v(xclk.xreceiver.level_t)={vdd}\n"
 
-    # victim words, one bit high, after a word of zeros that holds from the start
+    # victim words, a lone one and then a run, after a word of zeros that holds from the start
     words = int(np.ceil(plan["stop"] / WORD_TIME)) + 1
     bits = np.zeros(8 * words, dtype=int)
     bits[8 + VICTIM_BIT] = 1
+    bits[8 + RUN_BIT:8 + RUN_BIT + RUN_LENGTH] = 1
     for k, levels in enumerate(stimulus.word_levels(bits, words, vdd)):
         text += stimulus.pwl(f"vd{k}", f"vd{k}", levels, PULSE_CLOCK_START + DATA_ADVANCE - WORD_TIME, WORD_TIME)
 
@@ -344,7 +357,7 @@ def pulse_sources(bench):
 
 
 def pulses(bench):
-    """Victim and neighbour pulses at the victim's far pad, the clock pad and the spine edges."""
+    """Victim pulse and run and neighbour pulses at the victim's far pad, the clock pad and the spine edges."""
     plan = pulse_plan()
     bench.simulate("model_pulse", "pulse", pulse_sources(bench))
     time, (near_v, near_a, near_b, far_v, clock_pad, clock_vref, spine, vbp) = bench.wave("pulse.txt", 8)
@@ -362,13 +375,14 @@ def pulses(bench):
 def victim_and_neighbours(time, near_v, near_a, near_b, far_v, plan):
     """Pulse records at the victim's far pad, with the low level taken off.
 
-    Record times count from the nominal launch of the pulse's bit. A neighbour's nominal launch
-    is its near-pad crossing less the victim's transmitter latency, so its bit arrives with the
-    victim's (zero arrival offset). Each record must begin and end a UI below TAIL_SHARE of the
-    victim's peak, so no cursor above that is cut off.
+    Record times count from the nominal launch of the pulse's bit, or of the run's first bit. A
+    neighbour's nominal launch is its near-pad crossing less the victim's transmitter latency, so
+    its bit arrives with the victim's (zero arrival offset). Each record must begin and end a UI
+    below TAIL_SHARE of the victim's peak, so no cursor above that is cut off. The lone one is
+    read before the run can reach either pad.
     """
     launched = launch(VICTIM_BIT)
-    inside = time > launched
+    inside = (time > launched) & (time < launch(RUN_BIT) + NEAR_LATENCY_LEAST)
     peak = int(np.argmax(np.where(inside, far_v, -np.inf)))
 
     # low level over the 150 ps that end 100 ps before the peak
@@ -388,18 +402,19 @@ def victim_and_neighbours(time, near_v, near_a, near_b, far_v, plan):
     far = crossing_near(time, far_v, low + 0.5 * height, time[peak], 60e-12, rising=True)
     arrival = time[np.nonzero((time < time[peak]) & (far_v - low < 0.02 * height))[0][-1]]
     start = np.floor((arrival - launched - RECORD_ADVANCE) / 5e-12) * 5e-12
-    offsets = start + SAMPLE * np.arange(int(round(RECORD / SAMPLE)))
 
-    # neighbours first, then the victim, each record clear of the one before
+    # neighbours first, then the victim and its run, each record clear of the one before
     records, nominal = {}, {}
     for name, near_x in (("a", near_a), ("b", near_b)):
         window = (time > plan[name] - 100e-12) & (time < plan[name] + 100e-12)
         crossing = crossing_near(time, near_x, 0.5 * float(np.max(near_x[window])), plan[name], 50e-12, rising=True)
         nominal[name] = crossing - latency
     nominal["victim"] = launched
-    lengths = {"a": NEIGHBOUR_RECORD, "b": NEIGHBOUR_RECORD, "victim": RECORD}
+    nominal["run"] = launch(RUN_BIT)
+    lengths = {"a": NEIGHBOUR_RECORD, "b": NEIGHBOUR_RECORD, "victim": RECORD, "run": RUN_RECORD}
+    offsets = start + SAMPLE * np.arange(int(round(RUN_RECORD / SAMPLE)))
     ends = time[0]
-    for name in ("a", "b", "victim"):
+    for name in ("a", "b", "victim", "run"):
         if nominal[name] + offsets[0] < ends - 1e-15:
             raise ValueError(f"the {name} record starts {(ends - nominal[name] - offsets[0]) * 1e12:.0f} ps "
                              "before the previous record ends")
@@ -407,7 +422,7 @@ def victim_and_neighbours(time, near_v, near_a, near_b, far_v, plan):
         records[name] = np.interp(nominal[name] + taken, time, far_v) - low
         ends = nominal[name] + taken[-1]
     if ends > time[-1]:
-        raise ValueError("the victim's record runs past the end of the pulse deck")
+        raise ValueError("the run's record runs past the end of the pulse deck")
 
     # every record quiet over its first and last UI, the neighbours then zero to the victim's length
     edge = int(round(UI / SAMPLE))
@@ -417,8 +432,11 @@ def victim_and_neighbours(time, near_v, near_a, near_b, far_v, plan):
             if np.abs(values).max() > limit:
                 raise ValueError(f"the {name} record reaches {np.abs(values).max() * 1e3:.3f} mV in its {part} UI, "
                                  f"above {TAIL_SHARE:.1%} of the peak")
+    if records["run"].max() < height - SETTLED_VOLTS:
+        raise ValueError(f"the run of {RUN_LENGTH} ones reaches {records['run'].max() * 1e3:.1f} mV, "
+                         f"below the lone one's {height * 1e3:.1f} mV")
     for name in ("a", "b"):
-        records[name] = np.concatenate([records[name], np.zeros(offsets.size - records[name].size)])
+        records[name] = np.concatenate([records[name], np.zeros(records["victim"].size - records[name].size)])
     return {"records": records, "start": float(start), "low": low, "near_latency": latency,
             "far_latency": far - launched, "peak_time": float(time[peak] - launched)}
 
@@ -813,6 +831,7 @@ def measure(bench_like, details=None):
         "conditions": bench.conditions(),
         "ui_s": UI,
         "pulse": {"dt_s": SAMPLE, "start_s": pulse["start"], "victim_v": pulse["records"]["victim"].tolist(),
+                  "run_length": RUN_LENGTH, "victim_run_v": pulse["records"]["run"].tolist(),
                   "neighbour_a_v": pulse["records"]["a"].tolist(), "neighbour_b_v": pulse["records"]["b"].tolist(),
                   "low_v": pulse["low"]},
         "clock_pad": {"dt_s": SAMPLE, "start_s": 0.0, "period_v": pulse["clock_pad"].tolist()},
@@ -840,6 +859,10 @@ def figures(record, details):
     values = {"pulse_peak_mv": 1e3 * victim.max(), "pulse_peak_ps": 1e12 * peak}
     for name, cursor in (("pre", -1), ("post1", 1), ("post2", 2), ("post3", 3)):
         values[f"cursor_{name}_mv"] = 1e3 * float(np.interp(peak + cursor * UI, offsets, victim))
+    run = np.asarray(pulse["victim_run_v"])
+    run_offsets = pulse["start_s"] + pulse["dt_s"] * np.arange(run.size)
+    for name, bit in (("last_one", RUN_LENGTH - 1), ("next_zero", RUN_LENGTH)):
+        values[f"run_{name}_mv"] = 1e3 * float(np.interp(peak + bit * UI, run_offsets, run))
     for name in ("a", "b"):
         trace = np.asarray(pulse[f"neighbour_{name}_v"])
         values[f"crosstalk_{name}_high_mv"] = 1e3 * trace.max()
@@ -879,11 +902,14 @@ def main():
     bench = Bench(args.corner, args.dir)
     details = {}
     try:
+        # calibrate the segments first, as the benches do; segments imports this module, hence here
+        from haglane import segments
+        count = segments.calibrate(bench).count
         record = measure(bench, details)
     except (ValueError, spice.SimulationError) as error:
         sys.exit(f"block measurements at {args.corner} failed: {error}")
     generated = f"python3 -m haglane.blocks --corner {args.corner} --out {args.out} (generated file, do not edit)"
-    Path(args.out).write_text(json.dumps({"generated_by": generated, **record}, indent=1) + "\n")
+    Path(args.out).write_text(json.dumps({"generated_by": generated, "segments": count, **record}, indent=1) + "\n")
     for name, value in figures(record, details).items():
         print(f"{name} = {value:.4g}")
     progress(f"wrote {args.out}")

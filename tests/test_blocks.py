@@ -284,10 +284,12 @@ def test_the_code_deck_feeds_its_spine_from_the_receiver_output_the_clock_path_u
 
 # pulses
 
-def pulse_run(victim_peak=0.19, neighbour_peak=0.02, latency=680e-12, channel=15e-12, tail=0.0, plan=None):
-    """Near and far pads with a victim bit and two neighbour bits at known times.
+def pulse_run(victim_peak=0.19, neighbour_peak=0.02, latency=680e-12, channel=15e-12, tail=0.0, plan=None,
+              run_peak=0.2, run_tail=0.0, details=None):
+    """Near and far pads with a victim bit, a victim run and two neighbour bits at known times.
 
-    tail adds a slow decay of that many volts to the victim's pulse, starting at its peak.
+    tail and run_tail add a slow decay of that many volts to the victim's pulse or run, starting
+    at its peak or its last bit's. details, a dict if given, receives the run's far-pad waveform.
     """
     plan = plan or blocks.pulse_plan()
     time = np.arange(0, plan["stop"] + 50e-12, STEP)
@@ -305,6 +307,16 @@ def pulse_run(victim_peak=0.19, neighbour_peak=0.02, latency=680e-12, channel=15
     near_v = 0.25 * (step(launched + latency) - step(launched + latency + UI))
     peak = launched + latency + channel + 35e-12
     far_v = 0.004 + victim_peak * hump(peak) + tail * np.where(time > peak, np.exp(-(time - peak) / 150e-12), 0.0)
+
+    # the run, its bits' humps overlapping into a plateau
+    run_launched = blocks.launch(blocks.RUN_BIT)
+    near_v += 0.25 * (step(run_launched + latency) - step(run_launched + latency + blocks.RUN_LENGTH * UI))
+    last = peak + run_launched - launched + (blocks.RUN_LENGTH - 1) * UI
+    run = sum(run_peak * hump(last - bit * UI) for bit in range(blocks.RUN_LENGTH))
+    run += run_tail * np.where(time > last, np.exp(-(time - last) / 150e-12), 0.0)
+    far_v += run
+    if details is not None:
+        details.update({"time": time, "run": run})
     near = {}
     for name, derivative in (("a", 1.0), ("b", -1.0)):
         near[name] = 0.2 * (step(plan[name]) - step(plan[name] + UI))
@@ -351,6 +363,36 @@ def test_a_record_that_cuts_off_a_tail_above_a_thousandth_of_the_peak_fails():
         pulse_run(tail=0.01)
 
 
+def test_the_run_is_recorded_from_its_own_launch_on_the_lone_ones_axis():
+    details = {}
+    found = pulse_run(details=details)
+    run = found["records"]["run"]
+    assert run.size == round(blocks.RUN_RECORD / blocks.SAMPLE)
+    offsets = found["start"] + blocks.SAMPLE * np.arange(run.size)
+    expected = np.interp(blocks.launch(blocks.RUN_BIT) + offsets, details["time"], details["run"])
+    assert np.allclose(run, expected, rtol=0, atol=1e-9)
+    assert offsets[np.argmax(run)] == pytest.approx(680e-12 + 15e-12 + 35e-12, abs=0.6e-12)
+
+
+@pytest.mark.parametrize("run_peak", [0.19, 0.4])
+def test_the_lone_one_is_read_before_the_run_whatever_its_height(run_peak):
+    found = pulse_run(run_peak=run_peak)
+    assert found["records"]["victim"].max() == pytest.approx(0.19, abs=1e-4)
+    assert found["near_latency"] == pytest.approx(680e-12, abs=0.3e-12)
+    assert np.array_equal(found["records"]["victim"], pulse_run()["records"]["victim"])
+
+
+def test_a_run_that_stays_below_the_lone_one_fails():
+    with pytest.raises(ValueError, match="the run of 3 ones reaches [0-9.]+ mV, below the lone one's 190.0 mV"):
+        pulse_run(run_peak=0.1)
+
+
+def test_a_run_record_that_cuts_off_its_tail_fails():
+    pulse_run(run_tail=0.001)
+    with pytest.raises(ValueError, match="run record reaches [0-9.]+ mV in its last UI"):
+        pulse_run(run_tail=0.01)
+
+
 def test_records_that_overlap_fail_by_name():
     plan = blocks.pulse_plan()
     with pytest.raises(ValueError, match="the b record starts (299|300) ps before the previous record ends"):
@@ -364,6 +406,11 @@ def test_the_plan_ends_each_neighbour_record_before_the_next_begins():
     assert plan["b"] + blocks.NEIGHBOUR_RECORD - blocks.NEAR_LATENCY_LEAST == pytest.approx(launched)
     assert plan["a"] > blocks.RECORD_ADVANCE
     assert plan["stop"] > launched + blocks.NEAR_LATENCY_LEAST + blocks.RECORD
+
+    # the run's record starts after the lone one's ends and leaves half a UI before the stop
+    assert blocks.launch(blocks.RUN_BIT) - launched >= blocks.RECORD
+    run_end = blocks.launch(blocks.RUN_BIT) + blocks.NEAR_LATENCY_LEAST + blocks.RUN_RECORD
+    assert plan["stop"] - run_end == pytest.approx(UI / 2, abs=1e-12)
 
 
 def bench_clock_volts(text, time):

@@ -59,6 +59,28 @@ def test_noiseless_decisions_are_the_superposed_waveform(params):
     assert found[interface.REFERENCE].tolist() == [1, 0] * 64
 
 
+def test_noiseless_decisions_follow_a_run_above_the_linear_one():
+    # runs of two or more settle 20 mV higher, and the fall after them is slower
+    victim = synthetic.line_pulse()
+    params = parameters.check(synthetic.parameter_set(victim=victim, run=synthetic.lifted_run(victim)))
+    array = PinArray(params, SKEWS, noise_v=0.0, jitter_s=0.0)
+    linear = PinArray(parameters.check(synthetic.parameter_set(victim=victim)), SKEWS, noise_v=0.0, jitter_s=0.0)
+    first = min(array.bits_needed(100, 256)[0], linear.bits_needed(100, 256)[0])
+    index = np.arange(first, max(array.bits_needed(100, 256)[1], linear.bits_needed(100, 256)[1]) + 1)
+    bits = np.array([pin_pattern(pin, 127)[index % 127] for pin in range(16)], dtype=np.int8)
+    found = array.decide(codes(vref=40), bits, 100, 256, tx_bits_first=first)
+    moments = params.sampling.even[CENTRE_CODE] + 2 * UI * (100 + np.arange(256))
+    for pin in (3, 8):
+        volts = pulse.pad_waveform(params, bits[pin], moments - SKEWS[pin], (bits[pin - 1], bits[pin + 1]),
+                                   (SKEWS[pin - 1] - SKEWS[pin], SKEWS[pin + 1] - SKEWS[pin]), first_bit=first)
+        assert np.array_equal(found[pin, 0::2], (volts > params.vref_levels[40]).astype(np.int8)), f"pin {pin}"
+
+    # and differ from the linear model's where runs cross the reference
+    changed = np.count_nonzero(linear.decide(codes(vref=40), bits, 100, 256, tx_bits_first=first) != found)
+    print(f"{changed} of {found.size} decisions differ from the linear model's")
+    assert changed > 10
+
+
 def test_record_step_that_does_not_divide_the_ui():
     data = synthetic.parameter_set()
     data["pulse"]["dt_s"] = 0.6e-12

@@ -27,6 +27,7 @@ def test_synthetic_set_loads(tmp_path):
 
 
 @pytest.mark.parametrize("path", [("ui_s",), ("pulse", "victim_v"), ("pulse", "neighbour_b_v"), ("pulse", "low_v"),
+                                  ("pulse", "run_length"), ("pulse", "victim_run_v"),
                                   ("clock_pad", "period_v"), ("clock_receiver", "mv_per_code"),
                                   ("sampling", "odd_s"), ("sampling", "clock_vref_code"),
                                   ("front_end", "trim_step_v"), ("vref",), ("vref", "levels_v")])
@@ -57,7 +58,8 @@ def test_wrong_length_is_named(section, key, length):
         parameters.check(data)
 
 
-@pytest.mark.parametrize("section, key", [("pulse", "victim_v"), ("sampling", "even_s"), ("vref", "levels_v")])
+@pytest.mark.parametrize("section, key", [("pulse", "victim_v"), ("pulse", "victim_run_v"), ("sampling", "even_s"),
+                                          ("vref", "levels_v")])
 @pytest.mark.parametrize("bad", [float("nan"), float("inf")])
 def test_non_finite_value_is_named(tmp_path, section, key, bad):
     data = synthetic.parameter_set()
@@ -124,3 +126,38 @@ def test_loaded_arrays_match_the_file(tmp_path):
     assert np.array_equal(params.sampling.even, data["sampling"]["even_s"])
     assert np.array_equal(params.clock_receiver.fall_shift, data["clock_receiver"]["fall_shift_s"])
     assert params.victim.start == data["pulse"]["start_s"]
+
+
+def test_a_run_record_short_of_its_extra_bits_fails():
+    data = synthetic.parameter_set()
+    parameters.check(data)
+    data["pulse"]["victim_run_v"] = data["pulse"]["victim_run_v"][:-1]
+    with pytest.raises(ParameterError, match=r"pulse\.victim_run_v is 0\.5 ps short"):
+        parameters.check(data)
+    data = synthetic.parameter_set()
+    data["pulse"]["run_length"] = 4
+    with pytest.raises(ParameterError, match="victim_run_v is 62.5 ps short"):
+        parameters.check(data)
+
+
+@pytest.mark.parametrize("length", [1, 3.0, True, "3"])
+def test_a_run_length_that_is_not_a_whole_number_from_two_fails(length):
+    data = synthetic.parameter_set()
+    data["pulse"]["run_length"] = length
+    with pytest.raises(ParameterError, match="pulse.run_length"):
+        parameters.check(data)
+
+
+def test_a_run_record_that_never_rises_fails():
+    data = synthetic.parameter_set()
+    data["pulse"]["victim_run_v"] = [0.0] * len(data["pulse"]["victim_run_v"])
+    with pytest.raises(ParameterError, match="victim_run_v never rises"):
+        parameters.check(data)
+
+
+def test_the_run_is_loaded_on_the_victims_axis(tmp_path):
+    data = synthetic.parameter_set()
+    params = parameters.load(write(tmp_path, data))
+    assert params.run_length == synthetic.RUN_LENGTH
+    assert params.victim_run.start == params.victim.start and params.victim_run.dt == params.victim.dt
+    assert np.array_equal(params.victim_run.values, data["pulse"]["victim_run_v"])

@@ -214,9 +214,10 @@ def test_contour_figures_of_a_lane_like_pin_in_time():
     assert spent < 10
 
 
-@pytest.mark.parametrize("vref, tolerance", [(20, 0.05), (25, 0.2)])
-def test_statistical_eye_agrees_with_pin_decisions_on_random_data(vref, tolerance):
-    params = parameters.check(synthetic.parameter_set())
+@pytest.mark.parametrize("vref, tolerance, lift", [(20, 0.05, 0.0), (25, 0.2, 0.0), (20, 0.05, 0.02)])
+def test_statistical_eye_agrees_with_pin_decisions_on_random_data(vref, tolerance, lift):
+    victim = synthetic.line_pulse()
+    params = parameters.check(synthetic.parameter_set(victim=victim, run=synthetic.lifted_run(victim, lift)))
     code = synthetic.ZERO_SKEW_CODE - 9
     phase = middle(params) - 9 * synthetic.CODE_STEP
 

@@ -1,9 +1,11 @@
 """ISI and crosstalk densities for random data"""
 
+from functools import lru_cache
 from typing import NamedTuple
 
 import numpy as np
 
+from haglane.model import runs
 from haglane.model.pulse import cursors
 
 BIN_V = 0.1e-3
@@ -57,11 +59,63 @@ def random_bits(values, step=BIN_V):
     return Density(lowest, step, mass)
 
 
-def isi(record, ui, phase, step=BIN_V):
-    """Main cursor and the density of every other cursor of the victim sampled at a phase."""
-    found = cursors(record, ui, phase)
-    others = np.delete(found.values, found.main)
-    return float(found.values[found.main]), random_bits(others, step)
+@lru_cache(maxsize=8)
+def _patterns(count):
+    """Every pattern of count bits, one a row, and the marks of its falls after a lone one and after longer runs."""
+    patterns = (np.arange(2 ** count)[:, None] >> np.arange(count)[None, :]) & 1
+    return patterns, runs.falls(patterns)
+
+
+def _binned(levels, mass, step):
+    """Density of levels, each split between its two nearest bins so that the mean is kept."""
+    position = levels / step
+    lowest = int(np.floor(position.min()))
+    index = np.floor(position).astype(int) - lowest
+    part = position - np.floor(position)
+    size = int(index.max()) + 2
+    weights = np.bincount(index, mass * (1 - part), size) + np.bincount(index + 1, mass * part, size)
+    return Density(lowest, step, weights)
+
+
+def _by_age(found, newest, oldest):
+    """Cursors from bits launched newest UIs after the sampled one to bits oldest UIs before it, oldest first."""
+    values = np.zeros(newest + oldest + 1)
+    ages = np.arange(found.values.size) - found.main
+    inside = (ages >= -newest) & (ages <= oldest)
+    values[oldest - ages[inside]] = found.values[inside]
+    return values
+
+
+def victim(responses, ui, phase, step=BIN_V):
+    """Densities of the victim's level at a phase for random data, given a sent one and a sent zero.
+
+    A fall's correction depends on the bits before it, so the bits the corrections reach are
+    taken in every pattern, with the two before the oldest that decide the kind of its fall. Bits
+    older than that enter through the pulse alone, as independent cursors. The oldest corrections
+    are left out as long as together they stay below half a bin.
+    """
+    pulse, *falls = [cursors(record, ui, phase) for record in responses]
+    newest = max(found.main for found in (pulse, *falls))
+    oldest = max(found.values.size - 1 - found.main for found in (pulse, *falls))
+    corrections = np.max([np.abs(_by_age(found, newest, oldest)) for found in falls], axis=0)
+
+    # keep the ages whose corrections matter, and the sent bit's
+    dropped = np.cumsum(corrections)
+    reach = max(oldest - int(np.searchsorted(dropped, 0.5 * step, side="right")), 0)
+    history = runs.FALL_HISTORY
+    count = history + reach + newest + 1
+    patterns, marked = _patterns(count)
+    levels = patterns @ _by_age(pulse, newest, reach + history)
+    for found, marks in zip(falls, marked):
+        levels = levels + marks @ np.concatenate((np.zeros(history), _by_age(found, newest, reach)))
+
+    # split by the sent bit, then add the older bits
+    older = _by_age(pulse, newest, oldest)[:max(oldest - reach - history, 0)]
+    sent = patterns[:, history + reach] == 1
+    mass = np.full(levels.size, 2.0 / levels.size)
+    rest = random_bits(older, step)
+    return (combined(_binned(levels[sent], mass[sent], step), rest),
+            combined(_binned(levels[~sent], mass[~sent], step), rest))
 
 
 def crosstalk(record, ui, phase, offset=0.0, step=BIN_V):

@@ -4,7 +4,7 @@ import numpy as np
 from numpy.lib.stride_tricks import sliding_window_view
 from scipy.special import ndtri
 
-from haglane.model import sampling
+from haglane.model import runs, sampling
 from haglane.model.parameters import CODES, SAMPLERS
 from haglane.model.pulse import value_at
 
@@ -109,7 +109,9 @@ class PinArray:
         self.noise = float(noise_v)
         self.jitter = float(jitter_s)
         self.ui = params.ui
-        self.victim = _Source(params.victim, self.ui)
+        pulse, *falls = runs.of(params)
+        self.victim = _Source(pulse, self.ui)
+        self.falls = [_Source(record, self.ui) for record in falls]
         self.neighbours = [_Source(record, self.ui) for record in params.neighbours]
 
         # close the clock period on itself
@@ -144,9 +146,11 @@ class PinArray:
                     - self.skews.max())
         latest = (self.tables.max() + self.shifts.max() + 2 * self.ui * (first_sample + count - 1) + jitter
                   - self.skews.min())
-        first = int(self.victim.newest_bit(np.array(earliest))) - (self.victim.cursors - 1)
-        last = int(self.victim.newest_bit(np.array(latest)))
-        return first, last
+        # a fall's kind needs the bits before the oldest cursor
+        sources = [self.victim, *self.falls]
+        first = min(int(source.newest_bit(np.array(earliest))) - (source.cursors - 1) for source in sources)
+        last = max(int(source.newest_bit(np.array(latest))) for source in sources)
+        return first - runs.FALL_HISTORY, last
 
     @staticmethod
     def _window(first_sample, count):
@@ -208,6 +212,8 @@ class PinArray:
         data = first[:DATA_PINS]
         skews = self.skews[:DATA_PINS, None]
         levels[:DATA_PINS] = self.params.low + self.victim.sweep(data - skews, jitter[:DATA_PINS], bits, first_bit)
+        for source, marks in zip(self.falls, runs.falls(bits[:DATA_PINS])):
+            levels[:DATA_PINS] += source.sweep(data - skews, jitter[:DATA_PINS], marks, first_bit)
 
         # add crosstalk of pins k - 1 and k + 1
         left, right = self.neighbours

@@ -47,6 +47,9 @@ class Parameters(NamedTuple):
     ui: float
     victim: Record
     """Victim far-pad response to one 1-UI bit launched at 0, low level removed."""
+    victim_run: Record
+    """Victim far-pad response to run_length ones, the first launched at 0, on the same axis."""
+    run_length: int
     neighbours: tuple
     """Far-end crosstalk at the victim's pad of one bit of the left (a) and right (b) neighbour."""
     low: float
@@ -133,6 +136,18 @@ def check(data):
     if not victim.max() > 0:
         raise ParameterError("pulse.victim_v never rises above the low level")
 
+    # check the run of ones, which must outlast the lone one by the run's extra bits
+    length = _field(pulse, "run_length", "pulse")
+    if isinstance(length, bool) or not isinstance(length, Integral) or length < 2:
+        raise ParameterError(f"pulse.run_length must be a whole number of bits from 2 up, not {length!r}")
+    run = _array(pulse, "victim_run_v", "pulse")
+    missing = victim.size * dt + (length - 1) * ui - run.size * dt
+    if missing > 1e-3 * dt:
+        raise ParameterError(f"pulse.victim_run_v is {missing * 1e12:.4g} ps short of the lone one's record "
+                             f"and {length - 1} more UI")
+    if not run.max() > 0:
+        raise ParameterError("pulse.victim_run_v never rises above the low level")
+
     # require exactly one clock period
     clock = _field(data, "clock_pad", "")
     clock_dt = _number(clock, "dt_s", "clock_pad", positive=True)
@@ -170,8 +185,8 @@ def check(data):
             raise ParameterError(f"front_end.trim_step_v.{sampler} must not be zero")
     levels = _array(_field(data, "vref", ""), "levels_v", "vref", length=CODES)
 
-    return Parameters(corner, conditions, ui, Record(start, dt, victim), tuple(neighbours), low,
-                      Record(clock_start, clock_dt, period),
+    return Parameters(corner, conditions, ui, Record(start, dt, victim), Record(start, dt, run), int(length),
+                      tuple(neighbours), low, Record(clock_start, clock_dt, period),
                       ClockReceiver(receiver_codes, rise, fall, step, offset), instants, front_end, levels,
                       str(generated_by))
 

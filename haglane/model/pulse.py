@@ -6,6 +6,7 @@ import numpy as np
 
 from haglane.eye import Cursors, sequence_eye
 from haglane.measure import _bits
+from haglane.model import runs
 
 PAD_EYE_PHASES = 257
 
@@ -82,13 +83,22 @@ def superpose(record, bits, times, ui, first_bit=0, offset=0.0):
     return total
 
 
+def victim_level(params, bits, times, first_bit=0):
+    """The victim's far-pad level of a bit sequence, bits before it taken as zeros: low level, pulses and falls."""
+    responses = runs.of(params)
+    volts = params.low + superpose(responses.pulse, bits, times, params.ui, first_bit)
+    for record, marks in zip(responses[1:], runs.falls(np.asarray(bits, dtype=int))):
+        volts += superpose(record, marks, times, params.ui, first_bit)
+    return volts
+
+
 def pad_waveform(params, bits, times, neighbour_bits=(None, None), offsets_s=(0.0, 0.0), first_bit=0):
     """The victim's far-pad level at the given times, both neighbours' crosstalk included.
 
     Entry j of every sequence is bit first_bit + j, launched at (first_bit + j) UI, and each
     neighbour arrives at its own offset (positive is late). A neighbour given as None stays low.
     """
-    volts = params.low + superpose(params.victim, bits, times, params.ui, first_bit)
+    volts = victim_level(params, bits, times, first_bit)
     for record, pattern, offset in zip(params.neighbours, neighbour_bits, offsets_s):
         if pattern is not None:
             volts += superpose(record, pattern, times, params.ui, first_bit, offset)
@@ -100,10 +110,13 @@ def pad_eye(params, bits, neighbour_bits=(None, None), offsets_s=(0.0, 0.0)):
 
     Each neighbour sends its own sequence, of the victim's length, arriving at its offset, or
     stays low when given as None. Phases one UI either side of the pulse centre are searched.
+    The victim's falls enter as two more sources whose bits mark the falls after a lone one
+    and after longer runs.
     """
     bits = _bits(bits, "bits")
-    victim = params.victim
-    aggressors, patterns = [], []
+    responses = runs.of(params)
+    aggressors = [(record.time, record.values) for record in responses[1:]]
+    patterns = list(runs.falls(bits, periodic=True))
     for name, record, pattern, offset in zip("ab", params.neighbours, neighbour_bits, offsets_s):
         if pattern is None:
             continue
@@ -113,8 +126,8 @@ def pad_eye(params, bits, neighbour_bits=(None, None), offsets_s=(0.0, 0.0)):
         patterns.append(pattern)
 
     # search a UI either side of the centre
-    middle = centre(victim)
+    middle = centre(params.victim)
     phases = np.linspace(middle - params.ui, middle + params.ui, PAD_EYE_PHASES)
-    found = sequence_eye((victim.time, victim.values), bits, params.ui, phases,
+    found = sequence_eye((responses.pulse.time, responses.pulse.values), bits, params.ui, phases,
                          aggressor_pulses=aggressors, aggressor_bits=patterns)
     return PadEye(found.height, found.width / params.ui, found.phase, found.threshold + params.low)

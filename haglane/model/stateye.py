@@ -7,7 +7,7 @@ import numpy as np
 from scipy.optimize import brentq
 from scipy.special import erfc
 
-from haglane.model import densities, pulse, sampling
+from haglane.model import densities, pulse, runs, sampling
 from haglane.model.parameters import SAMPLERS
 
 NOISE_V = 1e-3
@@ -80,9 +80,10 @@ class _Eye:
 
     def __init__(self, params, noise_v, jitter_s):
         self.params = params
+        self.responses = runs.of(params)
         self.noise = _noise(noise_v)
         self.jitter = float(jitter_s)
-        self.isi_cache = {}
+        self.victim_cache = {}
         self.crosstalk_cache = ({}, {})
 
     @staticmethod
@@ -90,58 +91,43 @@ class _Eye:
         return int(round(phase * 1e16))
 
     def total(self, phase, offsets):
-        """Main cursor and the density of everything else at a phase."""
+        """Densities of the level at a phase for a sent one and a sent zero, crosstalk included."""
         params = self.params
         key = self.key(phase)
-        if key not in self.isi_cache:
-            self.isi_cache[key] = densities.isi(params.victim, params.ui, phase)
-        main, isi = self.isi_cache[key]
-        parts = [isi]
+        if key not in self.victim_cache:
+            self.victim_cache[key] = densities.victim(self.responses, params.ui, phase)
+        parts = []
         for record, cache, offset in zip(params.neighbours, self.crosstalk_cache, offsets):
             moved = self.key(phase - offset)
             if moved not in cache:
                 cache[moved] = densities.crosstalk(record, params.ui, phase - offset)
             parts.append(cache[moved])
-        return main, densities.combined(*parts)
+        return tuple(densities.combined(density, *parts) for density in self.victim_cache[key])
 
     def rates(self, phase, thresholds, offsets):
         """Bit error rates without jitter at one phase for an array of thresholds."""
-        main, density = self.total(phase, offsets)
-        keep = density.mass > SMALLEST_MASS
-        mass = density.mass[keep]
-        levels = self.params.low + density.values[keep][:, None]
+        ones, zeros = self.total(phase, offsets)
         thresholds = np.asarray(thresholds, dtype=float)[None, :]
-        ones = mass @ _tail((levels + main - thresholds) / self.noise)
-        zeros = mass @ _tail((thresholds - levels) / self.noise)
-        return 0.5 * (ones + zeros)
+        rates = []
+        for density, sign in ((ones, 1.0), (zeros, -1.0)):
+            keep = density.mass > SMALLEST_MASS
+            levels = self.params.low + density.values[keep][:, None]
+            rates.append(density.mass[keep] @ _tail(sign * (levels - thresholds) / self.noise))
+        return 0.5 * (rates[0] + rates[1])
 
     def levels(self, phase, offsets, step):
-        """Ones and zeros, every phase within the jitter's reach weighted, as two histograms.
-
-        The main cursor is split between the two nearest bins, which keeps its mean and leaves
-        an error far below the 1 mV noise.
-        """
+        """Ones and zeros, every phase within the jitter's reach weighted, as two histograms."""
         weights = jitter_weights(self.jitter, step)
         reach = (weights.size - 1) // 2
         found = [self.total(phase + step * k, offsets) for k in range(-reach, reach + 1)]
-        bin_v = found[0][1].step
-        first = min(density.origin + min(0, int(np.floor(main / bin_v))) for main, density in found) - 1
-        last = max(density.origin + density.mass.size + max(0, int(np.ceil(main / bin_v)))
-                   for main, density in found) + 1
-        zeros = np.zeros(last - first + 1)
-        ones = np.zeros(last - first + 1)
-        for weight, (main, density) in zip(weights, found):
-            index = density.origin - first + np.arange(density.mass.size)
-            zeros[index] += weight * density.mass
-            lift = main / bin_v
-            whole = int(np.floor(lift))
-            part = lift - whole
-            ones[index + whole] += (1 - part) * weight * density.mass
-            ones[index + whole + 1] += part * weight * density.mass
-        grid = self.params.low + bin_v * (first + np.arange(zeros.size))
-        keep_ones = ones > SMALLEST_MASS
-        keep_zeros = zeros > SMALLEST_MASS
-        return (grid[keep_ones], ones[keep_ones]), (grid[keep_zeros], zeros[keep_zeros])
+        first = min(density.origin for pair in found for density in pair)
+        last = max(density.origin + density.mass.size for pair in found for density in pair)
+        histograms = np.zeros((2, last - first))
+        for weight, pair in zip(weights, found):
+            for row, density in zip(histograms, pair):
+                row[density.origin - first + np.arange(density.mass.size)] += weight * density.mass
+        grid = self.params.low + found[0][0].step * (first + np.arange(last - first))
+        return tuple((grid[row > SMALLEST_MASS], row[row > SMALLEST_MASS]) for row in histograms)
 
 
 def _log_crossing(first, second, first_rate, second_rate):

@@ -15,6 +15,7 @@ CODE_STEP = 2.2e-12
 CLOCK_VREF_CODE = 24
 RECEIVER_CODES = [16, 20, 24, 28, 32]
 EDGE_SHIFT_PER_CODE = 0.6e-12
+RUN_LENGTH = 3
 
 
 def time_axis(start=START, dt=DT, samples=SAMPLES):
@@ -39,6 +40,23 @@ def far_end_crosstalk(victim, peak=0.015):
     return peak * slope / np.abs(slope).max()
 
 
+def linear_run(victim, length=RUN_LENGTH, dt=DT):
+    """A run of ones through a linear system: the pulse repeated every UI, on an axis longer by the extra bits."""
+    steps = int(round(UI / dt))
+    run = np.zeros(victim.size + (length - 1) * steps)
+    for bit in range(length):
+        run[bit * steps:bit * steps + victim.size] += victim
+    return run
+
+
+def lifted_run(victim, lift=0.02, length=RUN_LENGTH, dt=DT):
+    """A run that settles lift above the linear one from its second bit on, and keeps it a UI into its fall."""
+    run = linear_run(victim, length, dt)
+    time = time_axis(dt=dt, samples=run.size) - START
+    rise, fall = 2.5 * UI, (length + 3) * UI
+    return run + lift * np.clip(np.minimum(time - rise, fall - time) / UI, 0, 1)
+
+
 def clock_period(victim, low, start=START, dt=DT):
     """One 2-UI period of 1010 at the far pad, from the victim pulse, starting at a launched 1."""
     moments = np.arange(0, 2 * UI - dt / 2, dt)
@@ -50,14 +68,16 @@ def clock_period(victim, low, start=START, dt=DT):
 
 
 def parameter_set(victim=None, neighbour_a=None, neighbour_b=None, low=0.0, trip=(0.0, 0.0),
-                  trim_step=(2e-3, 2e-3), centre=None, corner="tt"):
+                  trim_step=(2e-3, 2e-3), centre=None, corner="tt", run=None):
     """A parameter set in the layout of a block parameter file, as a dict ready for JSON.
 
-    Given records must lie on time_axis(). The even sampler's instant at the zero-skew code lies
-    on the centre of bit 2 (by default the middle of the victim pulse's half-height span), and
-    every deskew code moves it by CODE_STEP.
+    Given records must lie on time_axis(), and the run of RUN_LENGTH ones on an axis longer by the
+    extra bits, by default the victim's run through a linear system. The even sampler's instant at
+    the zero-skew code lies on the centre of bit 2 (by default the middle of the victim pulse's
+    half-height span), and every deskew code moves it by CODE_STEP.
     """
     victim = line_pulse() if victim is None else np.asarray(victim, dtype=float)
+    run = linear_run(victim) if run is None else np.asarray(run, dtype=float)
     neighbour_a = far_end_crosstalk(victim) if neighbour_a is None else np.asarray(neighbour_a, dtype=float)
     neighbour_b = far_end_crosstalk(victim) if neighbour_b is None else np.asarray(neighbour_b, dtype=float)
     if centre is None:
@@ -70,7 +90,8 @@ def parameter_set(victim=None, neighbour_a=None, neighbour_b=None, low=0.0, trip
         "corner": corner,
         "conditions": {"vdd": 0.7, "vddq": 0.4, "temp": 25, "rscale": 1, "cscale": 1, "wire_scale": 1},
         "ui_s": UI,
-        "pulse": {"dt_s": DT, "start_s": START, "victim_v": victim.tolist(), "neighbour_a_v": neighbour_a.tolist(),
+        "pulse": {"dt_s": DT, "start_s": START, "victim_v": victim.tolist(), "run_length": RUN_LENGTH,
+                  "victim_run_v": run.tolist(), "neighbour_a_v": neighbour_a.tolist(),
                   "neighbour_b_v": neighbour_b.tolist(), "low_v": low},
         "clock_pad": {"dt_s": DT, "start_s": 0.0, "period_v": clock_period(victim, low).tolist()},
         "clock_receiver": {"codes": RECEIVER_CODES, "rise_shift_s": shifts.tolist(),
