@@ -92,7 +92,9 @@ Blocks
      - divide by 2; rst high forces q low; released with clk low, q rises on the first clk rise
    * - driver
      - d db en0..en7 pad vddq vdd vss
-     - 8 NMOS-over-NMOS segments with 150 ohm ballast each, NAND pre-drivers gated by en
+     - 8 NMOS-over-NMOS segments with 150 ohm ballast each, NAND pre-drivers gated by en; the
+       segments switch one inverter stage apart (segments 6 and 7 together), so the pad ramps
+       in steps
    * - pad, termination
      - pad vss
      - 150 fF times cscale; 50 ohm times rscale
@@ -331,7 +333,10 @@ of pins 17 to 31 read 0 and ignore writes.
 
 Other global addresses read 0. A write to control sets the pattern, the segments and force
 codes together with start, so write the values you want kept in the same word (0x07F9 starts a
-training with all 8 segments and PRBS7). With force codes set, the sequencer leaves deskew,
+training with all 8 segments and PRBS7). Calibrate the driver first and enable the lowest n
+segments, where n is the count whose larger output resistance is nearest 50 ohm and not above
+55 ohm: the benches measure 6 at tt, 8 at ss and 5 at ff, so start the training with 0x01F9,
+0x07F9 and 0x00F9 there. With force codes set, the sequencer leaves deskew,
 vref, the trims and clock_vref as you write them. You must then move deskew one code at a time
 while the forwarded clock runs, because a jump such as 63 to 0 shortens a half period in flight
 to a runt that can drop a divider count. timeout must be longer than the longest window

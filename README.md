@@ -94,6 +94,8 @@ end.
 | `make model` | the block measurements, the training and the 1e-16 contour, without the lane |
 | `make logic` | the logic bench: every training case on the model in Icarus, and the reset test |
 | `make block BLOCK=sampler CORNER=ss` | one block's own testbench at one corner, printing its figures |
+| `make crossed` | every block testbench at the four crossed corners, records in `runs/crossed/` (about two CPU hours) |
+| `make doubled` | every transistor bench at tt, ss and ff with wire loads doubled, records and the table of moves in `runs/doubled/` (`JOBS=3` runs three at once) |
 | `runs/record_block.sh BLOCK CORNER` | the same, recorded under `runs/blocks/` with its command, date and CPU time |
 | `make unit` | the unit tests of the measurements, the model and the benches |
 | `make channel` | regenerates `channel/channel.sp` from its RLGC values |
@@ -117,7 +119,7 @@ each; `doc/design_notes.rst` records every design failure with its cause and fix
 | `tb/` | the cocotb logic bench around the model, its cases, and the Icarus reset and marker tests |
 | `tests/` | unit tests; `tests/cases/` the committed model parameters; `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configuration, the limits and the list of open items |
-| `runs/` | recorded runs: every block testbench at tt, ss and ff, and the whole sign-off |
+| `runs/` | recorded runs: every block testbench at tt, ss and ff and at the crossed corners, the benches with wire loads doubled, and the whole sign-off |
 | `doc/` | datasheet, design review, design notes and plots |
 
 ## How the benches work
@@ -143,6 +145,24 @@ noiseless pad eye for the same sequences and arrivals, and the trained sampling 
 the model's. No ideal source, switch, delay or amplifier sits in or between the blocks of the
 lane. A short run proves no low error rate: the bit count is the number of bits compared after
 settling.
+
+The offset bench (`python3 -m haglane.offset`) puts an 11 mV sigma threshold draw on every device
+of the preamplifier, both samplers, the reference ladder and the bias, for 32 fixed seeds at each
+corner, with the termination on the pad and the CAL switch as built. For each seed it finds the
+untrimmed trip from the pad, walks the trims one code at a time under CAL as the logic does, and
+reads the residual trip from the pad at the chosen trims; a sampler beyond its trim range is
+named. The same seeds give the clock receiver's duty-cycle error and the spread of the bias.
+
+The deskew bench (`python3 -m haglane.deskew`) drives the spine stage, one deskew line, both
+samplers' clock inputs and the dividers from an 8 GHz clock with real edges. It steps the code
+from 0 to 63 one step at a time with the clock running, reads every code's delay on both
+sampling clocks once the step has settled, fails a runt or a lost divider count, and skews the
+control bits by 130 ps in both orders at the group boundaries.
+
+The crosstalk bench (`python3 -m haglane.xtalk`) drives the victim and both neighbours with the
+product's transmitter into the interposer model, every far pad terminated and loaded by a
+preamplifier. It superposes each transmitter's whole PRBS7 period, sweeps each neighbour's
+arrival on its own from -40 to +40 ps, and checks the worst case against a direct transistor run.
 
 The logic bench (`python3 tb/logic_bench.py`) runs the training cases on the model parameters of
 tt, ss and ff in `tests/cases/`, which `python3 -m haglane.blocks` generated, and the Icarus reset
