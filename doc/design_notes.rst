@@ -419,6 +419,21 @@ Offset bench driven from Python
    back up left the trim reference 7 mV low, so a hold of six periods follows the walk and the
    reference must be steady during the residual search.
 
+Offset bench CPU
+   The first offset bench took 944 to 1072 CPU s a corner, against 480. At tt 47 % went to the
+   trim walk and 25 % to the residual with forced alternation. The walk started at a step of
+   2.5 mV a code, while the real step is 1 to 8 mV a code and falls with the preamplifier's
+   tail current, so some seeds walked 16 codes; it now starts one code short of a crossing
+   predicted from 240 uA mV divided by the tail current read after the untrimmed search, and a
+   walk that starts past the crossing steps down and then up again, so every trim is found on a
+   step up as the logic finds it. The other sampler alternates only while both of a sampler's
+   state searches are open. Stops on the time vector added a breakpoint each, after which
+   ngspice restarts at a tenth of the step, so the stop now watches a node that follows time.
+   Together these cut about 30 % (662 and 598 CPU s at tt and ss under a load average of 11).
+   A 4 ps step cap flipped trims on 2 of 8 seeds and was not kept. A one-code step kicks the
+   trim reference by 5 to 10 mV for 3 to 4 periods, so at a marginal code the chosen trim can
+   depend on the walk's path, and residuals at the same trims repeat within about 1 mV.
+
 Open: offset under mismatch
    With 11 mV sigma on every device the worst residual over 32 seeds is 43.5, 50.9 and 40.8 mV
    at tt, ss and ff. Seed 1 lies beyond the trim range: its pad trips at trims 0 and +31 are

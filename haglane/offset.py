@@ -126,7 +126,9 @@ class Session:
 
     def run_to(self, moment, first=None):
         """Advance the transient to just past moment; first is the tran line that starts it."""
-        output = self.command(f"stop when time > {moment:.6e}\n{first or 'resume'}\ndelete all")
+        # A stop on time itself sets a breakpoint, after which the step restarts at a tenth, so the
+        # stop watches a source that follows time and lands on the first point past the moment.
+        output = self.command(f"stop when v(elapsed) > {moment * 1e9:.6f}\n{first or 'resume'}\ndelete all")
         self.stops += 1
         if "condition met" not in output:
             raise spice.SimulationError(f"{self.name}: the transient did not stop at {moment:g} s")
@@ -162,6 +164,8 @@ FIRST_EDGE = 150e-12
 CLOCK_DELAY = 8e-12
 LEVEL_EDGE = 10e-12
 REGISTER_EDGE = 50e-12
+
+# A stop lands up to a time step past its moment, so a move starts later than the largest step.
 CONTROL_DELAY = 5e-12
 SIDES = ("even", "odd")
 TRIM_PREFIX = {"even": "te", "odd": "to"}
@@ -214,6 +218,7 @@ def sources(vdd, vref_code, pad_level):
     """Clocks, reference code, and the pad levels, CAL and trims at their start."""
     text = blocks.bench_clock("clock", FIRST_EDGE, vdd) + blocks.bench_clock("clock_b", FIRST_EDGE, vdd, inverted=True)
     text += stimulus.codes("vc", vref_code, 6, vdd)
+    text += "Belapsed elapsed 0 V=time*1e9\n"
 
     # The window is high around even edges and low around odd ones, so the pad carries each
     # sampler's own level at its edge.
@@ -313,7 +318,12 @@ READ_AFTER = 92e-12
 FORCE = 8e-3
 FORCE_LIMIT = 64e-3
 SEARCH_PERIODS = 40
-TRIM_GUESS = 2.5e-3
+
+# The pad-referred trim step rises as the preamplifier's tail current, and so its gain, falls.
+# For the samplers of the 32 seeds at tt, ss and ff that took 4 codes or more, the step times
+# the tail current lay between 0.63 and 1.66 times 200 uA mV. The walk predicts with 240 uA mV,
+# so it mostly starts below the crossing.
+STEP_TIMES_TAIL = 240e-9
 OUTPUT = {"even": "qe", "odd": "qo"}
 
 
@@ -348,11 +358,12 @@ class Joint:
 
 
 class Forced:
-    """One sampler searches its trip after a 0 and after a 1 of the other, which the pad forces to alternate.
+    """One sampler searches its trip after a 0 and after a 1 of the other, whose decisions the pad forces.
 
     The even sampler's decision follows the odd one of the period before, and the odd sampler's
-    follows the even one of its own period. A test is filed under the other's decision as it
-    was read, so a forcing that failed only costs a period.
+    follows the even one of its own period. The other alternates while both searches are open
+    and then stays on the state that the open one needs. A test is filed under the other's
+    decision as it was read, so a forcing that failed only costs a period.
     """
 
     def __init__(self, name, side, centre, other_centre, half, resolution):
@@ -361,18 +372,26 @@ class Forced:
         self.other_centre = other_centre
         self.force = FORCE
         self.searches = {state: Search(centre - half, centre + half, resolution) for state in (0, 1)}
+        self.planned = {}
+        self.forced = {}
 
-    def planned_state(self, period):
-        return (period - 1) % 2 if self.side == "even" else period % 2
+    def test_period(self, period):
+        """The period of the searching sampler's test that the other's decision of period sets."""
+        return period + 1 if self.side == "even" else period
+
+    def wanted(self, period):
+        open_states = [state for state in (0, 1) if not self.searches[state].done]
+        return open_states[0] if len(open_states) == 1 else period % 2
 
     def settings(self, side, period, vref):
         if side == self.side:
-            state = self.planned_state(period)
+            state = self.planned.get(period, (period - 1) % 2 if side == "even" else period % 2)
             if self.searches[state].done:
                 state = 1 - state
             return {f"level_{side}": vref + self.searches[state].level()}
-        wanted = period % 2
-        return {f"level_{side}": vref + self.other_centre + (self.force if wanted else -self.force)}
+        test = self.test_period(period)
+        self.planned[test] = self.forced[period] = self.wanted(test)
+        return {f"level_{side}": vref + self.other_centre + (self.force if self.forced[period] else -self.force)}
 
     def record(self, side, period, decision, level, history):
         if decision is None:
@@ -380,7 +399,7 @@ class Forced:
 
         # A forced decision that failed doubles the forcing, since the other's trip has moved.
         if side != self.side:
-            if decision != period % 2:
+            if period in self.forced and decision != self.forced[period]:
                 if self.force >= FORCE_LIMIT:
                     raise ValueError(f"the {side} sampler did not follow {FORCE_LIMIT * 1e3:.0f} mV of forcing "
                                      f"about {self.other_centre * 1e3:+.2f} mV in the {self.name} search")
@@ -427,9 +446,10 @@ class Walk:
     The logic starts at -31 and steps up until a sampler's ones fraction falls on the other side
     of one half from where it was at -31, and that code is its trim. The ones fraction falls as
     the code rises, so the walk here starts WALK_MARGIN codes below the crossing that the
-    untrimmed trip predicts and steps up while it lies above one half. Where it does not lie
-    above one half at the start, the walk steps down until it does and takes the code above. A
-    sampler that finds no crossing within the trim range fails, as cal_fail would be set.
+    untrimmed trip and the tail current predict and steps up while it lies above one half. Where
+    it does not lie above one half at the start, the walk steps down until it does and then up
+    again, so the trim is always found on a step up as the logic finds it. A sampler that finds
+    no crossing within the trim range fails, as cal_fail would be set.
     """
 
     def __init__(self, starts, first_hold, step_hold, counted, vdd):
@@ -446,7 +466,6 @@ class Walk:
         self.chosen = {}
         self.failed = {}
         self.changed = {side: True for side in SIDES}
-        self.moved_last = False
 
     def start(self):
         settings = {"cal": self.vdd, "calb": 0.0}
@@ -485,9 +504,10 @@ class Walk:
         if self.direction[side] > 0 and not above:
             self.chosen[side] = code
             return
+        # A code's decision under CAL depends on the direction the trim reference was last
+        # stepped, by a code at tt on some seeds, so the walk turns up once it is above.
         if self.direction[side] < 0 and above:
-            self.chosen[side] = code + 1
-            self.moved_last = True
+            self.direction[side] = 1
             self._move(side, code + 1)
             return
         if code + self.direction[side] not in range(-31, 32):
@@ -522,14 +542,10 @@ COARSE_RESOLUTION = 1e-3
 FINE_HALF = 2e-3
 FINE_RESOLUTION = 0.5e-3
 RESIDUAL_HALF = 8e-3
-WALK_MARGIN = 2
+WALK_MARGIN = 1
 FIRST_HOLD = 10
 STEP_HOLD = 4
 COUNTED = 2
-
-# A walk that ends by stepping back up leaves its trim reference 7 mV low, and it settles
-# within 0.3 mV in six periods.
-SETTLE_PERIODS = 6
 
 
 class Driver:
@@ -601,7 +617,14 @@ def seed_deck(bench, seed, body, netlist_text, pad_level):
             f"{with_mismatch(body, netlist_text, seed)}")
 
 
-def walk_start(trip, step=TRIM_GUESS):
+def trim_step(tail):
+    """The trim step at the pad predicted from the preamplifier's tail current."""
+    if not np.isfinite(tail) or tail <= 0:
+        raise ValueError(f"the preamplifier's tail current reads {tail!r} A")
+    return STEP_TIMES_TAIL / tail
+
+
+def walk_start(trip, step):
     """The code WALK_MARGIN below the first one predicted to lift the trip above zero."""
     predicted = int(np.floor(-trip / step)) + 1
     return int(np.clip(predicted - WALK_MARGIN, -31, 31))
@@ -618,7 +641,8 @@ def search_seed(driver, vdd):
     untrimmed = driver.run(Joint("untrimmed", zero, UNTRIMMED_HALF, FINE_RESOLUTION)).result()
 
     # trim search under CAL
-    starts = {side: walk_start(untrimmed[side]) for side in SIDES}
+    tail = -driver.session.read(["i(vdd_pre)"])[0]
+    starts = {side: walk_start(untrimmed[side], trim_step(tail)) for side in SIDES}
     walk = driver.run(Walk(starts, FIRST_HOLD, STEP_HOLD, COUNTED, vdd))
     result = {"walk": walk.steps, "chosen": dict(walk.chosen), "failed": dict(walk.failed), "starts": starts}
 
@@ -630,8 +654,6 @@ def search_seed(driver, vdd):
     driver.alter(settings)
     if walk.failed:
         driver.run(Hold(FIRST_HOLD))
-    elif walk.moved_last:
-        driver.run(Hold(SETTLE_PERIODS))
 
     # residual trips from the pad at the trims the logic leaves
     coarse = driver.run(Joint("residual", zero, RESIDUAL_HALF, COARSE_RESOLUTION)).result()

@@ -176,11 +176,20 @@ def test_trims_are_sign_and_magnitude():
         offset.trim_levels("even", 32, VDD)
 
 
-def test_the_walk_starts_two_codes_below_the_predicted_crossing():
-    assert offset.walk_start(-10e-3, 2.5e-3) == 3
-    assert offset.walk_start(10e-3, 2.5e-3) == -5
+def test_the_walk_starts_a_code_below_the_predicted_crossing():
+    assert offset.walk_start(-10e-3, 2.5e-3) == 4
+    assert offset.walk_start(10e-3, 2.5e-3) == -4
+    assert offset.walk_start(-10e-3, 5e-3) == 2
     assert offset.walk_start(-200e-3, 2.5e-3) == 31
     assert offset.walk_start(200e-3, 2.5e-3) == -31
+
+
+def test_the_predicted_trim_step_falls_as_the_tail_current_rises():
+    assert offset.trim_step(120e-6) == pytest.approx(2e-3)
+    assert offset.trim_step(30e-6) == pytest.approx(8e-3)
+    for tail in (0.0, -50e-6, float("nan")):
+        with pytest.raises(ValueError, match="tail current"):
+            offset.trim_step(tail)
 
 
 # the whole search on a plant
@@ -192,8 +201,9 @@ class Plant:
     sampling edge on the controls as they stand, reads outputs and takes control moves.
     """
 
-    def __init__(self, trips, step, band=0.0, cal_error=0.0):
+    def __init__(self, trips, step, band=0.0, cal_error=0.0, tail=None):
         self.trips, self.step, self.band, self.cal_error = trips, step, band, cal_error
+        self.tail = offset.STEP_TIMES_TAIL / step if tail is None else tail
         self.now = 0.0
         self.moves = {name: [(0.0, level, level)] for name, level in offset.initial_controls(VDD, VREF).items()}
         self.last = {"even": 0, "odd": 0}
@@ -227,7 +237,8 @@ class Plant:
             self.period += 1
 
     def read(self, names):
-        table = {"v(qe)": VDD * self.last["even"], "v(qo)": VDD * self.last["odd"], "v(vref)": VREF}
+        table = {"v(qe)": VDD * self.last["even"], "v(qo)": VDD * self.last["odd"], "v(vref)": VREF,
+                 "i(vdd_pre)": -self.tail}
         return [table[name] for name in names]
 
     def alter(self, settings):
@@ -262,6 +273,19 @@ def test_the_walk_under_cal_lands_where_the_logic_would(trips, step, cal_error):
         print(f"{side}: walked {codes}, chose {result['chosen'][side]}")
 
 
+@pytest.mark.parametrize("scale", [0.3, 3.0])
+def test_a_walk_that_starts_far_from_the_crossing_still_lands_where_the_logic_would(scale):
+    trips, step = {"even": -21.0e-3, "odd": 17.3e-3}, 2.2e-3
+    print(f"walking with a tail current {scale:g} times the one that predicts the step")
+    result = searched(Plant(trips, step, tail=scale * offset.STEP_TIMES_TAIL / step))
+    for side in offset.SIDES:
+        assert result["chosen"][side] == logic_trim(trips[side], step)
+        codes = [code for code, _ in result["walk"][side]]
+        assert np.all(np.abs(np.diff(codes)) == 1)
+        assert codes[-2:] == [result["chosen"][side] - 1, result["chosen"][side]]
+        print(f"{side}: started at {result['starts'][side]}, walked {codes}")
+
+
 def test_a_seed_beyond_the_trim_range_fails_naming_the_sampler_and_keeps_trim_0():
     print("walking a trip beyond the trim range")
     result = searched(Plant({"even": -90e-3, "odd": 3e-3}, 2.5e-3))
@@ -287,6 +311,16 @@ def test_the_residual_search_files_each_test_under_the_other_samplers_decision()
                                    [True] * len(tests), f"{side} after a {state}")
             assert abs(found - (residual + band * (state - 0.5))) <= offset.FINE_RESOLUTION / 2
         assert -band / 2 <= residual < step + band / 2
+
+
+def test_the_residual_search_forces_the_state_it_still_needs():
+    print("checking that the other sampler stays on the open state once one search is done")
+    result = searched(Plant({"even": -8.2e-3, "odd": -7.7e-3}, 1.4e-3, band=2.5e-3))
+    for side in offset.SIDES:
+        rows = [row for row in result["rows"] if row["phase"] == f"residual_{side}"]
+        periods = [row["period"] for row in rows]
+        assert periods == list(range(periods[0], periods[0] + len(periods)))
+        print(f"{side}: {len(rows)} tests in {len(periods)} consecutive periods")
 
 
 # duty cycle
