@@ -448,8 +448,24 @@ Open: offset under mismatch
 Open: clock receiver under mismatch
    On the offset bench's seeds the clock receiver stops toggling for 2, 10 and 0 of 32 seeds at
    tt, ss and ff, and its duty-cycle error at clock_vref code 24 reaches 40.9, 29.1 and 57.9 ps.
-   On ss seed 10, zeroing the draws of its load, mirror and pull devices restores the clock
-   (23.5 ps); zeroing the bias, the input pair or the cross-coupled pairs does not.
+   At ss the +-82 mV pad gives only about +-60 mV between the first stage's outputs at 8 GHz, so
+   the offsets of the loads and mirrors behind it count at full weight. At tt the spread of the
+   duty-cycle error (1 sigma) with one group of devices drawn at a time is 11.7 ps for the input
+   pair, 8.1 ps for the mirrors, 7.0 ps for the loads, 3.7 and 3.1 ps for the pull and latch
+   devices, and 2.6 ps with none in the receiver. Attempts, as seeds that stop toggling at tt
+   and ss: less positive feedback (none, a ratio of 2 to 8, the second stage's latch removed)
+   20, 8, 4 and 28, 20, 16; loads and mirrors at higher current density 10 and 26; stage-1
+   and mirror devices at l=40n 4 and 14; source resistors under the loads, cross pair and
+   mirrors 3 and 17. Drawing the matched devices of the first two stages as several parallel
+   device lines with the same total fins (33 lines become 85) leaves the nominal circuit
+   unchanged and every seed toggling at tt, ss and ff (duty-cycle error -19.1 to +14.8, -43.6
+   to +23.3 and -16.5 to +10.5 ps, inside the +-41 to +-45 ps that clock_vref can train), but
+   the whole lane's operating point then fails at tt (trouble at the serializer's divider), as
+   the one-stage spine's did, so it is not used. At ss two seeds still sit at the edge of their
+   toggling window of 12 to 18 codes, mostly through the bias block (vbp 256 mV on seed 19). The
+   receiver's DC hysteresis comes from its hold latch: without it the trip spread falls from
+   11.8 to 6.2 mV at tt and from 18.0 to 7.9 mV at ss, but the mismatch deck's sine then starts
+   on the trip point and its operating point failed on two seeds.
 
 Measurements
 ------------
@@ -539,6 +555,113 @@ Model width at ss
    0.90 % in width at ss, 0.00 % at tt and 0.02 % at ff. Ending the step at the fall's launch
    first put the lone pulse's fall into the step (22.7 mV errors at ss), so the step ends a UI
    later, and the tail after a run at ff needed one more UI of record than the lone one's.
+
+Contour at ss and the neighbours' driver
+   On the committed driver the contour at ss read 22.7 mV and 0.228 UI at the trained codes
+   (deskew 31, VREF 23). At that point the pulse's main cursor is 164.4 mV. Adding the terms
+   to the model one at a time, in the order of the table, gives the budget below (even
+   sampler, the worse one). Another order splits them differently, because noise and jitter
+   act on the ISI and crosstalk tails.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Term at ss
+        - 50 ohm bench neighbours (mV)
+        - Product's driver on the neighbours (mV)
+      * - ISI, noiseless and without crosstalk
+        - 31.6
+        - 31.6
+      * - Noise, 1 mV rms at 1e-16
+        - 15.2
+        - 15.2
+      * - Jitter, 1 ps rms at 1e-16
+        - 8.1
+        - 8.1
+      * - Crosstalk, both neighbours at their worst arrivals
+        - 77.7
+        - 35.8
+      * - Threshold below the contour's centre (88.8 against 93.1 mV)
+        - 9.1
+        - 8.6
+      * - Contour height
+        - 22.7
+        - 65.0
+
+   Crosstalk dominates. The pulse deck takes the neighbours from the lane's 50 ohm bench
+   sources, whose 17 ps edges give a far-end pulse of +-20.1 mV at the victim's pad. The
+   product's driver ramps over about 40 ps at ss and gives +-9.5 mV. A deck in which both
+   neighbours are the transmitter as built (serializer8 and driver, each on its own bench clock,
+   fed like the victim and measured on the victim's time axis) gives the second column. With
+   those pulses the model's PRBS7 eye loses 30.3 mV at its worst arrivals (5 ps grid), against
+   29.3 mV on the crosstalk bench, where the bench neighbours lose 53.8 mV. The voltage budget
+   in the architecture's Voltage budget counts the crosstalk bench's figure (at most 30 mV)
+   in the contour, so the product's driver is the neighbour that the contour is meant to carry.
+   The pad eye's agreement with the lane keeps the bench neighbours, because the lane has them.
+   The deck costs 60 to 70 CPU s at ss, so only the model bench runs it; the lane bench, which
+   runs the block measurements and the training first, prints the contour with the bench
+   neighbours (``bench_neighbours_contour_height_mv``) and needs no second deck.
+
+   The drivers tried at ss are compared below. Loss, quiet and switching eye come from the
+   crosstalk bench. The contours are taken at the codes that the training found on the bench
+   neighbours, and in the last column the training was run again on the driver's neighbours.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Driver
+        - Loss, quiet, switching (mV)
+        - Codes
+        - Contour, bench neighbours
+        - Contour, driver neighbours
+        - Retrained on driver neighbours
+      * - all segments at once
+        - 44.0, 140.9, 96.9
+        - 31, 22
+        - 35.1 mV, 0.344 UI
+        - 55.5 mV, 0.425 UI
+        - 31, 22: unchanged
+      * - eight taps, 1-fin chain
+        - 27.3, 126.0, 98.8
+        - 31, 23
+        - 17.3 mV, 0.181 UI
+        - 61.1 mV, 0.408 UI
+        - 30, 24: 75.4 mV, 0.430 UI
+      * - eight taps, 2-fin chain PMOS
+        - 33.5, 137.8, 104.3
+        - 32, 24
+        - 24.9 mV, 0.177 UI
+        - 64.0 mV, 0.356 UI
+        - 31, 24: 74.9 mV, 0.454 UI
+      * - seven taps, 2-fin chain PMOS
+        - 36.8, 140.8, 103.9
+        - 32, 24
+        - 28.3 mV, 0.200 UI
+        - 65.1 mV, 0.356 UI
+        - 31, 24: 75.4 mV, 0.454 UI
+      * - seven taps, 2-fin chain PMOS in the first two stages
+        - 29.6, 134.2, 104.6
+        - 31, 23
+        - 24.5 mV, 0.194 UI
+        - 65.2 mV, 0.434 UI
+        - 30, 24: 79.6 mV, 0.425 UI
+      * - seven taps, 1-fin chain (kept)
+        - 29.3, 130.0, 100.7
+        - 31, 23
+        - 22.7 mV, 0.228 UI
+        - 65.0 mV, 0.442 UI
+        - 31, 23: unchanged
+
+   With the bench neighbours no driver comes near 60 mV. Even the first driver, which misses
+   the crosstalk row, reads 35.1 mV, and with no ISI at all the budget above would leave about
+   63 mV less the ISI of the line and pads. With the driver's neighbours every driver that
+   meets the crosstalk row reads more than 60 mV.
+
+   The training's codes move the contour by as much as the drivers do. On the kept driver
+   the contour's centre lies at 93.1 mV, between VREF 24 (92.6 mV) and 25 (96.4 mV), while the
+   training picks 23 from the errors of short PRBS7 windows at the lane's arrivals. With the
+   bench neighbours VREF 24 gives 30.2 mV and deskew 30 with VREF 25 gives 33.4 mV. With the
+   driver's neighbours they give 72.6 and 75.8 mV.
 
 Crosstalk from isolated edges
    The crosstalk bench first superposed isolated rising and falling responses and mispredicted a

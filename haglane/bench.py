@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from haglane import blocks, frontend, lane, segments, spice, stimulus
+from haglane import aggressors, blocks, frontend, lane, segments, spice, stimulus
 from haglane.blocks import progress
 from haglane.model import parameters, pulse, sampling, stateye
 from haglane.stimulus import CLOCK_PERIOD, UI
@@ -74,8 +74,13 @@ def closed_eye(lost):
                    "contour_height_mv": 0.0, "contour_width_ui": 0.0})
 
 
-def model_bench(bench, folder):
-    """Blocks, parameters, training and the contour at the victim's trained codes; None for a closed eye."""
+def model_bench(bench, folder, product_neighbours=True):
+    """Blocks, parameters, training and the contour at the victim's trained codes; None for a closed eye.
+
+    The contour takes its neighbours' pulses from the product's driver, as every pin has one, and
+    is printed with the lane's 50 ohm bench neighbours too. The lane bench skips the product's
+    neighbours, whose deck costs about a CPU minute, and prints only the second.
+    """
     details = {}
     try:
         record = blocks.measure(bench, details)
@@ -95,10 +100,22 @@ def model_bench(bench, folder):
     print_figures(figures)
 
     # the 1e-16 contour at the trained codes, pad-referred
-    progress("statistical eye at the victim's trained codes")
-    contour = stateye.contour_figures(params, codes["deskew"], codes["vref"], codes["trim_even"], codes["trim_odd"],
-                                      clock_vref=codes["clock_vref"], trips_v=nominal_trips(params)[VICTIM])
-    print(stateye.figure_lines(contour), end="", flush=True)
+    trips = nominal_trips(params)[VICTIM]
+    if product_neighbours:
+        progress("neighbour pulses from the product's driver")
+        driven, crosstalk = aggressors.driven(bench, record)
+        print_figures(crosstalk)
+        progress("statistical eye at the victim's trained codes")
+        contour = stateye.contour_figures(parameters.check(driven), codes["deskew"], codes["vref"],
+                                          codes["trim_even"], codes["trim_odd"], clock_vref=codes["clock_vref"],
+                                          trips_v=trips)
+        print(stateye.figure_lines(contour), end="", flush=True)
+
+    # the same with the lane's bench neighbours, for comparison
+    progress("statistical eye with the lane's bench neighbours")
+    benched = stateye.contour_figures(params, codes["deskew"], codes["vref"], codes["trim_even"], codes["trim_odd"],
+                                      clock_vref=codes["clock_vref"], trips_v=trips)
+    print_figures({f"bench_neighbours_{name}": benched[name] for name in ("contour_height_mv", "contour_width_ui")})
     return params, found, codes, details
 
 
@@ -170,7 +187,7 @@ def main():
     # pick the segment count before the pulse deck, which enables that many
     print_figures(segments.figures(segments.calibrate(bench)))
 
-    built = model_bench(bench, args.dir)
+    built = model_bench(bench, args.dir, product_neighbours=args.bench == "model")
     if args.bench == "lane" and built is not None:
         lane_bench(bench, args.dir, *built)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
