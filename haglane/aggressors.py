@@ -9,9 +9,10 @@ from pathlib import Path
 import numpy as np
 
 from haglane import blocks, spice, stimulus
-from haglane.blocks import (EDGE, MAX_STEP, NEAR_LATENCY_LEAST, NEIGHBOUR_RECORD, PULSE_CLOCK_START, PULSE_RESET_TX, RECORD_ADVANCE,
+from haglane.blocks import (EDGE, MAX_STEP, NEAR_LATENCY_LEAST, NEIGHBOUR_RECORD, PULSE_CLOCK_START, PULSE_RESET_TX,
                             DATA_ADVANCE, SAMPLE, SOURCE_OHMS, TAIL_SHARE, VREF_CODE, WORD_TIME, bench_clock,
-                            crossing_near, launch, progress, settled_serializer, static_codes)
+                            crossing_near, launch, progress, settled_serializer, static_codes,
+                            victim_landmarks)
 from haglane.stimulus import UI
 
 CELLS = ["dlatch", "mux2", "divider2", "driver", "pad", "termination", "bias", "vref_dac", "preamp"]
@@ -62,22 +63,9 @@ def records(time, near_v, near_a, near_b, far_v, start, length):
                        ("neighbour b near pad", near_b), ("victim far pad", far_v)):
         if np.shape(wave) != np.shape(time) or not np.all(np.isfinite(wave)):
             raise ValueError(f"the {name} waveform is missing samples or holds values that are not finite")
-    launched = launch(VICTIM_BIT)
-    inside = (time > launched) & (time < launch(A_BIT) + NEAR_LATENCY_LEAST)
-    peak = int(np.argmax(np.where(inside, far_v, -np.inf)))
-    before = (time > time[peak] - 250e-12) & (time < time[peak] - 100e-12)
-    low = float(np.median(far_v[before]))
-    height = far_v[peak] - low
-    if height < 0.05:
-        raise ValueError(f"the victim's pulse is {height * 1e3:.1f} mV high")
-
     # victim latency, and the record start it implies
-    near_high = float(np.max(near_v[inside]))
-    near_low = float(np.median(near_v[(time > launched) & (time < time[peak] - 100e-12)]))
-    near = crossing_near(time, near_v, 0.5 * (near_high + near_low), time[peak], 100e-12, rising=True)
-    latency = near - launched
-    arrival = time[np.nonzero((time < time[peak]) & (far_v - low < 0.02 * height))[0][-1]]
-    own_start = float(np.floor((arrival - launched - RECORD_ADVANCE) / 5e-12) * 5e-12)
+    _, low, height, latency, own_start = victim_landmarks(time, near_v, far_v, launch(VICTIM_BIT),
+                                                          launch(A_BIT) + NEAR_LATENCY_LEAST)
 
     found = {}
     edge = int(round(UI / SAMPLE))

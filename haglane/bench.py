@@ -2,14 +2,12 @@
 
 import argparse
 import json
-import os
-import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from haglane import aggressors, blocks, frontend, lane, segments, spice, stimulus
+from haglane import aggressors, blocks, frontend, lane, segments, stimulus
 from haglane.blocks import progress
 from haglane.model import parameters, pulse, sampling, stateye
 from haglane.stimulus import CLOCK_PERIOD, UI
@@ -171,18 +169,7 @@ def lane_bench(bench, folder, params, found, codes, details):
 def main():
     parser = argparse.ArgumentParser(description="haglane model and lane benches")
     parser.add_argument("bench", choices=("model", "lane"))
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    args = parser.parse_args()
-    if not args.dir:
-        sys.exit("give --dir, or run under the sign-off")
-    sys.stdout.reconfigure(line_buffering=True)
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if netlist is None:
-        Path(args.dir).mkdir(parents=True, exist_ok=True)
-        netlist = Path(args.dir) / "cells.spice"
-        netlist.write_text(spice.cells_text(CELLS))
-    bench = blocks.Bench(args.corner, args.dir, os.environ.get("SIGNOFF_HEADER"), netlist)
+    args, bench = blocks.command_bench(parser, CELLS)
 
     # pick the segment count before the pulse deck, which enables that many
     print_figures(segments.figures(segments.calibrate(bench)))
@@ -190,9 +177,7 @@ def main():
     built = model_bench(bench, args.dir, product_neighbours=args.bench == "model")
     if args.bench == "lane" and built is not None:
         lane_bench(bench, args.dir, *built)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime:.1f}")
+    blocks.print_cpu()
     if args.bench == "lane" and built is None:
         sys.exit("the forwarded clock is not received, so there is no transistor lane to compare")
 

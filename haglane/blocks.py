@@ -200,6 +200,33 @@ def progress(text):
     print(f"# {text}", flush=True)
 
 
+def command_bench(parser, cells):
+    """Parse a bench's command line and build its Bench from the sign-off's header and netlist.
+
+    Outside the sign-off the netlist is written from circuits/ into the run folder, which
+    --dir must then give.
+    """
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    args = parser.parse_args()
+    if not args.dir:
+        sys.exit("give --dir, or run under the sign-off")
+    sys.stdout.reconfigure(line_buffering=True)
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if netlist is None:
+        Path(args.dir).mkdir(parents=True, exist_ok=True)
+        netlist = Path(args.dir) / "cells.spice"
+        netlist.write_text(spice.cells_text(cells))
+    return args, Bench(args.corner, args.dir, os.environ.get("SIGNOFF_HEADER"), netlist)
+
+
+def print_cpu():
+    """CPU seconds of this process and every simulation it ran."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime:.1f}")
+
+
 # edges and checks
 
 def crossings(time, volts, level, rising):
@@ -372,6 +399,30 @@ def pulses(bench):
     return result
 
 
+def _before(time, peak):
+    """The 150 ps that end 100 ps before the peak, where the low level is taken."""
+    return (time > time[peak] - 250e-12) & (time < time[peak] - 100e-12)
+
+
+def victim_landmarks(time, near_v, far_v, launched, until):
+    """The victim's lone pulse between its launch and until: far-pad peak index, low level, height,
+    transmitter latency to the near pad, and the start of its record from the launch."""
+    inside = (time > launched) & (time < until)
+    peak = int(np.argmax(np.where(inside, far_v, -np.inf)))
+    low = float(np.median(far_v[_before(time, peak)]))
+    height = far_v[peak] - low
+    if height < 0.05:
+        raise ValueError(f"the victim's pulse is {height * 1e3:.1f} mV high")
+
+    # transmitter latency to the near pad, and the record's start
+    near_high = float(np.max(near_v[inside]))
+    near_low = float(np.median(near_v[(time > launched) & (time < time[peak] - 100e-12)]))
+    near = crossing_near(time, near_v, 0.5 * (near_high + near_low), time[peak], 100e-12, rising=True)
+    arrival = time[np.nonzero((time < time[peak]) & (far_v - low < 0.02 * height))[0][-1]]
+    start = float(np.floor((arrival - launched - RECORD_ADVANCE) / 5e-12) * 5e-12)
+    return peak, low, height, near - launched, start
+
+
 def victim_and_neighbours(time, near_v, near_a, near_b, far_v, plan):
     """Pulse records at the victim's far pad, with the low level taken off.
 
@@ -382,26 +433,12 @@ def victim_and_neighbours(time, near_v, near_a, near_b, far_v, plan):
     read before the run can reach either pad.
     """
     launched = launch(VICTIM_BIT)
-    inside = (time > launched) & (time < launch(RUN_BIT) + NEAR_LATENCY_LEAST)
-    peak = int(np.argmax(np.where(inside, far_v, -np.inf)))
-
-    # low level over the 150 ps that end 100 ps before the peak
-    before = (time > time[peak] - 250e-12) & (time < time[peak] - 100e-12)
-    low = float(np.median(far_v[before]))
-    if np.ptp(far_v[before]) > 0.1e-3:
-        raise ValueError(f"the victim's far pad moves {np.ptp(far_v[before]) * 1e3:.2f} mV before its pulse")
-    height = far_v[peak] - low
-    if height < 0.05:
-        raise ValueError(f"the victim's pulse is {height * 1e3:.1f} mV high")
-
-    # transmitter latency to the near pad, and the record's start
-    near_high = float(np.max(near_v[inside]))
-    near_low = float(np.median(near_v[(time > launched) & (time < time[peak] - 100e-12)]))
-    near = crossing_near(time, near_v, 0.5 * (near_high + near_low), time[peak], 100e-12, rising=True)
-    latency = near - launched
+    peak, low, height, latency, start = victim_landmarks(time, near_v, far_v, launched,
+                                                         launch(RUN_BIT) + NEAR_LATENCY_LEAST)
+    if np.ptp(far_v[_before(time, peak)]) > 0.1e-3:
+        raise ValueError(f"the victim's far pad moves {np.ptp(far_v[_before(time, peak)]) * 1e3:.2f} mV "
+                         "before its pulse")
     far = crossing_near(time, far_v, low + 0.5 * height, time[peak], 60e-12, rising=True)
-    arrival = time[np.nonzero((time < time[peak]) & (far_v - low < 0.02 * height))[0][-1]]
-    start = np.floor((arrival - launched - RECORD_ADVANCE) / 5e-12) * 5e-12
 
     # neighbours first, then the victim and its run, each record clear of the one before
     records, nominal = {}, {}

@@ -2,14 +2,13 @@
 
 import argparse
 import os
-import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from haglane import blocks, spice
-from haglane.blocks import Bench, bench_clock, check_period, check_stable, clock_load, code_bits, crossings, progress
+from haglane.blocks import bench_clock, check_period, check_stable, clock_load, code_bits, crossings, progress
 from haglane.stimulus import CLOCK_PERIOD, EDGE, SOURCE_OHMS, UI
 
 CELLS = ["dlatch", "divider2", "sampler", "clock_buffer", "deskew_line"]
@@ -420,27 +419,13 @@ def print_figures(result):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="haglane deskew bench at one corner")
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    args = parser.parse_args()
-    if not args.dir:
-        sys.exit("give --dir, or run under the sign-off")
-    sys.stdout.reconfigure(line_buffering=True)
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if netlist is None:
-        Path(args.dir).mkdir(parents=True, exist_ok=True)
-        netlist = Path(args.dir) / "cells.spice"
-        netlist.write_text(spice.cells_text(CELLS))
-    bench = Bench(args.corner, args.dir, os.environ.get("SIGNOFF_HEADER"), netlist)
+    args, bench = blocks.command_bench(argparse.ArgumentParser(description="haglane deskew bench at one corner"), CELLS)
     try:
         result = measure(bench)
     except (ValueError, spice.SimulationError) as error:
         sys.exit(f"deskew bench at {args.corner} failed: {error}")
     print_figures(result)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime:.1f}")
+    blocks.print_cpu()
 
     # A runt or a lost divider count has no row of its own, so it fails the whole bench.
     if result["failures"]:

@@ -1,9 +1,7 @@
 """Crosstalk bench"""
 
 import argparse
-import os
 import re
-import resource
 import sys
 from pathlib import Path
 from typing import NamedTuple
@@ -494,28 +492,14 @@ def run(bench):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="haglane crosstalk bench")
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    args = parser.parse_args()
-    if not args.dir:
-        sys.exit("give --dir, or run under the sign-off")
-    sys.stdout.reconfigure(line_buffering=True)
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if netlist is None:
-        Path(args.dir).mkdir(parents=True, exist_ok=True)
-        netlist = Path(args.dir) / "cells.spice"
-        netlist.write_text(spice.cells_text(CELLS))
-    bench = blocks.Bench(args.corner, args.dir, os.environ.get("SIGNOFF_HEADER"), netlist)
+    args, bench = blocks.command_bench(argparse.ArgumentParser(description="haglane crosstalk bench"), CELLS)
     try:
         values = run(bench)
     except (ValueError, spice.SimulationError) as error:
         sys.exit(f"crosstalk bench at {args.corner} failed: {error}")
     for name, value in values.items():
         print(f"{name} = {value:.4g}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime:.1f}")
+    blocks.print_cpu()
 
 
 if __name__ == "__main__":
