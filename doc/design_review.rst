@@ -50,8 +50,9 @@ First review
      - serious
      - xtalk bench sweeps the arrival offset over -40 to +40 ps
      - the xtalk bench at ss (``eye_loss_mv``), which sweeps each neighbour's arrival on its
-       own over -40 to +40 ps with the product's driver on both neighbours; the model's contour
-       takes each neighbour at its worst arrival within +-40 ps (model bench)
+       own over -40 to +40 ps with the product's driver on both neighbours; the model bench's
+       contour takes each neighbour's pulse from the product's driver at its worst arrival
+       within +-40 ps
    * - 5
      - The preamp delay and the sampler aperture were never measured, so the trained code can
        sit at the contour's edge at ss.
