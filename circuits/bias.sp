@@ -1,18 +1,28 @@
 * bias
 .subckt bias vbp vbn vdd vss
 
-* constant-gm core
-Np_ref pgate pgate vdd vdd pmos_lvt l=40n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ 4 fins at about 2 uA/fin, the density of every tail on vbp
+* constant-gm core for vbn
+Np_ref pgate pgate vdd vdd pmos_lvt l=40n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ 4 fins at about 2 uA/fin
 Np_deg vbn pgate degen vdd pmos_lvt l=40n nfin=16 delvtrand={vt_sigma*agauss(0,1,1)} $ 16 fins: the 4:1 density step across Rdegen sets the current
 Rdegen vdd degen {10k*rscale} $ 10 kohm: about 8 uA in each branch
 Nn_ref pgate vbn vss vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ slvt: keeps the branch stack under 0.6 V at ss
 Nn_diode vbn vbn vss vss nmos_slvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ matches Nn_ref, so both branches carry the same current
 
-* vbp driver
-* The tails and the decoupling hang on this scaled copy of the reference branch, not on the core.
-* The core then starts on a few femtofarads, and vbp slews on eight times the branch current.
-Nn_out vbp vbn vss vss nmos_slvt l=20n nfin=32 delvtrand={vt_sigma*agauss(0,1,1)} $ 8x Nn_ref: about 70 uA pulls the tail gates and the decoupling down to vbp in about 0.5 ns
-Np_out vbp vbp vdd vdd pmos_lvt l=40n nfin=32 delvtrand={vt_sigma*agauss(0,1,1)} $ 8x Np_ref at the same density and drain voltage, so vbp equals the core's own gate voltage
+* vbp reference
+* vbp is its own resistor-fed diode, not a copy of the core. Through two mirrors the core's
+* current moved the preamplifier tail over 7:1 with 11 mV of threshold mismatch, while here a
+* threshold shift only moves the current by its share of the 0.36 V across Rreference.
+* Np_out is drawn as 8 lines of 4 fins, each with its own threshold draw, like the tail lines,
+* so the mirror matches as its whole width would.
+Rreference vbp vss {5.4k*rscale} $ 5.4 kohm: about 67 uA at tt, 55 at ss and 89 at ff
+Np_out0 vbp vbp vdd vdd pmos_lvt l=40n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ 4 fins a line at about 2 uA/fin, the density of the tail lines
+Np_out1 vbp vbp vdd vdd pmos_lvt l=40n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ matched line
+Np_out2 vbp vbp vdd vdd pmos_lvt l=40n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ matched line
+Np_out3 vbp vbp vdd vdd pmos_lvt l=40n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ matched line
+Np_out4 vbp vbp vdd vdd pmos_lvt l=40n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ matched line
+Np_out5 vbp vbp vdd vdd pmos_lvt l=40n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ matched line
+Np_out6 vbp vbp vdd vdd pmos_lvt l=40n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ matched line
+Np_out7 vbp vbp vdd vdd pmos_lvt l=40n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)} $ matched line
 
 * start-up
 Rstart vdd start {1000k*rscale} $ 1 Mohm: under 1 uA once Nn_sense holds start low

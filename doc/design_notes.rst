@@ -175,11 +175,12 @@ Start-up kick not exercised by the bench
    loop cut shows that the kick gives about 400 times the restoring current. The 1 fF
    ``Ckick`` fires the kick on a fast supply edge.
 
-Open: bias spread with mismatch
+Bias spread with mismatch
    With 11 mV sigma of threshold mismatch, eight seeds at ss gave a branch current of 2.95 to
    13.6 uA, vbp from 266 to 441 mV, a preamplifier tail of 13 to 100 uA and settling of up to
    1.41 ns. The drop across the core's degeneration resistor is only 80 to 106 mV, which leaves
-   the current sensitive to threshold mismatch. No fix has been chosen yet.
+   the current sensitive to threshold mismatch. The offset bench then showed 24.6 to 175 uA of preamplifier tail at tt over 32 seeds, and vbp
+   now comes from its own resistor-fed diode (see Offset under mismatch).
 
 Preamplifier and reference
 --------------------------
@@ -434,16 +435,29 @@ Offset bench CPU
    trim reference by 5 to 10 mV for 3 to 4 periods, so at a marginal code the chosen trim can
    depend on the walk's path, and residuals at the same trims repeat within about 1 mV.
 
-Open: offset under mismatch
-   With 11 mV sigma on every device the worst residual over 32 seeds is 43.5, 50.9 and 40.8 mV
-   at tt, ss and ff. Seed 1 lies beyond the trim range: its pad trips at trims 0 and +31 are
-   -44.6 and -9.4 mV (even) and -38.3 and -2.1 mV (odd) at tt, a range of about 35 mV against
-   73.5 mV without mismatch, while untrimmed offsets reach 80.8, 69.3 and 85.5 mV. At the 7 to 8
-   carry of the binary trim units a step of 16 mV appears (seed 17 even at tt: -7.7, -1.7,
-   +14.4 and +17.8 mV at trims -9 to -6), which sets the worst trimmed residual of 12.9 mV at
-   tt. The preamplifier's tail spans 24.6 to 175 uA at tt, so weak seeds see pad-referred trim
-   steps of 5 to 6 mV. Under CAL each sampler is trimmed after the other's constant decision, so
-   the residual carries up to half the kick band (5.7 mV on seed 14 at tt).
+Offset under mismatch
+   With 11 mV sigma on every device the first front end's worst residual over 32 seeds was
+   43.5, 50.9 and 40.8 mV at tt, ss and ff. Seed 1 lay beyond the trim range: mismatch shrank
+   the range to about 35 mV at tt (pad trips -44.6 and -9.4 mV at trims 0 and +31) while
+   untrimmed offsets reached 80.8, 69.3 and 85.5 mV. A step of 16 mV appeared at the 7 to 8 carry
+   of the binary trim units (seed 17 even at tt), and the preamplifier's tail spanned 24.6 to
+   175 uA at tt, because vbp was copied from the constant-gm core through two mirrors. Giving
+   one device +11 mV at a time showed which devices matter: the sampler's input pair and PMOS
+   cross pair move its trip by the full 11 mV, the NMOS cross pair by 7 mV, the tails by 6.5 mV
+   and every other device by less than 2 mV. The mismatch model draws one offset a device line
+   whatever its width, so these devices are now drawn as several lines with the same total fins,
+   which average as the whole device would: the sampler's input pair as 4 lines of 2 fins a
+   side, its cross pairs as 3 and 2 lines, its tails as 3, the preamplifier's pair as 8 lines of
+   5 fins and its tail as 9 of 4. Each trim unit is its own 2-fin line, which removes the carry
+   step. vbp now comes from its own diode of 8 lines of 4 fins fed by 5.4 kohm times rscale, so
+   a threshold shift moves its current only by its share of the 0.36 V across the resistor;
+   the constant-gm core sets vbn alone. The worst residual is now 4.4, 5.7 and 3.7 mV at tt, ss
+   and ff, the untrimmed offset 19.0, 20.1 and 17.1 mV, and the preamplifier's tail spans 64.5 to
+   84.5, 54.2 to 66.7 and 85.3 to 114.7 uA. Without mismatch the circuits are unchanged but for
+   the bias: the resistor-fed vbp carries about 20 % less current at ss, so the preamplifier's
+   gain at ss fell from 2.40 to 2.14 and the sampler's from 2.40 to 2.15. The sampler has 161
+   device lines instead of 101, and its block bench costs about 580 CPU s a corner. A reference
+   resistor of 5.7 kohm left the ss gain at 2.10 and the bias bench's start-up aborted at tt.
 
 Open: clock receiver under mismatch
    On the offset bench's seeds the clock receiver stops toggling for 2, 10 and 0 of 32 seeds at
@@ -662,6 +676,10 @@ Contour at ss and the neighbours' driver
    training picks 23 from the errors of short PRBS7 windows at the lane's arrivals. With the
    bench neighbours VREF 24 gives 30.2 mV and deskew 30 with VREF 25 gives 33.4 mV. With the
    driver's neighbours they give 72.6 and 75.8 mV.
+
+   The front end reworked for mismatch (see Offset under mismatch) moved the ss training to
+   deskew 32 and VREF 23 and the contour with the driver's neighbours to 59.0 mV and 0.373 UI
+   (15.6 mV with the bench neighbours), 1 mV under the row.
 
 Crosstalk from isolated edges
    The crosstalk bench first superposed isolated rising and falling responses and mispredicted a
