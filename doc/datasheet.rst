@@ -455,14 +455,14 @@ code or step 4 no common phase.
 Lane results
 ------------
 
-The lane bench measures the blocks at the corner, trains the logic on the model in Icarus for
-16 pins and the reference receiver, and runs the whole transistor lane on the victim's trained
-codes: one victim pin with both neighbours switching (bench drivers with a 50 ohm source, PRBS7
-advanced 11 bits for each pin index, arriving about 20 ps late and 18 ps early as measured),
-the forwarded clock on its own driver and line, the reference receiver on the clock pad, and the
-other 16 deskew lines as loads on the spine. Each column comes from the run recorded in
-``runs/benches/lane_CORNER.txt``, taken from the whole sign-off run in ``runs/signoff.txt``. A short run proves no low error rate: the bit counts are the
-bits compared after settling.
+The lane bench calibrates the driver's segments, measures the blocks at the corner, trains the
+logic on the model in Icarus for 16 pins and the reference receiver, and runs the whole
+transistor lane on the victim's trained codes: one victim pin with both neighbours switching
+(bench drivers with a 50 ohm source, PRBS7 advanced 11 bits for each pin index), the forwarded
+clock on its own driver and line, the reference receiver on the clock pad, and the other 16
+deskew lines as loads on the spine. Every figure below comes from the whole sign-off run of
+commit 35ed847 recorded in ``runs/signoff.txt``, bench by bench in ``runs/benches/``. A short run
+proves no low error rate: the bit counts are the bits compared after settling.
 
 .. list-table:: Lane and model at each corner
    :header-rows: 1
@@ -473,6 +473,12 @@ bits compared after settling.
      - ss
      - ff
      - Limit
+   * - Driver segments chosen by calibration
+     - schematic
+     - 6
+     - 8
+     - 5
+     -
    * - Bit errors, PRBS7, neighbours switching
      - schematic
      - 0 of 128
@@ -481,50 +487,159 @@ bits compared after settling.
      - 0, at least 127 compared
    * - Pad eye height
      - schematic
-     - 148.6 mV
-     - 120.8 mV
-     - 152.5 mV
+     - 129.4 mV
+     - 113.4 mV
+     - 129.7 mV
      - at least 90 mV at ss
    * - Pad eye width
      - schematic
-     - 0.940 UI
-     - 0.782 UI
-     - 0.954 UI
+     - 0.932 UI
+     - 0.869 UI
+     - 0.956 UI
      - at least 0.55 UI at ss
    * - Energy
      - schematic
-     - 0.119 pJ/bit
-     - 0.101 pJ/bit
-     - 0.161 pJ/bit
+     - 0.113 pJ/bit
+     - 0.103 pJ/bit
+     - 0.146 pJ/bit
      - at most 0.8 pJ/bit at tt
    * - Model pad eye, height and width
      - model
-     - 149.5 mV, 0.971 UI
-     - 122.3 mV, 0.948 UI
-     - 153.8 mV, 0.976 UI
+     - 129.4 mV, 0.932 UI
+     - 114.2 mV, 0.877 UI
+     - 129.6 mV, 0.957 UI
      - within 20 % of the schematic
-   * - 1e-16 contour at the trained codes, height and width
+   * - 1e-16 contour at the trained codes, product's driver on the neighbours
      - model
-     - 61.9 mV, 0.386 UI
-     - 51.5 mV, 0.344 UI
-     - 66.9 mV, 0.488 UI
+     -
+     - 59.0 mV, 0.373 UI (height missed)
+     -
      - at least 60 mV and 0.2 UI at ss
+   * - 1e-16 contour with the lane's bench neighbours
+     - model
+     - 48.0 mV, 0.366 UI
+     - 15.6 mV, 0.158 UI
+     - 39.2 mV, 0.362 UI
+     - reported
    * - Trained codes: deskew, vref, trims, clock_vref
      - logic on the model
-     - 24, 24, +1 and +1, 26
-     - 31, 22, +1 and +1, 24
-     - 35, 23, +1 and +1, 26
+     - 24, 22, +1 and +1, 24
+     - 32, 23, +1 and +1, 26
+     - 35, 19, +1 and +1, 22
      -
-   * - Residual offset at the trained trims, even and odd
+   * - Residual offset at the trained trims, even and odd (no mismatch)
      - schematic
      - 2.12, 1.93 mV
-     - 2.15, 2.08 mV
-     - 2.46, 2.12 mV
-     - at most 10 mV (32 seeds, not run)
+     - 2.47, 2.31 mV
+     - 1.94, 1.94 mV
+     -
 
-The model's width misses its agreement at ss because it superposes one pulse response and so
-carries none of the transmitter's duty-cycle error, and the ss contour height misses its row;
-both stand in ``signoff/pending``. The contour assumes 1 mV rms noise and 1 ps rms jitter.
+The contour assumes 1 mV rms noise and 1 ps rms jitter. It takes its neighbours' pulses from
+the product's driver, as every pin has one; the lane's bench neighbours have 17 ps edges at
+full swing and are reported for comparison.
+
+Offset, deskew and crosstalk
+----------------------------
+
+.. list-table:: Receiver benches at each corner (schematic, sign-off run of commit 35ed847)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Residual offset after trim, worst of 32 seeds, 11 mV sigma a device
+     - 3.96 mV
+     - 5.27 mV
+     - 3.71 mV
+     - at most 10 mV
+   * - Offset before trim, worst of the same seeds
+     - 18.1 mV
+     - 19.6 mV
+     - 17.1 mV
+     - reported
+   * - Preamplifier tail over the seeds
+     - 64.5 to 84.5 uA
+     - 54.2 to 66.7 uA
+     - 85.3 to 114.7 uA
+     -
+   * - Clock receiver: seeds that do not toggle, worst duty-cycle error at clock_vref 24
+     - 2, 32.1 ps
+     - 8, 47.0 ps
+     - 0, 44.0 ps
+     - open, see ``signoff/pending``
+   * - Deskew step, largest
+     - 2.92 ps
+     - 3.50 ps
+     - 2.54 ps
+     - at most 4 ps
+   * - Deskew range early and late of code 32
+     - 66.3, 78.5 ps
+     - 83.2, 92.4 ps
+     - 57.6, 69.4 ps
+     - at least 35 ps each
+   * - Deskew reversals
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Crosstalk loss, worst arrivals within +-40 ps
+     -
+     - 29.3 mV (quiet 130.1 mV, switching 100.8 mV at +25.5 and +29.5 ps)
+     -
+     - at most 35 mV at ss
+
+Wire loads doubled
+------------------
+
+``make doubled`` reruns every transistor bench at tt, ss and ff with every wire load doubled
+(wire_scale 2) and records each run, failures included, in ``runs/doubled/``. The runs were made
+at commit e6e4560, before the receiver's front end was reworked for mismatch and before the
+contour took the product's driver as its neighbours, so the offset rows and the contour compare
+different designs; the driver, channel, deskew line and crosstalk bench did not change between
+the two commits. ``runs/doubled/moves.txt`` holds every figure.
+
+.. list-table:: Rows with wire loads doubled (schematic unless marked)
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss
+     - ff
+   * - Bit errors, PRBS7
+     - 0 of 128
+     - run stopped: the clock receiver toggles only for clock_vref codes 20 to 28
+     - 0 of 128
+   * - Pad eye height and width
+     - 123.1 mV, 0.895 UI (129.4 mV, 0.932 UI)
+     - stopped
+     - 128.7 mV, 0.935 UI (129.7 mV, 0.956 UI)
+   * - Energy
+     - 0.134 pJ/bit (0.113)
+     - stopped
+     - 0.153 pJ/bit (0.146)
+   * - Crosstalk loss
+     - 36.0 mV
+     - 19.4 mV (29.3)
+     - 55.0 mV
+   * - Deskew step, range early and late
+     - 3.27, 74.8, 87.9 ps (2.92, 66.3, 78.5)
+     - run stopped: spine edges missed at code 0
+     - 2.84, 64.0, 76.9 ps (2.54, 57.6, 69.4)
+   * - Residual offset, first front end
+     - 42.3 mV
+     - one seed gave no result
+     - two seeds gave no result
+   * - Model agreement, height and width (model)
+     - 0.40 %, 0.47 %
+     - stopped
+     - 0.19 %, 0.10 %
+
+Figures in brackets are those with wire_scale 1 from the sign-off run of commit 35ed847. With
+doubled wires the ss corner stops: the forwarded clock's pad swings only to 158 mV, so the
+clock receiver toggles only for clock_vref codes 20 to 28 and the block measurements stop at
+code 16.
 
 Plots
 -----

@@ -28,52 +28,57 @@ the transistor lane then runs on the codes that the logic found.
 
 ## Results
 
-Each figure below comes from a run recorded under `runs/benches/` with its command and date:
-`lane_tt.txt`, `lane_ss.txt` and `lane_ff.txt` (the lane bench, which includes the model bench),
-`model_ss.txt` and `logic.txt` (the logic bench's 12 cases), all from the whole sign-off run
-recorded in `runs/signoff.txt`. The tag
-says whether a figure comes from the transistor schematic in ngspice or from the statistical
-model. The limits are the specification's; a short run proves no low error rate, and the bit
-count is the number of bits compared after settling.
+Each figure below comes from the whole sign-off run of commit 35ed847 recorded in
+`runs/signoff.txt`, bench by bench in `runs/benches/` (`lane_*.txt`, `model_ss.txt`,
+`offset_*.txt`, `deskew_*.txt`, `xtalk_ss.txt`, `logic.txt`). The tag says whether a figure comes
+from the transistor schematic in ngspice or from the statistical model. The limits are the
+specification's; a short run proves no low error rate, and the bit count is the number of bits
+compared after settling.
 
 | Figure (printed name) | Tag | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
 | Bit errors, PRBS7 at 16 Gb/s, trained codes, neighbours switching (`bit_errors`) | schematic | 0 | 0 | 0 | 0 at every corner |
 | Bits compared after settling (`bits_compared`) | schematic | 128 | 128 | 128 | at least 127 |
-| Pad eye height (`pad_eye_mv`) | schematic | 148.6 mV | 120.8 mV | 152.5 mV | at least 90 mV at ss |
-| Pad eye width (`pad_eye_ui`) | schematic | 0.940 UI | 0.782 UI | 0.954 UI | at least 0.55 UI at ss |
-| Energy (`pj_per_bit`) | schematic | 0.119 pJ/bit | 0.101 | 0.161 | at most 0.8 at tt (stretch 0.5) |
-| Model pad eye height error (`model_height_error_pct`) | model against schematic | 0.65 % | 1.26 % | 0.84 % | at most 20 % |
-| Model pad eye width error (`model_width_error_pct`) | model against schematic | 3.31 % | 21.2 % (missed) | 2.28 % | at most 20 % |
-| 1e-16 contour height at the trained codes (`contour_height_mv`) | model | 61.9 mV | 51.5 mV (missed) | 66.9 mV | at least 60 mV at ss |
-| 1e-16 contour width (`contour_width_ui`) | model | 0.386 UI | 0.344 UI | 0.488 UI | at least 0.2 UI at ss |
+| Pad eye height (`pad_eye_mv`) | schematic | 129.4 mV | 113.4 mV | 129.7 mV | at least 90 mV at ss |
+| Pad eye width (`pad_eye_ui`) | schematic | 0.932 UI | 0.869 UI | 0.956 UI | at least 0.55 UI at ss |
+| Crosstalk loss, worst arrivals within +-40 ps (`eye_loss_mv`) | schematic | | 29.3 mV | | at most 35 mV at ss |
+| Residual offset after trim, worst of 32 seeds (`residual_mv`) | schematic | 3.96 mV | 5.27 mV | 3.71 mV | at most 10 mV |
+| Offset before trim, same seeds (`untrimmed_mv`) | schematic | 18.1 mV | 19.6 mV | 17.1 mV | reported |
+| Deskew step (`step_max_ps`) | schematic | 2.92 ps | 3.50 ps | 2.54 ps | at most 4 ps |
+| Deskew range early and late of mid-code (`range_early_ps`, `range_late_ps`) | schematic | 66.3, 78.5 ps | 83.2, 92.4 ps | 57.6, 69.4 ps | at least 35 ps each |
+| Deskew reversals (`reversals`) | schematic | 0 | 0 | 0 | 0 |
+| Energy (`pj_per_bit`) | schematic | 0.113 pJ/bit | 0.103 | 0.146 | at most 0.8 at tt (stretch 0.5) |
+| Model pad eye height error (`model_height_error_pct`) | model against schematic | 0.01 % | 0.66 % | 0.13 % | at most 20 % |
+| Model pad eye width error (`model_width_error_pct`) | model against schematic | 0.00 % | 0.88 % | 0.05 % | at most 20 % |
+| 1e-16 contour height at the trained codes (`contour_height_mv`) | model | | 59.0 mV (missed) | | at least 60 mV at ss |
+| 1e-16 contour width (`contour_width_ui`) | model | | 0.373 UI | | at least 0.2 UI at ss |
 | Logic bench failures, cases (`failures`, `cases`) | logic on the model | 0 of 12 over tt, ss and ff parameters | | | 0 failures, 12 cases |
 | Unknown outputs after reset (`reset_unknown_outputs`) | logic | 0 | | | 0 |
-| Crosstalk loss, residual offset, deskew rows | schematic | not built | | | see `signoff/pending` |
+| PRBS7 at ss with wire loads doubled (stretch) | schematic | | not measured: the block measurements stop | | 0 errors |
 | Flow setup and hold slack, routing | logic | not built | | | see `signoff/pending` |
 
 Other figures of the same runs:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Training time (`training_cycles`, TX cycles at 2 GHz) | 168768 | 161728 | 166406 |
-| Zero-skew code and codes per UI found by the logic | 23, 27 | 29, 21 | 35, 28 |
-| Victim's trained codes: deskew, vref, trims, clock_vref | 24, 24, +1 and +1, 26 | 31, 22, +1 and +1, 24 | 35, 23, +1 and +1, 26 |
-| Residual sampler offset at the trained trims, even and odd, pad-referred (schematic) | 2.12, 1.93 mV | 2.15, 2.08 mV | 2.46, 2.12 mV |
-| Trained sampling instant, transistors less model, even and odd | 0.17, 0.07 ps | 0.31, 0.02 ps | 0.08, 0.01 ps |
-| Energy by supply: serializer, driver rail, receiver, deskew line, clock path share (fJ/bit) | 9.7, 56.2, 19.3, 26.1, 8.0 | 7.9, 43.6, 17.8, 24.8, 6.8 | 12.0, 73.2, 23.6, 41.8, 9.9 |
-| Lane deck CPU (`lane_cpu_s`, `cpu_s_per_bit`) | 481 s, 2.74 s/bit | 467 s, 2.66 s/bit | 501 s, 2.85 s/bit |
-| Whole lane bench CPU, model bench included (`cpu_s`) | 701 s | 669 s | 730 s |
+| Driver segments chosen by calibration, pull-up and pull-down resistance | 6 | 8, 47.5 and 47.7 ohm | 5 |
+| Training time (`training_cycles`, TX cycles at 2 GHz) | 161760 | 166418 | 173486 |
+| Zero-skew code and codes per UI found by the logic | 23, 27 | 30, 22 | 34, 26 |
+| Victim's trained codes: deskew, vref, trims, clock_vref | 24, 22, +1 and +1, 24 | 32, 23, +1 and +1, 26 | 35, 19, +1 and +1, 22 |
+| 1e-16 contour with the lane's bench neighbours (model) | 48.0 mV, 0.366 UI | 15.6 mV, 0.158 UI | 39.2 mV, 0.362 UI |
+| Residual sampler offset at the trained trims without mismatch, even and odd (schematic) | 2.12, 1.93 mV | 2.47, 2.31 mV | 1.94, 1.94 mV |
+| Energy by supply: serializer, driver rail, receiver, deskew line, clock path share (fJ/bit) | 9.4, 50.3, 19.3, 26.1, 7.6 | 8.9, 45.5, 16.2, 25.3, 6.9 | 10.8, 59.9, 24.6, 41.8, 9.1 |
+| Whole lane bench CPU, model bench included (`cpu_s`) | 812 s | 831 s | 845 s |
 
-The whole sign-off of this design (`.ci/run` on a clean clone of commit 51de5a2, which runs the
-unit tests and then `signoff run signoff/haglane.toml`) is recorded in `runs/signoff.txt`. It
-ended `SIGNOFF OPEN` with every miss listed in `signoff/pending`, and both planted faults were
-caught. It took 19 min 35 s of wall time on 8 cores and 57 CPU minutes, faults and the
-doubled-wire stretch lane included. Its bench runs took 701, 669 and 730 CPU s for the lane
-bench at tt, ss and ff, 201 s for the model bench at ss and 523 s for the logic bench, against
-budgets of 12, 4 and 8 CPU minutes. The lane bench at ff and the logic bench are therefore
-slightly over budget (`bench_cpu_budgets` in `signoff/pending`). The doubled-wire stretch lane
-stopped in its block measurements and is not measured yet, which is listed there too.
+The whole sign-off of this design (`.ci/run` on a clean clone of commit 35ed847, which runs the
+unit tests and then `signoff run signoff/haglane.toml`) ended `SIGNOFF OPEN` with every miss
+listed in `signoff/pending`, and all three planted faults were caught. It took 32 min 30 s of
+wall time on 8 cores and 150.6 CPU minutes (9002 s user, 32 s system), faults and the
+doubled-wire stretch lane included. Both are over their marks (30 minutes and 150 CPU minutes),
+and the row `bench_cpu_budgets` in `signoff/pending` lists the benches over their budgets: the
+offset bench (803, 793 and 874 CPU s against 480), the lane bench (812 to 845 against 720), the
+deskew bench (333 to 354 against 120, and again under its fault), the model bench at ss (351
+against 240), the crosstalk bench (220 against 120) and the logic bench (623 against 480).
 
 Every leaf block also has its own testbench; `runs/blocks/` records each at tt, ss and ff with
 its command and date, and the datasheet tabulates them.
