@@ -216,7 +216,7 @@ Review of the first lane
 
 The first transistor lane and its recorded runs were also reviewed, and each finding below
 changed the circuits or the benches. Where a fix is not yet proven at every corner, the last
-column names the row of ``signoff/pending`` that stands for it.
+column names the open item that stands for it (see Findings still open).
 
 .. list-table::
    :header-rows: 1
@@ -303,3 +303,33 @@ column names the row of ``signoff/pending`` that stands for it.
        model and lane benches calibrate the driver's segments against 50 ohm at each corner
        (6 at tt, 8 at ss, 5 at ff) and the lane at ff shows the eye; the retime tap stays open
        (``retime_margin_ss``)
+
+Findings still open
+-------------------
+
+These findings of the reviews, the crossed corners and the sign-off's own cost are not fixed.
+No sign-off check fails under them, so they are kept here rather than in ``signoff/pending``.
+
+``zero_skew_code_tt``
+   The zero-skew code is 23 at tt (2.5 UI point 46 ps after code 0), so the model bench at tt flags pin 6 (-19.8 ps) and pin 9 (-23 ps); the logic bench's tt cases pass on the committed parameters, with no margin; a one-stage spine that fixed it broke the whole lane's operating point.
+
+``mux_driver_duty_cycle_ss``
+   mux2 adds about 1.7 ps of duty-cycle error at ss (target 2 ps at its output with the bench clock's 1.1 ps); the driver's own error at the pad is now 0.35 ps at ss.
+
+``retime_margin_ss``
+   At ss the deserialiser outputs change 12.6 ps before the retime clock edge at deskew 35, and the retime tap's two phases overlap 20 to 23 ps at ss with doubled wires; with the first driver the stretch lane at ss with doubled wire loads (prbs_doubled_wires) ran to its end with 33 of 128 bits wrong, every even bit a word late against the odd bits.
+
+``clock_receiver_hysteresis``
+   The clock receiver has 5.4 mV of DC hysteresis at tt and 9.2 mV at ss where the design aimed for none.
+
+``clock_receiver_mismatch``
+   With 11 mV sigma on every device the clock receiver stops toggling for 2, 8 and 0 of the offset bench's 32 seeds at tt, ss and ff, and its duty-cycle error at clock_vref code 24 reaches 32.1, 47.0 and 44.0 ps on the seeds that toggle (offset bench with the reworked front end); less positive feedback, denser loads and mirrors, longer devices and source resistors all left more seeds stuck, and matched devices drawn as parallel device lines made every seed toggle but broke the whole lane's operating point at tt (design notes, Open: clock receiver under mismatch).
+
+``sampler_kick_band``
+   Each sampler's trip depends on the other sampler's last decision over 1 to 3.5 mV, and at nonzero trims on the last nanosecond of decisions by up to 2 mV at ff; the model carries neither.
+
+``bench_cpu_budgets``
+   The whole sign-off of commit 35ed847 (runs/signoff.txt) took 150.6 CPU minutes against 150 and 32 min 30 s of wall time against 30; over their budgets were the offset bench (803, 793 and 874 CPU s at tt, ss and ff against 480; its samplers have 161 device lines), the lane bench (812, 831 and 845 against 720), the deskew bench (333, 342 and 354 against 120, and 292 to 322 again under its fault; it reads every code's delay on whole edges after the step has settled), the model bench at ss (351 against 240, with the deck of the product's driver on the neighbours), the crosstalk bench (220 against 120) and the logic bench (623 against 480).
+
+``crossed_corner_margins``
+   At the crossed corners (runs/crossed/summary.txt) the driver's far-end high level is 187.3 mV at ss with 0.8 passives against the voltage budget's 190 mV, and at a fixed clock_vref the clock receiver's duty-cycle error reaches +4.55 ps at ss and 0 C and the clock path's -16.6 ps at code 63 at ss with 0.8 passives; clock_vref training is meant to null them, but the lane has not been run at the crossings; the crossings of the bias, preamplifier and sampler were run before they were reworked for mismatch.

@@ -75,7 +75,7 @@ unit tests and then `signoff run signoff/haglane.toml`) ended `SIGNOFF OPEN` wit
 listed in `signoff/pending`, and all three planted faults were caught. It took 32 min 30 s of
 wall time on 8 cores and 150.6 CPU minutes (9002 s user, 32 s system), faults and the
 doubled-wire stretch lane included. Both are over their marks (30 minutes and 150 CPU minutes),
-and the row `bench_cpu_budgets` in `signoff/pending` lists the benches over their budgets: the
+and `bench_cpu_budgets` under Findings still open in `doc/design_review.rst` lists the benches over their budgets: the
 offset bench (803, 793 and 874 CPU s against 480), the lane bench (812 to 845 against 720), the
 deskew bench (333 to 354 against 120, and again under its fault), the model bench at ss (351
 against 240), the crosstalk bench (220 against 120) and the logic bench (623 against 480).
