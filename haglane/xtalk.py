@@ -318,8 +318,12 @@ def deck_body(title, instances, data, netlist, segments):
     instances maps a line to its three transmitters, a, v and b, each a source tag or None for a
     transmitter held low.
     """
-    lines = [f"* {title}", ".param vt_sigma=0", ".option rshunt=1e9 klu", ".include stimulus.spice",
-             ".include benches/xtalk_link.sp", ".include channel/channel.sp", held_driver(netlist, segments),
+    # Go from the first Newton attempt straight to source stepping. In the check deck both gmin
+    # methods failed after about 11000 iterations, and source stepping alone reaches the same
+    # operating point in under 100.
+    lines = [f"* {title}", ".param vt_sigma=0", ".option rshunt=1e9 klu", ".option gminsteps=0",
+             ".include stimulus.spice", ".include benches/xtalk_link.sp", ".include channel/channel.sp",
+             held_driver(netlist, segments),
              "Vdd vdd 0 {vdd}", "Vddq vddq 0 {vddq}", "Xbias vbp vbn vdd 0 bias",
              "Xvref c0 c1 c2 c3 c4 c5 vref vdd 0 vref_dac", ""]
     for line, tags in instances.items():

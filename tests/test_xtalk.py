@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from haglane import spice, xtalk
+from haglane import blocks, spice, xtalk
 from haglane.xtalk import Periodic
 
 UI = 62.5e-12
@@ -222,3 +222,9 @@ def test_transmitter_clock_rises_at_odd_launches():
 
     # bit 2 is the even input's second level, moved half a UI before its launch
     assert f"{xtalk.launch(2) - UI / 2:.6e}" in text.split("Beven_t")[1].split("Bevenb_t")[0]
+
+
+def test_deck_skips_gmin_stepping_and_keeps_the_klu_fallback():
+    body = xtalk.deck_body("t", {"v": {"a": None, "v": "t", "b": None}}, "t.txt", spice.cells_text(["driver"]), 8)
+    assert ".option gminsteps=0" in body.splitlines()
+    assert blocks.KLU.search(body)
