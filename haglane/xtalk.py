@@ -362,11 +362,115 @@ def period_record(time, far, first, name):
     return Periodic(SAMPLE, values[:count])
 
 
+# mirrored neighbours
+
+SIDE = re.compile(r"(?<![a-z])([ab])(?![a-z])")
+
+
+def mirrored(name):
+    """A node or element name with sides a and b swapped (in_a, a1 and xrpad_a.x, not vbp or calb)."""
+    return SIDE.sub(lambda found: "b" if found[1] == "a" else "a", name)
+
+
+def subcircuits(text):
+    """Subcircuits of a netlist by lower-case name, as (ports, default parameters, element lines)."""
+    found, current = {}, None
+    lines = []
+    for line in text.lower().splitlines():
+        line = line.split("$")[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    for line in lines:
+        fields = line.split()
+        if fields[0] == ".subckt":
+            ports = [field for field in fields[2:] if "=" not in field]
+            defaults = dict(field.split("=", 1) for field in fields[2:] if "=" in field)
+            current = found.setdefault(fields[1], (ports, defaults, []))
+        elif fields[0] == ".ends":
+            current = None
+        elif current is not None:
+            current[2].append(fields)
+    return found
+
+
+def flattened(circuits, name, nodes, path="", params=()):
+    """Elements of subcircuit name with its ports on nodes, flattened down to subcircuits not in circuits.
+
+    Each element is (kind, subcircuit, nodes, values, parameters) and names no element, so an
+    element and its mirror image compare equal. R, C and K take their nodes or inductors in any
+    order, and an L or a leaf subcircuit keeps its order.
+    """
+    ports, defaults, elements = circuits[name]
+    if len(nodes) != len(ports):
+        raise ValueError(f"subcircuit {name} takes {len(ports)} nodes, not {len(nodes)}")
+    context = tuple(sorted({**defaults, **dict(params)}.items()))
+    local = dict(zip(ports, nodes))
+
+    def node(net):
+        return net if net in ("0", "gnd") else local.get(net, path + net)
+
+    found = []
+    for fields in elements:
+        kind = fields[0][0]
+        if kind == "x":
+            values = [field for field in fields[1:] if "=" not in field]
+            assigned = tuple(tuple(field.split("=", 1)) for field in fields[1:] if "=" in field)
+            child, wires = values[-1], tuple(node(net) for net in values[:-1])
+            if child in circuits:
+                found += flattened(circuits, child, wires, f"{path}{fields[0]}.", assigned)
+            else:
+                found.append(("x", child, wires, (), tuple(sorted(assigned))))
+        elif kind in "rc":
+            found.append((kind, "", tuple(sorted(map(node, fields[1:3]))), tuple(fields[3:]), context))
+        elif kind == "l":
+            found.append((kind, "", (path + fields[0], *map(node, fields[1:3])), tuple(fields[3:]), context))
+        elif kind == "k":
+            found.append((kind, "", tuple(sorted(path + field for field in fields[1:3])), tuple(fields[3:]), context))
+        else:
+            found.append((kind, "", tuple(map(node, fields[1:])), (), context))
+    return found
+
+
+def reflect(element):
+    """An element of flattened with sides a and b swapped."""
+    kind, child, nodes, values, context = element
+    nodes = tuple(map(mirrored, nodes))
+    return kind, child, tuple(sorted(nodes)) if kind in "rck" else nodes, values, context
+
+
+def mirror_symmetric(text, name="xtalk_line"):
+    """Whether subcircuit name, flattened, is its own mirror image with neighbours a and b swapped."""
+    circuits = subcircuits(text)
+    if name not in circuits:
+        raise ValueError(f"the netlist holds no subcircuit {name}")
+    ports = circuits[name][0]
+    elements = flattened(circuits, name, ports)
+    return sorted(elements) == sorted(map(reflect, elements))
+
+
+def rotation(sequence, target):
+    """The k with np.roll(sequence, k) equal to target, or None."""
+    for shift in range(len(sequence)):
+        if np.array_equal(np.roll(sequence, shift), target):
+            return shift
+    return None
+
+
 def run_patterns(bench, sent):
     """Periodic records of the victim alone and of each neighbour alone, the latter less the all-low level."""
     stop = LEAD_BITS + PERIOD_BITS + TAIL_BITS
+    netlist = Path(bench.netlist).read_text()
+    link = (spice.ROOT / "benches" / "xtalk_link.sp").read_text() + (spice.ROOT / "channel" / "channel.sp").read_text()
+
+    # Take neighbour b from neighbour a when the line is its own mirror image and b's pattern is a
+    # rotation of a's. Neighbour b's line then repeats neighbour a's a whole number of UIs later,
+    # and the deck drops a third of its devices.
+    shift = rotation(sent["a"], sent["b"]) if mirror_symmetric(link) else None
+    lines = "vab" if shift is None else "va"
     extra, instances = "", {}
-    for line in "vab":
+    for line in lines:
         sequence = np.concatenate([sent[line][-LEAD_BITS:], sent[line], sent[line][:TAIL_BITS]])
         extra += transmitter_sources(f"{line}_{line}", sequence, bench.vdd)
         instances[line] = {side: f"{line}_{line}" if side == line else None for side in "avb"}
@@ -374,17 +478,28 @@ def run_patterns(bench, sent):
     extra += f".tran 0.5p {np.ceil(launch(stop) * 1e12) + 1:.0f}p 0 {STEP * 1e12:g}p\n"
     # Quiet transmitters are the driver's output stage held low, which keeps the deck within its
     # CPU budget. The direct check runs them in full.
-    body = deck_body("xtalk patterns", instances, "patterns.txt", Path(bench.netlist).read_text(), bench.segments)
+    body = deck_body("xtalk patterns", instances, "patterns.txt", netlist, bench.segments)
     bench.simulate("xtalk", "patterns", extra, body=body)
-    time, waves = bench.wave("patterns.txt", 3)
+    time, waves = bench.wave("patterns.txt", len(lines))
 
     records = {}
-    for line, far in zip("vab", waves):
+    for line, far in zip(lines, waves):
         record = period_record(time, far, LEAD_BITS, {"v": "the victim", "a": "neighbour a", "b": "neighbour b"}[line])
         if line != "v":
             record = Periodic(record.dt, record.values - far[0])
         records[line] = record
+    if shift is not None:
+        progress(f"neighbour b is neighbour a {shift} UI later, the line being its own mirror image")
+        records["b"] = rotated(records["a"], shift)
     return records
+
+
+def rotated(record, bits, ui=UI):
+    """A periodic record delayed by a whole number of UIs."""
+    count = ui / record.dt
+    if abs(count - round(count)) > 1e-6:
+        raise ValueError(f"a UI of {ui:g} s is not a whole number of {record.dt:g} s samples")
+    return Periodic(record.dt, np.roll(record.values, bits * int(round(count))))
 
 
 def segments(pattern, worst):

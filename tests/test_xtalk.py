@@ -228,3 +228,55 @@ def test_deck_skips_gmin_stepping_and_keeps_the_klu_fallback():
     body = xtalk.deck_body("t", {"v": {"a": None, "v": "t", "b": None}}, "t.txt", spice.cells_text(["driver"]), 8)
     assert ".option gminsteps=0" in body.splitlines()
     assert blocks.KLU.search(body)
+
+
+# mirrored neighbours
+
+def link():
+    return (spice.ROOT / "benches" / "xtalk_link.sp").read_text() + (spice.ROOT / "channel" / "channel.sp").read_text()
+
+
+def test_mirrored_names():
+    assert [xtalk.mirrored(name) for name in ("in_a", "a1", "xrpad_b.x", "b_d2", "vbp", "calb", "tpad_v")] == \
+        ["in_b", "b1", "xrpad_a.x", "a_d2", "vbp", "calb", "tpad_v"]
+
+
+def test_the_line_is_its_own_mirror_image():
+    assert xtalk.mirror_symmetric(link())
+
+
+@pytest.mark.parametrize("line, changed", [
+    ("Kvb Lext_v Lext_b 0.539", "Kvb Lext_v Lext_b 0.54"),
+    ("Cmutual_vb v b {share*3.975e-16}", "Cmutual_vb v b {share*3.9e-16}"),
+    ("Lext_b b1 b2", "Lext_b b2 b1"),
+    ("Xterm_b rpad_b vss termination", "Xterm_b rpad_b vss pad"),
+])
+def test_a_line_changed_on_one_side_is_not_symmetric(line, changed):
+    assert line in link()
+    assert not xtalk.mirror_symmetric(link().replace(line, changed))
+
+
+def test_mirror_of_a_netlist_without_the_line_fails():
+    with pytest.raises(ValueError, match="xtalk_line"):
+        xtalk.mirror_symmetric(".subckt other a b\nR1 a b 1\n.ends other\n")
+
+
+def test_neighbour_patterns_are_rotations():
+    sent = xtalk.patterns()
+    shift = xtalk.rotation(sent["a"], sent["b"])
+    assert shift is not None and 0 < shift < xtalk.PERIOD_BITS
+    assert np.array_equal(np.roll(sent["a"], shift), sent["b"])
+    assert xtalk.rotation(sent["a"], 1 - sent["a"]) is None
+
+
+def test_rotated_record_is_late_by_whole_bits():
+    record = spike(1.0, 2 * UI)
+    moved = xtalk.rotated(record, 3)
+    assert xtalk.level(moved, 5 * UI) == pytest.approx(1.0)
+    assert xtalk.level(moved, 2 * UI) == pytest.approx(0.0)
+    assert xtalk.level(xtalk.rotated(record, -2), 0.0) == pytest.approx(1.0)
+
+
+def test_rotated_record_off_the_sample_grid_fails():
+    with pytest.raises(ValueError, match="whole number"):
+        xtalk.rotated(Periodic(0.3e-12, np.zeros(10)), 1)
