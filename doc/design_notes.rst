@@ -850,3 +850,32 @@ Progress of a paused run
    The lane reports its progress by pausing ngspice from a control loop. A resume after the
    analysis has finished starts it again, so the loop stops at the run's stop time. The total
    analysis time that ngspice reports is not the CPU time of a run that pauses.
+
+Crosstalk bench
+---------------
+
+Operating point of the crosstalk decks
+   The direct check cost 104 CPU s at ss, about three quarters of it in its operating point. The
+   first Newton attempt met a singular matrix at an internal node of a pre-driver device, both
+   dynamic and true gmin stepping then failed after about 11000 iterations in all, and source
+   stepping found the point. The decks now set ``.option gminsteps=0``, so source stepping
+   follows the first attempt at once and converges in 83 iterations to the same node voltages,
+   bit for bit. The check deck falls to 28 CPU s with every figure unchanged. The pattern deck's
+   operating point, which dynamic gmin stepping had found in 891 iterations, takes 87 and moves
+   no far pad by more than 0.002 mV.
+
+Neighbour b taken from neighbour a
+   The pattern deck's time step is held at its 2 ps cap throughout (4567 accepted points over
+   9.1 ns, 3.8 iterations each), so its cost follows its device count. The interposer, pads,
+   terminations and preamplifiers are the same on both sides of the victim, and neighbour b's
+   PRBS7 is neighbour a's rotated by 105 bits. Neighbour b's record is therefore neighbour a's
+   delayed by 105 UI, and the deck runs the victim's line and neighbour a's line only. A run of
+   all three lines read neighbour b within 0.044 mV of the delayed record. The bench flattens
+   the line subcircuit with its channel and simulates neighbour b's line as before whenever the
+   line is not its own mirror image with a and b swapped, or the patterns are not rotations of
+   each other. The direct check still builds both neighbours in full.
+
+   At ss the loss stays at 29.31 mV and the deck falls from 123 to 82 CPU s. The worst offset of
+   neighbour b moved from 29.5 to 30.0 ps, one fine step, because the switching heights at the
+   two offsets differ by less than 0.01 mV. The switching eye width moved from 0.7919 to
+   0.7935 UI with it.
