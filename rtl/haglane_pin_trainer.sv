@@ -115,8 +115,11 @@ module haglane_pin_trainer #(
 
   assign centre_column = 6'(({1'b0, both_deskew_low} + {1'b0, both_deskew_high}) >> 1);
   assign centre_row    = 6'(({1'b0, both_vref_low} + {1'b0, both_vref_high}) >> 1);
-  assign column_middle = 6'(({1'b0, column_low} + {1'b0, column_high}) >> 1);
-  assign row_middle    = 6'(({1'b0, row_low} + {1'b0, row_high}) >> 1);
+  // Round each run's middle to the nearest code, ties upward. The PRBS7 scan's centre sits 0.35 to
+  // 0.45 of a VREF code below the 1e-16 contour's centre at every corner, so rounding down lost up
+  // to a whole code of height.
+  assign column_middle = 6'(({1'b0, column_low} + {1'b0, column_high} + 7'd1) >> 1);
+  assign row_middle    = 6'(({1'b0, row_low} + {1'b0, row_high} + 7'd1) >> 1);
 
   // track runs and grow the boxes
   always_ff @(posedge clk or negedge rst_n) begin
