@@ -879,3 +879,103 @@ Neighbour b taken from neighbour a
    neighbour b moved from 29.5 to 30.0 ps, one fine step, because the switching heights at the
    two offsets differ by less than 0.01 mV. The switching eye width moved from 0.7919 to
    0.7935 UI with it.
+
+Centring
+--------
+
+VREF trained below the contour's centre
+   With the front end reworked for mismatch, the ss training left the victim at deskew 32 and
+   VREF 23, and the contour read 58.98 mV and 0.3732 UI, 1 mV under the row. The even sampler's
+   threshold was 89.5 mV, while the contour at that deskew is centred at 92.7 mV at its worst
+   arrivals, 3.2 mV higher. Two causes add up. The centring's VREF sweep at deskew 32 passed from
+   VREF 12 to 35, and the pin trainer rounded the middle, 23.5, down to 23, which cost 1.8 mV.
+   The run itself is centred 1.3 mV below the contour, because it comes from PRBS7 at the
+   training's arrivals and the contour from random data. In the model's noiseless eye at those
+   arrivals the lowest one is the same for both, but random data reach a zero 5.2 mV higher than
+   any zero of the PRBS7 pattern. The offset has the same sign at every corner.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Deskew, clock_vref
+        - VREF run
+        - Centre of the PRBS7 eye (VREF code)
+        - Centre of the 1e-16 contour (VREF code)
+      * - tt
+        - 24, 24
+        - 7 to 37
+        - 21.75
+        - 22.2
+      * - ss
+        - 32, 26
+        - 12 to 35
+        - 23.48
+        - 23.7 to 23.9
+      * - ff
+        - 36, 22
+        - 6 to 34
+        - 19.78
+        - 20.1
+
+   The contour's centre at ss depends on which arrivals bind. It is 92.7 mV when the lower edge
+   binds (neighbours 15 ps early) and 92.0 mV when the upper edge binds (40 ps late). The tt and
+   ff contours are taken with the bench neighbours, because only the ss model bench measures the
+   product's driver as a neighbour.
+
+   The other suspects were checked and ruled out. The middle of the open run is 23.5 at every
+   deskew code from 29 to 34 of the ss scan, so neither another column nor the widest run would
+   move it. A window of 8 words (64 decisions a sampler) passes only without an error, and noise
+   narrows the run by about the same amount at both ends, so a longer window or another error
+   threshold moves the ends but not the middle. No window length can show the random patterns
+   that PRBS7 lacks. The trim search stops at the first code past the crossing, which leaves a
+   residual of +2.53 mV (even) and +2.66 mV (odd) at trim +1 in the model, close to the 2.47 and
+   2.31 mV of the transistor samplers. The scan measures the threshold with the residual in it,
+   and the contour is read at the same total threshold, so the residual does not bias the
+   centring. The parameter file of the ss model bench equals the committed
+   ``tests/cases/model_ss.json``.
+
+   The pin trainer now rounds the middle of each centring run to the nearest code with ties
+   upward, for deskew and VREF alike. Because the PRBS7 centre lies 0.2 to 0.45 of a code below
+   the contour's, a whole-code middle stays and a half-code middle goes up, which is the nearest
+   code to the contour's centre in every case above. The ss training moves to VREF 24.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner and neighbours
+        - Codes before
+        - Contour before
+        - Codes after
+        - Contour after
+      * - ss, product's driver (the row)
+        - 32, 23
+        - 58.98 mV, 0.3732 UI
+        - 32, 24
+        - 63.04 mV, 0.3728 UI
+      * - ss, bench neighbours
+        - 32, 23
+        - 15.57 mV, 0.1578 UI
+        - 32, 24
+        - 20.49 mV, 0.1714 UI
+      * - ff, bench neighbours
+        - 35, 19
+        - 39.2 mV, 0.362 UI
+        - 36, 20
+        - 51.2 mV, 0.437 UI
+      * - tt, bench neighbours
+        - 24, 22
+        - 48.0 mV, 0.366 UI
+        - 24, 22
+        - unchanged
+
+   At ss the threshold now lies 1.3 mV above the contour's centre at the arrivals that bind.
+   The width falls by 0.0004 UI because it is read at the threshold, which moved 3.8 mV up to a
+   slightly narrower part of the contour.
+
+   The deskew code is not centred on the contour either. At ss the contour reads 75.2 mV and
+   0.471 UI at deskew 31 and VREF 24, because its horizontal centre lies about 5.6 ps (two codes)
+   earlier than the trained sampling phase. The deskew run at VREF 23 (25 to 39) has a whole-code
+   middle, so rounding does not move it. The horizontal offset between the PRBS7 scan and the
+   contour changes sign between corners (the contour's centre is later at tt and earlier at ss
+   and ff), so no fixed correction is applied to the deskew code.

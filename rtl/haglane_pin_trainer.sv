@@ -115,9 +115,9 @@ module haglane_pin_trainer #(
 
   assign centre_column = 6'(({1'b0, both_deskew_low} + {1'b0, both_deskew_high}) >> 1);
   assign centre_row    = 6'(({1'b0, both_vref_low} + {1'b0, both_vref_high}) >> 1);
-  // Round each run's middle to the nearest code, ties upward. The PRBS7 scan's centre sits 0.35 to
-  // 0.45 of a VREF code below the 1e-16 contour's centre at every corner, so rounding down lost up
-  // to a whole code of height.
+  // Round each run's middle to the nearest code, ties upward. The PRBS7 scan's centre sits 0.2 to
+  // 0.45 of a VREF code below the 1e-16 contour's centre at every corner, so a middle rounded down
+  // left the threshold nearly a whole code low.
   assign column_middle = 6'(({1'b0, column_low} + {1'b0, column_high} + 7'd1) >> 1);
   assign row_middle    = 6'(({1'b0, row_low} + {1'b0, row_high} + 7'd1) >> 1);
 
