@@ -105,6 +105,15 @@ def test_one_window_or_two_give_the_same_bits(params):
     assert not np.array_equal(whole, other)
 
 
+def test_windows_in_any_order_give_the_same_bits(params):
+    # jump back, overlap, and run past the block of draws made for the first window
+    starts = (5000, 40, 72, 5000 + interface.DRAW_BLOCK - 10, 60, 5000 + 3 * interface.DRAW_BLOCK)
+    reused = PinArray(params, SKEWS, seed=7)
+    for first in starts:
+        fresh = window(PinArray(params, SKEWS, seed=7), codes(), first, 64)
+        assert np.array_equal(window(reused, codes(), first, 64), fresh), f"window from sample {first}"
+
+
 def test_noise_is_one_millivolt_rms_and_jitter_moves_decisions(params):
     array = PinArray(params, SKEWS, seed=3)
     counts = window(array, codes(cal=True), 0, 4000).mean(axis=1)

@@ -1,7 +1,7 @@
 """Pin interface for the logic testbench"""
 
 import numpy as np
-from numpy.lib.stride_tricks import sliding_window_view
+from numpy.lib.stride_tricks import as_strided, sliding_window_view
 from scipy.special import ndtri
 
 from haglane.model import runs, sampling
@@ -15,6 +15,7 @@ JITTER_CLIP = 8
 DRAWS_PER_SAMPLE = 4 * PINS
 HALF_LSB = 2.0 ** -54
 TAIL = 1e-5
+DRAW_BLOCK = 2048
 
 
 def _pins(values, name, shape, low, high):
@@ -78,11 +79,13 @@ class _Source:
         level = table[..., 0, :] * (1 - part) + table[..., 1, :] * part
         slope = (table[..., 1, :] - table[..., 0, :]) / self.dt
 
-        # pick the bits before each sample, then correlate them with the cursors
-        windows = sliding_window_view(bits, self.cursors, axis=1)
-        picks = (newest - (self.cursors - 1) - first_bit)[..., None] + 2 * np.arange(count)
-        rows = np.arange(bits.shape[0])[:, None, None]
-        picked = windows[rows, picks]
+        # view each sampler's span of bits as the bits before every sample
+        starts = newest - (self.cursors - 1) - first_bit
+        span = 2 * count + self.cursors - 2
+        lanes = sliding_window_view(bits, span, axis=1)[np.arange(bits.shape[0])[:, None], starts]
+        row, side, step = lanes.strides
+        picked = as_strided(lanes, (*lanes.shape[:2], count, self.cursors), (row, side, 2 * step, step),
+                            writeable=False)
         return (np.einsum("rsnc,rsc->rsn", picked, level)
                 + jitter * np.einsum("rsnc,rsc->rsn", picked, slope))
 
@@ -113,6 +116,8 @@ class PinArray:
         self.victim = _Source(pulse, self.ui)
         self.falls = [_Source(record, self.ui) for record in falls]
         self.neighbours = [_Source(record, self.ui) for record in params.neighbours]
+        self._drawn = np.empty((0, 4, PINS))
+        self._drawn_from = 0
 
         # close the clock period on itself
         clock = params.clock_pad
@@ -131,12 +136,17 @@ class PinArray:
 
         A counter-based generator is keyed by the seed and set to the first sample's block,
         so sample m always gets the same draws. Inverting uniforms keeps the count of raw draws
-        fixed per sample, which rejection sampling would not.
+        fixed per sample, which rejection sampling would not. Draws are made DRAW_BLOCK samples
+        at a time, because the windows of a training overlap and move forward.
         """
-        generator = np.random.Philox(key=self.seed)
-        generator.advance(first_sample * DRAWS_PER_SAMPLE // 4)
-        uniform = np.random.Generator(generator).random((count, 4, PINS))
-        return ndtri(uniform + HALF_LSB)
+        end = first_sample + count
+        if first_sample < self._drawn_from or end > self._drawn_from + len(self._drawn):
+            generator = np.random.Philox(key=self.seed)
+            generator.advance(first_sample * DRAWS_PER_SAMPLE // 4)
+            uniform = np.random.Generator(generator).random((max(count, DRAW_BLOCK), 4, PINS))
+            self._drawn = ndtri(uniform + HALF_LSB)
+            self._drawn_from = first_sample
+        return self._drawn[first_sample - self._drawn_from:end - self._drawn_from]
 
     def bits_needed(self, first_sample, count):
         """(first_bit, last_bit), the TX bit span that decide() reads for a window at any codes."""
