@@ -90,10 +90,16 @@ async def train(dut, pins, registers=(), limit=CYCLE_LIMIT):
     dut.rst_n.value = 1
     dut.tx_data.value = 0
     await ClockCycles(dut.clk_tx, 2)
+    await Timer(1, "ps")
     dut.rst_n.value = 0
     await ClockCycles(dut.clk_tx, 16)
+    await Timer(1, "ps")
     dut.rst_n.value = 1
-    await ClockCycles(dut.clk_tx, 16)
+
+    # Icarus and Verilator disagree on whether a word clock edge in the time step of the TX edge
+    # just awaited is still ahead, so the first write starts 1 ps after the TX edge before.
+    await ClockCycles(dut.clk_tx, 15)
+    await Timer(1, "ps")
     for address, value in registers:
         await write(dut, address, value)
     await write(dut, CONTROL, SEGMENTS << 3 | 1)
