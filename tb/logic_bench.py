@@ -1,8 +1,10 @@
-"""Logic bench: training cases on the pin model and the reset test, in Icarus"""
+"""Logic bench: training cases on the pin model in Verilator, and the reset test in Icarus"""
 
 import argparse
 import json
 import os
+import re
+import shutil
 import subprocess
 import sys
 import time
@@ -15,6 +17,9 @@ from tb import cases  # noqa: E402
 
 SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
 HARNESS = ROOT / "tb" / "harness.sv"
+ACCESS = ROOT / "tb" / "harness.vlt"
+SIMULATORS = ("verilator", "icarus")
+VERILATOR_OLDEST = (5, 36)
 
 
 def build(folder):
@@ -27,16 +32,67 @@ def build(folder):
     return runner
 
 
-def run_cases(folder, names):
+def verilator_version():
+    """The version of the verilator on PATH, as (major, minor)."""
+    if shutil.which("verilator") is None:
+        raise RuntimeError("verilator is not on PATH")
+    done = subprocess.run(["verilator", "--version"], capture_output=True, text=True)
+    found = re.match(r"Verilator (\d+)\.(\d+)", done.stdout)
+    if done.returncode or not found:
+        raise RuntimeError(f"verilator --version printed {done.stdout.strip()!r}")
+    return int(found.group(1)), int(found.group(2))
+
+
+def build_verilator(folder):
+    """Compile the logic and the harness for cocotb on Verilator, from an empty folder."""
+    version = verilator_version()
+    if version < VERILATOR_OLDEST:
+        raise RuntimeError(f"verilator {version[0]}.{version[1]:03d} is older than the "
+                           f"{VERILATOR_OLDEST[0]}.{VERILATOR_OLDEST[1]:03d} that cocotb needs")
+    folder = Path(folder)
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    libraries = subprocess.run(["cocotb-config", "--lib-dir"], capture_output=True, text=True, check=True).stdout.strip()
+    share = subprocess.run(["cocotb-config", "--share"], capture_output=True, text=True, check=True).stdout.strip()
+
+    # Only the harness's signals and the traced ones are public, because making every signal
+    # public doubles the C++ to compile and slows the model.
+    verilate = ["verilator", "--cc", "--exe", "--vpi", "--timing", "-Wno-lint", "-Wno-style",
+                "--Mdir", str(folder), "--top-module", "harness", "--prefix", "Vtop", "-o", "harness",
+                "--timescale", "1ps/1ps", "-LDFLAGS", f"-Wl,-rpath,{libraries} -L{libraries} -lcocotbvpi_verilator",
+                str(ACCESS), str(Path(share) / "lib" / "verilator" / "verilator.cpp"), *map(str, SOURCES), str(HARNESS)]
+    compile_model = ["make", "-j", "1", "-C", str(folder), "-f", "Vtop.mk"]
+    log = folder / "build.log"
+    with open(log, "w") as handle:
+        for command in (verilate, compile_model):
+            print(f"# running {command[0]} in {folder}", flush=True)
+            if subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT).returncode:
+                handle.flush()
+                print(log.read_text()[-4000:], end="")
+                raise RuntimeError(f"{command[0]} failed; see {log}")
+    return folder
+
+
+def run_cases(folder, names, simulator="verilator"):
     """Run the training cases; returns the recorded results, one per case that finished."""
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     record = folder / "cases.jsonl"
     record.unlink(missing_ok=True)
-    runner = build(folder)
-    environment = {"HAGLANE_RECORD": str(record), "HAGLANE_CASES": ",".join(names),
+    if simulator == "verilator":
+        from cocotb_tools.runner import get_runner
+
+        build_dir = build_verilator(folder / "verilator")
+        runner = get_runner("verilator")
+    else:
+        build_dir = folder
+        runner = build(folder)
+
+    # keep numpy's BLAS on one thread, because idle BLAS threads spin on other cores
+    environment = {"HAGLANE_RECORD": str(record), "HAGLANE_CASES": ",".join(names), "OPENBLAS_NUM_THREADS": "1",
                    "PYTHONPATH": os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))}
-    runner.test(hdl_toplevel="harness", test_module="tb.test_logic", build_dir=folder, test_dir=folder,
-                extra_env=environment)
+    runner.test(hdl_toplevel="harness", hdl_toplevel_lang="verilog", test_module="tb.test_logic",
+                build_dir=build_dir, test_dir=folder, extra_env=environment)
     if not record.exists():
         return []
     return [json.loads(line) for line in record.read_text().splitlines() if line.strip()]
@@ -75,15 +131,17 @@ def main():
     parser = argparse.ArgumentParser(description="haglane logic bench")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "logic")))
     parser.add_argument("--cases", nargs="*", default=[], help="case names (default: every case)")
+    parser.add_argument("--simulator", choices=SIMULATORS, default=SIMULATORS[0],
+                        help="simulator of the training cases; the reset test always runs in Icarus")
     args = parser.parse_args()
     folder = Path(args.dir).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     expected = [case.name for case in cases.build(args.cases)]
-    print(f"# logic bench: {len(expected)} cases in {folder}", flush=True)
+    print(f"# logic bench: {len(expected)} cases on {args.simulator} in {folder}", flush=True)
 
     start = time.process_time()
     unknown = reset_test(folder / "reset")
-    found = run_cases(folder / "cases", args.cases)
+    found = run_cases(folder / "cases", args.cases, args.simulator)
     children = os.times()
     cpu = time.process_time() - start + children.children_user + children.children_system
 
