@@ -1,7 +1,7 @@
 """Pin interface for the logic testbench"""
 
 import numpy as np
-from numpy.lib.stride_tricks import as_strided, sliding_window_view
+from numpy.lib.stride_tricks import as_strided
 from scipy.special import ndtri
 
 from haglane.model import runs, sampling
@@ -82,7 +82,9 @@ class _Source:
         # view each sampler's span of bits as the bits before every sample
         starts = newest - (self.cursors - 1) - first_bit
         span = 2 * count + self.cursors - 2
-        lanes = sliding_window_view(bits, span, axis=1)[np.arange(bits.shape[0])[:, None], starts]
+        row, step = bits.strides
+        spans = as_strided(bits, (bits.shape[0], bits.shape[1] - span + 1, span), (row, step, step), writeable=False)
+        lanes = spans[np.arange(bits.shape[0])[:, None], starts]
         row, side, step = lanes.strides
         picked = as_strided(lanes, (*lanes.shape[:2], count, self.cursors), (row, side, 2 * step, step),
                             writeable=False)
@@ -130,6 +132,8 @@ class PinArray:
         every = np.arange(CODES)
         self.shifts = np.stack([sampling.clock_shift(params, sampler, every, self.clock_offset)
                                 for sampler in SAMPLERS])
+        self.earliest = self.tables.min() + self.shifts.min()
+        self.latest = self.tables.max() + self.shifts.max()
 
     def _draws(self, first_sample, count):
         """Standard normal draws for samples first_sample onwards, the same whatever the window.
@@ -152,10 +156,8 @@ class PinArray:
         """(first_bit, last_bit), the TX bit span that decide() reads for a window at any codes."""
         first_sample, count = self._window(first_sample, count)
         jitter = JITTER_CLIP * self.jitter
-        earliest = (self.tables.min() + self.shifts.min() + 2 * self.ui * first_sample - jitter
-                    - self.skews.max())
-        latest = (self.tables.max() + self.shifts.max() + 2 * self.ui * (first_sample + count - 1) + jitter
-                  - self.skews.min())
+        earliest = self.earliest + 2 * self.ui * first_sample - jitter - self.skews.max()
+        latest = self.latest + 2 * self.ui * (first_sample + count - 1) + jitter - self.skews.min()
         # a fall's kind needs the bits before the oldest cursor
         sources = [self.victim, *self.falls]
         first = min(int(source.newest_bit(np.array(earliest))) - (source.cursors - 1) for source in sources)
