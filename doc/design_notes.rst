@@ -894,6 +894,52 @@ VREF trained below the contour's centre
    arrivals the lowest one is the same for both, but random data reach a zero 5.2 mV higher than
    any zero of the PRBS7 pattern. The offset has the same sign at every corner.
 
+Logic bench CPU
+---------------
+
+Where the time went
+   Before the changes below, the twelve cases and the reset test took 579 CPU s on one core,
+   and 622.5 s in the whole sign-off run, where the machine is shared. A case took about 48 s.
+   Icarus with cocotb took about 31 s of it and the pin model's windows about 17 s, and the
+   reset and marker tests took about 2 s together. With the logic held in reset, Icarus still
+   needs 4 CPU s for the 81 us of one case, so most of its time goes to the logic itself, which
+   the bench cannot change.
+
+Training cases on Verilator
+   The cases now run on Verilator, and the reset and marker tests stay in Icarus. Verilator must
+   be 5.036 or later, because cocotb 2.1 needs it, and the bench stops with a message when it is
+   missing or older. The model is built from an empty folder on every run, in about 35 CPU s.
+   Only the harness's signals and the six signals that the eye-scan trace reads are public
+   (``tb/harness.vlt``). With every signal public, as cocotb's own runner builds it, the build
+   took 64 CPU s and every case ran about 3.5 s slower. A case now spends about 2 CPU s in
+   Verilator and cocotb. You can still run the cases in Icarus with ``--simulator icarus``.
+
+Word clock edge in the time step of a TX edge
+   On Verilator every case after the first trained to other codes, one step away on most pins.
+   The first register write after reset awaited a rising edge of the word clock straight after
+   a TX edge had been awaited. When both clocks rose in that time step, Icarus still saw the
+   word clock's edge ahead, while Verilator had already updated the word clock and waited for
+   the next edge. The training then started 2 TX cycles later and met other noise. Every case
+   after the first starts on a word clock edge and so met that time step, while the first case
+   starts at time 0 and did not. The testbench
+   now releases the reset and starts the first write 1 ps after a TX edge, so the next word
+   clock edge is the same in both simulators. Both give the records of the earlier Icarus run
+   for every case (cycles, codes, status bits, error counts and the eye-scan trace), and also
+   the same records with the checker's phase check dropped, where 11 of the 12 cases fail.
+
+Pin model window
+   The model gathered the cursors' bits of every sample with a separate index. It now copies
+   each sampler's span of bits once and views it, two bits a sample, as the bits before every
+   sample. The noise and jitter draws are made 2048 samples at a time, because the windows of a
+   training overlap and move forward. The levels are equal to the bit, and the cache of draws
+   is tested with windows taken out of order. In the bench a window now costs about 1.7 ms
+   instead of 3.4 ms, with the channel's decoding included. The inverse normal transform of the
+   draws takes about a fifth of that and is kept, because another transform would change the
+   draws.
+
+   The CPU of the logic bench on one core is given below. Single runs on the shared machine
+   differ by up to a quarter.
+
    .. list-table::
       :header-rows: 1
 
@@ -979,3 +1025,14 @@ VREF trained below the contour's centre
    middle, so rounding does not move it. The horizontal offset between the PRBS7 scan and the
    contour changes sign between corners (the contour's centre is later at tt and earlier at ss
    and ff), so no fixed correction is applied to the deskew code.
+
+      * - Run
+        - CPU (s)
+      * - Icarus, model as before
+        - 579
+      * - Icarus, faster model, checker's phase check dropped
+        - 486
+      * - Verilator, faster model (two runs)
+        - 152, 188
+      * - Verilator, faster model, checker's phase check dropped (two runs)
+        - 191, 199
