@@ -921,18 +921,18 @@ Word clock edge in the time step of a TX edge
    word clock's edge ahead, while Verilator had already updated the word clock and waited for
    the next edge. The training then started 2 TX cycles later and met other noise. Every case
    after the first starts on a word clock edge and so met that time step, while the first case
-   starts at time 0 and did not. The testbench
-   now releases the reset and starts the first write 1 ps after a TX edge, so the next word
-   clock edge is the same in both simulators. Both give the records of the earlier Icarus run
-   for every case (cycles, codes, status bits, error counts and the eye-scan trace), and also
-   the same records with the checker's phase check dropped, where 11 of the 12 cases fail.
+   starts at time 0 and did not. The testbench now releases the reset and starts the first
+   write 1 ps after a TX edge, so the next word clock edge is the same in both simulators.
+   Both give the records of the earlier Icarus run for every case (cycles, codes, status bits,
+   error counts and the eye-scan trace), and also the same records with the checker's phase
+   check dropped, where 11 of the 12 cases fail.
 
 Pin model window
    The model gathered the cursors' bits of every sample with a separate index. It now copies
    each sampler's span of bits once and views it, two bits a sample, as the bits before every
    sample. The noise and jitter draws are made 2048 samples at a time, because the windows of a
    training overlap and move forward. The levels are equal to the bit, and the cache of draws
-   is tested with windows taken out of order. In the bench a window now costs about 1.7 ms
+   is tested with windows taken out of order. In the bench a window now costs about 2 ms
    instead of 3.4 ms, with the channel's decoding included. The inverse normal transform of the
    draws takes about a fifth of that and is kept, because another transform would change the
    draws.
