@@ -24,7 +24,7 @@ model:
 lane:
 	$(PYTHON) -m haglane.bench lane --corner $(CORNER) --dir $(RUNS)/lane-$(CORNER)
 
-# the training cases on the model and the reset test, in Icarus
+# the training cases on the model in Verilator and the reset test in Icarus
 logic:
 	$(PYTHON) tb/logic_bench.py --dir $(RUNS)/logic
 

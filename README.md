@@ -85,7 +85,8 @@ its command and date, and the datasheet tabulates them.
 
 ## Using it
 
-You need ngspice 45, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog, Python 3.11 with the
+You need ngspice 45, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog, Verilator 5.036 or later
+(cocotb 2.1 refuses an older one), Python 3.11 with the
 packages of `requirements.txt` (cocotb among them), and the `signoff` command that this machine
 provides. `signoff` is the project's sign-off: it runs the benches at every corner, plants the
 faults, and holds each figure to the specification. Only its last line `SIGNOFF PASS` is signed
@@ -97,7 +98,7 @@ end.
 | `make` | the whole sign-off as CI runs it: the unit tests, then `signoff run signoff/haglane.toml` |
 | `make lane` | block measurements, training on the model, then the whole transistor lane at tt (`CORNER=ss` for another corner), printing each stage's figures as they exist |
 | `make model` | the block measurements, the training and the 1e-16 contour, without the lane |
-| `make logic` | the logic bench: every training case on the model in Icarus, and the reset test |
+| `make logic` | the logic bench: every training case on the model in Verilator, and the reset test in Icarus |
 | `make block BLOCK=sampler CORNER=ss` | one block's own testbench at one corner, printing its figures |
 | `make crossed` | every block testbench at the four crossed corners, records in `runs/crossed/` (about two CPU hours) |
 | `make doubled` | every transistor bench at tt, ss and ff with wire loads doubled, records and the table of moves in `runs/doubled/` (`JOBS=3` runs three at once) |
@@ -121,7 +122,7 @@ each; `doc/design_notes.rst` records every design failure with its cause and fix
 | `haglane/` | the model and lane benches, block measurements, stimulus and plots |
 | `haglane/model/` | the statistical model: parameters, pulse and cursors, densities, sampling instants, statistical eye, pin interface |
 | `rtl/` | the training logic, one module a file, top `haglane_logic` |
-| `tb/` | the cocotb logic bench around the model, its cases, and the Icarus reset and marker tests |
+| `tb/` | the cocotb logic bench around the model (Verilator), its cases, and the Icarus reset and marker tests |
 | `tests/` | unit tests; `tests/cases/` the committed model parameters; `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configuration, the limits and the list of open items |
 | `runs/` | recorded runs: every block testbench at tt, ss and ff and at the crossed corners, the benches with wire loads doubled, and the whole sign-off |
@@ -170,5 +171,5 @@ preamplifier. It superposes each transmitter's whole PRBS7 period, sweeps each n
 arrival on its own from -40 to +40 ps, and checks the worst case against a direct transistor run.
 
 The logic bench (`python3 tb/logic_bench.py`) runs the training cases on the model parameters of
-tt, ss and ff in `tests/cases/`, which `python3 -m haglane.blocks` generated, and the Icarus reset
+tt, ss and ff in `tests/cases/`, which `python3 -m haglane.blocks` generated, in Verilator, and the Icarus reset
 test, which fails on any unknown output bit after reset.
