@@ -332,10 +332,15 @@ def other(side):
 
 
 class Joint:
-    """Both samplers search their trips at once, each on its own edges."""
+    """Both samplers search their trips at once, each on its own edges.
 
-    def __init__(self, name, centres, half, resolution):
+    With idle 0 the first period is a test too, which suits a phase whose first levels are
+    already on the pad.
+    """
+
+    def __init__(self, name, centres, half, resolution, idle=1):
         self.name = name
+        self.idle = idle
         self.limit = SEARCH_PERIODS
         self.searches = {side: Search(centres[side] - half, centres[side] + half, resolution) for side in SIDES}
 
@@ -357,67 +362,112 @@ class Joint:
         return {side: search.level() for side, search in self.searches.items()}
 
 
-class Forced:
-    """One sampler searches its trip after a 0 and after a 1 of the other, whose decisions the pad forces.
+class Paired:
+    """Both samplers search their trips after a 0 and after a 1 of the other, all four at once.
 
     The even sampler's decision follows the odd one of the period before, and the odd sampler's
-    follows the even one of its own period. The other alternates while both searches are open
-    and then stays on the state that the open one needs. A test is filed under the other's
-    decision as it was read, so a forcing that failed only costs a period.
+    follows the even one of its own period. A level is set before the other's decision that
+    files it is known, so it is chosen to narrow both of the sampler's searches where it can.
+    A test is filed under the other's decision as it was read.
+
+    Once no level narrows both of a sampler's searches, its test is wasted whenever the other
+    decides the wrong way, and two such samplers could wait on each other for ever. Then the odd
+    one gives way until the even one is done, and a done sampler always does: its pad is held
+    FORCE above or below the mean of its trips, so the other gets the state it still needs, and
+    the other then tests that state's search. A forcing that failed doubles, as the sampler's
+    trip has moved.
     """
 
-    def __init__(self, name, side, centre, other_centre, half, resolution):
-        self.name, self.side = name, side
+    def __init__(self, centres, half, resolution):
+        self.name = "residual"
+        self.idle = 1
         self.limit = SEARCH_PERIODS
-        self.other_centre = other_centre
+        self.searches = {side: {state: Search(centres[side] - half, centres[side] + half, resolution)
+                                for state in (0, 1)} for side in SIDES}
         self.force = FORCE
-        self.searches = {state: Search(centre - half, centre + half, resolution) for state in (0, 1)}
-        self.planned = {}
         self.forced = {}
 
-    def test_period(self, period):
-        """The period of the searching sampler's test that the other's decision of period sets."""
-        return period + 1 if self.side == "even" else period
+    def open_states(self, side):
+        return [state for state in (0, 1) if not self.searches[side][state].done]
 
-    def wanted(self, period):
-        open_states = [state for state in (0, 1) if not self.searches[state].done]
-        return open_states[0] if len(open_states) == 1 else period % 2
+    def test_level(self, side, state=None):
+        """The next test's level: the middle of the search for a state known ahead, else the
+        level that narrows the open searches most on average over the other's two decisions."""
+        if state is not None and state in self.open_states(side):
+            return self.searches[side][state].level()
+        return max(self.candidates(side), key=lambda level: self.narrowing(side, level))
+
+    def candidates(self, side):
+        """The middle of each open search and of their overlap."""
+        searches = [self.searches[side][state] for state in self.open_states(side)]
+        levels = [search.level() for search in searches]
+        low, high = max(search.low for search in searches), min(search.high for search in searches)
+        if len(searches) == 2 and low < high:
+            levels.append(0.5 * (low + high))
+        return levels
+
+    def narrowing(self, side, level):
+        """Bits a test at the level gives, on average over the states, with the trip taken as
+        uniform within each open search."""
+        bits = 0.0
+        for state in self.open_states(side):
+            search = self.searches[side][state]
+            if search.low < level < search.high:
+                share = (level - search.low) / (search.high - search.low)
+                bits -= share * np.log2(share) + (1 - share) * np.log2(1 - share)
+        return bits / 2
+
+    def flexible(self, side):
+        """Whether a test narrows an open search whatever the other decides."""
+        if len(self.open_states(side)) < 2:
+            return False
+        level = self.test_level(side)
+        return all(self.searches[side][state].low < level < self.searches[side][state].high for state in (0, 1))
+
+    def trip(self, side):
+        return 0.5 * sum(search.level() for search in self.searches[side].values())
 
     def settings(self, side, period, vref):
-        if side == self.side:
-            state = self.planned.get(period, (period - 1) % 2 if side == "even" else period % 2)
-            if self.searches[state].done:
-                state = 1 - state
-            return {f"level_{side}": vref + self.searches[state].level()}
-        test = self.test_period(period)
-        self.planned[test] = self.forced[period] = self.wanted(test)
-        return {f"level_{side}": vref + self.other_centre + (self.force if self.forced[period] else -self.force)}
+        own, needed = self.open_states(side), self.open_states(other(side))
+        gives_way = not own or (needed and side == "odd" and not self.flexible(side) and not self.flexible(other(side)))
+        if not gives_way:
+            state = self.forced.get((other(side), period - 1 if side == "even" else period))
+            return {f"level_{side}": vref + self.test_level(side, state)}
+
+        if not needed:
+            return {f"level_{side}": vref + self.trip(side)}
+
+        # The other's test that this decision files is the even one of the next period or the
+        # odd one of this period.
+        state = max(needed, key=lambda state: self.searches[other(side)][state].high - self.searches[other(side)][state].low)
+        self.forced[side, period] = state
+        return {f"level_{side}": vref + self.trip(side) + (self.force if state else -self.force)}
 
     def record(self, side, period, decision, level, history):
+        forced = self.forced.pop((side, period), None)
         if decision is None:
             return None
-
-        # A forced decision that failed doubles the forcing, since the other's trip has moved.
-        if side != self.side:
-            if period in self.forced and decision != self.forced[period]:
-                if self.force >= FORCE_LIMIT:
-                    raise ValueError(f"the {side} sampler did not follow {FORCE_LIMIT * 1e3:.0f} mV of forcing "
-                                     f"about {self.other_centre * 1e3:+.2f} mV in the {self.name} search")
-                self.force = min(2 * self.force, FORCE_LIMIT)
-            return None
+        if forced is not None and decision != forced:
+            if self.force >= FORCE_LIMIT:
+                raise ValueError(f"the {side} sampler did not follow {FORCE_LIMIT * 1e3:.0f} mV of forcing "
+                                 "in the residual search")
+            self.force = min(2 * self.force, FORCE_LIMIT)
         state = history["decisions"].get((other(side), period - 1 if side == "even" else period))
-        if state is None or self.searches[state].done:
+        if state is None or self.searches[side][state].done:
             return None
-        self.searches[state].record(level - history["vref"], decision)
-        return {"state": state}
+        search = self.searches[side][state]
+        relative = level - history["vref"]
+        if not search.low < relative < search.high:
+            return None
+        search.record(relative, decision)
+        return {"phase": f"residual_{side}", "state": state}
 
     @property
     def done(self):
-        return all(search.done for search in self.searches.values())
+        return not any(self.open_states(side) for side in SIDES)
 
     def result(self):
-        levels = [search.level() for search in self.searches.values()]
-        return 0.5 * (levels[0] + levels[1])
+        return {side: self.trip(side) for side in SIDES}
 
 
 class Hold:
@@ -440,6 +490,17 @@ class Hold:
         return all(left <= 0 for left in self.left.values())
 
 
+def first_hold(start, step_hold=None):
+    """Periods that the walk holds its first code, jumped to from 0 as CAL is asserted.
+
+    A jump of one code kicks the trim reference as a step does. Each further code adds about
+    5 mV to the kick, which takes about a period more to fall below what a step leaves at its
+    counted decisions (a few tenths of a millivolt at tt and ss).
+    """
+    step_hold = STEP_HOLD if step_hold is None else step_hold
+    return min(FIRST_HOLD, step_hold + max(0, abs(start) - 1))
+
+
 class Walk:
     """The trim search of the logic under CAL, one code at a time, each sampler on its own.
 
@@ -450,16 +511,19 @@ class Walk:
     it does not lie above one half at the start, the walk steps down until it does and then up
     again, so the trim is always found on a step up as the logic finds it. A sampler that finds
     no crossing within the trim range fails, as cal_fail would be set.
+
+    Every code is held until the trim reference has settled from its step, and only the last
+    COUNTED decisions count. The first code holds longer the further it lies from 0.
     """
 
-    def __init__(self, starts, first_hold, step_hold, counted, vdd):
+    def __init__(self, starts, step_hold, counted, vdd):
         self.name = "cal"
-        self.limit = first_hold + 63 * step_hold
         self.vdd = vdd
         self.code = dict(starts)
-        self.first_hold, self.step_hold, self.counted = first_hold, step_hold, counted
+        self.step_hold, self.counted = step_hold, counted
         self.since = {side: 0 for side in SIDES}
-        self.hold = {side: first_hold for side in SIDES}
+        self.hold = {side: first_hold(starts[side], step_hold) for side in SIDES}
+        self.limit = max(self.hold.values()) + 63 * step_hold
         self.counts = {side: [] for side in SIDES}
         self.direction = {side: None for side in SIDES}
         self.steps = {side: [] for side in SIDES}
@@ -537,11 +601,10 @@ WAVE_NAMES = ("v(pad)", "v(vref)", "v(clk)", "v(clkb)", "v(qe)", "v(qo)", "v(xev
               "v(cal)")
 MARGINAL = (0.3, 0.7)
 STEP = 3e-12
-UNTRIMMED_HALF = 64e-3
-COARSE_RESOLUTION = 1e-3
-FINE_HALF = 2e-3
+UNTRIMMED_HALF = 16e-3
 FINE_RESOLUTION = 0.5e-3
-RESIDUAL_HALF = 8e-3
+RESIDUAL_CENTRE = 2e-3
+RESIDUAL_HALF = 4e-3
 WALK_MARGIN = 1
 FIRST_HOLD = 10
 STEP_HOLD = 4
@@ -574,8 +637,9 @@ class Driver:
             self.session.alter(changed)
 
     def run(self, phase):
-        """Run a phase to its end; its first period is idle, since its levels were set by the phase before."""
+        """Run a phase to its end; its first idle periods, one unless it says, are not tested."""
         first = self.period
+        idle = getattr(phase, "idle", 1)
         if hasattr(phase, "start"):
             self.alter(phase.start())
         while True:
@@ -585,10 +649,11 @@ class Driver:
                 self.run_to(edge(self.period, side) + READ_AFTER)
                 output, vref = self.session.read([f"v({OUTPUT[side]})", "v(vref)"])
 
-                # Levels are set against vref as read at the phase's first stop. Each reading
-                # carries a few tenths of a millivolt of kickback, which kept a search from
-                # closing its bracket when levels followed every reading.
-                if self.period == first and side == SIDES[0]:
+                # Levels are set against vref as read at the run's first stop, where the pad has
+                # sat at the guess since the start. Each reading carries a few tenths of a
+                # millivolt of kickback, which kept a search from closing its bracket when levels
+                # followed every reading, and vref reads up to 0.5 mV low just after CAL is released.
+                if self.history["vref"] is None:
                     self.history["vref"] = vref
                 vref = self.history["vref"]
                 decision = None
@@ -596,7 +661,7 @@ class Driver:
                     decision = int(output > self.vdd / 2)
                 self.history["decisions"][(side, self.period)] = decision
                 level = self.set[f"level_{side}"]
-                filed = phase.record(side, self.period, None if self.period == first else decision, level,
+                filed = phase.record(side, self.period, None if self.period - first < idle else decision, level,
                                      self.history)
                 if filed is not None:
                     self.rows.append({"phase": phase.name, "side": side, "period": self.period,
@@ -636,19 +701,23 @@ def search_seed(driver, vdd):
 
     # Untrimmed trips come from both samplers searching at once, each after whatever the other
     # decided, so one can sit up to half the band between its two trips (a millivolt or two)
-    # from their mean, which the residual takes.
+    # from their mean, which the residual takes. The pad starts at the first level.
     zero = {side: 0.0 for side in SIDES}
-    untrimmed = driver.run(Joint("untrimmed", zero, UNTRIMMED_HALF, FINE_RESOLUTION)).result()
+    untrimmed = driver.run(Joint("untrimmed", zero, UNTRIMMED_HALF, FINE_RESOLUTION, idle=0)).result()
 
     # trim search under CAL
     tail = -driver.session.read(["i(vdd_pre)"])[0]
     starts = {side: walk_start(untrimmed[side], trim_step(tail)) for side in SIDES}
-    walk = driver.run(Walk(starts, FIRST_HOLD, STEP_HOLD, COUNTED, vdd))
+    walk = driver.run(Walk(starts, STEP_HOLD, COUNTED, vdd))
     result = {"walk": walk.steps, "chosen": dict(walk.chosen), "failed": dict(walk.failed), "starts": starts}
 
-    # A sampler that failed goes back to trim 0, as the logic leaves it, and its trim reference
-    # then needs as long as after the walk's first step.
+    # Release CAL with the pad at the residual search's first level. A sampler that failed goes
+    # back to trim 0, as the logic leaves it, and its trim reference then needs as long as after
+    # the largest first jump.
+    centres = {side: untrimmed[side] if side in walk.failed else RESIDUAL_CENTRE for side in SIDES}
+    residual = Paired(centres, RESIDUAL_HALF, FINE_RESOLUTION)
     settings = {"cal": 0.0, "calb": vdd}
+    settings.update({f"level_{side}": driver.history["vref"] + residual.test_level(side) for side in SIDES})
     for side in walk.failed:
         settings.update(trim_levels(side, 0, vdd))
     driver.alter(settings)
@@ -656,9 +725,7 @@ def search_seed(driver, vdd):
         driver.run(Hold(FIRST_HOLD))
 
     # residual trips from the pad at the trims the logic leaves
-    coarse = driver.run(Joint("residual", zero, RESIDUAL_HALF, COARSE_RESOLUTION)).result()
-    for side in SIDES:
-        driver.run(Forced(f"residual_{side}", side, coarse[side], coarse[other(side)], FINE_HALF, FINE_RESOLUTION))
+    driver.run(residual)
     result["rows"] = driver.rows
     result["stop"] = edge(driver.period, "even") - UI
     return result

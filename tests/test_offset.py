@@ -313,14 +313,51 @@ def test_the_residual_search_files_each_test_under_the_other_samplers_decision()
         assert -band / 2 <= residual < step + band / 2
 
 
-def test_the_residual_search_forces_the_state_it_still_needs():
-    print("checking that the other sampler stays on the open state once one search is done")
-    result = searched(Plant({"even": -8.2e-3, "odd": -7.7e-3}, 1.4e-3, band=2.5e-3))
+@pytest.mark.parametrize("trips, band", [({"even": -8.2e-3, "odd": -7.7e-3}, 2.5e-3),
+                                         ({"even": 4.1e-3, "odd": -13.6e-3}, 0.0),
+                                         ({"even": -1.3e-3, "odd": 6.4e-3}, 1.2e-3)])
+def test_the_residual_search_ends_with_every_trip_and_the_other_held_for_the_last(trips, band):
+    print(f"checking the end of the residual search for trips {trips} and a band of {band * 1e3:.1f} mV")
+    result = searched(Plant(trips, 1.4e-3, band=band))
+    rows = [row for row in result["rows"] if row["phase"].startswith("residual")]
+    first, last = min(row["period"] for row in rows), max(row["period"] for row in rows)
+    assert last - first < 20
     for side in offset.SIDES:
-        rows = [row for row in result["rows"] if row["phase"] == f"residual_{side}"]
-        periods = [row["period"] for row in rows]
-        assert periods == list(range(periods[0], periods[0] + len(periods)))
-        print(f"{side}: {len(rows)} tests in {len(periods)} consecutive periods")
+        mine = [row for row in rows if row["side"] == side]
+        assert {row["state"] for row in mine} == {0, 1}
+
+    # Once a sampler is done, the other is given the state it needs. A test planned before the
+    # other closed one of its searches may still be lost.
+    ends = {side: max(row["period"] for row in rows if row["side"] == side) for side in offset.SIDES}
+    done = min(ends, key=ends.get)
+    tail = [row["period"] for row in rows if row["side"] == offset.other(done) and row["period"] > ends[done] + 1]
+    assert len(tail) >= last - ends[done] - 2
+    print(f"{len(rows)} tests in {last - first + 1} periods")
+
+
+@pytest.mark.parametrize("cal_error, band", [(7e-3, 1e-3), (0.0, 6e-3)])
+def test_a_residual_or_band_beyond_the_search_guess_is_still_found(cal_error, band):
+    print(f"searching a residual with a CAL error of {cal_error * 1e3:.0f} mV and a band of {band * 1e3:.0f} mV")
+    trips, step = {"even": -9.1e-3, "odd": 5.6e-3}, 2.3e-3
+    result = searched(Plant(trips, step, band=band, cal_error=cal_error))
+    for side in offset.SIDES:
+        residual = trips[side] + step * result["chosen"][side]
+        for state in (0, 1):
+            tests = [row for row in result["rows"] if row["phase"] == f"residual_{side}" and row["state"] == state]
+            found = offset.bracket([row["planned"] for row in tests], [row["decision"] for row in tests],
+                                   [True] * len(tests), f"{side} after a {state}")
+            assert abs(found - (residual + band * (state - 0.5))) <= offset.FINE_RESOLUTION / 2
+
+
+def test_the_untrimmed_search_tests_from_the_first_period():
+    result = searched(Plant({"even": 3.3e-3, "odd": -5.2e-3}, 2e-3))
+    rows = [row for row in result["rows"] if row["phase"] == "untrimmed"]
+    assert min(row["period"] for row in rows) == 2
+    assert [row["planned"] for row in rows if row["period"] == 2] == [0.0, 0.0]
+
+
+def test_the_first_code_holds_longer_the_further_it_lies_from_0():
+    assert [offset.first_hold(start) for start in (0, 1, -1, 2, -3, 5, 7, -31)] == [4, 4, 4, 5, 6, 8, 10, 10]
 
 
 # duty cycle
