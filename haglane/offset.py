@@ -321,9 +321,10 @@ SEARCH_PERIODS = 40
 
 # The pad-referred trim step rises as the preamplifier's tail current, and so its gain, falls.
 # For the samplers of the 32 seeds at tt, ss and ff that took 4 codes or more, the step times
-# the tail current lay between 0.63 and 1.66 times 200 uA mV. The walk predicts with 240 uA mV,
-# so it mostly starts below the crossing.
-STEP_TIMES_TAIL = 240e-9
+# the tail current lay between 0.63 and 1.66 times 200 uA mV, and on seeds 1 to 16 at tt and ss
+# it was 136 to 248 uA mV with most near 190. The walk predicts with 200 uA mV and starts a
+# code short, which took 1.4 steps on average there against 1.6 with 240 uA mV.
+STEP_TIMES_TAIL = 200e-9
 OUTPUT = {"even": "qe", "odd": "qo"}
 
 
@@ -367,15 +368,16 @@ class Paired:
 
     The even sampler's decision follows the odd one of the period before, and the odd sampler's
     follows the even one of its own period. A level is set before the other's decision that
-    files it is known, so it is chosen to narrow both of the sampler's searches where it can.
-    A test is filed under the other's decision as it was read.
+    files it is known. Where the other's level lies outside its own search for the state it is
+    in, that decision is foreseen and the level goes to the middle of that state's search;
+    otherwise it is chosen to narrow both of the sampler's searches where it can. A test is
+    filed under the other's decision as it was read.
 
-    Once no level narrows both of a sampler's searches, its test is wasted whenever the other
-    decides the wrong way, and two such samplers could wait on each other for ever. Then the odd
-    one gives way until the even one is done, and a done sampler always does: its pad is held
-    FORCE above or below the mean of its trips, so the other gets the state it still needs, and
-    the other then tests that state's search. A forcing that failed doubles, as the sampler's
-    trip has moved.
+    A sampler whose test is foreseen to fall under a state it has done, or that is done, gives
+    way instead: its pad is held FORCE above or below the mean of its trips, so the other gets
+    the state it still needs and then tests that state's search. Where each sampler has one
+    state left and nothing is foreseen, both could miss for ever, so the odd one gives way. A
+    forcing that failed doubles, as the sampler's trip has moved.
     """
 
     def __init__(self, centres, half, resolution):
@@ -386,13 +388,14 @@ class Paired:
                                 for state in (0, 1)} for side in SIDES}
         self.force = FORCE
         self.forced = {}
+        self.planned = {}
+        self.decisions = {}
 
     def open_states(self, side):
         return [state for state in (0, 1) if not self.searches[side][state].done]
 
     def test_level(self, side, state=None):
-        """The next test's level: the middle of the search for a state known ahead, else the
-        level that narrows the open searches most on average over the other's two decisions."""
+        """The middle of the search for a state known ahead, else the level worth most."""
         if state is not None and state in self.open_states(side):
             return self.searches[side][state].level()
         return max(self.candidates(side), key=lambda level: self.narrowing(side, level))
@@ -407,32 +410,42 @@ class Paired:
         return levels
 
     def narrowing(self, side, level):
-        """Bits a test at the level gives, on average over the states, with the trip taken as
-        uniform within each open search."""
-        bits = 0.0
+        """What a test at the level is worth, on average over the other's two decisions: the
+        bits it gives each open search, with the trip taken as uniform within it, weighted by
+        the bits that search still needs, so the search furthest from done goes first."""
+        value = 0.0
         for state in self.open_states(side):
             search = self.searches[side][state]
             if search.low < level < search.high:
                 share = (level - search.low) / (search.high - search.low)
-                bits -= share * np.log2(share) + (1 - share) * np.log2(1 - share)
-        return bits / 2
-
-    def flexible(self, side):
-        """Whether a test narrows an open search whatever the other decides."""
-        if len(self.open_states(side)) < 2:
-            return False
-        level = self.test_level(side)
-        return all(self.searches[side][state].low < level < self.searches[side][state].high for state in (0, 1))
+                bits = -share * np.log2(share) - (1 - share) * np.log2(1 - share)
+                value += bits * np.log2((search.high - search.low) / search.resolution)
+        return value / 2
 
     def trip(self, side):
         return 0.5 * sum(search.level() for search in self.searches[side].values())
 
+    def expected(self, side, period):
+        """A sampler's decision of a period where its level and searches leave no doubt, else None."""
+        if (side, period) in self.forced:
+            return self.forced[side, period]
+        state = self.decisions.get((other(side), period - 1 if side == "even" else period))
+        if (side, period) not in self.planned or state is None:
+            return None
+        level, search = self.planned[side, period], self.searches[side][state]
+        if level >= search.high:
+            return 1
+        if level <= search.low:
+            return 0
+        return None
+
     def settings(self, side, period, vref):
         own, needed = self.open_states(side), self.open_states(other(side))
-        gives_way = not own or (needed and side == "odd" and not self.flexible(side) and not self.flexible(other(side)))
-        if not gives_way:
-            state = self.forced.get((other(side), period - 1 if side == "even" else period))
-            return {f"level_{side}": vref + self.test_level(side, state)}
+        state = self.expected(other(side), period - 1 if side == "even" else period)
+        waits = state is None and side == "odd" and len(own) == len(needed) == 1
+        if own and (state is None or state in own) and not waits:
+            self.planned[side, period] = self.test_level(side, state)
+            return {f"level_{side}": vref + self.planned[side, period]}
 
         if not needed:
             return {f"level_{side}": vref + self.trip(side)}
@@ -444,6 +457,7 @@ class Paired:
         return {f"level_{side}": vref + self.trip(side) + (self.force if state else -self.force)}
 
     def record(self, side, period, decision, level, history):
+        self.decisions = history["decisions"]
         forced = self.forced.pop((side, period), None)
         if decision is None:
             return None
@@ -850,7 +864,7 @@ def seed_figures(bench, seed, body, netlist_text):
 
 # clock receiver
 
-CLOCK_PERIODS = 6
+CLOCK_PERIODS = 4
 CLOCK_STEP = 3e-12
 CLOCK_SLOPE = 4.1e-3 / 1e-12
 STABLE = 0.5e-12

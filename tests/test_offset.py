@@ -185,8 +185,8 @@ def test_the_walk_starts_a_code_below_the_predicted_crossing():
 
 
 def test_the_predicted_trim_step_falls_as_the_tail_current_rises():
-    assert offset.trim_step(120e-6) == pytest.approx(2e-3)
-    assert offset.trim_step(30e-6) == pytest.approx(8e-3)
+    assert offset.trim_step(100e-6) == pytest.approx(2e-3)
+    assert offset.trim_step(25e-6) == pytest.approx(8e-3)
     for tail in (0.0, -50e-6, float("nan")):
         with pytest.raises(ValueError, match="tail current"):
             offset.trim_step(tail)
