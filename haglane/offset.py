@@ -452,7 +452,8 @@ class Paired:
 
         # The other's test that this decision files is the even one of the next period or the
         # odd one of this period.
-        state = max(needed, key=lambda state: self.searches[other(side)][state].high - self.searches[other(side)][state].low)
+        searches = self.searches[other(side)]
+        state = max(needed, key=lambda state: searches[state].high - searches[state].low)
         self.forced[side, period] = state
         return {f"level_{side}": vref + self.trip(side) + (self.force if state else -self.force)}
 
@@ -615,8 +616,11 @@ WAVE_NAMES = ("v(pad)", "v(vref)", "v(clk)", "v(clkb)", "v(qe)", "v(qo)", "v(xev
               "v(cal)")
 MARGINAL = (0.3, 0.7)
 STEP = 3e-12
-UNTRIMMED_HALF = 16e-3
 FINE_RESOLUTION = 0.5e-3
+
+# An untrimmed trip beyond 16 mV, a sampler or two in 64, costs about six periods more as its
+# search moves out. The residual trips of seeds 1 to 8 at tt and ss lay between -1 and 6.5 mV.
+UNTRIMMED_HALF = 16e-3
 RESIDUAL_CENTRE = 2e-3
 RESIDUAL_HALF = 4e-3
 WALK_MARGIN = 1
