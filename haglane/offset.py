@@ -336,7 +336,9 @@ class Joint:
     """Both samplers search their trips at once, each on its own edges.
 
     With idle 0 the first period is a test too, which suits a phase whose first levels are
-    already on the pad.
+    already on the pad. That level is set before vref is read, so the bracket is moved to have
+    it in the middle: a first split a few hundredths of a millivolt off the middle left the
+    bracket just over the resolution after the bisection and cost a period.
     """
 
     def __init__(self, name, centres, half, resolution, idle=1):
@@ -352,7 +354,11 @@ class Joint:
         search = self.searches[side]
         if decision is None or search.done:
             return None
-        search.record(level - history["vref"], decision)
+        relative = level - history["vref"]
+        if not any(search.seen.values()):
+            shift = relative - search.level()
+            search.low, search.high = search.low + shift, search.high + shift
+        search.record(relative, decision)
         return {"state": None}
 
     @property

@@ -356,6 +356,18 @@ def test_the_untrimmed_search_tests_from_the_first_period():
     assert [row["planned"] for row in rows if row["period"] == 2] == [0.0, 0.0]
 
 
+def test_a_first_level_off_the_middle_costs_the_untrimmed_search_no_test():
+    print("searching untrimmed trips with the pad 0.03 mV off vref at the start")
+    plant = Plant({"even": 3.3e-3, "odd": -5.2e-3}, 2e-3)
+    result = offset.search_seed(offset.Driver(plant, VDD, VREF + 0.03e-3, first_period=2), VDD)
+    for side in offset.SIDES:
+        rows = [row for row in result["rows"] if row["phase"] == "untrimmed" and row["side"] == side]
+        assert len(rows) == 6
+        found = offset.bracket([row["planned"] for row in rows], [row["decision"] for row in rows],
+                               [True] * len(rows), f"{side} untrimmed")
+        assert abs(found - plant.trips[side]) <= offset.FINE_RESOLUTION / 2
+
+
 def test_the_first_code_holds_longer_the_further_it_lies_from_0():
     assert [offset.first_hold(start) for start in (0, 1, -1, 2, -3, 5, 7, -31)] == [4, 4, 4, 5, 6, 8, 10, 10]
 
