@@ -933,7 +933,7 @@ def clock_figure(bench, seed, body, netlist_text):
 
 CELLS = ["pad", "termination", "bias", "vref_dac", "preamp", "sampler", "dlatch", "clock_receiver", "clock_buffer"]
 SEEDS = tuple(range(1, 33))
-PARALLEL = 2
+PARALLEL = int(os.environ.get("HAGLANE_OFFSET_JOBS", "2"))
 SIGMA = re.compile(r"^\.param vt_sigma=(\S+)$", re.M)
 
 
