@@ -315,7 +315,7 @@ def worst(values):
 # phases of one seed's run
 
 READ_AFTER = 92e-12
-FORCE = 8e-3
+FORCE = 1e-3
 FORCE_LIMIT = 64e-3
 SEARCH_PERIODS = 40
 
@@ -380,10 +380,14 @@ class Paired:
     filed under the other's decision as it was read.
 
     A sampler whose test is foreseen to fall under a state it has done, or that is done, gives
-    way instead: its pad is held FORCE above or below the mean of its trips, so the other gets
+    way instead: its pad is held FORCE above or below both of its searches, so the other gets
     the state it still needs and then tests that state's search. Where each sampler has one
     state left and nothing is foreseen, both could miss for ever, so the odd one gives way. A
     forcing that failed doubles, as the sampler's trip has moved.
+
+    The other's level in the UI before a test moves the trip, so a sampler that gives way stays
+    within a few millivolts of its own trip, as it does while it tests. Held 8 mV off, as the
+    residual search once held it, it lowered the band between the two trips by up to 1 mV.
     """
 
     def __init__(self, centres, half, resolution):
@@ -461,7 +465,9 @@ class Paired:
         searches = self.searches[other(side)]
         state = max(needed, key=lambda state: searches[state].high - searches[state].low)
         self.forced[side, period] = state
-        return {f"level_{side}": vref + self.trip(side) + (self.force if state else -self.force)}
+        low = min(search.low for search in self.searches[side].values())
+        high = max(search.high for search in self.searches[side].values())
+        return {f"level_{side}": vref + (high + self.force if state else low - self.force)}
 
     def record(self, side, period, decision, level, history):
         self.decisions = history["decisions"]
