@@ -356,6 +356,27 @@ def test_the_untrimmed_search_tests_from_the_first_period():
     assert [row["planned"] for row in rows if row["period"] == 2] == [0.0, 0.0]
 
 
+def test_a_done_sampler_is_held_just_beyond_its_searches_and_its_decision_is_foreseen():
+    print("checking the levels of a sampler that gives way and the decisions foreseen")
+    paired = offset.Paired({"even": 1e-3, "odd": 2e-3}, 4e-3, 0.5e-3)
+    for state, (low, high) in ((0, (0.5e-3, 1.0e-3)), (1, (2.0e-3, 2.5e-3))):
+        search = paired.searches["even"][state]
+        search.low, search.high, search.seen = low, high, {0: True, 1: True}
+    level = paired.settings("even", 7, VREF)["level_even"] - VREF
+    wanted = paired.forced["even", 7]
+    assert level == pytest.approx(2.5e-3 + offset.FORCE if wanted else 0.5e-3 - offset.FORCE)
+    assert paired.expected("even", 7) == wanted
+
+    # the odd sampler's level is foreseen where it lies outside its search for the state it is in
+    paired.decisions = {("even", 8): 1}
+    paired.planned["odd", 8] = 6.5e-3
+    assert paired.expected("odd", 8) == 1
+    paired.planned["odd", 8] = -2.5e-3
+    assert paired.expected("odd", 8) == 0
+    paired.planned["odd", 8] = 1.0e-3
+    assert paired.expected("odd", 8) is None
+
+
 def test_a_first_level_off_the_middle_costs_the_untrimmed_search_no_test():
     print("searching untrimmed trips with the pad 0.03 mV off vref at the start")
     plant = Plant({"even": 3.3e-3, "odd": -5.2e-3}, 2e-3)
