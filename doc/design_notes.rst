@@ -1036,3 +1036,68 @@ Pin model window
         - 152, 188
       * - Verilator, faster model, checker's phase check dropped (two runs)
         - 191, 199
+
+Offset bench in fewer periods
+-----------------------------
+
+Where the periods went
+   The offset bench spent 803, 793 and 874 CPU s a corner at 35ed847, against 480. Its cost is
+   device evaluation at the 3 ps step cap (about 3.9 Newton iterations a time point on 531
+   device lines), so it follows the periods simulated: 50 to 60 a seed on seeds 1 to 8, of
+   which the untrimmed search took 9, the walk under CAL about 18 and the residual search 22
+   to 25. The clock receiver deck and the start-up added about 10 %.
+
+Residual trips searched by both samplers at once
+   The residual search found a coarse trip for both samplers and then searched one sampler after
+   a 0 and after a 1 of the other while the other was held 8 mV either side of its trip, so
+   only one sampler was tested a period. Now both samplers search both states from the first
+   test, and each test is filed under the other's decision as it was read. Where the other's
+   level lies outside its own search for its state, its decision is known ahead and the test
+   goes to that state's search. A sampler gives way, held 1 mV beyond its own searches, only
+   where its own test would be wasted.
+
+   The other's level in the UI before a test moves the trip. With the other near its own trip
+   the band between the two trips is wider than with it 8 mV off: up to 2.3 and 3.6 mV on
+   seeds 1 to 8 at tt and ss, against 2.0 mV. At the same trims the residual, the mean of the
+   two trips, moved by 0.3 mV rms and at most 0.56 mV.
+
+vref read once a run
+   vref was read at each phase's first stop. Just after CAL is released it reads up to 0.5 mV
+   low for two periods, which put the coarse residual tests 1.3 mV off on seed 1 at tt. It is
+   now read at the run's first stop, where the pad has sat at the guess since the start.
+
+Walk and untrimmed search
+   The first code of the walk was held 10 periods whatever the jump from code 0. The trim
+   reference is kicked by about 5 mV a code of the jump, and the kick falls by a factor of
+   about 0.4 a period, so the first code now holds the 4 periods of a step and one more for
+   each code beyond the first. The walk predicts the trim step with 200 uA mV over the tail
+   current instead of 240, which took 1.4 steps on average on seeds 1 to 16 against 1.6. The
+   untrimmed search tests from the first period within 16 mV and centres its bracket on that
+   first level, since a first split 0.03 mV off the middle cost a test. A trip beyond 16 mV
+   costs about six periods more.
+
+Trims at marginal codes and the untrimmed figure
+   Any change in the periods before a walk step moves the chosen trim by a code where the
+   sampler's ones fraction lies near one half at that code, as the 4 ps step cap did. On
+   seeds 1 to 8 that happened on 2 samplers at tt and 3 at ss. On seed 4 at ss the even
+   sampler took +7 in place of +6, and the walk with 6-period holds took +7 as well, so its
+   residual is 5.49 mV in place of 0.99 mV. The untrimmed trip mixes the two states and the
+   levels the other sampler takes, so it moves by up to 2.5 mV with the path of the search. On
+   seed 1 at tt an early decision read the even sampler at -0.23 mV, while its residual at
+   trim 0 is +1.8 to +2.2 mV and the new search reads +2.56 mV.
+
+Clock receiver over four periods
+   The clock receiver's high time settles from its second period on every seed that toggles,
+   so the duty-cycle error is now taken from the third and fourth periods of a 4-period deck
+   instead of the fifth and sixth of a 6-period one. It moved by 0.05 ps at most on seeds 1
+   to 8 at tt and ss.
+
+Open: offset bench CPU
+   On all 32 seeds the bench now takes 606 and 592 CPU s at tt and ss, with 36 and 38 periods
+   a seed on average, against 480 (a loaded machine, 2 seeds at a time). Over all seeds the
+   residual is 4.15 and 5.52 mV against 3.96 and 5.27 mV, and the duty-cycle error and the
+   bias figures are unchanged. The untrimmed figure is 17.7 and 22.1 mV against 18.1 and 19.6
+   mV, within the spread that the other sampler's levels leave on it. The rest of the cost is
+   fixed by the method: the 138 device lines of the reference ladder, a quarter of the deck,
+   are evaluated at every time point although they hold still, and the 3 ps step cap binds
+   almost everywhere. Neither was changed, since each changes what is simulated.
