@@ -1071,7 +1071,8 @@ Walk and untrimmed search
    reference is kicked by about 5 mV a code of the jump, and the kick falls by a factor of
    about 0.4 a period, so the first code now holds the 4 periods of a step and one more for
    each code beyond the first. The walk predicts the trim step with 200 uA mV over the tail
-   current instead of 240, which took 1.4 steps on average on seeds 1 to 16 against 1.6. The
+   current instead of 240, which took 1.4 steps on average on 28 samplers at tt and ss against
+   1.6. The
    untrimmed search tests from the first period within 16 mV and centres its bracket on that
    first level, since a first split 0.03 mV off the middle cost a test. A trip beyond 16 mV
    costs about six periods more.
@@ -1079,7 +1080,7 @@ Walk and untrimmed search
 Trims at marginal codes and the untrimmed figure
    Any change in the periods before a walk step moves the chosen trim by a code where the
    sampler's ones fraction lies near one half at that code, as the 4 ps step cap did. On
-   seeds 1 to 8 that happened on 2 samplers at tt and 3 at ss. On seed 4 at ss the even
+   seeds 1 to 8 that happened on 4 samplers at tt and 2 at ss. On seed 4 at ss the even
    sampler took +7 in place of +6, and the walk with 6-period holds took +7 as well, so its
    residual is 5.49 mV in place of 0.99 mV. The untrimmed trip mixes the two states and the
    levels the other sampler takes, so it moves by up to 2.5 mV with the path of the search. On
@@ -1094,7 +1095,7 @@ Clock receiver over four periods
 
 Open: offset bench CPU
    On all 32 seeds the bench now takes 606 and 592 CPU s at tt and ss, with 36 and 38 periods
-   a seed on average, against 480 (a loaded machine, 2 seeds at a time). Over all seeds the
+   a seed on average, against 480 (one seed at a time on a loaded machine). Over all seeds the
    residual is 4.15 and 5.52 mV against 3.96 and 5.27 mV, and the duty-cycle error and the
    bias figures are unchanged. The untrimmed figure is 17.7 and 22.1 mV against 18.1 and 19.6
    mV, within the spread that the other sampler's levels leave on it. The rest of the cost is

@@ -321,7 +321,7 @@ SEARCH_PERIODS = 40
 
 # The pad-referred trim step rises as the preamplifier's tail current, and so its gain, falls.
 # For the samplers of the 32 seeds at tt, ss and ff that took 4 codes or more, the step times
-# the tail current lay between 0.63 and 1.66 times 200 uA mV, and on seeds 1 to 16 at tt and ss
+# the tail current lay between 0.63 and 1.66 times 200 uA mV, and on 28 samplers at tt and ss
 # it was 136 to 248 uA mV with most near 190. The walk predicts with 200 uA mV and starts a
 # code short, which took 1.4 steps on average there against 1.6 with 240 uA mV.
 STEP_TIMES_TAIL = 200e-9
