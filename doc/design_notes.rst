@@ -1072,10 +1072,9 @@ Walk and untrimmed search
    about 0.4 a period, so the first code now holds the 4 periods of a step and one more for
    each code beyond the first. The walk predicts the trim step with 200 uA mV over the tail
    current instead of 240, which took 1.4 steps on average on 28 samplers at tt and ss against
-   1.6. The
-   untrimmed search tests from the first period within 16 mV and centres its bracket on that
-   first level, since a first split 0.03 mV off the middle cost a test. A trip beyond 16 mV
-   costs about six periods more.
+   1.6. The untrimmed search tests from the first period within 16 mV and centres its bracket
+   on that first level, since a first split 0.03 mV off the middle cost a test. A trip beyond
+   16 mV costs about six periods more.
 
 Trims at marginal codes and the untrimmed figure
    Any change in the periods before a walk step moves the chosen trim by a code where the
