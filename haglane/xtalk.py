@@ -22,9 +22,15 @@ PERIOD_BITS = 127
 # deck timing
 # Every bench clock runs from about CLOCK_LEAD, and bit 0 of every sequence is launched at
 # FIRST_LAUNCH plus the transmitter's arrival offset. A launch is the bench clock edge at which
-# the transmitter's last 2:1 stage selects the bit.
+# the transmitter's last 2:1 stage selects the bit. The decks start from their operating point
+# with bit 0 held, so FIRST_LAUNCH only has to leave the earliest transmitter's clock held at
+# time zero.
 CLOCK_LEAD = 40e-12
-FIRST_LAUNCH = 300e-12
+FIRST_LAUNCH = 150e-12
+
+# Keep the 2 ps step cap. A 3 ps cap moves the victim's far pad by 1.6 mV and the eye loss by
+# 0.6 mV. With a 20 ps cap, which leaves the step to ngspice's own control, the run stops at the
+# first clock edge with its time step too small.
 STEP = 2e-12
 SAMPLE = 0.25e-12
 
@@ -321,7 +327,10 @@ def deck_body(title, instances, data, netlist, segments):
     # Go from the first Newton attempt straight to source stepping. In the check deck both gmin
     # methods failed after about 11000 iterations, and source stepping alone reaches the same
     # operating point in under 100.
+    # Loosen the Newton tolerances. The step cap holds at every point, so they only end each
+    # Newton solve sooner, and no far pad moves by more than 0.21 mV.
     lines = [f"* {title}", ".param vt_sigma=0", ".option rshunt=1e9 klu", ".option gminsteps=0",
+             ".option reltol=1e-2 vntol=1e-5 abstol=1e-9",
              ".include stimulus.spice", ".include benches/xtalk_link.sp", ".include channel/channel.sp",
              held_driver(netlist, segments),
              "Vdd vdd 0 {vdd}", "Vddq vddq 0 {vddq}", "Xbias vbp vbn vdd 0 bias",

@@ -1,5 +1,7 @@
 """Crosstalk bench tests"""
 
+import re
+
 import numpy as np
 import pytest
 
@@ -224,9 +226,31 @@ def test_transmitter_clock_rises_at_odd_launches():
     assert f"{xtalk.launch(2) - UI / 2:.6e}" in text.split("Beven_t")[1].split("Bevenb_t")[0]
 
 
-def test_deck_skips_gmin_stepping_and_keeps_the_klu_fallback():
+def earliest_clock():
+    """Hold ends and first rises of the bench clocks of a transmitter OFFSET_LIMIT early."""
+    text = xtalk.transmitter_sources("t", [0, 1, 1, 0], 0.7, -xtalk.OFFSET_LIMIT)
+    held = [float(value) for value in re.findall(r"time<([-+.0-9e]+)", text)]
+    rises = [float(value) for value in re.findall(r"sin\([-+.0-9e]+\*\(time-([-+.0-9e]+)\)\)", text)]
+    assert len(held) == len(rises) == 2
+    return held, rises
+
+
+def test_earliest_transmitter_clock_runs_from_its_first_launch():
+    held, rises = earliest_clock()
+    assert min(held) > 0
+    assert max(rises) <= xtalk.launch(1, -xtalk.OFFSET_LIMIT) + 1e-15
+
+
+def test_first_launch_too_early_for_the_clock(monkeypatch):
+    monkeypatch.setattr(xtalk, "FIRST_LAUNCH", 0.0)
+    held, rises = earliest_clock()
+    assert max(rises) > xtalk.launch(1, -xtalk.OFFSET_LIMIT)
+
+
+def test_deck_options():
     body = xtalk.deck_body("t", {"v": {"a": None, "v": "t", "b": None}}, "t.txt", spice.cells_text(["driver"]), 8)
     assert ".option gminsteps=0" in body.splitlines()
+    assert ".option reltol=1e-2 vntol=1e-5 abstol=1e-9" in body.splitlines()
     assert blocks.KLU.search(body)
 
 
