@@ -880,6 +880,69 @@ Neighbour b taken from neighbour a
    two offsets differ by less than 0.01 mV. The switching eye width moved from 0.7919 to
    0.7935 UI with it.
 
+Time step of the pattern deck
+   The pattern deck keeps its 2 ps step cap. Larger caps were run at ss and compared with the
+   2 ps run over the recorded period and its tail, and a 1 ps run shows how far the 2 ps run
+   itself lies from a converged waveform. The pad column gives the largest difference of the
+   victim's far pad from the 1 ps run.
+
+   ========  ======  =========  ========  =========  ================
+   Step cap  Points  Pad        Loss      Quiet eye  Offsets a and b
+   ========  ======  =========  ========  =========  ================
+   1 ps      9123    reference  29.62 mV  130.4 mV   25.5 and 29.5 ps
+   2 ps      4567    0.99 mV    29.31 mV  130.1 mV   25.5 and 30.0 ps
+   3 ps      3049    2.54 mV    28.73 mV  129.4 mV   24.0 and 30.5 ps
+   4 ps      2290    4.93 mV    28.00 mV  128.4 mV   30.5 and 40.0 ps
+   ========  ======  =========  ========  =========  ================
+
+   The differences sit on the victim's edges and grow with the square of the cap, as the
+   trapezoidal rule's truncation error does. A 3 ps cap already moves the loss by 0.58 mV and
+   the quiet eye by 0.7 mV against the 2 ps run, so no larger cap holds the figures. Note that
+   the 2 ps run itself reads the loss and the quiet eye about 0.3 mV below the 1 ps run. The
+   loss stays well under its 35 mV limit either way. With a 20 ps cap, which leaves the step to
+   ngspice's own control, the run stopped at the first clock edge with its time step too small.
+
+Newton tolerances and lead-in of the crosstalk decks
+   The step cap binds at every point, so the Newton tolerances only decide when each solve
+   ends. The crosstalk decks set reltol to 1e-2, vntol to 10 uV and abstol to 1 nA in place of
+   1e-3, 1 uV and 1 pA. Bit 0 is launched at 150 ps instead of 300 ps. Each deck starts from its
+   operating point with bit 0 held, so the time before the clocks start holds nothing that a
+   record or the check reads, and at 150 ps the clock of a transmitter 40 ps early still starts
+   before its first launch.
+
+   ============  =============  ============  =================  ================
+   Deck          Points before  Points after  Iterations before  Iterations after
+   ============  =============  ============  =================  ================
+   Pattern deck  4567           4492          17180              13890
+   Check deck    942            867           3552               2796
+   ============  =============  ============  =================  ================
+
+   Against the runs before the change, the victim's far pad moves by at most 0.21 mV and
+   neighbour a's by 0.035 mV over the recorded period and its tail. The check deck's pads move
+   by at most 0.09 mV. The Newton iterations of the bench fall by 20%. At ss the bench took
+   68.7 CPU s (pattern deck 51.1 s, check deck 16.7 s) against 106.4 s (78.0 s and 27.3 s)
+   before. The machine's load average was 7 to 14 on its 8 cores, and repeats of one run varied
+   by up to 45% in CPU time, so paired runs of the whole bench are the fairer measure. In two
+   such pairs the new bench took 0.67 and 0.89 of the old one's CPU time.
+
+   ==========================  ======  ======
+   Figure at ss                Before  After
+   ==========================  ======  ======
+   eye_loss_mv                 29.31   29.31
+   quiet_eye_mv                130.1   130.1
+   switching_eye_mv            100.8   100.8
+   offset_a_ps                 25.5    25.5
+   offset_b_ps                 30      30
+   quiet_eye_ui                0.905   0.9051
+   switching_eye_ui            0.7935  0.7935
+   loss_both_on_time_mv        8.159   8.154
+   crosstalk_a_peak_mv         10.22   10.22
+   crosstalk_b_peak_mv         10.22   10.22
+   check_direct_loss_mv        26.82   26.83
+   check_superposed_loss_mv    29.31   29.31
+   check_worst_error_mv        1.629   1.627
+   ==========================  ======  ======
+
 Centring
 --------
 

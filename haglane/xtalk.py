@@ -23,8 +23,8 @@ PERIOD_BITS = 127
 # Every bench clock runs from about CLOCK_LEAD, and bit 0 of every sequence is launched at
 # FIRST_LAUNCH plus the transmitter's arrival offset. A launch is the bench clock edge at which
 # the transmitter's last 2:1 stage selects the bit. The decks start from their operating point
-# with bit 0 held, so FIRST_LAUNCH only has to leave the earliest transmitter's clock held at
-# time zero.
+# with bit 0 held, so FIRST_LAUNCH only has to let the clock of a transmitter OFFSET_LIMIT early
+# start before its first launch.
 CLOCK_LEAD = 40e-12
 FIRST_LAUNCH = 150e-12
 
