@@ -921,9 +921,11 @@ Newton tolerances and lead-in of the crosstalk decks
    neighbour a's by 0.035 mV over the recorded period and its tail. The check deck's pads move
    by at most 0.09 mV. The Newton iterations of the bench fall by 20%. At ss the bench took
    68.7 CPU s (pattern deck 51.1 s, check deck 16.7 s) against 106.4 s (78.0 s and 27.3 s)
-   before. The machine's load average was 7 to 14 on its 8 cores, and repeats of one run varied
-   by up to 45% in CPU time, so paired runs of the whole bench are the fairer measure. In two
-   such pairs the new bench took 0.67 and 0.89 of the old one's CPU time.
+   before. The machine's load average was 6 to 14 on its 8 cores, and the CPU time of one
+   Newton iteration of the pattern deck ranged from 3.7 to 6.9 ms between runs. Five runs of
+   the old bench took 88 to 112 CPU s and three of the new one 69 to 127 s, and in two paired
+   runs, old and new in turn, the new bench took 0.87 and 1.22 of the old one's time. On this
+   machine the iteration count is therefore the better measure of the saving.
 
    ==========================  ======  ======
    Figure at ss                Before  After
