@@ -903,47 +903,19 @@ Time step of the pattern deck
    ngspice's own control, the run stopped at the first clock edge with its time step too small.
 
 Newton tolerances and lead-in of the crosstalk decks
-   The step cap binds at every point, so the Newton tolerances only decide when each solve
-   ends. The crosstalk decks set reltol to 1e-2, vntol to 10 uV and abstol to 1 nA in place of
-   1e-3, 1 uV and 1 pA. Bit 0 is launched at 150 ps instead of 300 ps. Each deck starts from its
-   operating point with bit 0 held, so the time before the clocks start holds nothing that a
-   record or the check reads, and at 150 ps the clock of a transmitter 40 ps early still starts
-   before its first launch.
+   Bit 0 is launched at 150 ps instead of 300 ps. Each deck starts from its operating point with
+   bit 0 held, so the time before the clocks start holds nothing that a record or the check
+   reads, and at 150 ps the clock of a transmitter 40 ps early still starts before its first
+   launch.
 
-   ============  =============  ============  =================  ================
-   Deck          Points before  Points after  Iterations before  Iterations after
-   ============  =============  ============  =================  ================
-   Pattern deck  4567           4492          17180              13890
-   Check deck    942            867           3552               2796
-   ============  =============  ============  =================  ================
-
-   Against the runs before the change, the victim's far pad moves by at most 0.21 mV and
-   neighbour a's by 0.035 mV over the recorded period and its tail. The check deck's pads move
-   by at most 0.09 mV. The Newton iterations of the bench fall by 20%. At ss the bench took
-   68.7 CPU s (pattern deck 51.1 s, check deck 16.7 s) against 106.4 s (78.0 s and 27.3 s)
-   before. The machine's load average was 6 to 14 on its 8 cores, and the CPU time of one
-   Newton iteration of the pattern deck ranged from 3.7 to 6.9 ms between runs. Five runs of
-   the old bench took 88 to 112 CPU s and three of the new one 69 to 127 s, and in two paired
-   runs, old and new in turn, the new bench took 0.87 and 1.22 of the old one's time. On this
-   machine the iteration count is therefore the better measure of the saving.
-
-   ==========================  ======  ======
-   Figure at ss                Before  After
-   ==========================  ======  ======
-   eye_loss_mv                 29.31   29.31
-   quiet_eye_mv                130.1   130.1
-   switching_eye_mv            100.8   100.8
-   offset_a_ps                 25.5    25.5
-   offset_b_ps                 30      30
-   quiet_eye_ui                0.905   0.9051
-   switching_eye_ui            0.7935  0.7935
-   loss_both_on_time_mv        8.159   8.154
-   crosstalk_a_peak_mv         10.22   10.22
-   crosstalk_b_peak_mv         10.22   10.22
-   check_direct_loss_mv        26.82   26.83
-   check_superposed_loss_mv    29.31   29.31
-   check_worst_error_mv        1.629   1.627
-   ==========================  ======  ======
+   Because the step cap binds at every point, the Newton tolerances only decide when each solve
+   ends. With reltol 1e-2, vntol 10 uV and abstol 1 nA in place of the header's 1e-3, 1 uV and
+   1 pA, the Newton iterations of the bench fell by 20% (pattern deck 17180 to 13890, check deck
+   3552 to 2796), no far pad moved by more than 0.21 mV and no printed figure moved beyond its
+   last digit. The decks keep the header's tolerances all the same, because the loose ones were
+   compared at ss only and every other bench runs at reltol 1e-3. On this machine, with a load
+   average of 6 to 14 on its 8 cores, the CPU time of one Newton iteration ranged from 3.7 to
+   6.9 ms between runs, so the bench's CPU seconds move by as much as the change saved.
 
 Centring
 --------

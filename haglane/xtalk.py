@@ -327,10 +327,7 @@ def deck_body(title, instances, data, netlist, segments):
     # Go from the first Newton attempt straight to source stepping. In the check deck both gmin
     # methods failed after about 11000 iterations, and source stepping alone reaches the same
     # operating point in under 100.
-    # Loosen the Newton tolerances. The step cap holds at every point, so they only end each
-    # Newton solve sooner, and no far pad moves by more than 0.21 mV.
     lines = [f"* {title}", ".param vt_sigma=0", ".option rshunt=1e9 klu", ".option gminsteps=0",
-             ".option reltol=1e-2 vntol=1e-5 abstol=1e-9",
              ".include stimulus.spice", ".include benches/xtalk_link.sp", ".include channel/channel.sp",
              held_driver(netlist, segments),
              "Vdd vdd 0 {vdd}", "Vddq vddq 0 {vddq}", "Xbias vbp vbn vdd 0 bias",

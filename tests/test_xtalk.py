@@ -250,7 +250,7 @@ def test_first_launch_too_early_for_the_clock(monkeypatch):
 def test_deck_options():
     body = xtalk.deck_body("t", {"v": {"a": None, "v": "t", "b": None}}, "t.txt", spice.cells_text(["driver"]), 8)
     assert ".option gminsteps=0" in body.splitlines()
-    assert ".option reltol=1e-2 vntol=1e-5 abstol=1e-9" in body.splitlines()
+    assert not any("reltol" in line for line in body.splitlines())
     assert blocks.KLU.search(body)
 
 
