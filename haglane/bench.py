@@ -83,8 +83,10 @@ def model_bench(bench, folder, product_neighbours=True):
     try:
         record = blocks.measure(bench, details)
     except blocks.ClockLost as lost:
+        print_figures(segments.figures(details["segments"]))
         closed_eye(lost)
         return None
+    print_figures(segments.figures(details["segments"]))
     path = Path(folder) / "parameters.json"
     path.write_text(json.dumps(record))
     params = parameters.check(record)
@@ -169,11 +171,7 @@ def lane_bench(bench, folder, params, found, codes, details):
 def main():
     parser = argparse.ArgumentParser(description="haglane model and lane benches")
     parser.add_argument("bench", choices=("model", "lane"))
-    args, bench = blocks.command_bench(parser, CELLS)
-
-    # pick the segment count before the pulse deck, which enables that many
-    print_figures(segments.figures(segments.calibrate(bench)))
-
+    args, bench = blocks.command_bench(parser, CELLS, source_stepping=True)
     built = model_bench(bench, args.dir, product_neighbours=args.bench == "model")
     if args.bench == "lane" and built is not None:
         lane_bench(bench, args.dir, *built)

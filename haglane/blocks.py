@@ -120,11 +120,21 @@ DELAY_NODES = [f"n{node}" for node in range(17)]
 KLU = re.compile(r"^\.option rshunt=1e9 klu$", re.M)
 OPERATING_POINT = re.compile(r"operating point|op failed|initial timepoint|timestep too small", re.I)
 
+# Plain Newton failed on the operating point of every block deck, and gmin stepping then took up to
+# 2000 iterations. At ss the pulse deck spent 29 of its 74 CPU s there, and the segment deck 10 of
+# its 12, where source stepping alone reached the same point in about 150 iterations. So the
+# model and lane benches start their decks with source stepping. A node set acts only in the plain
+# Newton start, so a deck that carries node sets keeps the default sequence, and so does a deck
+# that picks its own start with noopiter (the ladder's 64 operating points took 3800 iterations
+# with source stepping and 2100 with gmin stepping).
+SOURCE_STEPPING = ".option noopiter gminsteps=0\n"
+OWN_START = re.compile(r"^\.nodeset|^\.option.*\bnoopiter\b", re.M | re.I)
+
 
 class Bench:
     """One corner's block measurements: where the header, netlist and run folder are."""
 
-    def __init__(self, corner, folder, header=None, netlist=None):
+    def __init__(self, corner, folder, header=None, netlist=None, source_stepping=False):
         self.corner = corner
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
@@ -148,6 +158,7 @@ class Bench:
         self.header = Path(header)
         self.netlist = Path(netlist)
         self.segments = SEGMENTS
+        self.source_stepping = source_stepping
         self.cpu = {}
 
     @classmethod
@@ -155,14 +166,20 @@ class Bench:
         """This class's bench for any object with a corner, folder, header and netlist."""
         if isinstance(bench, cls):
             return bench
-        return cls(bench.corner, bench.folder, bench.header, bench.netlist)
+        return cls(bench.corner, bench.folder, bench.header, bench.netlist, getattr(bench, "source_stepping", False))
 
     def conditions(self):
         return {"vdd": self.vdd, "vddq": self.vddq, "temp": self.temp, "rscale": self.rscale,
                 "cscale": self.cscale, "wire_scale": self.wire_scale}
 
-    def simulate(self, deck, name, extra, replace=None, body=None):
-        """Run benches/DECK.sp, or the given deck body, with generated sources in extra; return the log."""
+    def simulate(self, deck, name, extra, replace=None, body=None, source_stepping=None):
+        """Run benches/DECK.sp, or the given deck body, with generated sources in extra; return the log.
+
+        source_stepping, when not given, is the bench's own setting. False keeps ngspice's default
+        start for a deck whose operating point source stepping does not find.
+        """
+        if source_stepping is None:
+            source_stepping = self.source_stepping
         (self.folder / f"{name}.stimulus.spice").write_text(extra)
         if body is None:
             body = (ROOT / "benches" / f"{deck}.sp").read_text().split("\n", 1)[1]
@@ -174,19 +191,31 @@ class Bench:
         text = f"* {name} at {self.corner}\n.include {self.header}\n.include {self.netlist}\n{body}"
         progress(f"{name} deck at {self.corner}: started")
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        try:
-            log = spice.run(text, self.folder, name)
-        except spice.SimulationError as error:
-            # KLU lost the operating point of some decks at ss or ff, and stalled the time step of
-            # a line deck that started from code 24, where the default solver runs through. Such a
-            # run is repeated once without KLU, at about twice the cost.
-            if not KLU.search(text) or not OPERATING_POINT.search(str(error)):
-                raise
-            progress(f"{name} deck at {self.corner}: no operating point with KLU, running again without it")
-            log = spice.run(KLU.sub(".option rshunt=1e9", text), self.folder, name)
+        log = self.run_with_fallbacks(text, name, own_start=not source_stepping or bool(OWN_START.search(extra + body)))
         self.cpu[name] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
         progress(f"{name} deck at {self.corner}: done in {self.cpu[name]:.1f} CPU s")
         return log
+
+    def run_with_fallbacks(self, text, name, own_start=False):
+        """Run a deck from source stepping, then with the default start, then without KLU.
+
+        A later attempt runs only when the one before lost its operating point or its time step.
+        KLU lost the operating point of some decks at ss or ff, and stalled the time step of a
+        line deck that started from code 24, where the default solver runs through.
+        """
+        attempts = [("the default start", text)]
+        if not own_start:
+            attempts.insert(0, ("source stepping", text.replace("\n", f"\n{SOURCE_STEPPING}", 1)))
+        if KLU.search(text):
+            attempts.append(("the default start without KLU", KLU.sub(".option rshunt=1e9", text)))
+        for number, (start, deck) in enumerate(attempts):
+            try:
+                return spice.run(deck, self.folder, name)
+            except spice.SimulationError as error:
+                if number == len(attempts) - 1 or not OPERATING_POINT.search(str(error)):
+                    raise
+                progress(f"{name} deck at {self.corner}: lost its operating point or time step with {start}, "
+                         f"running again with {attempts[number + 1][0]}")
 
     def wave(self, name, columns):
         """Time and the columns of a wrdata file, which must hold exactly that many vectors."""
@@ -200,7 +229,7 @@ def progress(text):
     print(f"# {text}", flush=True)
 
 
-def command_bench(parser, cells):
+def command_bench(parser, cells, source_stepping=False):
     """Parse a bench's command line and build its Bench from the sign-off's header and netlist.
 
     Outside the sign-off the netlist is written from circuits/ into the run folder, which
@@ -217,7 +246,7 @@ def command_bench(parser, cells):
         Path(args.dir).mkdir(parents=True, exist_ok=True)
         netlist = Path(args.dir) / "cells.spice"
         netlist.write_text(spice.cells_text(cells))
-    return args, Bench(args.corner, args.dir, os.environ.get("SIGNOFF_HEADER"), netlist)
+    return args, Bench(args.corner, args.dir, os.environ.get("SIGNOFF_HEADER"), netlist, source_stepping)
 
 
 def print_cpu():
@@ -845,11 +874,19 @@ def sampling_instants(edges, line_delays_by_side, pad_to_decision):
 def measure(bench_like, details=None):
     """Every block measurement at the bench's corner, as the model's parameter record.
 
-    details, a dict if given, receives the intermediate results and the CPU time of each deck.
+    The driver's segment count is calibrated first and set on the bench, because the pulse deck
+    enables that many segments and every later deck of the bench's caller must use the same.
+    details, a dict if given, receives the segment choice as soon as it is made, and the
+    intermediate results and the CPU time of each deck at the end.
     """
-    from haglane import frontend
+    from haglane import frontend, segments
 
     bench = Bench.adopt(bench_like)
+    choice = segments.calibrate(bench)
+    if bench is not bench_like:
+        bench_like.segments = bench.segments
+    if details is not None:
+        details["segments"] = choice
     front = frontend.measure(bench)
     pulse = pulses(bench)
     clock_receiver = receiver(bench, pulse["clock_pad"])
@@ -936,16 +973,14 @@ def main():
     parser.add_argument("--out", required=True, help="parameter file to write")
     args = parser.parse_args()
 
-    bench = Bench(args.corner, args.dir)
+    bench = Bench(args.corner, args.dir, source_stepping=True)
     details = {}
     try:
-        # calibrate the segments first, as the benches do; segments imports this module, hence here
-        from haglane import segments
-        count = segments.calibrate(bench).count
         record = measure(bench, details)
     except (ValueError, spice.SimulationError) as error:
         sys.exit(f"block measurements at {args.corner} failed: {error}")
     generated = f"python3 -m haglane.blocks --corner {args.corner} --out {args.out} (generated file, do not edit)"
+    count = details["segments"].count
     Path(args.out).write_text(json.dumps({"generated_by": generated, "segments": count, **record}, indent=1) + "\n")
     for name, value in figures(record, details).items():
         print(f"{name} = {value:.4g}")

@@ -58,8 +58,10 @@ def run_settled(bench, deck, name, sources, stop):
     """Run a lane deck from its operating point with every divider in reset, reporting progress as it goes."""
 
     # find the operating point with the sources held
+    # Source stepping lost this operating point at rst_rx, where gmin stepping finds it in 12 CPU s.
     (bench.folder / "rest.raw").unlink(missing_ok=True)
-    bench.simulate(deck, f"{name}_op", stimulus.held(sources) + ".csparam rest_run=1\n" + REST_OP)
+    bench.simulate(deck, f"{name}_op", stimulus.held(sources) + ".csparam rest_run=1\n" + REST_OP,
+                   source_stepping=False)
     start = node_sets(*last_values(bench.folder / "rest.raw"))
 
     # run from it

@@ -146,7 +146,8 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--dir", required=True, help="run folder")
     args = parser.parse_args()
-    bench = Bench(args.corner, args.dir, os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"))
+    bench = Bench(args.corner, args.dir, os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"),
+                  source_stepping=True)
     choice = calibrate(bench)
     for name, value in figures(choice).items():
         print(f"{name} = {value}")

@@ -170,15 +170,17 @@ def test_the_pulse_decks_clock_vref_code_is_the_registers_reset_value():
 
 
 def test_a_lost_clock_prints_a_closed_eye_and_any_other_failure_stops_the_bench(monkeypatch, tmp_path, capsys):
-    from haglane import bench
+    from haglane import bench, segments
 
-    def lose(*_):
+    def lose(_, details):
+        details["segments"] = segments.Choice(6, segments.Resistance(51.2, 49.8), {})
         raise blocks.ClockLost(0.0322, 0.0966, 0.0906)
 
     monkeypatch.setattr(blocks, "measure", lose)
     assert bench.model_bench(None, tmp_path) is None
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert printed == {"clock_received": "0", "clock_pad_swing_mv": "32.2", "clock_pad_middle_mv": "96.6",
+    assert printed == {"segments": "6", "driver_up_ohm": "51.2", "driver_down_ohm": "49.8",
+                       "clock_received": "0", "clock_pad_swing_mv": "32.2", "clock_pad_middle_mv": "96.6",
                        "clock_vref_mv": "90.6", "contour_height_mv": "0", "contour_width_ui": "0"}
 
     def stop(*_):
@@ -654,3 +656,69 @@ def test_the_committed_parameter_files_load_and_say_how_they_were_made(corner):
     assert record["sampling"]["measured_codes"] == list(blocks.LINE_CODES)
     loaded = parameters.load(path)
     assert np.all(np.diff(loaded.vref_levels) > 0)
+
+
+# how decks start
+
+def recorded_runs(monkeypatch, failures):
+    """Replace spice.run with one that records each deck and raises the given errors in turn."""
+    from haglane import spice
+
+    decks = []
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        if len(decks) <= len(failures):
+            raise spice.SimulationError(failures[len(decks) - 1])
+        return "done"
+
+    monkeypatch.setattr(spice, "run", run)
+    return decks
+
+
+def stand_in(tmp_path):
+    (tmp_path / "header.spice").write_text("* tt\n")
+    (tmp_path / "cells.spice").write_text("")
+    return blocks.Bench("tt", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", source_stepping=True)
+
+
+def test_a_deck_starts_with_source_stepping_and_falls_back_when_it_loses_the_operating_point(monkeypatch, tmp_path):
+    lost = "pulse: ['Error: Transient op failed, timestep too small']"
+    decks = recorded_runs(monkeypatch, [lost, lost])
+    body = "* title\n.option rshunt=1e9 klu\nV1 a 0 1\n.end\n"
+    assert stand_in(tmp_path).simulate("pulse", "pulse", "", body=body) == "done"
+    assert len(decks) == 3
+    assert decks[0].splitlines()[1] == blocks.SOURCE_STEPPING.strip()
+    assert blocks.SOURCE_STEPPING not in decks[1] and ".option rshunt=1e9 klu" in decks[1]
+    assert blocks.SOURCE_STEPPING not in decks[2] and "klu" not in decks[2]
+
+
+def test_any_other_failure_is_not_run_again(monkeypatch, tmp_path):
+    from haglane import spice
+
+    decks = recorded_runs(monkeypatch, ["line: ['Error: no such vector v(clk)']"])
+    with pytest.raises(spice.SimulationError, match="no such vector"):
+        stand_in(tmp_path).simulate("line", "line", "", body="* title\n.option rshunt=1e9 klu\n.end\n")
+    assert len(decks) == 1
+
+
+def test_a_deck_with_node_sets_keeps_the_default_start(monkeypatch, tmp_path):
+    decks = recorded_runs(monkeypatch, [])
+    stand_in(tmp_path).simulate("lane", "lane", ".nodeset v(a)=0.3\n", body="* title\n.include stimulus.spice\n.end\n")
+    assert len(decks) == 1 and blocks.SOURCE_STEPPING not in decks[0]
+
+
+def test_a_deck_that_picks_its_own_start_keeps_it(monkeypatch, tmp_path):
+    decks = recorded_runs(monkeypatch, [])
+    stand_in(tmp_path).simulate("ladder", "ladder", "", body="* title\n.option rshunt=1e9 noopiter\n.end\n")
+    assert len(decks) == 1 and blocks.SOURCE_STEPPING not in decks[0]
+
+
+def test_a_bench_keeps_the_default_start_unless_it_asks_for_source_stepping(monkeypatch, tmp_path):
+    decks = recorded_runs(monkeypatch, [])
+    bench = stand_in(tmp_path)
+    bench.source_stepping = False
+    bench.simulate("deskew", "deskew", "", body="* title\n.end\n")
+    bench.simulate("pulse", "pulse", "", body="* title\n.end\n", source_stepping=True)
+    assert blocks.SOURCE_STEPPING not in decks[0] and blocks.SOURCE_STEPPING in decks[1]
+    assert blocks.Bench.adopt(bench).source_stepping is False

@@ -139,15 +139,18 @@ def test_a_driver_that_is_missing_fails(tmp_path):
 
 # the model bench
 
-def test_the_model_bench_sets_the_count_before_the_blocks(tmp_path, monkeypatch, capsys):
+def test_the_block_measurements_set_the_count_before_the_pulse_deck(tmp_path, monkeypatch, capsys):
+    from haglane import frontend
+
     bench = stand_in_bench(tmp_path, 300, 360)
     seen = []
 
-    def blocks_measure(bench_like, details=None):
+    def pulses(bench_like):
         seen.append(bench_like.segments)
         raise blocks.ClockLost(0.2, 0.1, 0.09)
 
-    monkeypatch.setattr(blocks, "measure", blocks_measure)
+    monkeypatch.setattr(frontend, "measure", lambda bench_like: {})
+    monkeypatch.setattr(blocks, "pulses", pulses)
     monkeypatch.setenv("SIGNOFF_HEADER", str(bench.header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(bench.netlist))
     monkeypatch.setattr("sys.argv", ["bench", "model", "--corner", "tt", "--dir", str(tmp_path / "model")])
@@ -155,6 +158,22 @@ def test_the_model_bench_sets_the_count_before_the_blocks(tmp_path, monkeypatch,
     assert seen == [7]
     out = capsys.readouterr().out
     assert "segments = 7\n" in out and "driver_up_ohm = 42.86\n" in out and "driver_down_ohm = 51.43\n" in out
+    assert "clock_received = 0\n" in out
+
+
+def test_a_caller_that_is_not_a_bench_gets_the_count_too(tmp_path, monkeypatch):
+    from types import SimpleNamespace
+
+    from haglane import frontend
+
+    bench = stand_in_bench(tmp_path, 300, 360)
+    caller = SimpleNamespace(corner="tt", folder=tmp_path, header=bench.header, netlist=bench.netlist, segments=8)
+    details = {}
+    monkeypatch.setattr(frontend, "measure", lambda bench_like: {})
+    monkeypatch.setattr(blocks, "pulses", lambda bench_like: (_ for _ in ()).throw(blocks.ClockLost(0.2, 0.1, 0.09)))
+    with pytest.raises(blocks.ClockLost):
+        blocks.measure(caller, details)
+    assert caller.segments == details["segments"].count == 7
 
 
 def test_the_victim_codes_carry_the_count():
