@@ -15,6 +15,10 @@ from haglane.stimulus import CLOCK_PERIOD, UI, WORD_TIME
 SETTLE_WORDS = 5
 COMPARED_WORDS = 16
 LATENCY_WORDS = 0
+# The run ends READ_MARGIN after the latest moment the last compared word can be read, half a
+# retime cycle after the last of COMPARED_WORDS retime edges that follow the settling words.
+# It first ran a word longer, which no figure used.
+READ_MARGIN = 50e-12
 # A 1.75 ps cap keeps the sampling clocks within 0.5 ps and the far pad within 1 mV of a 1 ps run at
 # tt and ss. The deskew line's delay grows with the step, and at 2 ps every clock edge at tt is 0.6 ps late.
 LANE_STEP = 1.75e-12
@@ -171,6 +175,11 @@ def launch(bit):
     return stimulus.CLOCK_START + stimulus.DATA_ADVANCE + bit * UI
 
 
+def run_stop():
+    """Stop time of the lane run."""
+    return stimulus.CLOCK_START + (SETTLE_WORDS + COMPARED_WORDS + 0.5) * WORD_TIME + READ_MARGIN
+
+
 def run_lane(bench, codes, near_latency):
     """The lane with the given codes; neighbours placed to arrive NEIGHBOUR_OFFSETS from the victim.
 
@@ -182,7 +191,7 @@ def run_lane(bench, codes, near_latency):
     neighbours = []
     for name, pin, offset in (("a", -1, NEIGHBOUR_OFFSETS[0]), ("b", 1, NEIGHBOUR_OFFSETS[1])):
         neighbours.append((name, stimulus.pin_pattern(pin, 8 * words + 64), launch(0) + near_latency + offset))
-    stop = stimulus.CLOCK_START + (words + 1) * WORD_TIME
+    stop = run_stop()
     extra = lane_sources(bench, victim, neighbours, stop) + static_sources(bench, codes)
     extra += stimulus.deskew_code(codes["deskew"], bench.vdd)
     run_settled(bench, "lane", "lane", extra, stop)
@@ -218,6 +227,22 @@ def arrival_offsets(time, near_victim, near_a, near_b, start, stop):
     return offsets
 
 
+def read_moments(time, rclk, vdd, start, stop):
+    """Mid-cycle moments of the COMPARED_WORDS retime cycles that begin after start.
+
+    Fewer cycles, or a last moment within half of READ_MARGIN of the record's end, fail.
+    """
+    edges = crossings(time, rclk, vdd / 2, rising=True)
+    moments = edges[edges > start][:COMPARED_WORDS] + WORD_TIME / 2
+    if moments.size < COMPARED_WORDS:
+        raise ValueError(f"only {moments.size} retime cycles after settling")
+    end = min(stop, time[-1])
+    if moments[-1] > end - READ_MARGIN / 2:
+        raise ValueError(f"the last compared word is read at {moments[-1] * 1e9:.3f} ns, too close to the "
+                         f"run's end at {end * 1e9:.3f} ns")
+    return moments
+
+
 def judge_lane(bench, codes, stop, peak_time):
     """Bits, pad eye, energy, clock periods, sampling clock edges and neighbour arrivals of the lane run.
 
@@ -229,10 +254,7 @@ def judge_lane(bench, codes, stop, peak_time):
 
     # retimed words, read mid-cycle after settling
     start = stimulus.CLOCK_START + SETTLE_WORDS * WORD_TIME
-    edges = crossings(word_time, rclk, bench.vdd / 2, rising=True)
-    moments = edges[(edges > start) & (edges < stop - WORD_TIME)][:COMPARED_WORDS] + WORD_TIME / 2
-    if moments.size < COMPARED_WORDS:
-        raise ValueError(f"only {moments.size} retime cycles after settling")
+    moments = read_moments(word_time, rclk, bench.vdd, start, stop)
 
     # even clock low when the RX reset ends, so the even deserialiser counts first
     clock_time, (ck8, clk, clkb, retime_clock) = bench.wave("clocks.txt", 4)

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from haglane import lane, spice, stimulus
-from haglane.stimulus import CLOCK_PERIOD, UI
+from haglane.stimulus import CLOCK_PERIOD, UI, WORD_TIME
 
 
 def square(delay, period=CLOCK_PERIOD, stop=2e-9, step=0.5e-12):
@@ -283,3 +283,35 @@ def test_clock_period_fails_without_edges():
     time_axis = np.arange(0, 4e-9, 1e-12)
     with pytest.raises(ValueError):
         lane.clock_period(time_axis, np.where(time_axis < 2e-9, 0.0, 0.7), 0.35, CLOCK_PERIOD, 1e-9, 3e-9, "clk")
+
+
+# run length and the compared words
+
+def retime_clock(phase, stop, step=1e-12):
+    """A 2 GHz retime clock with linear 10 ps edges, rising at phase and every word after."""
+    time = np.arange(0, stop, step)
+    into = (time - phase) % WORD_TIME
+    volts = np.interp(into, [0, 5e-12, WORD_TIME / 2 - 5e-12, WORD_TIME / 2 + 5e-12, WORD_TIME - 5e-12, WORD_TIME],
+                      [0.35, 0.7, 0.7, 0.0, 0.0, 0.35])
+    return time, volts
+
+
+@pytest.mark.parametrize("offset", [1e-12, 0.2e-9, 0.49e-9])
+def test_the_run_outlasts_the_last_compared_word_at_any_retime_phase(offset):
+    start = stimulus.CLOCK_START + lane.SETTLE_WORDS * WORD_TIME
+    stop = lane.run_stop()
+    time, rclk = retime_clock(start + offset, stop)
+    moments = lane.read_moments(time, rclk, 0.7, start, stop)
+    assert moments.size == lane.COMPARED_WORDS
+    assert moments[0] == pytest.approx(start + offset + WORD_TIME / 2, abs=0.1e-12)
+    assert np.diff(moments) == pytest.approx(np.full(lane.COMPARED_WORDS - 1, WORD_TIME), abs=0.1e-12)
+
+
+def test_a_word_read_at_the_end_of_the_run_or_too_few_cycles_fail():
+    start = stimulus.CLOCK_START + lane.SETTLE_WORDS * WORD_TIME
+    stop = lane.run_stop()
+    time, rclk = retime_clock(start + WORD_TIME - 1e-12, stop)
+    with pytest.raises(ValueError, match="too close to the run's end"):
+        lane.read_moments(time, rclk, 0.7, start, stop - lane.READ_MARGIN)
+    with pytest.raises(ValueError, match="only 15 retime cycles"):
+        lane.read_moments(time, rclk, 0.7, start + WORD_TIME, stop)
