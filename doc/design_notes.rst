@@ -1138,3 +1138,73 @@ Open: offset bench CPU
    fixed by the method: the 138 device lines of the reference ladder, a quarter of the deck,
    are evaluated at every time point although they hold still, and the 3 ps step cap binds
    almost everywhere. Neither was changed, since each changes what is simulated.
+
+Model and lane bench CPU
+------------------------
+
+Operating points by gmin stepping
+   Plain Newton failed on the operating point of every block deck, and gmin stepping then took
+   hundreds to thousands of iterations. At ss the pulse deck spent 29 of its 74 CPU s in its
+   operating point (2009 iterations: dynamic and true gmin stepping both failed before source
+   stepping converged), and the segment deck 10 of its 12 CPU s in its eight operating points.
+   Source stepping alone reaches the same points in 143 iterations for the pulse deck, so the
+   model and lane benches now start their decks with it (``noopiter gminsteps=0``). At ss the
+   pulse records came out identical, the sampling instants moved by less than 1e-16 s and the
+   front end's trips by 0.3 uV. The ladder deck keeps gmin stepping, which it chose itself and
+   which needs 2100 iterations against 3800. Source stepping loses the whole lane's rest point at
+   rst_rx, so that deck keeps the default start (12 CPU s at ss), and so does every deck that
+   carries node sets, because they act only in the plain Newton start. A deck that still loses
+   its operating point runs again with the default start, and then without KLU.
+
+Segment count set by the block measurements
+   The driver's segment count was calibrated by the model bench and by the parameter generator
+   before they called the block measurements, so any other caller of the blocks used all eight
+   segments. The block measurements now calibrate it first and set it on the caller's bench.
+   A bench that builds driver decks without the block measurements must call
+   ``segments.calibrate`` on its bench before it writes them.
+
+Lane run length
+   The lane ran a whole word past the last retime edge it could use. It now stops 50 ps after
+   the latest moment the last compared word can be read (10.9 ns instead of 11.1 ns), which is
+   half a retime cycle after the 16th retime edge that follows the five settling words, whatever
+   the retime clock's phase. That is 1.8 % of the run, about 10 CPU s at ss. The five settling
+   words cannot be cut, because the first valid word leaves the retime stage at 2.46 ns at tt and
+   2.52 ns at ss.
+
+   The ss run takes 6446 time points against 6229 at the 1.75 ps cap: about 150 follow the PWL
+   corners of the serializer inputs at every word and about 75 the pauses for progress lines.
+   Tanh-edged serializer inputs and a progress line every nanosecond cut the points to 6284, but
+   moved the pad eye from 0.8692 to 0.8689 UI, the sampling positions by 0.03 ps and the bench
+   clock's worst period by 0.03 ps, so they were not kept.
+
+Block measurements at ss
+   With these changes the block measurements at ss took 172 CPU s against 211 s before, and
+   every record stayed within the resolutions above (table). The front end's decks, the pulse
+   deck and the line deck are now bound by their time steps. The lane's figures at ss came out
+   as before, but for the even sampler's residual offset at the trained trims (2.475 against
+   2.474 mV, a trip 0.3 uV higher). Both runs shared the machine with other benches, and one
+   deck's CPU varied by up to 70 % between such runs. Timed in alternating pairs, the segment
+   deck took 0.57 against 10.2 CPU s and the pulse deck 43 against 78 CPU s (medians of five and
+   three pairs).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Deck at ss
+        - Before (CPU s)
+        - After (CPU s)
+      * - Segments
+        - 11.8
+        - 1.2
+      * - Front end (delays, trips, two trim probes, ladder)
+        - 57.1
+        - 62.0
+      * - Pulse
+        - 74.3
+        - 46.9
+      * - Clock receiver and codes
+        - 11.9
+        - 9.4
+      * - Line
+        - 55.4
+        - 52.2
