@@ -8,7 +8,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from haglane import blocks, spice, stimulus
+from haglane import blocks, segments as driver_segments, spice, stimulus
 from haglane.blocks import progress
 from haglane.measure import _array, _bits, _number, sampled_eye
 from haglane.stimulus import CLOCK_PERIOD, UI
@@ -619,6 +619,10 @@ def run(bench):
 def main():
     args, bench = blocks.command_bench(argparse.ArgumentParser(description="haglane crosstalk bench"), CELLS)
     try:
+        # set the segment count the lane calibrates at this corner
+        calibrating = blocks.Bench(bench.corner, bench.folder, bench.header, bench.netlist, source_stepping=True)
+        bench.segments = driver_segments.calibrate(calibrating).count
+        print(f"segments = {bench.segments}")
         values = run(bench)
     except (ValueError, spice.SimulationError) as error:
         sys.exit(f"crosstalk bench at {args.corner} failed: {error}")
