@@ -111,6 +111,10 @@ def model_bench(bench, folder, product_neighbours=True):
                                           trips_v=trips)
         print(stateye.figure_lines(contour), end="", flush=True)
 
+        # keep what the margin plot redraws
+        (Path(folder) / "parameters_driven.json").write_text(json.dumps(driven))
+        (Path(folder) / "contour.json").write_text(json.dumps({**contour, **codes}))
+
     # the same with the lane's bench neighbours, for comparison
     progress("statistical eye with the lane's bench neighbours")
     benched = stateye.contour_figures(params, codes["deskew"], codes["vref"], codes["trim_even"], codes["trim_odd"],

@@ -75,11 +75,40 @@ def trace_plot(entry, path):
     plt.close(figure)
 
 
+def margin_plot(folder, path):
+    """log10 BER of the worse sampler over phase and threshold about its trained point, from a model bench's run."""
+    from haglane.model import parameters, pulse, stateye
+
+    record = json.loads((folder / "contour.json").read_text())
+    params = parameters.check(json.loads((folder / "parameters_driven.json").read_text()))
+    sampler = min(("even", "odd"), key=lambda side: record[f"contour_height_{side}_mv"])
+    phase = pulse.centre(params.victim) + record[f"sample_phase_{sampler}_ps"] * 1e-12
+    threshold = record[f"threshold_{sampler}_mv"] * 1e-3
+    offsets = (record["height_offset_a_ps"] * 1e-12, record["height_offset_b_ps"] * 1e-12)
+    phases = phase + params.ui * np.linspace(-0.5, 0.5, 81)
+    thresholds = threshold + np.linspace(-0.1, 0.1, 81)
+    rates = stateye.ber_map(params, phases, thresholds, offsets_s=offsets)
+    figure, axes = plt.subplots(figsize=(4.5, 3.4), dpi=100)
+    shown = np.log10(np.clip(rates, 1e-30, 1.0))
+    image = axes.contourf((phases - phase) / params.ui, (thresholds - threshold) * 1e3, shown,
+                          levels=np.arange(-30, 1, 2), cmap="viridis")
+    axes.contour((phases - phase) / params.ui, (thresholds - threshold) * 1e3, shown, levels=[-16],
+                 colors="white", linewidths=1.2)
+    axes.plot(0, 0, "w+", markersize=10, markeredgewidth=2)
+    figure.colorbar(image, ax=axes, label="log10 BER")
+    axes.set_xlabel("phase from the trained point (UI)")
+    axes.set_ylabel("threshold from the trained point (mV)")
+    axes.set_title(f"model eye at {params.corner}, {sampler} sampler, 1e-16 contour in white", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def main():
     parser = argparse.ArgumentParser(description="datasheet plots from recorded runs")
-    parser.add_argument("kind", choices=("lane", "deskew", "trace"))
+    parser.add_argument("kind", choices=("lane", "deskew", "trace", "margin"))
     parser.add_argument("record", help="lane: the lane bench's run folder; deskew: a parameter file; "
-                                       "trace: the logic bench's cases.jsonl")
+                                       "trace: the logic bench's cases.jsonl; margin: the model bench's run folder")
     parser.add_argument("--out", default="doc")
     parser.add_argument("--case", default="legal_skew_ss", help="trace: the case whose scan is drawn")
     args = parser.parse_args()
@@ -93,6 +122,11 @@ def main():
         parameters = json.loads(Path(args.record).read_text())
         print(f"plotting the {parameters['corner']} sampling instants from {args.record}")
         deskew_plot(parameters, out / f"deskew_delay_{parameters['corner']}.png")
+    elif args.kind == "margin":
+        folder = Path(args.record)
+        print(f"plotting the model's margin scan from {folder}")
+        corner = json.loads((folder / "parameters_driven.json").read_text())["corner"]
+        margin_plot(folder, out / f"margin_{corner}.png")
     else:
         entries = [json.loads(line) for line in Path(args.record).read_text().splitlines() if line.strip()]
         found = [entry for entry in entries if entry["case"] == args.case and entry.get("trace")]
