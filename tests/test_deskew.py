@@ -41,12 +41,13 @@ def trace(time, events, first_level, edge=4e-12):
     return np.interp(time, corners, values)
 
 
-def line_run(code_at, stop, delay_of=linear_delay, drop=None, extra=None, shift=None):
+def line_run(code_at, stop, delay_of=linear_delay, drop=None, extra=None, shift=None, disturb=None):
     """Waveforms of a line whose segments take delay_of(segment, code) at the code an edge enters them under.
 
     code_at(moment) gives the code. drop, a time, removes the even divider's first toggle after
     it, and extra, a time, adds a toggle pair there. shift, a pair (moment, delay), adds the
-    delay to every edge that enters the line after the moment.
+    delay to every edge that enters the line after the moment. disturb(entry) gives an extra
+    delay for the edge that enters at that time.
     """
     time = np.arange(0, stop, STEP)
     names = ["spine"] + blocks.DELAY_NODES
@@ -57,6 +58,7 @@ def line_run(code_at, stop, delay_of=linear_delay, drop=None, extra=None, shift=
         rising = count % 2 == 0
         events["spine"].append(entry)
         moment = entry + (shift[1] if shift and entry > shift[0] else 0.0)
+        moment += disturb(entry) if disturb else 0.0
         for segment, (name, _) in enumerate(blocks.chain(rising)[1:]):
             moment += delay_of(segment, code_at(moment))
             events["clk" if name in ("clk", "clkb") else name].append(moment)
@@ -169,6 +171,36 @@ def test_a_read_edge_still_upstream_of_the_next_step_fails_by_code():
     time, waves = line_run(held_code(holds), stop, delay_of=lambda segment, code: linear_delay(segment, code) + 3e-12)
     table = deskew.crossing_table(time, waves, VDD)
     with pytest.raises(ValueError, match=r"code \d+: the (even|odd) edge reaches \S+ at .* after the next step"):
+        deskew.held_delays(table, holds, time[-1])
+
+
+def first_read(hold):
+    """Entry of a hold's first read edge in line_run: SKIPPED edges after the first to enter once it settles."""
+    first = deskew.CLOCK_START + 30e-12
+    return first + UI * (np.floor((hold["late"] + deskew.SETTLE - first) / UI) + 1 + deskew.SKIPPED)
+
+
+def after_steps(holds, offset, delay=1e-12):
+    """Extra delay for every edge that enters after a read hold's step and before its first read edge plus offset."""
+    windows = [(hold["step"], first_read(hold) + offset) for hold in holds if hold["read"]]
+    return lambda entry: delay if any(begin <= entry < end for begin, end in windows) else 0.0
+
+
+def test_edges_disturbed_before_the_read_edges_leave_every_read_alone():
+    holds, stop = deskew.plan("tt")
+    time, waves = line_run(held_code(holds), stop, disturb=after_steps(holds, -UI / 2))
+    table = deskew.crossing_table(time, waves, VDD)
+    delays, _ = deskew.held_delays(table, holds, time[-1])
+    expected = np.array([expected_delay(code) for code in range(deskew.CODES)])
+    for side in ("even", "odd"):
+        assert np.allclose(delays[side], expected, atol=0.02e-12)
+
+
+def test_a_disturbed_first_read_edge_fails_the_held_check():
+    holds, stop = deskew.plan("tt")
+    time, waves = line_run(held_code(holds), stop, disturb=after_steps(holds, UI / 2))
+    table = deskew.crossing_table(time, waves, VDD)
+    with pytest.raises(ValueError, match=r"code 0 held, (even|odd) path: delay moved -1.00 ps"):
         deskew.held_delays(table, holds, time[-1])
 
 
