@@ -27,7 +27,9 @@ LINE_STEP = blocks.LINE_STEP
 # disturbance rides on to the following edges through the pulse widths it leaves at each node.
 # At ss the edge that entered 40 ps after a step read 1.4 ps off its held delay, the next one
 # 0.5 ps, the third 0.1 ps and the fourth 0.02 ps. So a code is read on the third and fourth
-# edges that enter once SETTLE has passed since its last control bit moved.
+# edges that enter once SETTLE has passed since its last control bit moved. Reading the second
+# and third edges instead moved a delay by up to 0.16, 0.36 and 0.21 ps at tt, ss and ff, over
+# the 0.2 ps accepted as settled, with the worst at ss on codes 55 to 63.
 SETTLE = 30e-12
 SKIPPED = 2
 
@@ -183,6 +185,9 @@ def sources(bench, holds, stop):
 
     # Both samplers and latches start decided, because a balanced operating point took 1500 iterations.
     text += "".join(f".ic v({node})={vdd} v({node}b)=0\n" for node in ("qe", "qo", "ae", "ao"))
+
+    # Keep the 1.25 ps cap, because ngspice's error control lets the fast edges of the low codes
+    # through on longer steps. At 2 ps code 0 read 1.40 ps long at tt and 0.95 ps at ss.
     return text + f".tran 0.5p {np.ceil(stop * 1e12):.0f}p 0 {LINE_STEP * 1e12:g}p\n"
 
 
