@@ -5,7 +5,7 @@ CORNER ?= tt
 RUNS ?= build/runs
 JOBS ?= 2
 
-.PHONY: all channel lane model logic doubled crossed test unit signoff clean
+.PHONY: all channel lane model logic flow doubled crossed test unit signoff clean
 
 # plain make is the whole sign-off, as CI runs it
 all: test
@@ -24,9 +24,13 @@ model:
 lane:
 	$(PYTHON) -m haglane.bench lane --corner $(CORNER) --dir $(RUNS)/lane-$(CORNER)
 
-# the training cases on the model in Verilator and the reset test in Icarus
+# the training cases on the model and the reset test, in Icarus
 logic:
 	$(PYTHON) tb/logic_bench.py --dir $(RUNS)/logic
+
+# the logic through the OpenROAD flow, routed and timed at the slow and fast corners
+flow:
+	$(PYTHON) -m haglane.flow --dir $(RUNS)
 
 # one leaf block's testbench at one corner, figures only (make block BLOCK=dlatch CORNER=ss)
 # The bench names its cells on a "* cells:" line, and BLOCKS moves the run folder from build/blocks.
