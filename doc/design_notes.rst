@@ -1383,3 +1383,101 @@ Open: size and CPU time of the flow
    violations after the first pass to none. The whole flow took about 216 CPU minutes and
    114 minutes of wall time, many times its budget of 12 CPU minutes, and the settings tried here
    do not bring a logic of this size within it.
+
+Clock receiver codes
+--------------------
+
+Receiver edges measured at codes 20 to 28
+   The codes deck measures the clock receiver's spine edges at clock_vref codes 20, 22, 24, 26
+   and 28 about the reset code 24, where it measured 16, 20, 24, 28 and 32 before. At ss with
+   doubled wire loads the clock pad swings only about 158 mV, and the receiver gave no spine
+   edge at code 16, so the block measurements stopped there. The trained clock_vref is 24, 26
+   and 22 at tt, ss and ff (``runs/benches/lane_*.txt``), which lies inside the new set.
+
+   Both sets were run at tt, ss and ff with wire_scale 1 on the clock pad period of the
+   committed parameter files, each with the deck's own 3 ps cap. The reference is the same deck
+   with codes 16 to 32 in steps of 2 and a 1 ps cap. The errors below are those of the model's
+   shift, which joins the measured codes by straight lines and extends the end segments, against
+   the reference at every even code, rise and fall together.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner and set
+        - Rise shift per code
+        - Fall shift per code
+        - Worst error, codes 20 to 28
+        - Error at the trained code, rise and fall
+        - Worst error, codes 16 to 32
+      * - tt, 16 to 32
+        - 1.217 ps
+        - -1.339 ps
+        - 0.14 ps
+        - 0, 0 ps
+        - 0.33 ps
+      * - tt, 20 to 28
+        - 1.153 ps
+        - -1.250 ps
+        - 0.07 ps
+        - 0, 0 ps
+        - 1.46 ps
+      * - ss, 16 to 32
+        - 1.550 ps
+        - -2.028 ps
+        - 0.14 ps
+        - +0.14, -0.04 ps
+        - 0.76 ps
+      * - ss, 20 to 28
+        - 1.291 ps
+        - -1.766 ps
+        - 0.03 ps
+        - +0.01, +0.01 ps
+        - 2.15 ps
+      * - ff, 16 to 32
+        - 1.338 ps
+        - -1.116 ps
+        - 0.22 ps
+        - +0.08, -0.02 ps
+        - 0.59 ps
+      * - ff, 20 to 28
+        - 1.169 ps
+        - -1.030 ps
+        - 0.10 ps
+        - +0.04, +0.03 ps
+        - 2.95 ps
+
+   The shift per code is the slope between the end codes, so it falls by 5 to 17 % with the
+   narrower span. The receiver's shift is not linear in the code. Its slope grows away from code
+   24 (at tt the rise moves 0.87 ps per code between 16 and 18 and 1.84 ps per code between 30
+   and 32), and each set's slope agrees with the reference over the same span within 0.01 ps per
+   code. Inside codes 20 to 28 the model is closer to the receiver with the new set, and at the
+   trained codes it is within 0.04 ps. Outside, the extended end segments are up to 3 ps off at
+   codes 16 and 32, so a trained clock_vref outside 20 to 28 would need the set widened again.
+
+   Note that every copy of the receiver in the deck shares its time step. Under the 3 ps cap a
+   code's edges moved by up to 0.2 ps (ff, fall at code 20) when the other codes in the deck
+   changed, and by less than 0.001 ps under a 1 ps cap. Apart from the receiver's shifts, the
+   regenerated parameter files are identical to the committed ones.
+
+   With the new set the logic bench still passes all 12 cases, and every case trains the same
+   clock_vref as on the old parameter files. In four cases one or two pins end one code away in
+   deskew or vref. At ss the lane bench trains the same codes with either set (deskew 32, vref 24,
+   trims +1 and +1, clock_vref 26) and gives 0 errors in 128 bits. Its trained sampling position
+   against the model moved from 0.18 and -0.07 ps (``runs/benches/lane_ss.txt``) to 0.31 and -0.11
+   ps (even and odd), which is exactly the change of the model's shift at code 26. At the same
+   codes the 1e-16 contour with the product's neighbours (model bench) moved from 63.04 mV and
+   0.373 UI to 63.57 mV and 0.377 UI, and with the lane's bench neighbours from 20.49 mV and 0.171
+   UI to 20.96 mV and 0.175 UI.
+
+Odd word retimed a cycle late with doubled wire loads at ss
+   With the new set the block measurements and the training complete at ss with wire_scale 2,
+   and the lane runs on deskew 38, vref 22, trims +1 and +1 and clock_vref 25. It gives 34
+   errors in 128 bits with a pad eye of 73.3 mV and 0.635 UI. The errors are not in the
+   samplers. The odd deserialiser's outputs change about 22 ps before the retime's internal
+   clock rises, which is too late for its master latch, so the odd half of every word is
+   captured one retime cycle (500 ps) late. The even outputs change about 82 ps before the
+   edge and are captured in time. Taken on their own, the even bits then carry 3 errors and the
+   odd bits 5, which are sampling errors in a narrow eye. The retime clock comes from the spine
+   without the deskew line, so a long deskew delay (code 38 here) moves the deserialisers'
+   outputs towards its edge. The stretch row stays open until the retime's capture window
+   covers the deskew range at this corner.

@@ -317,7 +317,7 @@ No sign-off check fails under them, so they are kept here rather than in ``signo
    mux2 adds about 1.7 ps of duty-cycle error at ss (target 2 ps at its output with the bench clock's 1.1 ps); the driver's own error at the pad is now 0.35 ps at ss.
 
 ``retime_margin_ss``
-   At ss the deserialiser outputs change 12.6 ps before the retime clock edge at deskew 35, and the retime tap's two phases overlap 20 to 23 ps at ss with doubled wires; with the first driver the stretch lane at ss with doubled wire loads (prbs_doubled_wires) ran to its end with 33 of 128 bits wrong, every even bit a word late against the odd bits.
+   At ss the deserialiser outputs change 12.6 ps before the retime clock edge at deskew 35, and the retime tap's two phases overlap 20 to 23 ps at ss with doubled wires. With the clock receiver characterised on clock_vref codes 20 to 28, the stretch lane at ss with doubled wire loads (prbs_doubled_wires) now runs to its end at deskew 38 with 34 of 128 bits wrong: the odd deserialiser's outputs change about 22 ps before the retime clock, which does not pass through the deskew line, so the odd half of each word is retimed a cycle late. The retime phase must follow the deskew code, or the retime clock must sit later in the window; the capture margin with single wire loads at high deskew codes was not measured.
 
 ``clock_receiver_hysteresis``
    The clock receiver has 5.4 mV of DC hysteresis at tt and 9.2 mV at ss where the design aimed for none.

@@ -37,9 +37,15 @@ SETTLED_VOLTS = 1e-3
 SEGMENTS = 8
 VREF_CODE = 24
 CLOCK_VREF_CODE = 24
-CLOCK_VREF_CODES = (16, 20, 24, 28, 32)
 VREF_STEP = 4e-3
 NOMINAL_VDD = 0.7
+
+# The receiver's edges are measured at codes 20 to 28 only, because at ss with doubled wire loads
+# the clock pad swings about 158 mV and the receiver gave no spine edge at code 16. The trained
+# clock_vref is 24, 26 and 22 at tt, ss and ff. Outside the set the model extends the end
+# segments, which puts the shift at codes 16 and 32 up to 3 ps off, since the slope grows away
+# from code 24.
+CLOCK_VREF_CODES = (20, 22, 24, 26, 28)
 
 # pulse deck timing
 # After start-up each neighbour sends one bit and then the victim. The serializers start from a
@@ -77,7 +83,7 @@ CLOCK_PERIODS = 4
 # clock_vref code from a deck that holds every code on its own copy of the receiver, spine, bias
 # and clock_vref ladder. The ladder's output settles with a time constant of about 2 ns, so a
 # code stepped during a run is still moving when its edges are read. Against 1 ps, a 3 ps cap
-# moved the edges' shifts from code 24 by at most 0.09 ps, and 4 ps by 0.36 ps. Four periods
+# moved the edges' shifts from code 24 by at most 0.1 ps, and 4 ps by 0.36 ps. Four periods
 # put every edge within 0.05 ps of five at tt, ss and ff. The deck runs half a period past the
 # fifth, because at ss with doubled wire loads the spine rises up to 92 ps after its pad at code
 # 28, which ran past a record that ended half a period after the last pad rise used.

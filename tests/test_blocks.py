@@ -244,22 +244,30 @@ def test_code_edges_read_each_codes_spine_against_the_pad():
 def test_a_clock_vref_still_stepping_or_an_edge_that_moves_fails_by_code():
     rise, fall = (lambda code: 40e-12), (lambda code: 60e-12)
     blocks.code_edges(*code_run(rise, fall, creep=0.1e-3), VDD)
-    with pytest.raises(ValueError, match="clock_vref at code 16"):
+    with pytest.raises(ValueError, match="clock_vref at code 20"):
         blocks.code_edges(*code_run(rise, fall, creep=2e-3), VDD)
     with pytest.raises(ValueError, match="clock_vref code 28, spine rise"):
         blocks.code_edges(*code_run(rise, fall, drift_code=28), VDD)
 
 
+
+def test_the_code_set_brackets_the_reset_code_with_two_codes_each_side():
+    codes = np.array(blocks.CLOCK_VREF_CODES)
+    assert np.all(np.diff(codes) > 0)
+    assert np.sum(codes < blocks.CLOCK_VREF_CODE) >= 2 and np.sum(codes > blocks.CLOCK_VREF_CODE) >= 2
+    assert blocks.CLOCK_VREF_CODE in codes
+
+
 @pytest.mark.parametrize("stop", [0.74e-9, 0.8e-9, 0.86e-9])
 def test_a_spine_up_to_a_period_late_is_read_wherever_the_record_ends(stop):
     found = blocks.code_edges(*code_run(lambda code: 105e-12, lambda code: 65e-12, stop=stop), VDD)
-    assert found["rise_16"] == pytest.approx(105, abs=0.05)
-    assert found["fall_32"] == pytest.approx(65, abs=0.05)
+    assert found["rise_20"] == pytest.approx(105, abs=0.05)
+    assert found["fall_28"] == pytest.approx(65, abs=0.05)
 
 
 def test_a_spine_that_stops_fails_by_code():
-    with pytest.raises(ValueError, match="clock_vref code 20: no spine rise after a pad rise"):
-        blocks.code_edges(*code_run(lambda code: 40e-12, lambda code: 60e-12, held_code=20, held_from=0.55e-9), VDD)
+    with pytest.raises(ValueError, match="clock_vref code 22: no spine rise after a pad rise"):
+        blocks.code_edges(*code_run(lambda code: 40e-12, lambda code: 60e-12, held_code=22, held_from=0.55e-9), VDD)
 
 
 def test_the_code_deck_holds_each_code_on_its_own_receiver():
@@ -654,6 +662,7 @@ def test_the_committed_parameter_files_load_and_say_how_they_were_made(corner):
     assert "generated file" in record["generated_by"]
     assert record["corner"] == corner
     assert record["sampling"]["measured_codes"] == list(blocks.LINE_CODES)
+    assert record["clock_receiver"]["codes"] == list(blocks.CLOCK_VREF_CODES)
     loaded = parameters.load(path)
     assert np.all(np.diff(loaded.vref_levels) > 0)
 
