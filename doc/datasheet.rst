@@ -461,7 +461,7 @@ transistor lane on the victim's trained codes: one victim pin with both neighbou
 (bench drivers with a 50 ohm source, PRBS7 advanced 11 bits for each pin index), the forwarded
 clock on its own driver and line, the reference receiver on the clock pad, and the other 16
 deskew lines as loads on the spine. Every figure below comes from the whole sign-off run of
-commit 35ed847 recorded in ``runs/signoff.txt``, bench by bench in ``runs/benches/``. A short run
+commit 035a678 recorded in ``runs/signoff.txt``, bench by bench in ``runs/benches/``. A short run
 proves no low error rate: the bit counts are the bits compared after settling.
 
 .. list-table:: Lane and model at each corner
@@ -501,7 +501,7 @@ proves no low error rate: the bit counts are the bits compared after settling.
      - schematic
      - 0.113 pJ/bit
      - 0.103 pJ/bit
-     - 0.146 pJ/bit
+     - 0.147 pJ/bit
      - at most 0.8 pJ/bit at tt
    * - Model pad eye, height and width
      - model
@@ -512,25 +512,25 @@ proves no low error rate: the bit counts are the bits compared after settling.
    * - 1e-16 contour at the trained codes, product's driver on the neighbours
      - model
      -
-     - 59.0 mV, 0.373 UI (height missed)
+     - 63.6 mV, 0.377 UI
      -
      - at least 60 mV and 0.2 UI at ss
    * - 1e-16 contour with the lane's bench neighbours
      - model
      - 48.0 mV, 0.366 UI
-     - 15.6 mV, 0.158 UI
-     - 39.2 mV, 0.362 UI
+     - 21.0 mV, 0.176 UI
+     - 51.3 mV, 0.438 UI
      - reported
    * - Trained codes: deskew, vref, trims, clock_vref
      - logic on the model
      - 24, 22, +1 and +1, 24
-     - 32, 23, +1 and +1, 26
-     - 35, 19, +1 and +1, 22
+     - 32, 24, +1 and +1, 26
+     - 36, 20, +1 and +1, 22
      -
    * - Residual offset at the trained trims, even and odd (no mismatch)
      - schematic
      - 2.12, 1.93 mV
-     - 2.47, 2.31 mV
+     - 2.48, 2.31 mV
      - 1.94, 1.94 mV
      -
 
@@ -541,7 +541,7 @@ full swing and are reported for comparison.
 Offset, deskew and crosstalk
 ----------------------------
 
-.. list-table:: Receiver benches at each corner (schematic, sign-off run of commit 35ed847)
+.. list-table:: Receiver benches at each corner (schematic, sign-off run of commit 035a678)
    :header-rows: 1
 
    * - Figure
@@ -550,14 +550,14 @@ Offset, deskew and crosstalk
      - ff
      - Limit
    * - Residual offset after trim, worst of 32 seeds, 11 mV sigma a device
-     - 3.96 mV
-     - 5.27 mV
-     - 3.71 mV
+     - 4.15 mV
+     - 5.52 mV
+     - 5.50 mV
      - at most 10 mV
    * - Offset before trim, worst of the same seeds
-     - 18.1 mV
-     - 19.6 mV
-     - 17.1 mV
+     - 17.7 mV
+     - 22.1 mV
+     - 16.8 mV
      - reported
    * - Preamplifier tail over the seeds
      - 64.5 to 84.5 uA
@@ -566,9 +566,9 @@ Offset, deskew and crosstalk
      -
    * - Clock receiver: seeds that do not toggle, worst duty-cycle error at clock_vref 24
      - 2, 32.1 ps
-     - 8, 47.0 ps
+     - 8, 47.1 ps
      - 0, 44.0 ps
-     - open, see ``signoff/pending``
+     - open, see ``clock_receiver_mismatch`` in the design review
    * - Deskew step, largest
      - 2.92 ps
      - 3.50 ps
@@ -586,7 +586,7 @@ Offset, deskew and crosstalk
      - 0
    * - Crosstalk loss, worst arrivals within +-40 ps
      -
-     - 29.3 mV (quiet 130.1 mV, switching 100.8 mV at +25.5 and +29.5 ps)
+     - 29.3 mV (quiet 130.1 mV, switching 100.8 mV at +25.5 and +30.0 ps)
      -
      - at most 35 mV at ss
 
@@ -594,11 +594,11 @@ Wire loads doubled
 ------------------
 
 ``make doubled`` reruns every transistor bench at tt, ss and ff with every wire load doubled
-(wire_scale 2) and records each run, failures included, in ``runs/doubled/``. The runs were made
-at commit e6e4560, before the receiver's front end was reworked for mismatch and before the
-contour took the product's driver as its neighbours, so the offset rows and the contour compare
-different designs; the driver, channel, deskew line and crosstalk bench did not change between
-the two commits. ``runs/doubled/moves.txt`` holds every figure.
+(wire_scale 2) and records each run, failures included, in ``runs/doubled/`` with its command,
+date and commit. The deskew, offset and crosstalk runs were made at commit 4a0ad87, the lane and
+model runs at tt and ff at e6ae40c, and those at ss at 035a678; between these commits only the
+clock receiver's codes deck changed, which moves the model's clock_vref plant and no transistor
+figure. ``runs/doubled/moves.txt`` holds every figure against the sign-off run of commit 035a678.
 
 .. list-table:: Rows with wire loads doubled (schematic unless marked)
    :header-rows: 1
@@ -609,37 +609,77 @@ the two commits. ``runs/doubled/moves.txt`` holds every figure.
      - ff
    * - Bit errors, PRBS7
      - 0 of 128
-     - run stopped: the clock receiver toggles only for clock_vref codes 20 to 28
-     - 0 of 128
+     - 34 of 128 (stretch row missed)
+     - run failed: no operating point of the whole lane
    * - Pad eye height and width
      - 123.1 mV, 0.895 UI (129.4 mV, 0.932 UI)
-     - stopped
-     - 128.7 mV, 0.935 UI (129.7 mV, 0.956 UI)
+     - 73.3 mV, 0.635 UI (113.4 mV, 0.869 UI)
+     - failed
    * - Energy
-     - 0.134 pJ/bit (0.113)
-     - stopped
-     - 0.153 pJ/bit (0.146)
+     - 0.135 pJ/bit (0.113)
+     - 0.121 pJ/bit (0.103)
+     - failed
    * - Crosstalk loss
-     - 36.0 mV
+     - 36.3 mV
      - 19.4 mV (29.3)
-     - 55.0 mV
+     - 51.9 mV
    * - Deskew step, range early and late
      - 3.27, 74.8, 87.9 ps (2.92, 66.3, 78.5)
-     - run stopped: spine edges missed at code 0
+     - run failed: spine edges at code 0 not half periods apart
      - 2.84, 64.0, 76.9 ps (2.54, 57.6, 69.4)
-   * - Residual offset, first front end
-     - 42.3 mV
-     - one seed gave no result
-     - two seeds gave no result
+   * - Residual offset, worst of 32 seeds
+     - 4.54 mV (4.15)
+     - 5.95 mV (5.52)
+     - 4.06 mV (5.50)
    * - Model agreement, height and width (model)
-     - 0.40 %, 0.47 %
-     - stopped
-     - 0.19 %, 0.10 %
+     - 0.41 %, 0.47 %
+     - 2.15 %, 6.62 %
+     - failed
+   * - 1e-16 contour, product's driver on the neighbours (model)
+     - 76.9 mV, 0.432 UI
+     - 19.7 mV, 0.169 UI (63.6 mV, 0.377 UI)
+     - 70.6 mV, 0.434 UI
 
-Figures in brackets are those with wire_scale 1 from the sign-off run of commit 35ed847. With
-doubled wires the ss corner stops: the forwarded clock's pad swings only to 158 mV, so the
-clock receiver toggles only for clock_vref codes 20 to 28 and the block measurements stop at
-code 16.
+Figures in brackets are those with wire_scale 1 from the sign-off run of commit 035a678. With
+doubled wires at ss the forwarded clock's pad swings only to 158 mV and the trained deskew code
+rises to 38, where the odd deserialiser's outputs change about 22 ps before the retime clock,
+which does not pass through the deskew line, so the odd half of each word is retimed a cycle
+late. At ff the whole lane's operating point is not found (the time step collapses on the bench
+clock), and the lane deck's run without KLU is not tried, because that fallback only recognises
+the block decks' form of the KLU option.
+
+Logic through OpenROAD
+----------------------
+
+The training logic goes through the stock OpenROAD flow on ASAP7 by ``make flow`` (``flow/``).
+It is timed after routing at the kit's slow and fast libraries, one corner at a time, with the
+routed parasitics and a 5 % derate. The figures come from one routed run outside the sign-off,
+whose reports were read by the flow bench's reader after the run. The flow is not a bench of the
+sign-off, because that run took about 216 CPU minutes, and its rows stay open.
+
+.. list-table:: Flow rows (routed logic)
+   :header-rows: 1
+
+   * - Figure
+     - Slow corner
+     - Fast corner
+     - Limit
+   * - Setup slack
+     - -1461.4 ps (missed)
+     - -220.5 ps (missed)
+     - at least 0
+   * - Hold slack
+     - 59.1 ps
+     - 14.1 ps
+     - at least 0
+   * - Routing violations
+     - 0
+     -
+     - 0
+
+The logic is 48,340 cells after synthesis and 61,237 instances after hold repair. Its longest
+paths run about 40 cells on the 1 GHz word clocks, from each trainer's eye edges through the
+median, so it needs pipelining before setup can be met.
 
 Plots
 -----
@@ -656,6 +696,16 @@ Victim far pad at tt over the compared window, neighbours switching (``runs/benc
 
 Victim far pad at ss over the compared window, neighbours switching (``runs/benches/lane_ss.txt``).
 
+.. image:: lane_eye_ff.png
+
+Victim far pad at ff over the compared window, neighbours switching (``runs/benches/lane_ff.txt``).
+
+.. image:: margin_ss.png
+
+Bit error rate of the worse sampler about its trained point at ss, from the model with the
+product's driver on both neighbours at the arrivals that cost the most height, 1 mV rms noise and
+1 ps rms jitter; the white line is the 1e-16 contour (``runs/benches/model_ss.txt``).
+
 .. image:: deskew_delay_tt.png
 
 Sampling instants of the even and odd samplers against deskew code at tt, from the committed
@@ -667,4 +717,11 @@ clock running and the codes between are interpolated.
 Eye scan of pin 8 in the logic bench's case ``legal_skew_ss``, with the codes the logic chose
 (``runs/benches/logic.txt``).
 
-The plots are made by ``python3 -m haglane.plots`` from the runs they name.
+.. image:: flow_layout.png
+
+The logic placed and routed by the stock OpenROAD flow on ASAP7 (61,237 instances, 7,582 um2).
+This run misses setup by 1461 ps at the kit's slow corner (see ``flow/README.md``).
+
+The plots are made by ``python3 -m haglane.plots`` from the runs they name, the lane eyes and the
+margin scan from the run folders of the sign-off run of commit 035a678, and the layout by
+``flow/picture.tcl`` from the flow's routed run.

@@ -329,7 +329,10 @@ No sign-off check fails under them, so they are kept here rather than in ``signo
    Each sampler's trip depends on the other sampler's last decision over 1 to 3.5 mV, and at nonzero trims on the last nanosecond of decisions by up to 2 mV at ff; the model carries neither.
 
 ``bench_cpu_budgets``
-   The whole sign-off of commit 35ed847 (runs/signoff.txt) took 150.6 CPU minutes against 150 and 32 min 30 s of wall time against 30; over their budgets were the offset bench (803, 793 and 874 CPU s at tt, ss and ff against 480; its samplers have 161 device lines), the lane bench (812, 831 and 845 against 720), the deskew bench (333, 342 and 354 against 120, and 292 to 322 again under its fault; it reads every code's delay on whole edges after the step has settled), the model bench at ss (351 against 240, with the deck of the product's driver on the neighbours), the crosstalk bench (220 against 120) and the logic bench (623 against 480).
+   The whole sign-off of commit 035a678 (runs/signoff.txt) took 136.2 CPU minutes and 29 min 45 s of wall time, within its 150 and 30, but four benches are still over their own budgets in the architecture: the offset bench (613, 622 and 652 CPU s at tt, ss and ff against 480; its searches were cut from about 55 to about 37 periods a seed, and each period is device evaluation of 531 device lines), the deskew bench (328 to 361 against 120, and 314 to 365 again under its fault; two passes showed that a longer time-step cap moves the delays by 0.95 to 4.8 ps and that an earlier read edge misses the settled delay by up to 0.36 ps at ss, see the design notes, Deskew bench cost), the lane bench (786 to 837 against 720) and the model bench at ss (293 against 240). The crosstalk bench (103) and the logic bench (238, on Verilator) are within theirs. The OpenROAD flow took about 216 CPU minutes against 12 and is not in the sign-off.
 
 ``crossed_corner_margins``
-   At the crossed corners (runs/crossed/summary.txt) the driver's far-end high level is 187.3 mV at ss with 0.8 passives against the voltage budget's 190 mV, and at a fixed clock_vref the clock receiver's duty-cycle error reaches +4.55 ps at ss and 0 C and the clock path's -16.6 ps at code 63 at ss with 0.8 passives; clock_vref training is meant to null them, but the lane has not been run at the crossings; the crossings of the bias, preamplifier and sampler were run before they were reworked for mismatch.
+   At the crossed corners (runs/crossed/summary.txt) the driver's far-end high level is 187.3 mV at ss with 0.8 passives against the voltage budget's 190 mV, and at a fixed clock_vref the clock receiver's duty-cycle error reaches +4.55 ps at ss and 0 C and the clock path's -16.6 ps at code 63 at ss with 0.8 passives; clock_vref training is meant to null them, but the lane has not been run at the crossings. With the front end reworked for mismatch, its crossings were run again: the preamplifier's gain falls to 1.76 at ss_passives against 2, and the sampler's trim range to +-56 mV at ff_passives against 64 mV; no block stopped working, and the rows were not simulated at the crossings.
+
+``lane_operating_point_ff_doubled``
+   With every wire load doubled at ff, the whole lane's held operating point is not found (the time step collapses on the bench clock node ck8), so make doubled records no lane figures at ff. The lane decks write ``.option klu`` on a line of its own, and the fallback that reruns a deck without KLU recognises only the block decks' form, so it is not tried there.

@@ -28,7 +28,7 @@ the transistor lane then runs on the codes that the logic found.
 
 ## Results
 
-Each figure below comes from the whole sign-off run of commit 35ed847 recorded in
+Each figure below comes from the whole sign-off run of commit 035a678 recorded in
 `runs/signoff.txt`, bench by bench in `runs/benches/` (`lane_*.txt`, `model_ss.txt`,
 `offset_*.txt`, `deskew_*.txt`, `xtalk_ss.txt`, `logic.txt`). The tag says whether a figure comes
 from the transistor schematic in ngspice or from the statistical model. The limits are the
@@ -42,43 +42,42 @@ compared after settling.
 | Pad eye height (`pad_eye_mv`) | schematic | 129.4 mV | 113.4 mV | 129.7 mV | at least 90 mV at ss |
 | Pad eye width (`pad_eye_ui`) | schematic | 0.932 UI | 0.869 UI | 0.956 UI | at least 0.55 UI at ss |
 | Crosstalk loss, worst arrivals within +-40 ps (`eye_loss_mv`) | schematic | | 29.3 mV | | at most 35 mV at ss |
-| Residual offset after trim, worst of 32 seeds (`residual_mv`) | schematic | 3.96 mV | 5.27 mV | 3.71 mV | at most 10 mV |
-| Offset before trim, same seeds (`untrimmed_mv`) | schematic | 18.1 mV | 19.6 mV | 17.1 mV | reported |
+| Residual offset after trim, worst of 32 seeds (`residual_mv`) | schematic | 4.15 mV | 5.52 mV | 5.50 mV | at most 10 mV |
+| Offset before trim, same seeds (`untrimmed_mv`) | schematic | 17.7 mV | 22.1 mV | 16.8 mV | reported |
 | Deskew step (`step_max_ps`) | schematic | 2.92 ps | 3.50 ps | 2.54 ps | at most 4 ps |
 | Deskew range early and late of mid-code (`range_early_ps`, `range_late_ps`) | schematic | 66.3, 78.5 ps | 83.2, 92.4 ps | 57.6, 69.4 ps | at least 35 ps each |
 | Deskew reversals (`reversals`) | schematic | 0 | 0 | 0 | 0 |
-| Energy (`pj_per_bit`) | schematic | 0.113 pJ/bit | 0.103 | 0.146 | at most 0.8 at tt (stretch 0.5) |
-| Model pad eye height error (`model_height_error_pct`) | model against schematic | 0.01 % | 0.66 % | 0.13 % | at most 20 % |
+| Energy (`pj_per_bit`) | schematic | 0.113 pJ/bit | 0.103 | 0.147 | at most 0.8 at tt (stretch 0.5) |
+| Model pad eye height error (`model_height_error_pct`) | model against schematic | 0.01 % | 0.66 % | 0.14 % | at most 20 % |
 | Model pad eye width error (`model_width_error_pct`) | model against schematic | 0.00 % | 0.88 % | 0.05 % | at most 20 % |
-| 1e-16 contour height at the trained codes (`contour_height_mv`) | model | | 59.0 mV (missed) | | at least 60 mV at ss |
-| 1e-16 contour width (`contour_width_ui`) | model | | 0.373 UI | | at least 0.2 UI at ss |
+| 1e-16 contour height at the trained codes (`contour_height_mv`) | model | | 63.6 mV | | at least 60 mV at ss |
+| 1e-16 contour width (`contour_width_ui`) | model | | 0.377 UI | | at least 0.2 UI at ss |
 | Logic bench failures, cases (`failures`, `cases`) | logic on the model | 0 of 12 over tt, ss and ff parameters | | | 0 failures, 12 cases |
 | Unknown outputs after reset (`reset_unknown_outputs`) | logic | 0 | | | 0 |
-| PRBS7 at ss with wire loads doubled (stretch) | schematic | | not measured: the block measurements stop | | 0 errors |
-| Flow setup and hold slack, routing | logic | not built | | | see `signoff/pending` |
+| PRBS7 at ss with wire loads doubled (stretch) | schematic | | 34 of 128 bits wrong (missed) | | 0 errors |
+| Flow setup slack, hold slack, routing violations | logic, routed | -1461 ps, 14.1 ps, 0 from one routed run of the flow bench outside the sign-off | | | at least 0 ps, 0 ps; 0 |
 
 Other figures of the same runs:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Driver segments chosen by calibration, pull-up and pull-down resistance | 6 | 8, 47.5 and 47.7 ohm | 5 |
-| Training time (`training_cycles`, TX cycles at 2 GHz) | 161760 | 166418 | 173486 |
+| Driver segments chosen by calibration, pull-up and pull-down resistance | 6, 48.3 and 49.9 ohm | 8, 47.5 and 47.7 ohm | 5, 45.4 and 48.0 ohm |
+| Training time (`training_cycles`, TX cycles at 2 GHz) | 161758 | 166416 | 173484 |
 | Zero-skew code and codes per UI found by the logic | 23, 27 | 30, 22 | 34, 26 |
-| Victim's trained codes: deskew, vref, trims, clock_vref | 24, 22, +1 and +1, 24 | 32, 23, +1 and +1, 26 | 35, 19, +1 and +1, 22 |
-| 1e-16 contour with the lane's bench neighbours (model) | 48.0 mV, 0.366 UI | 15.6 mV, 0.158 UI | 39.2 mV, 0.362 UI |
-| Residual sampler offset at the trained trims without mismatch, even and odd (schematic) | 2.12, 1.93 mV | 2.47, 2.31 mV | 1.94, 1.94 mV |
-| Energy by supply: serializer, driver rail, receiver, deskew line, clock path share (fJ/bit) | 9.4, 50.3, 19.3, 26.1, 7.6 | 8.9, 45.5, 16.2, 25.3, 6.9 | 10.8, 59.9, 24.6, 41.8, 9.1 |
-| Whole lane bench CPU, model bench included (`cpu_s`) | 812 s | 831 s | 845 s |
+| Victim's trained codes: deskew, vref, trims, clock_vref | 24, 22, +1 and +1, 24 | 32, 24, +1 and +1, 26 | 36, 20, +1 and +1, 22 |
+| 1e-16 contour with the lane's bench neighbours (model) | 48.0 mV, 0.366 UI | 21.0 mV, 0.176 UI | 51.3 mV, 0.438 UI |
+| Residual sampler offset at the trained trims without mismatch, even and odd (schematic) | 2.12, 1.93 mV | 2.48, 2.31 mV | 1.94, 1.94 mV |
+| Energy by supply: serializer, driver rail, receiver, deskew line, clock path share (fJ/bit) | 9.4, 50.3, 19.3, 26.1, 7.6 | 8.9, 45.5, 16.2, 25.3, 6.9 | 10.8, 59.9, 24.6, 42.5, 9.1 |
+| Whole lane bench CPU, model bench included (`cpu_s`) | 791 s | 786 s | 837 s |
 
-The whole sign-off of this design (`.ci/run` on a clean clone of commit 35ed847, which runs the
+The whole sign-off of this design (`.ci/run` on a clean clone of commit 035a678, which runs the
 unit tests and then `signoff run signoff/haglane.toml`) ended `SIGNOFF OPEN` with every miss
-listed in `signoff/pending`, and all three planted faults were caught. It took 32 min 30 s of
-wall time on 8 cores and 150.6 CPU minutes (9002 s user, 32 s system), faults and the
-doubled-wire stretch lane included. Both are over their marks (30 minutes and 150 CPU minutes),
-and `bench_cpu_budgets` under Findings still open in `doc/design_review.rst` lists the benches over their budgets: the
-offset bench (803, 793 and 874 CPU s against 480), the lane bench (812 to 845 against 720), the
-deskew bench (333 to 354 against 120, and again under its fault), the model bench at ss (351
-against 240), the crosstalk bench (220 against 120) and the logic bench (623 against 480).
+listed in `signoff/pending`, and all three planted faults in the sign-off were caught. It took
+29 min 45 s of wall time on 8 cores and 136.2 CPU minutes (8138 s user, 35 s system), faults and
+the doubled-wire stretch lane included, within the 30 minutes and 150 CPU minutes it must stay
+under. The OpenROAD flow of the logic is not part of it: one run took about 216 CPU minutes, so
+its rows stay open (see `flow/README.md`). Benches over their own budgets in the architecture are
+listed under `bench_cpu_budgets` in Findings still open of `doc/design_review.rst`.
 
 Every leaf block also has its own testbench; `runs/blocks/` records each at tt, ss and ff with
 its command and date, and the datasheet tabulates them.
@@ -99,6 +98,7 @@ end.
 | `make lane` | block measurements, training on the model, then the whole transistor lane at tt (`CORNER=ss` for another corner), printing each stage's figures as they exist |
 | `make model` | the block measurements, the training and the 1e-16 contour, without the lane |
 | `make logic` | the logic bench: every training case on the model in Verilator, and the reset test in Icarus |
+| `make flow` | the logic through the stock OpenROAD flow on ASAP7, routed and timed at the kit's slow and fast corners (about 216 CPU minutes; outside the sign-off) |
 | `make block BLOCK=sampler CORNER=ss` | one block's own testbench at one corner, printing its figures |
 | `make crossed` | every block testbench at the four crossed corners, records in `runs/crossed/` (about two CPU hours) |
 | `make doubled` | every transistor bench at tt, ss and ff with wire loads doubled, records and the table of moves in `runs/doubled/` (`JOBS=3` runs three at once) |
@@ -122,6 +122,7 @@ each; `doc/design_notes.rst` records every design failure with its cause and fix
 | `haglane/` | the model and lane benches, block measurements, stimulus and plots |
 | `haglane/model/` | the statistical model: parameters, pulse and cursors, densities, sampling instants, statistical eye, pin interface |
 | `rtl/` | the training logic, one module a file, top `haglane_logic` |
+| `flow/` | the OpenROAD flow of the logic: config, constraints, script and its README |
 | `tb/` | the cocotb logic bench around the model (Verilator), its cases, and the Icarus reset and marker tests |
 | `tests/` | unit tests; `tests/cases/` the committed model parameters; `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configuration, the limits and the list of open items |
