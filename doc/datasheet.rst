@@ -393,7 +393,9 @@ for. The sequence ends with done set and busy cleared, and cycles then holds its
    The step is skipped when the median is already zero.
 7. Centring. Each unflagged pin sets vref to the central row of its box, sweeps deskew, and
    takes the midpoint of the passing run that holds its central column. At that code it sweeps
-   vref and takes the midpoint of the run that holds the central row. The pin locks when both
+   vref and takes the midpoint of the run that holds the central row. A midpoint that falls
+   between two codes is rounded to the upper one, because the 1e-16 contour's centre lies 0.2 to
+   0.45 of a code above the PRBS7 run's centre at every corner. The pin locks when both
    runs exist, neither touches code 0 or 63, and the deskew midpoint lies within window x codes
    per UI / 256 codes of the zero-skew code. A locked pin sets trained and parks at the two
    midpoints. Any other pin is flagged (its centring has timed out) and parks at the zero-skew
