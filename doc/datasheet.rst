@@ -647,8 +647,7 @@ doubled wires at ss the forwarded clock's pad swings only to 158 mV and the trai
 rises to 38, where the odd deserialiser's outputs change about 22 ps before the retime clock,
 which does not pass through the deskew line, so the odd half of each word is retimed a cycle
 late. At ff the whole lane's operating point is not found (the time step collapses on the bench
-clock), and the lane deck's run without KLU is not tried, because that fallback only recognises
-the block decks' form of the KLU option.
+clock), with KLU and, in a trial run outside the sign-off, without it.
 
 Logic through OpenROAD
 ----------------------

@@ -335,4 +335,4 @@ No sign-off check fails under them, so they are kept here rather than in ``signo
    At the crossed corners (runs/crossed/summary.txt) the driver's far-end high level is 187.3 mV at ss with 0.8 passives against the voltage budget's 190 mV, and at a fixed clock_vref the clock receiver's duty-cycle error reaches +4.55 ps at ss and 0 C and the clock path's -16.6 ps at code 63 at ss with 0.8 passives; clock_vref training is meant to null them, but the lane has not been run at the crossings. With the front end reworked for mismatch, its crossings were run again: the preamplifier's gain falls to 1.76 at ss_passives against 2, and the sampler's trim range to +-56 mV at ff_passives against 64 mV; no block stopped working, and the rows were not simulated at the crossings.
 
 ``lane_operating_point_ff_doubled``
-   With every wire load doubled at ff, the whole lane's held operating point is not found (the time step collapses on the bench clock node ck8), so make doubled records no lane figures at ff. The lane decks write ``.option klu`` on a line of its own, and the fallback that reruns a deck without KLU recognises only the block decks' form, so it is not tried there.
+   With every wire load doubled at ff, the whole lane's held operating point is not found (the time step collapses on the bench clock node ck8), so make doubled records no lane figures at ff. The lane decks write ``.option klu`` on a line of its own, and the fallback that reruns a deck without KLU recognises only the block decks' form, so it is not tried there; a trial run outside the sign-off with the fallback extended to the lane decks lost the operating point without KLU too, so the cause lies in how the held lane deck starts at that corner, not in KLU.
