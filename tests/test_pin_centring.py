@@ -55,9 +55,20 @@ module centring_test;
     @(negedge clk) finish = 0;
   endtask
 
+  task automatic sweep(input logic [3:0] phase, input bit deskew_swept, input int held, input int low, input int high,
+                       input bit up);
+    int code;
+    start(phase);
+    for (int k = 0; k < 64; k++) begin
+      code = up ? k : 63 - k;
+      if (deskew_swept) point(code, held, code >= low && code <= high);
+      else point(held, code, code >= low && code <= high);
+    end
+    close();
+  endtask
+
   task automatic centre(input int column_low, input int column_high, input int row_low, input int row_high,
                         input bit up);
-    int code;
     trained = 0; deskew_select = 0; vref_select = 0;
 
     // box from two passing corners
@@ -66,18 +77,8 @@ module centring_test;
     point(column_high, row_high, 1);
 
     // sweep the column, then the row
-    start(4'd6);
-    for (int k = 0; k < 64; k++) begin
-      code = up ? k : 63 - k;
-      point(code, row_low, code >= column_low && code <= column_high);
-    end
-    close();
-    start(4'd7);
-    for (int k = 0; k < 64; k++) begin
-      code = up ? k : 63 - k;
-      point(column_low, code, code >= row_low && code <= row_high);
-    end
-    close();
+    sweep(4'd6, 1, row_low, column_low, column_high, up);
+    sweep(4'd7, 0, column_low, row_low, row_high, up);
 
     // read the final codes
     @(negedge clk) trained = 1; deskew_select = 2'd3; vref_select = 2'd3;
