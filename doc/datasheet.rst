@@ -28,6 +28,15 @@ Operating conditions
      - ideal, rscale and cscale of 1.2 at ss and 0.8 at ff
    * - Wire loads
      - 0.15 fF on every local net, 2 fF on every clock net
+   * - Transmit clock
+     - ck8 and ck8b at 8 GHz, complementary, 50 % duty. Every figure of the lane, model and
+       crosstalk benches is measured with both taken from one sinusoid with 12 ps edges through
+       100 ohm; the serializer8 and mux2 block benches take them from complementary 50 % pulses
+       through two inverters each. The serializer's last 2:1 stage passes a duty-cycle error of
+       ck8, or skew between ck8 and ck8b, to the pads as duty-cycle distortion, on the data pins
+       and the forwarded clock alike. No tolerance has been measured; at ss a ck8 whose high
+       phase was several picoseconds longer than its low phase was seen to stop the sampling
+       clock at the top deskew codes.
 
 Channel
 -------
@@ -487,13 +496,13 @@ proves no low error rate: the bit counts are the bits compared after settling.
      - 0 of 128
      - 0 of 128
      - 0, at least 127 compared
-   * - Pad eye height
+   * - Pad eye height, at the neighbours' arrivals of the run (about +22 and -18 ps)
      - schematic
      - 129.4 mV
      - 113.4 mV
      - 129.7 mV
      - at least 90 mV at ss
-   * - Pad eye width
+   * - Pad eye width, at the neighbours' arrivals of the run (about +22 and -18 ps)
      - schematic
      - 0.932 UI
      - 0.869 UI
@@ -535,6 +544,11 @@ proves no low error rate: the bit counts are the bits compared after settling.
      - 2.48, 2.31 mV
      - 1.94, 1.94 mV
      -
+
+At neighbour arrivals within +-40 ps other than the run's (printed as ``arrival_a_ps`` and
+``arrival_b_ps``) the pad eye can be lower and narrower; the worst height over arrivals at ss is
+the crosstalk bench's switching eye, 100.8 mV with the product's driver on both neighbours
+(``runs/benches/xtalk_ss.txt``).
 
 The contour assumes 1 mV rms noise and 1 ps rms jitter. It takes its neighbours' pulses from
 the product's driver, as every pin has one; the lane's bench neighbours have 17 ps edges at

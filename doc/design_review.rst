@@ -323,7 +323,7 @@ No sign-off check fails under them, so they are kept here rather than in ``signo
    The clock receiver has 5.4 mV of DC hysteresis at tt and 9.2 mV at ss where the design aimed for none.
 
 ``clock_receiver_mismatch``
-   With 11 mV sigma on every device the clock receiver stops toggling for 2, 8 and 0 of the offset bench's 32 seeds at tt, ss and ff, and its duty-cycle error at clock_vref code 24 reaches 32.1, 47.0 and 44.0 ps on the seeds that toggle (offset bench with the reworked front end); less positive feedback, denser loads and mirrors, longer devices and source resistors all left more seeds stuck, and matched devices drawn as parallel device lines made every seed toggle but broke the whole lane's operating point at tt (design notes, Open: clock receiver under mismatch).
+   With 11 mV sigma on every device the clock receiver stops toggling for 2, 8 and 0 of the offset bench's 32 seeds at tt, ss and ff, and its duty-cycle error at clock_vref code 24 reaches 32.1, 47.1 and 44.0 ps on the seeds that toggle (offset bench with the reworked front end); less positive feedback, denser loads and mirrors, longer devices and source resistors all left more seeds stuck, and matched devices drawn as parallel device lines made every seed toggle but broke the whole lane's operating point at tt (design notes, Open: clock receiver under mismatch). A sample without a clock cannot train, so ``signoff/pending`` lists it as a part not done.
 
 ``sampler_kick_band``
    Each sampler's trip depends on the other sampler's last decision over 1 to 3.5 mV, and at nonzero trims on the last nanosecond of decisions by up to 2 mV at ff; the model carries neither.

@@ -39,8 +39,8 @@ compared after settling.
 |---|---|---|---|---|---|
 | Bit errors, PRBS7 at 16 Gb/s, trained codes, neighbours switching (`bit_errors`) | schematic | 0 | 0 | 0 | 0 at every corner |
 | Bits compared after settling (`bits_compared`) | schematic | 128 | 128 | 128 | at least 127 |
-| Pad eye height (`pad_eye_mv`) | schematic | 129.4 mV | 113.4 mV | 129.7 mV | at least 90 mV at ss |
-| Pad eye width (`pad_eye_ui`) | schematic | 0.932 UI | 0.869 UI | 0.956 UI | at least 0.55 UI at ss |
+| Pad eye height, at the neighbours' arrivals of the run, about +22 and -18 ps (`pad_eye_mv`) | schematic | 129.4 mV | 113.4 mV | 129.7 mV | at least 90 mV at ss |
+| Pad eye width, at the neighbours' arrivals of the run, about +22 and -18 ps (`pad_eye_ui`) | schematic | 0.932 UI | 0.869 UI | 0.956 UI | at least 0.55 UI at ss |
 | Crosstalk loss, worst arrivals within +-40 ps (`eye_loss_mv`) | schematic | | 29.3 mV | | at most 35 mV at ss |
 | Residual offset after trim, worst of 32 seeds (`residual_mv`) | schematic | 4.15 mV | 5.52 mV | 5.50 mV | at most 10 mV |
 | Offset before trim, same seeds (`untrimmed_mv`) | schematic | 17.7 mV | 22.1 mV | 16.8 mV | reported |
@@ -71,8 +71,11 @@ Other figures of the same runs:
 | Whole lane bench CPU, model bench included (`cpu_s`) | 791 s | 786 s | 837 s |
 
 The whole sign-off of this design (`.ci/run` on a clean clone of commit 035a678, which runs the
-unit tests and then `signoff run signoff/haglane.toml`) ended `SIGNOFF OPEN` with every miss
-listed in `signoff/pending`, and all three planted faults in the sign-off were caught. It took
+unit tests and then `signoff run signoff/haglane.toml`) ended `SIGNOFF OPEN` with every failed
+check listed in `signoff/pending`, and all three planted faults in the sign-off were caught. The
+list also holds a part that is not done and that no check of the sign-off fails
+(`clock_receiver_mismatch`): with 11 mV sigma a device the clock receiver gives no clock for 2, 8
+and 0 of the offset bench's 32 seeds at tt, ss and ff, so the slice fails on those samples. It took
 29 min 45 s of wall time on 8 cores and 136.2 CPU minutes (8138 s user, 35 s system), faults and
 the doubled-wire stretch lane included, within the 30 minutes and 150 CPU minutes it must stay
 under. The OpenROAD flow of the logic is not part of it: one run took about 216 CPU minutes, so
@@ -89,8 +92,8 @@ You need ngspice 45, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog, Verilator 
 packages of `requirements.txt` (cocotb among them), and the `signoff` command that this machine
 provides. `signoff` is the project's sign-off: it runs the benches at every corner, plants the
 faults, and holds each figure to the specification. Only its last line `SIGNOFF PASS` is signed
-off; `SIGNOFF OPEN` means every miss is listed in `signoff/pending`, which `make` prints at the
-end.
+off; `SIGNOFF OPEN` means every failed check is listed in `signoff/pending`, which `make` prints
+at the end.
 
 | Command | What it does |
 |---|---|
