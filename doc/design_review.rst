@@ -308,7 +308,9 @@ Findings still open
 -------------------
 
 These findings of the reviews, the crossed corners and the sign-off's own cost are not fixed.
-No sign-off check fails under them, so they are kept here rather than in ``signoff/pending``.
+No sign-off check fails under them. Those that leave a part of the specification not done
+(``clock_receiver_mismatch``, ``lane_operating_point_ff_doubled``) also stand in
+``signoff/pending``.
 
 ``zero_skew_code_tt``
    The zero-skew code is 23 at tt (2.5 UI point 46 ps after code 0), so the model bench at tt flags pin 6 (-19.8 ps) and pin 9 (-23 ps); the logic bench's tt cases pass on the committed parameters, with no margin; a one-stage spine that fixed it broke the whole lane's operating point.
@@ -323,13 +325,13 @@ No sign-off check fails under them, so they are kept here rather than in ``signo
    The clock receiver has 5.4 mV of DC hysteresis at tt and 9.2 mV at ss where the design aimed for none.
 
 ``clock_receiver_mismatch``
-   With 11 mV sigma on every device the clock receiver stops toggling for 2, 8 and 0 of the offset bench's 32 seeds at tt, ss and ff, and its duty-cycle error at clock_vref code 24 reaches 32.1, 47.1 and 44.0 ps on the seeds that toggle (offset bench with the reworked front end); less positive feedback, denser loads and mirrors, longer devices and source resistors all left more seeds stuck, and matched devices drawn as parallel device lines made every seed toggle but broke the whole lane's operating point at tt (design notes, Open: clock receiver under mismatch). A sample without a clock cannot train, so ``signoff/pending`` lists it as a part not done.
+   With 11 mV sigma on every device the clock receiver stops toggling for 2, 8 and 0 of the offset bench's 32 seeds at tt, ss and ff, and its duty-cycle error at clock_vref code 24 reaches 32.1, 47.1 and 44.0 ps on the seeds that toggle (offset bench with the reworked front end); less positive feedback, denser loads and mirrors, longer devices and source resistors all left more seeds stuck, and matched devices drawn as parallel device lines made every seed toggle but broke the whole lane's operating point at tt (design notes, Open: clock receiver under mismatch).
 
 ``sampler_kick_band``
    Each sampler's trip depends on the other sampler's last decision over 1 to 3.5 mV, and at nonzero trims on the last nanosecond of decisions by up to 2 mV at ff; the model carries neither.
 
 ``bench_cpu_budgets``
-   The whole sign-off of commit 035a678 (runs/signoff.txt) took 136.2 CPU minutes and 29 min 45 s of wall time, within its 150 and 30, but four benches are still over their own budgets in the architecture: the offset bench (613, 622 and 652 CPU s at tt, ss and ff against 480; its searches were cut from about 55 to about 37 periods a seed, and each period is device evaluation of 531 device lines), the deskew bench (328 to 361 against 120, and 314 to 365 again under its fault; two passes showed that a longer time-step cap moves the delays by 0.95 to 4.8 ps and that an earlier read edge misses the settled delay by up to 0.36 ps at ss, see the design notes, Deskew bench cost), the lane bench (786 to 837 against 720) and the model bench at ss (293 against 240). The crosstalk bench (103) and the logic bench (238, on Verilator) are within theirs. The OpenROAD flow took about 216 CPU minutes against 12 and is not in the sign-off.
+   The whole sign-off of commit 035a678 (runs/signoff.txt) took 136.2 CPU minutes and 29 min 45 s of wall time, within its 150 and 30, but four benches are still over their own budgets in the architecture: the offset bench (613, 622 and 652 CPU s at tt, ss and ff against 480; its searches were cut from about 55 to about 37 periods a seed, and each period is device evaluation of 531 device lines), the deskew bench (328 to 361 against 120, and 314 to 365 again under its fault; two passes showed that a longer time-step cap moves the delays by 0.95 to 4.8 ps and that an earlier read edge misses the settled delay by up to 0.36 ps at ss, see the design notes, Deskew bench cost), the lane bench (786 to 837 against 720) and the model bench at ss (293 against 240). The crosstalk bench (103) and the logic bench (238, on Verilator) are within theirs. The OpenROAD flow took about 216 CPU minutes against 12 and is not in the sign-off. On a slower host the sign-off is over its cap: ``.ci/run`` on a clean clone of commit 5bafbd6 gave the same figures in 256.6 CPU minutes and 56 min 25 s of wall time on 8 cores, and the vref_dac block bench there took 132 CPU s against the 57.1 of its record, so the 150 CPU minutes hold only on a host about as fast as the one of the recorded run.
 
 ``crossed_corner_margins``
    At the crossed corners (runs/crossed/summary.txt) the driver's far-end high level is 187.3 mV at ss with 0.8 passives against the voltage budget's 190 mV, and at a fixed clock_vref the clock receiver's duty-cycle error reaches +4.55 ps at ss and 0 C and the clock path's -16.6 ps at code 63 at ss with 0.8 passives; clock_vref training is meant to null them, but the lane has not been run at the crossings. With the front end reworked for mismatch, its crossings were run again: the preamplifier's gain falls to 1.76 at ss_passives against 2, and the sampler's trim range to +-56 mV at ff_passives against 64 mV; no block stopped working, and the rows were not simulated at the crossings.

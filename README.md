@@ -73,9 +73,10 @@ Other figures of the same runs:
 The whole sign-off of this design (`.ci/run` on a clean clone of commit 035a678, which runs the
 unit tests and then `signoff run signoff/haglane.toml`) ended `SIGNOFF OPEN` with every failed
 check listed in `signoff/pending`, and all three planted faults in the sign-off were caught. The
-list also holds a part that is not done and that no check of the sign-off fails
-(`clock_receiver_mismatch`): with 11 mV sigma a device the clock receiver gives no clock for 2, 8
-and 0 of the offset bench's 32 seeds at tt, ss and ff, so the slice fails on those samples. It took
+list also holds the parts of the specification not yet built or done, which no check of the
+sign-off fails. Among them, with 11 mV sigma a device the clock receiver gives no clock for 2, 8
+and 0 of the offset bench's 32 seeds at tt, ss and ff (`clock_receiver_mismatch`), so the slice
+fails on those samples. It took
 29 min 45 s of wall time on 8 cores and 136.2 CPU minutes (8138 s user, 35 s system), faults and
 the doubled-wire stretch lane included, within the 30 minutes and 150 CPU minutes it must stay
 under. The OpenROAD flow of the logic is not part of it: one run took about 216 CPU minutes, so
