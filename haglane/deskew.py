@@ -237,12 +237,18 @@ def read_code(table, edges, after, limit, reach, what):
     start = int(np.searchsorted(moments, after))
     if start + SKIPPED + 1 >= moments.size:
         raise ValueError(f"{what}: the run ends before {SKIPPED + 2} spine edges follow {after * 1e12:.1f} ps")
-    lead = moments[start]
+
+    # Compare each edge with the one of its own direction before it, because the spine's duty
+    # cycle error would count against a half period (2.9 ps at ss with doubled wire loads).
+    # A lost or added pulse still moves a same-direction pair off the period.
+    for index in range(start, start + SKIPPED):
+        first, second = moments[index], moments[index + 2]
+        if abs(second - first - CLOCK_PERIOD) > blocks.PERIOD_TOLERANCE:
+            direction = "rising" if rising[index] else "falling"
+            raise ValueError(f"{what}: {direction} spine edges at {first * 1e12:.1f} and {second * 1e12:.1f} ps "
+                             "are not a period apart")
     delays = {}
     for index in (start + SKIPPED, start + SKIPPED + 1):
-        if abs(moments[index] - lead - UI * (index - start)) > blocks.PERIOD_TOLERANCE:
-            raise ValueError(f"{what}: spine edges at {lead * 1e12:.1f} and {moments[index] * 1e12:.1f} ps "
-                             "are not half periods apart")
         side = "even" if rising[index] else "odd"
         row = follow(table, rising[index], [moments[index]])[0]
         if not np.isfinite(row[-1]):
@@ -253,6 +259,19 @@ def read_code(table, edges, after, limit, reach, what):
                              f"step begins at {limit * 1e12:.1f} ps")
         delays[side] = row[-1] - row[0]
     return delays
+
+
+def spine_duty_error(edges, start):
+    """Mean high time of the spine less a UI, over every whole high phase that begins after start."""
+    moments, rising = edges
+    rises = moments[rising & (moments > start)]
+    falls = moments[~rising & (moments > start)]
+    if rises.size:
+        falls = falls[falls > rises[0]]
+    count = min(rises.size, falls.size)
+    if count < 2:
+        raise ValueError(f"spine: {count} whole high phases after {start * 1e12:.0f} ps, too few for its duty cycle")
+    return float(np.mean(falls[:count] - rises[:count]) - UI)
 
 
 def reach_point(old, new):
@@ -401,6 +420,7 @@ def measure(bench, skew=SKEW):
     delays, repeats = held_delays(table, holds, time[-1])
     worst, sides = line_figures(delays)
     checks, failures = clock_checks(time, waves, table, bench.vdd)
+    checks["spine_duty_cycle_error_ps"] = 1e12 * spine_duty_error(spine_edges(table), CLOCK_START + WARM)
     checks.update({f"held_drift_{side}_{code}_ps": 1e12 * value for code, drift in repeats.items()
                    for side, value in drift.items()})
     return {"delays": delays, "worst": worst, "sides": sides, "checks": checks, "failures": failures, "stop": stop}

@@ -41,13 +41,14 @@ def trace(time, events, first_level, edge=4e-12):
     return np.interp(time, corners, values)
 
 
-def line_run(code_at, stop, delay_of=linear_delay, drop=None, extra=None, shift=None, disturb=None):
+def line_run(code_at, stop, delay_of=linear_delay, drop=None, extra=None, shift=None, disturb=None, duty=0.0):
     """Waveforms of a line whose segments take delay_of(segment, code) at the code an edge enters them under.
 
     code_at(moment) gives the code. drop, a time, removes the even divider's first toggle after
     it, and extra, a time, adds a toggle pair there. shift, a pair (moment, delay), adds the
     delay to every edge that enters the line after the moment. disturb(entry) gives an extra
-    delay for the edge that enters at that time.
+    delay for the edge that enters at that time. duty moves every falling spine edge, so the
+    spine's high phase is UI + duty.
     """
     time = np.arange(0, stop, STEP)
     names = ["spine"] + blocks.DELAY_NODES
@@ -56,9 +57,10 @@ def line_run(code_at, stop, delay_of=linear_delay, drop=None, extra=None, shift=
     count = 0
     while entry < stop:
         rising = count % 2 == 0
-        events["spine"].append(entry)
-        moment = entry + (shift[1] if shift and entry > shift[0] else 0.0)
-        moment += disturb(entry) if disturb else 0.0
+        spine = entry + (0.0 if rising else duty)
+        events["spine"].append(spine)
+        moment = spine + (shift[1] if shift and spine > shift[0] else 0.0)
+        moment += disturb(spine) if disturb else 0.0
         for segment, (name, _) in enumerate(blocks.chain(rising)[1:]):
             moment += delay_of(segment, code_at(moment))
             events["clk" if name in ("clk", "clkb") else name].append(moment)
@@ -226,6 +228,63 @@ def test_a_run_that_ends_early_fails():
     table = deskew.crossing_table(time, waves, VDD)
     with pytest.raises(ValueError, match="run ends|never leaves|never read"):
         deskew.held_delays(table, holds, time[-1])
+
+
+def test_a_spine_with_a_short_high_phase_reads_every_code():
+    holds, stop = deskew.plan("tt")
+    time, waves = line_run(held_code(holds), stop, duty=-2.9e-12)
+    table = deskew.crossing_table(time, waves, VDD)
+    delays, _ = deskew.held_delays(table, holds, time[-1])
+    expected = np.array([expected_delay(code) for code in range(deskew.CODES)])
+    for side in ("even", "odd"):
+        assert np.allclose(delays[side], expected, atol=0.02e-12)
+
+
+def spine_read(duty=0.0):
+    """Spine edges of a line held at code 20, and the index of the first edge after 1 ns."""
+    time, waves = line_run(lambda moment: 20, 3e-9, duty=duty)
+    table = deskew.crossing_table(time, waves, VDD)
+    moments, rising = deskew.spine_edges(table)
+    return table, moments, rising, int(np.searchsorted(moments, 1e-9))
+
+
+@pytest.mark.parametrize("lost", [1, 2, 3])
+def test_a_pulse_lost_at_the_spine_fails_the_read(lost):
+    table, moments, rising, start = spine_read(duty=-2.9e-12)
+    kept = np.ones(moments.size, bool)
+    kept[start + lost:start + lost + 2] = False
+    with pytest.raises(ValueError, match=r"code 20: (rising|falling) spine edges at .* are not a period apart"):
+        deskew.read_code(table, (moments[kept], rising[kept]), 1e-9, 3e-9, len(deskew.POINTS), "code 20")
+
+
+@pytest.mark.parametrize("after", [0, 1, 2])
+def test_a_runt_pulse_at_the_spine_fails_the_read(after):
+    table, moments, rising, start = spine_read()
+    runt = moments[start + after] + np.array([10e-12, 15e-12])
+    moments = np.insert(moments, start + after + 1, runt)
+    rising = np.insert(rising, start + after + 1, [not rising[start + after], rising[start + after]])
+    with pytest.raises(ValueError, match="not a period apart"):
+        deskew.read_code(table, (moments, rising), 1e-9, 3e-9, len(deskew.POINTS), "code 20")
+
+
+def test_a_read_edge_off_the_period_by_more_than_the_tolerance_fails():
+    table, moments, rising, start = spine_read()
+    moments = moments.copy()
+    moments[start + deskew.SKIPPED + 1] += 1.5e-12
+    with pytest.raises(ValueError, match="not a period apart"):
+        deskew.read_code(table, (moments, rising), 1e-9, 3e-9, len(deskew.POINTS), "code 20")
+
+
+@pytest.mark.parametrize("duty", [-2.9e-12, 4e-12])
+def test_the_spine_duty_cycle_error_is_its_high_time_less_a_ui(duty):
+    _, moments, rising, _ = spine_read(duty=duty)
+    assert deskew.spine_duty_error((moments, rising), 200e-12) == pytest.approx(duty, abs=0.02e-12)
+
+
+def test_a_spine_without_whole_high_phases_has_no_duty_cycle():
+    _, moments, rising, _ = spine_read()
+    with pytest.raises(ValueError, match="too few"):
+        deskew.spine_duty_error((moments, rising), moments[-2])
 
 
 # figures
