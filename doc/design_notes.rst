@@ -409,6 +409,39 @@ Odd path's carry steps
    about 0.1 ps with its state. The rest looks like a difference between the c0 unit and the c1
    and c2 units on that path, which has not been isolated.
 
+Spine edges read against their own direction
+   With doubled wire loads at ss the deskew bench stopped at code 0, because its reader expected
+   the falling read edge three half periods after the rising lead edge at 354.0 ps and found it
+   at 538.6 ps, 2.9 ps early. No edge was missing. The spine rose at 354.0 and 479.0 ps and fell
+   at 413.6 and 538.6 ps, and its high phase was 59.6 ps, because the bench's clock stages and
+   the spine give -0.8 and -2.1 ps of duty-cycle error with doubled wires (-0.35 ps in all with
+   wire_scale 1). The 1 ps tolerance on a half period therefore also bounded the spine's duty
+   cycle. Each read edge is now checked against the edge of its own direction a period earlier,
+   within the same 1 ps, so a lost or added pulse still fails the read, and the bench prints the
+   spine's duty-cycle error (spine_duty_cycle_error_ps). At ss with wire_scale 1 every other
+   figure is unchanged. The spine's delay with doubled wires is 54.0 ps against the plan's
+   44.2 ps, and the read edges still pass their reach points at least 10.1 ps before the next
+   step (code 4).
+
+Open: line grows the duty-cycle error at code 63 with doubled wires
+   With the reader mended, the deskew bench at ss with doubled wire loads runs to its end but
+   fails, because the odd divider toggles 64.2 ps after clkb at 26441 ps, in the first periods
+   at code 63, where the bench allows a UI. At code 63 the line's nodes no longer settle within
+   a half period (the odd nodes peak at 0.59 V of 0.665 V), so the shorter clock phase shrinks
+   at every stage. The spine's 59.6 ps high phase is 46.0 ps at n15 and 43.5 ps at clk, and the
+   odd divider's master, which settles while clkb is low, gets about 46 ps and toggles 58 ps
+   after clkb in steady state. The line's figures of that run are a largest step of 3.86 ps,
+   94.7 ps early and 93.1 ps late of mid-code and no reversal.
+
+   Held at code 63 for 3 ns outside the sign-off, with the bench clock's duty cycle offset, the
+   line turned -2.9, +0.6 and +2.0 ps of spine duty-cycle error into -17.9, +7.8 and +20.3 ps
+   at clk, and lost the clock at n16 from +3.4 ps, the receiver's spine duty-cycle error at ss
+   before clock_vref is trained, and at -6.7 ps. With wire_scale 1 the line turned +3.7 and
+   -4.4 ps into +13.9 and -13.2 ps. Delay stages of 12 fins instead of 10 gave +13.5 and -6.7 ps
+   at clk for +3.4 and -2.9 ps at the spine with doubled wires, and 45.6 ps from code 0 to 32 at
+   ff with wire_scale 1. Stages of 14 fins gave +9.0 and -4.2 ps, but only 37.1 ps from code 0
+   to 32 at ff. The line has not been changed.
+
 Offset bench driven from Python
    The offset bench runs one ngspice session a seed and stops the transient twice a period to
    read each decision and set the next pad level, CAL or trim bits. Moving all twelve trim bits
