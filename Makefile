@@ -5,7 +5,7 @@ CORNER ?= tt
 RUNS ?= build/runs
 JOBS ?= 2
 
-.PHONY: all channel lane model logic flow doubled crossed test unit signoff clean
+.PHONY: all channel lane model logic flow doubled crossed crossed-rows test unit signoff clean
 
 # plain make is the whole sign-off, as CI runs it
 all: test
@@ -53,6 +53,10 @@ doubled:
 # every block testbench at the crossed corners; records in runs/crossed
 crossed:
 	bash runs/crossed.sh $(RUNS)/crossed $(JOBS)
+
+# the lane, offset, deskew and crosstalk benches at the crossed corners; records in runs/crossed
+crossed-rows:
+	bash runs/crossed_rows.sh $(RUNS)/crossed_rows $(JOBS)
 
 # unit tests of the measurements, the channel and the lane's own checks
 unit:

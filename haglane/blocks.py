@@ -141,10 +141,10 @@ class Bench:
     """One corner's block measurements: where the header, netlist and run folder are."""
 
     def __init__(self, corner, folder, header=None, netlist=None, source_stepping=False):
+        settings = spice.setting(corner)
         self.corner = corner
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
-        settings = spice.corners()[corner]
         params = settings["params"]
         self.vdd = float(os.environ.get("SIGNOFF_VDD", settings["vdd"]))
         self.temp = float(os.environ.get("SIGNOFF_TEMP", settings["temp"]))
@@ -246,6 +246,10 @@ def command_bench(parser, cells, source_stepping=False):
     args = parser.parse_args()
     if not args.dir:
         sys.exit("give --dir, or run under the sign-off")
+    try:
+        spice.setting(args.corner)
+    except ValueError as error:
+        sys.exit(str(error))
     sys.stdout.reconfigure(line_buffering=True)
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if netlist is None:

@@ -1,5 +1,6 @@
 """Crossed-corner headers"""
 
+import os
 import re
 import subprocess
 import sys
@@ -78,4 +79,43 @@ def test_command_line_refuses_unknown_name(tmp_path):
                           cwd=ROOT, capture_output=True, text=True)
     assert done.returncode != 0
     assert "nokit" in done.stderr
+    assert not (tmp_path / "run").exists()
+
+
+# row benches outside the sign-off
+
+@pytest.mark.parametrize("name", ["ss_cold", "ff_hot_low", "ss_passives", "ff_passives"])
+def test_a_bench_at_a_crossing_takes_its_settings_and_header(name, tmp_path, monkeypatch):
+    from haglane import blocks
+
+    for variable in ("SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_VDDQ", "SIGNOFF_RSCALE", "SIGNOFF_CSCALE",
+                     "SIGNOFF_WIRE_SCALE"):
+        monkeypatch.delenv(variable, raising=False)
+    print(f"building a bench at {name}")
+    bench = blocks.Bench(name, tmp_path / name)
+    wanted = CROSSINGS[name]
+    assert (bench.vdd, bench.temp) == (wanted["vdd"], wanted["temp"])
+    assert (bench.vddq, bench.rscale, bench.cscale, bench.wire_scale) == tuple(
+        wanted["params"][key] for key in ("vddq", "rscale", "cscale", "wire_scale"))
+    assert bench.header.read_text() == header(name)
+
+
+def test_a_bench_at_an_unknown_name_fails_before_making_its_folder(tmp_path):
+    from haglane import blocks
+
+    with pytest.raises(ValueError, match="nokit"):
+        blocks.Bench("nokit", tmp_path / "run")
+    assert not (tmp_path / "run").exists()
+
+
+@pytest.mark.parametrize("module", [["haglane.bench", "lane"], ["haglane.offset"], ["haglane.deskew"],
+                                    ["haglane.xtalk"]])
+def test_row_bench_command_lines_refuse_an_unknown_name(module, tmp_path):
+    print(f"running {' '.join(module)} with an unknown corner")
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, "-m", *module, "--corner", "nokit", "--dir", str(tmp_path / "run")],
+                          cwd=ROOT, capture_output=True, text=True, env=environment)
+    assert done.returncode != 0
+    assert "no corner or crossing named 'nokit'" in done.stderr
+    assert "Traceback" not in done.stderr
     assert not (tmp_path / "run").exists()

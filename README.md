@@ -105,6 +105,7 @@ at the end.
 | `make flow` | the logic through the stock OpenROAD flow on ASAP7, routed and timed at the kit's slow and fast corners (about 216 CPU minutes; outside the sign-off) |
 | `make block BLOCK=sampler CORNER=ss` | one block's own testbench at one corner, printing its figures |
 | `make crossed` | every block testbench at the four crossed corners, records in `runs/crossed/` (about two CPU hours) |
+| `make crossed-rows` | the lane, offset, deskew and crosstalk benches at the four crossed corners, records in `runs/crossed/` (about four CPU hours here, `JOBS=3` runs three at once) |
 | `make doubled` | every transistor bench at tt, ss and ff with wire loads doubled, records and the table of moves in `runs/doubled/` (`JOBS=3` runs three at once) |
 | `runs/record_block.sh BLOCK CORNER` | the same, recorded under `runs/blocks/` with its command, date and CPU time |
 | `make unit` | the unit tests of the measurements, the model and the benches |
