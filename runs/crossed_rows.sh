@@ -12,7 +12,7 @@ folder=$(cd "$folder" && pwd)
 # take the crossings from haglane/spice.py so they are defined once
 crossings=$(python3 -c "from haglane.spice import CROSSINGS; print(' '.join(CROSSINGS))") || exit 1
 
-# every row bench at every crossing, longest bench first
+# every row bench at every crossing, longest bench first (the model bench only when named)
 if [ $# -gt 0 ]; then
   runs="$*"
 else
@@ -26,6 +26,7 @@ record() {
   local name="$bench-$crossing" date status user system cpu commit state command
   case $bench in
     lane) command="python3 -m haglane.bench lane" ;;
+    model) command="python3 -m haglane.bench model" ;;
     offset) command="python3 -m haglane.offset" ;;
     deskew) command="python3 -m haglane.deskew" ;;
     xtalk) command="python3 -m haglane.xtalk" ;;
