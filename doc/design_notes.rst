@@ -481,6 +481,14 @@ Open: clock receiver under mismatch
    11.8 to 6.2 mV at tt and from 18.0 to 7.9 mV at ss, but the mismatch deck's sine then starts
    on the trip point and its operating point failed on two seeds.
 
+Open: clock receiver at the edge of toggling at ff with 1.2 passives
+   At ff, 0.735 V and 0 C with rscale and cscale 1.2, seed 26 of the offset bench
+   leaves the clock receiver's output low for only about 3.2 ps a period (a duty-cycle error near
+   +60 ps), and its high time moves 1.12 ps between the last two periods, over the 0.5 ps the
+   clock deck accepts. The bench then has no clock result for that seed and fails, although every
+   seed's trims were found and the worst residual offset is 3.52 mV. This is the receiver's
+   mismatch problem above, met at a crossing.
+
 Measurements
 ------------
 
@@ -690,6 +698,26 @@ Crosstalk from isolated edges
    direct check with every transmitter in full reads the quiet levels within 0.1 mV. At ff the
    victim's pad repeated within 0.35 mV from one period to the next, so the periodicity limit is
    0.5 mV. Superposition reads 0.5 to 3.8 mV more loss than the direct runs.
+
+Open: clock_vref codes above the clock pad at ss with 0.8 passives
+   At ss with rscale and cscale 0.8 the forwarded clock reaches the codes deck's pad with a swing
+   of 0 to 142 mV, and the clock receiver gives no spine edge at clock_vref codes 26 and 28
+   (98.7 and 106.3 mV). At code 24 the spine reaches only 0.614 V. The block measurements stop
+   there, so the model and lane benches do not run at that crossing. With the codes deck moved
+   to codes 16 to 24 on a scratch tree, the lane at the same crossing trains clock_vref 18 and
+   compares 128 bits without error. The lanes at ss and 0 C and at ff, 0.665 V and 105 C train
+   clock_vref 26 and 19, so no fixed set of five codes about the reset code covers every
+   crossing. The set should follow the clock pad's measured mid level, or widen to 16 to 28.
+
+Open: delay search short of the samplers at ff with 1.2 passives
+   At ff, 0.735 V and 0 C with rscale and cscale 1.2 the samplers need the pad's crossing 3.19
+   and 3.21 ps (even and odd) before the sampling edge, against 1.54 ps at ff. The front-end
+   delay search starts at an advance of about -6.2 ps and reaches 9 ps either way, so the even
+   sampler's rise search never catches the edge (advances up to 2.53 ps) and the block
+   measurements stop. A first step of 8 ps in front of the others (a 17 ps reach) finds both
+   delays, and the lane then compares 128 bits without error. That step would move the locked
+   corners' searches as well, so the model and lane benches at tt, ss and ff must be run again
+   with it before it is adopted.
 
 Lane
 ----
@@ -916,6 +944,70 @@ Newton tolerances and lead-in of the crosstalk decks
    compared at ss only and every other bench runs at reltol 1e-3. On this machine, with a load
    average of 6 to 14 on its 8 cores, the CPU time of one Newton iteration ranged from 3.7 to
    6.9 ms between runs, so the bench's CPU seconds move by as much as the change saved.
+
+Open: operating point of the pattern deck at two crossings
+   At ss, 0.665 V and 0 C and at ff, 0.735 V and 0 C with rscale and cscale 1.2, the pattern
+   deck's first Newton attempt and then source stepping fail, with and without KLU, and the
+   transient's own start fails at node ck8_v_v, so the crosstalk bench stops. With
+   ``.option gminsteps=0`` removed on a scratch tree, so that gmin stepping runs before source
+   stepping, both decks find their operating points and the bench completes at both crossings.
+
+Open: crosstalk loss at ff and at three crossings
+   The crosstalk row is set at ss, where the worst loss is 29.31 mV. Away from ss the loss
+   exceeds the row's 35 mV, as below. The direct check with every transmitter in full agrees
+   with the superposed loss within 2.7 mV in every run, so superposition is not the cause.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner or crossing
+        - Worst loss
+        - Switching eye
+        - Coupled peak
+        - Offsets a, b
+      * - ss
+        - 29.31 mV
+        - 100.8 mV
+        - 10.22 mV
+        - +25.5, +30 ps
+      * - ss with 0.8 passives
+        - 29.97 mV
+        - 89.2 mV
+        - 9.16 mV
+        - +29, +33.5 ps
+      * - ss at 0 C (scratch tree)
+        - 35.95 mV
+        - 103.2 mV
+        - 11.35 mV
+        - +33, +36.5 ps
+      * - ff at 0.665 V and 105 C
+        - 42.78 mV
+        - 89.2 mV
+        - 13.79 mV
+        - +33.5, +40 ps
+      * - ff
+        - 46.15 mV
+        - 110.3 mV
+        - 18.54 mV
+        - +32, -17 ps
+      * - ff with 1.2 passives (scratch tree)
+        - 64.77 mV
+        - 116.1 mV
+        - 18.35 mV
+        - +39, +39 ps
+
+   The coupled peak is highest with the ff models, where the driver is fastest. The lane's own
+   pad eye, with the neighbours at their arrivals of about +21 and -18 ps, stays at 106 mV or
+   more at every crossing (two of them on the scratch trees above), and no bit fails, but the
+   worst arrival inside +-40 ps costs more than the row allows at ff and at three crossings.
+
+Open: contour at two crossings
+   The model's 1e-16 contour with the product's neighbours is 58.70 mV at ff, 0.665 V and 105 C
+   and 56.21 mV at ss with 0.8 passives (on the scratch tree with clock_vref codes 16 to 24),
+   under the 60 mV the contour row sets at ss, where it is 63.57 mV. Its width holds (0.460 and
+   0.369 UI). At ss with 0.8 passives the preamplifier's gain is 1.76 against 2.14 at ss, and at
+   ff, 0.665 V and 105 C the trained clock_vref (19) lies below the measured codes, so the model
+   extends its end segment there.
 
 Centring
 --------
