@@ -55,7 +55,11 @@ Xrx rpad_v vc0 vc1 vc2 vc3 vc4 vc5 cal calb vbp clk clkb rst_rx te0 te1 te2 te3 
 
 .control
 * keep every node of the held operating point for the run's node sets
+* Where gmin and source stepping lose the held point, ngspice falls back on a transient from zero.
+* Its default 100 ns step fails on this deck, so it steps 5 ps over 5 ns with the supplies ramped in
+* the first 1 ns, and every latch settles into one of its own states.
 if rest_run > 0
+  optran 1 1 1 5p 5n 1n
   run
   write rest.raw
   quit
