@@ -735,6 +735,26 @@ Held start stopped at coarse steps
    stopped with "timestep too small" where a clock edge met a divider held in reset. The rest
    state is now solved as an operating point.
 
+Held operating point lost at ff
+   With every wire load doubled at ff, the held operating point failed with "timestep too small"
+   at ck8, so the lane had no figure there. The bench clock had no part in it, and the wire loads
+   acted only through the training. Doubling them moved the trained deskew code from 36 to 25, and
+   the held point at ff failed at code 25 with single loads as well. With doubled loads it failed
+   at codes 25 and 63 and converged at codes 0, 8, 17, 33, 36 and 48. Dynamic gmin stepping
+   stalled at about 1.27e-5 S on every node, where the master of each divider held in reset with
+   its clock low sits at 0.26 to 0.29 V instead of vdd, and the continuation turns back. True gmin
+   and source stepping failed too, and ngspice's last fallback, a transient from zero at its
+   default 100 ns step over 10 us, stopped with "timestep too small". ck8 is only the first node
+   it lists. A gmin factor of 3 instead of 10 found the point at code 25 and lost it at code 48,
+   so no stepping setting was adopted.
+
+   The held deck now gives that fallback 5 ps steps over 5 ns, with the supplies ramped over the
+   first 1 ns. Every latch then settles into one of its own states, and the run's operating point
+   from those node sets converges without stepping (2 CPU s at ff with doubled loads). The
+   fallback runs only where the three DC methods fail, so a deck that converged before keeps its
+   operating point exactly. Where it runs, the held point takes six to ten times the CPU time of
+   one found by stepping.
+
 Odd deserialiser counted first
    With the RX reset released early, the clock pad still rested high, the first sampling
    clock edge was a fall and the odd deserialiser counted first, so every word came out with

@@ -134,6 +134,21 @@ def test_lane_tran_line_has_the_step_cap_and_no_uic():
     assert tran == [f".tran 0.5p 2000p 0 {lane.LANE_STEP * 1e12:g}p"]
 
 
+def test_held_start_tries_the_dc_methods_before_a_picosecond_transient():
+    text = (spice.ROOT / "benches" / "lane.sp").read_text()
+    branch = [line.strip() for line in text.split("if rest_run > 0\n", 1)[1].split("\nend\n", 1)[0].splitlines()]
+    fallback = [line for line in branch if line.startswith("optran ")]
+    assert len(fallback) == 1 and branch.index(fallback[0]) < branch.index("run")
+
+    # keep Newton, gmin and source stepping first, so a deck that converged keeps its point
+    words = fallback[0].split()
+    assert words[1:4] == ["1", "1", "1"]
+    scale = {"p": 1e-12, "n": 1e-9}
+    step, stop, ramp = (float(word[:-1]) * scale[word[-1]] for word in words[4:])
+    assert step <= 5e-12
+    assert 0 < ramp <= stop / 4
+
+
 def test_static_sources_set_the_reference_receiver_ladder():
     bench = type("Bench", (), {"vdd": 0.7})()
     codes = {"segments": 8, "vref": 22, "clock_vref": 24, "trim_even": 0, "trim_odd": 0}
