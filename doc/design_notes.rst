@@ -744,16 +744,17 @@ Held operating point lost at ff
    stalled at about 1.27e-5 S on every node, where the master of each divider held in reset with
    its clock low sits at 0.26 to 0.29 V instead of vdd, and the continuation turns back. True gmin
    and source stepping failed too, and ngspice's last fallback, a transient from zero at its
-   default 100 ns step over 10 us, stopped with "timestep too small". ck8 is only the first node
-   it lists. A gmin factor of 3 instead of 10 found the point at code 25 and lost it at code 48,
-   so no stepping setting was adopted.
+   default 100 ns step over 10 us, stopped with "timestep too small". It names ck8 only because
+   every node had diverged and ck8 is the first free node of the deck. A gmin factor of 3 instead
+   of 10 found the point at code 25 and lost it at code 48, so no stepping setting was adopted.
 
    The held deck now gives that fallback 5 ps steps over 5 ns, with the supplies ramped over the
    first 1 ns. Every latch then settles into one of its own states, and the run's operating point
    from those node sets converges without stepping (2 CPU s at ff with doubled loads). The
    fallback runs only where the three DC methods fail, so a deck that converged before keeps its
-   operating point exactly. Where it runs, the held point takes six to ten times the CPU time of
-   one found by stepping.
+   operating point exactly, and the lane's figures at tt with single and doubled loads and at ff
+   with single loads came out identical to their records. Where it runs, the held point takes six
+   to ten times the CPU time of one found by stepping.
 
 Odd deserialiser counted first
    With the RX reset released early, the clock pad still rested high, the first sampling
