@@ -124,6 +124,7 @@ SEGMENT_LONGEST = 40e-12
 
 DELAY_NODES = [f"n{node}" for node in range(17)]
 KLU = re.compile(r"^\.option rshunt=1e9 klu$", re.M)
+GMIN_SKIPPED = re.compile(r"^\.option gminsteps=0\n", re.M)
 OPERATING_POINT = re.compile(r"operating point|op failed|initial timepoint|timestep too small", re.I)
 
 # Plain Newton failed on the operating point of every block deck, and gmin stepping then took up to
@@ -203,7 +204,7 @@ class Bench:
         return log
 
     def run_with_fallbacks(self, text, name, own_start=False):
-        """Run a deck from source stepping, then with the default start, then without KLU.
+        """Run a deck from source stepping, then with the default start, then without KLU, then with gmin stepping.
 
         A later attempt runs only when the one before lost its operating point or its time step.
         KLU lost the operating point of some decks at ss or ff, and stalled the time step of a
@@ -214,6 +215,11 @@ class Bench:
             attempts.insert(0, ("source stepping", text.replace("\n", f"\n{SOURCE_STEPPING}", 1)))
         if KLU.search(text):
             attempts.append(("the default start without KLU", KLU.sub(".option rshunt=1e9", text)))
+
+        # A deck that skips gmin stepping for speed gets it back last, because at ss and 0 C and at
+        # ff with 1.2 passives source stepping lost the crosstalk pattern deck's point.
+        if GMIN_SKIPPED.search(text):
+            attempts.append(("gmin stepping restored", GMIN_SKIPPED.sub("", text)))
         for number, (start, deck) in enumerate(attempts):
             try:
                 return spice.run(deck, self.folder, name)

@@ -731,3 +731,51 @@ def test_a_bench_keeps_the_default_start_unless_it_asks_for_source_stepping(monk
     bench.simulate("pulse", "pulse", "", body="* title\n.end\n", source_stepping=True)
     assert blocks.SOURCE_STEPPING not in decks[0] and blocks.SOURCE_STEPPING in decks[1]
     assert blocks.Bench.adopt(bench).source_stepping is False
+
+
+# start fallbacks
+
+def test_a_deck_that_skips_gmin_stepping_gets_it_back_last(tmp_path, monkeypatch):
+    bench = blocks.Bench("tt", tmp_path)
+    decks = []
+
+    def lose_the_point(deck, folder, name):
+        decks.append(deck)
+        if len(decks) < 3:
+            raise blocks.spice.SimulationError("doAnalyses: OP:  Timestep too small; trouble with node \"ck8\"")
+        return "done"
+
+    monkeypatch.setattr(blocks.spice, "run", lose_the_point)
+    text = "* deck\n.option rshunt=1e9 klu\n.option gminsteps=0\n.tran 1p 1n\n"
+    assert bench.run_with_fallbacks(text, "patterns", own_start=True) == "done"
+    assert decks[0] == text
+    assert ".option rshunt=1e9\n" in decks[1] and "gminsteps=0" in decks[1]
+    assert "gminsteps" not in decks[2] and ".option rshunt=1e9 klu\n" in decks[2]
+
+
+def test_gmin_stepping_is_not_retried_after_a_fault_of_another_kind(tmp_path, monkeypatch):
+    bench = blocks.Bench("tt", tmp_path)
+    decks = []
+
+    def fail(deck, folder, name):
+        decks.append(deck)
+        raise blocks.spice.SimulationError("Unable to open input file")
+
+    monkeypatch.setattr(blocks.spice, "run", fail)
+    with pytest.raises(blocks.spice.SimulationError):
+        bench.run_with_fallbacks("* deck\n.option gminsteps=0\n.tran 1p 1n\n", "patterns", own_start=True)
+    assert len(decks) == 1
+
+
+def test_a_deck_with_gmin_stepping_has_no_extra_attempt(tmp_path, monkeypatch):
+    bench = blocks.Bench("tt", tmp_path)
+    decks = []
+
+    def lose_the_point(deck, folder, name):
+        decks.append(deck)
+        raise blocks.spice.SimulationError("Error: The operating point could not be simulated successfully.")
+
+    monkeypatch.setattr(blocks.spice, "run", lose_the_point)
+    with pytest.raises(blocks.spice.SimulationError):
+        bench.run_with_fallbacks("* deck\n.tran 1p 1n\n", "patterns", own_start=True)
+    assert len(decks) == 1
