@@ -999,12 +999,14 @@ Newton tolerances and lead-in of the crosstalk decks
    average of 6 to 14 on its 8 cores, the CPU time of one Newton iteration ranged from 3.7 to
    6.9 ms between runs, so the bench's CPU seconds move by as much as the change saved.
 
-Open: operating point of the pattern deck at two crossings
+Operating point of the pattern deck at two crossings
    At ss, 0.665 V and 0 C and at ff, 0.735 V and 0 C with rscale and cscale 1.2, the pattern
-   deck's first Newton attempt and then source stepping fail, with and without KLU, and the
-   transient's own start fails at node ck8_v_v, so the crosstalk bench stops. With
-   ``.option gminsteps=0`` removed on a scratch tree, so that gmin stepping runs before source
-   stepping, both decks find their operating points and the bench completes at both crossings.
+   deck's first Newton attempt and then source stepping failed, with and without KLU, and the
+   transient's own start failed at node ck8_v_v, so the crosstalk bench stopped. The deck skips
+   gmin stepping (``.option gminsteps=0``) because both gmin methods took about 11000 iterations
+   on the check deck. A deck that skips it now runs once more with gmin stepping as its last
+   start, and both crossings then complete (records ``runs/crossed/xtalk_ss_cold.txt`` and
+   ``xtalk_ff_passives.txt``, commit 2f3b2ad). A deck whose earlier start succeeds is unchanged.
 
 Open: crosstalk loss at ff and at three crossings
    The crosstalk row is set at ss, where the worst loss is 29.31 mV. Away from ss the loss
