@@ -611,10 +611,12 @@ Wire loads doubled
 
 ``make doubled`` reruns every transistor bench at tt, ss and ff with every wire load doubled
 (wire_scale 2) and records each run, failures included, in ``runs/doubled/`` with its command,
-date and commit. The deskew, offset and crosstalk runs were made at commit 4a0ad87, the lane and
-model runs at tt and ff at e6ae40c, and those at ss at 035a678; between these commits only the
-clock receiver's codes deck changed, which moves the model's clock_vref plant and no transistor
-figure. ``runs/doubled/moves.txt`` holds every figure against the sign-off run of commit 035a678.
+date and commit. The offset and crosstalk runs and the deskew runs at tt and ff were made at
+commit 4a0ad87, the deskew run at ss at 71dd7b2, the lane and model runs at tt and the model run
+at ff at e6ae40c, the lane run at ff at 29cd90a, and those at ss at 035a678. Between these
+commits the clock receiver's codes deck changed, which moves the model's clock_vref plant and no
+transistor figure, and the deskew reader and the lane's held start changed, which move no figure
+where the earlier run completed. ``runs/doubled/moves.txt`` holds every figure against the sign-off run of commit 035a678.
 
 .. list-table:: Rows with wire loads doubled (schematic unless marked)
    :header-rows: 1
@@ -626,22 +628,23 @@ figure. ``runs/doubled/moves.txt`` holds every figure against the sign-off run o
    * - Bit errors, PRBS7
      - 0 of 128
      - 34 of 128 (stretch row missed)
-     - run failed: no operating point of the whole lane
+     - 0 of 128
    * - Pad eye height and width
      - 123.1 mV, 0.895 UI (129.4 mV, 0.932 UI)
      - 73.3 mV, 0.635 UI (113.4 mV, 0.869 UI)
-     - failed
+     - 128.7 mV, 0.935 UI (129.7 mV, 0.956 UI)
    * - Energy
      - 0.135 pJ/bit (0.113)
      - 0.121 pJ/bit (0.103)
-     - failed
+     - 0.154 pJ/bit (0.147)
    * - Crosstalk loss
      - 36.3 mV
      - 19.4 mV (29.3)
      - 51.9 mV
    * - Deskew step, range early and late
      - 3.27, 74.8, 87.9 ps (2.92, 66.3, 78.5)
-     - run failed: spine edges at code 0 not half periods apart
+     - run failed at code 63, the odd divider 64.2 ps after clkb (3.86, 94.7, 93.1 ps before
+       it; 3.50, 83.2, 92.4)
      - 2.84, 64.0, 76.9 ps (2.54, 57.6, 69.4)
    * - Residual offset, worst of 32 seeds
      - 4.54 mV (4.15)
@@ -650,7 +653,7 @@ figure. ``runs/doubled/moves.txt`` holds every figure against the sign-off run o
    * - Model agreement, height and width (model)
      - 0.41 %, 0.47 %
      - 2.15 %, 6.62 %
-     - failed
+     - 0.19 %, 0.13 %
    * - 1e-16 contour, product's driver on the neighbours (model)
      - 76.9 mV, 0.432 UI
      - 19.7 mV, 0.169 UI (63.6 mV, 0.377 UI)
@@ -660,8 +663,95 @@ Figures in brackets are those with wire_scale 1 from the sign-off run of commit 
 doubled wires at ss the forwarded clock's pad swings only to 158 mV and the trained deskew code
 rises to 38, where the odd deserialiser's outputs change about 22 ps before the retime clock,
 which does not pass through the deskew line, so the odd half of each word is retimed a cycle
-late. At ff the whole lane's operating point is not found (the time step collapses on the bench
-clock), with KLU and, in a trial run outside the sign-off, without it.
+late. At ss the deskew line grows the spine's duty-cycle error at its top codes, to about
+-18 ps at clk at code 63, where the odd divider then misses its half period. At ff the lane's
+held operating point is found only by the held start's last fallback, a short transient from
+zero, and every lane row is met there.
+
+Crossed corners
+---------------
+
+``make crossed`` runs every block testbench, and ``make crossed-rows`` the lane, offset,
+deskew, crosstalk and model benches, at four crossings inside the specification's ranges, with
+records in ``runs/crossed/``. None of them is a sign-off corner.
+
+.. list-table:: Crossings
+   :header-rows: 1
+
+   * - Crossing
+     - Models
+     - VDD
+     - Temperature
+     - VDDQ
+     - rscale, cscale
+   * - ss_cold
+     - ss
+     - 0.665 V
+     - 0 C
+     - 0.38 V
+     - 1.2
+   * - ff_hot_low
+     - ff
+     - 0.665 V
+     - 105 C
+     - 0.38 V
+     - 0.8
+   * - ss_passives
+     - ss
+     - 0.665 V
+     - 105 C
+     - 0.38 V
+     - 0.8
+   * - ff_passives
+     - ff
+     - 0.735 V
+     - 0 C
+     - 0.42 V
+     - 1.2
+
+.. list-table:: Rows at the crossings (schematic unless marked, commits 8c87603, ef7a2c6 and 2f3b2ad)
+   :header-rows: 1
+
+   * - Row
+     - ss_cold
+     - ff_hot_low
+     - ss_passives
+     - ff_passives
+   * - Bit errors, PRBS7
+     - 0 of 128
+     - 0 of 128
+     - run stopped: no clock at clock_vref 26
+     - run stopped: delay search short
+   * - Pad eye height and width
+     - 117.7 mV, 0.889 UI
+     - 110.3 mV, 0.942 UI
+     - stopped
+     - stopped
+   * - Residual offset, worst of 32 seeds
+     - 3.81 mV
+     - 4.90 mV
+     - 6.53 mV
+     - 3.52 mV, seed 26 without a clock result
+   * - Deskew step, range early and late
+     - 3.20, 74.1, 86.9 ps
+     - 2.82, 66.7, 76.2 ps
+     - 3.43, 83.3, 92.2 ps
+     - 2.53, 57.8, 69.3 ps
+   * - Crosstalk loss
+     - 35.95 mV (missed)
+     - 42.78 mV (missed)
+     - 29.97 mV
+     - 64.77 mV (missed)
+   * - 1e-16 contour (model)
+     - 74.7 mV, 0.413 UI
+     - 58.7 mV, 0.460 UI (missed)
+     - stopped
+     - stopped
+
+The lane, deskew and offset rows hold wherever their benches complete. The crosstalk loss, set
+at ss in the specification, is 46.15 mV already at the locked ff corner. The three stopped runs,
+the crosstalk loss and the contour stand in ``signoff/pending``, and ``runs/crossed/summary.txt``
+has the trials that ran past each stop.
 
 Logic through OpenROAD
 ----------------------

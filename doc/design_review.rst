@@ -303,14 +303,40 @@ column names the open item that stands for it (see Findings still open).
        model and lane benches calibrate the driver's segments against 50 ohm at each corner
        (6 at tt, 8 at ss, 5 at ff) and the lane at ff shows the eye; the retime tap stays open
        (``retime_margin_ss``)
+   * - L8
+     - With every wire load doubled at ff, the whole lane's held operating point was not found:
+       dynamic gmin stepping stalled where every divider held in reset sat between its states,
+       true gmin and source stepping failed, and ngspice's last fallback, a transient from zero
+       at its default step, stopped at ck8. The trained deskew code decided it (25 failed, 36
+       converged, with single loads too).
+     - the held deck gives that last fallback 5 ps steps over 5 ns with the supplies ramped
+       over 1 ns (``optran``); the three DC methods still run first, so a deck that converged
+       keeps its operating point exactly
+     - ``tests/test_lane.py``; the lane at ff with doubled wires (``runs/doubled/lane_ff.txt``,
+       commit 29cd90a), and the lane at tt and ff with single loads, whose figures did not move
+   * - L9
+     - The deskew bench checked its read edges against half periods from a rising lead edge
+       with a 1 ps tolerance, so it also bounded the spine's duty cycle, and at ss with doubled
+       wires it stopped at code 0 on a spine high phase of 59.6 ps with no edge missing.
+     - each read edge is checked against the edge of its own direction a period earlier; the
+       bench prints the spine's duty-cycle error
+     - ``tests/test_deskew.py`` (a lost pulse, a runt and a read edge 1.5 ps off still fail);
+       ``runs/doubled/deskew_ss.txt`` (commit 71dd7b2), which now runs to code 63
+       (``deskew_line_duty_cycle``)
+   * - L10
+     - At ss and 0 C and at ff with 1.2 passives the crosstalk bench's pattern deck, which
+       skips gmin stepping, lost its operating point with source stepping, with and without KLU.
+     - a block deck that skips gmin stepping runs once more with it as its last start
+     - ``tests/test_blocks.py``; ``runs/crossed/xtalk_ss_cold.txt`` and
+       ``xtalk_ff_passives.txt`` (commit 2f3b2ad)
 
 Findings still open
 -------------------
 
 These findings of the reviews, the crossed corners and the sign-off's own cost are not fixed.
 No sign-off check fails under them. Those that leave a part of the specification not done
-(``clock_receiver_mismatch``, ``lane_operating_point_ff_doubled``) also stand in
-``signoff/pending``.
+(``clock_receiver_mismatch``, ``deskew_line_duty_cycle`` and the rows at the crossed corners in
+``crossed_corner_rows``) also stand in ``signoff/pending``.
 
 ``zero_skew_code_tt``
    The zero-skew code is 23 at tt (2.5 UI point 46 ps after code 0), so the model bench at tt flags pin 6 (-19.8 ps) and pin 9 (-23 ps); the logic bench's tt cases pass on the committed parameters, with no margin; a one-stage spine that fixed it broke the whole lane's operating point.
@@ -334,7 +360,10 @@ No sign-off check fails under them. Those that leave a part of the specification
    The whole sign-off of commit 035a678 (runs/signoff.txt) took 136.2 CPU minutes and 29 min 45 s of wall time, within its 150 and 30, but four benches are still over their own budgets in the architecture: the offset bench (613, 622 and 652 CPU s at tt, ss and ff against 480; its searches were cut from about 55 to about 37 periods a seed, and each period is device evaluation of 531 device lines), the deskew bench (328 to 361 against 120, and 314 to 365 again under its fault; two passes showed that a longer time-step cap moves the delays by 0.95 to 4.8 ps and that an earlier read edge misses the settled delay by up to 0.36 ps at ss, see the design notes, Deskew bench cost), the lane bench (786 to 837 against 720) and the model bench at ss (293 against 240). The crosstalk bench (103) and the logic bench (238, on Verilator) are within theirs. The OpenROAD flow took about 216 CPU minutes against 12 and is not in the sign-off. On a slower host the sign-off is over its cap: ``.ci/run`` on a clean clone of commit 5bafbd6 gave the same figures in 256.6 CPU minutes and 56 min 25 s of wall time on 8 cores, and the vref_dac block bench there took 132 CPU s against the 57.1 of its record, so the 150 CPU minutes hold only on a host about as fast as the one of the recorded run.
 
 ``crossed_corner_margins``
-   At the crossed corners (runs/crossed/summary.txt) the driver's far-end high level is 187.3 mV at ss with 0.8 passives against the voltage budget's 190 mV, and at a fixed clock_vref the clock receiver's duty-cycle error reaches +4.55 ps at ss and 0 C and the clock path's -16.6 ps at code 63 at ss with 0.8 passives; clock_vref training is meant to null them, but the lane has not been run at the crossings. With the front end reworked for mismatch, its crossings were run again: the preamplifier's gain falls to 1.76 at ss_passives against 2, and the sampler's trim range to +-56 mV at ff_passives against 64 mV; no block stopped working, and the rows were not simulated at the crossings.
+   At the crossed corners (runs/crossed/summary.txt) the driver's far-end high level is 187.3 mV at ss with 0.8 passives against the voltage budget's 190 mV, and at a fixed clock_vref the clock receiver's duty-cycle error reaches +4.55 ps at ss and 0 C and the clock path's -16.6 ps at code 63 at ss with 0.8 passives; clock_vref training is meant to null them, and the lane at ss and 0 C trains them out with no bit error (``crossed_corner_rows``). With the front end reworked for mismatch, its crossings were run again: the preamplifier's gain falls to 1.76 at ss_passives against 2, and the sampler's trim range to +-56 mV at ff_passives against 64 mV; no block bench stopped working there.
 
-``lane_operating_point_ff_doubled``
-   With every wire load doubled at ff, the whole lane's held operating point is not found (the time step collapses on the bench clock node ck8), so make doubled records no lane figures at ff. The lane decks write ``.option klu`` on a line of its own, and the fallback that reruns a deck without KLU recognises only the block decks' form, so it is not tried there; a trial run outside the sign-off with the fallback extended to the lane decks lost the operating point without KLU too, so the cause lies in how the held lane deck starts at that corner, not in KLU.
+``deskew_line_duty_cycle``
+   At the top codes the deskew line grows the spine's duty-cycle error, because its nodes no longer settle within a half period. At ss with doubled wires the deskew bench now runs to its end (largest step 3.86 ps, 94.7 and 93.1 ps of range, no reversal) but fails at code 63, where the odd divider toggles 64.2 ps after clkb against a UI: the spine's -2.9 ps became -17.9 ps at clk. Held at code 63 outside the sign-off, the line lost the clock at n16 from +3.4 ps at the spine, the clock receiver's error at ss before clock_vref training. Delay stages of 12 fins instead of 10 kept the clock there and left 45.6 ps from code 0 to 32 at ff; they are not adopted, because the line's delay also moves the lane's training, the model and the energy (design notes, Open: line grows the duty-cycle error at code 63 with doubled wires).
+
+``crossed_corner_rows``
+   The row benches were run at the four crossings outside the sign-off (``make crossed-rows``, runs/crossed/summary.txt). The lane compares 128 bits without error at ss and 0 C and at ff, 0.665 V and 105 C, and the deskew and residual offset rows hold at all four. Three runs stop in block measurements: at ss_passives the clock pad swings 0 to 142 mV and the receiver gives no spine edge at clock_vref 26 and 28 of the fixed codes 20 to 28; at ff_passives the front end's delay search (reach about +2.8 ps) misses the samplers' 3.2 ps; and the offset bench at ff_passives has no clock result for seed 26. Trials with the codes 16 to 24 and with an extra 8 ps search step ran both lanes with no bit error, and are not adopted until the locked corners are run with them. The crosstalk loss exceeds 35 mV at ss_cold (35.95 mV), ff_hot_low (42.78 mV) and ff_passives (64.77 mV), and is 46.15 mV at the locked ff corner, where the row does not apply. The contour falls under 60 mV at ff_hot_low (58.70 mV) and, on the codes trial, at ss_passives (56.21 mV).

@@ -76,7 +76,10 @@ check listed in `signoff/pending`, and all three planted faults in the sign-off 
 list also holds the parts of the specification not yet built or done, which no check of the
 sign-off fails. Among them, with 11 mV sigma a device the clock receiver gives no clock for 2, 8
 and 0 of the offset bench's 32 seeds at tt, ss and ff (`clock_receiver_mismatch`), so the slice
-fails on those samples. It took
+fails on those samples. At the crossed corners of the specification's ranges, which are not
+sign-off corners, the lane's block measurements stop at two crossings and the crosstalk loss
+exceeds 35 mV at three (the `crossed_` rows, and `runs/crossed/summary.txt`). The sign-off run
+took
 29 min 45 s of wall time on 8 cores and 136.2 CPU minutes (8138 s user, 35 s system), faults and
 the doubled-wire stretch lane included, within the 30 minutes and 150 CPU minutes it must stay
 under. The OpenROAD flow of the logic is not part of it: one run took about 216 CPU minutes, so
