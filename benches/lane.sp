@@ -55,7 +55,11 @@ Xrx rpad_v vc0 vc1 vc2 vc3 vc4 vc5 cal calb vbp clk clkb rst_rx te0 te1 te2 te3 
 
 .control
 * keep every node of the held operating point for the run's node sets
+* Settle the held deck from zero for 4 ns in 2 ps steps, with no Newton, gmin or source
+* stepping. Gmin stepping passes or fails on the netlist's order and sizes, and a transient
+* start after a failed stepping begins from its wreck and stops with timestep too small.
 if rest_run > 0
+  optran 0 0 0 2p 4n 0
   run
   write rest.raw
   quit

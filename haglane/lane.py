@@ -62,7 +62,8 @@ def run_settled(bench, deck, name, sources, stop):
     """Run a lane deck from its operating point with every divider in reset, reporting progress as it goes."""
 
     # find the operating point with the sources held
-    # Source stepping lost this operating point at rst_rx, where gmin stepping finds it in 12 CPU s.
+    # The deck's held branch settles from zero with a transient (see benches/lane.sp), and the run's
+    # own operating point starts from its node sets.
     (bench.folder / "rest.raw").unlink(missing_ok=True)
     bench.simulate(deck, f"{name}_op", stimulus.held(sources) + ".csparam rest_run=1\n" + REST_OP,
                    source_stepping=False)

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from haglane import lane, spice, stimulus
+from haglane.offset import spice_number
 from haglane.stimulus import CLOCK_PERIOD, UI, WORD_TIME
 
 
@@ -315,3 +316,14 @@ def test_a_word_read_at_the_end_of_the_run_or_too_few_cycles_fail():
         lane.read_moments(time, rclk, 0.7, start, stop - lane.READ_MARGIN)
     with pytest.raises(ValueError, match="only 15 retime cycles"):
         lane.read_moments(time, rclk, 0.7, start + WORD_TIME, stop)
+
+
+def test_held_lane_settles_by_a_transient_in_fine_steps():
+    text = (spice.ROOT / "benches" / "lane.sp").read_text()
+    held = text.split("if rest_run > 0\n", 1)[1].split("\nend\n", 1)[0].split()
+    assert held[0] == "optran" and held[7] == "run"
+    assert held[1:4] == ["0", "0", "0"]
+
+    # check the step stays under the 5 ps that stopped the held start, and the settling time
+    assert spice_number(held[4]) <= 2e-12
+    assert spice_number(held[5]) >= 4e-9
