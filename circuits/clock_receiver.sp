@@ -4,43 +4,27 @@
 * input pair
 * The reference device is two fins narrower, so the receiver trips a few millivolts above vref.
 * That offsets the high phase stretch of about 5 ps that the pseudo-differential stages add.
-* Every matched device of the first two stages is drawn as 1-fin units, each with its own
-* threshold draw, so its offset averages down as a drawn pair's does. The totals are unchanged.
+* Every matched device of the first two stages is drawn as units, each with its own threshold
+* draw, so its offset averages down as a drawn pair's does. The totals are unchanged. The input
+* pair's units have 2 fins, because 1-fin units there stop the bias bench's start-up from zero.
 Ntail tail vbp vdd vdd pmos_lvt l=40n nfin=56 delvtrand={vt_sigma*agauss(0,1,1)} $ 56 fins at the bias density, about 115 uA at tt
-Npad_1 first_pad pad tail vdd pmos_slvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)} $ 18 fins in all: low overdrive, steers most of the tail on 95 mV
-Npad_2 first_pad pad tail vdd pmos_slvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
-Npad_3 first_pad pad tail vdd pmos_slvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
-Npad_4 first_pad pad tail vdd pmos_slvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
-Npad_5 first_pad pad tail vdd pmos_slvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
-Npad_6 first_pad pad tail vdd pmos_slvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
-Npad_7 first_pad pad tail vdd pmos_slvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
-Npad_8 first_pad pad tail vdd pmos_slvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
-Npad_9 first_pad pad tail vdd pmos_slvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
-Npad_10 first_pad pad tail vdd pmos_slvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
-Npad_11 first_pad pad tail vdd pmos_slvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
-Npad_12 first_pad pad tail vdd pmos_slvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
-Npad_13 first_pad pad tail vdd pmos_slvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
-Npad_14 first_pad pad tail vdd pmos_slvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
-Npad_15 first_pad pad tail vdd pmos_slvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
-Npad_16 first_pad pad tail vdd pmos_slvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
-Npad_17 first_pad pad tail vdd pmos_slvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
-Npad_18 first_pad pad tail vdd pmos_slvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
-Nref_1 first_ref vref tail vdd pmos_slvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)} $ 16 fins in all: sets the built-in offset
-Nref_2 first_ref vref tail vdd pmos_slvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
-Nref_3 first_ref vref tail vdd pmos_slvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
-Nref_4 first_ref vref tail vdd pmos_slvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
-Nref_5 first_ref vref tail vdd pmos_slvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
-Nref_6 first_ref vref tail vdd pmos_slvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
-Nref_7 first_ref vref tail vdd pmos_slvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
-Nref_8 first_ref vref tail vdd pmos_slvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
-Nref_9 first_ref vref tail vdd pmos_slvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
-Nref_10 first_ref vref tail vdd pmos_slvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
-Nref_11 first_ref vref tail vdd pmos_slvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
-Nref_12 first_ref vref tail vdd pmos_slvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
-Nref_13 first_ref vref tail vdd pmos_slvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
-Nref_14 first_ref vref tail vdd pmos_slvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
-Nref_15 first_ref vref tail vdd pmos_slvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
-Nref_16 first_ref vref tail vdd pmos_slvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
+Npad_1 first_pad pad tail vdd pmos_slvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 18 fins in all: low overdrive, steers most of the tail on 95 mV
+Npad_2 first_pad pad tail vdd pmos_slvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
+Npad_3 first_pad pad tail vdd pmos_slvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
+Npad_4 first_pad pad tail vdd pmos_slvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
+Npad_5 first_pad pad tail vdd pmos_slvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
+Npad_6 first_pad pad tail vdd pmos_slvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
+Npad_7 first_pad pad tail vdd pmos_slvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
+Npad_8 first_pad pad tail vdd pmos_slvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
+Npad_9 first_pad pad tail vdd pmos_slvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
+Nref_1 first_ref vref tail vdd pmos_slvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)} $ 16 fins in all: sets the built-in offset
+Nref_2 first_ref vref tail vdd pmos_slvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
+Nref_3 first_ref vref tail vdd pmos_slvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
+Nref_4 first_ref vref tail vdd pmos_slvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
+Nref_5 first_ref vref tail vdd pmos_slvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
+Nref_6 first_ref vref tail vdd pmos_slvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
+Nref_7 first_ref vref tail vdd pmos_slvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
+Nref_8 first_ref vref tail vdd pmos_slvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
 
 * first-stage loads, diode with cross-coupled pair
 Nload_pad_1 first_pad first_pad vss vss nmos_slvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)} $ 6 fins in all: sets the common mode near 0.3 V
