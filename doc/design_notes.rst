@@ -459,25 +459,76 @@ Offset under mismatch
    device lines instead of 101, and its block bench costs about 580 CPU s a corner. A reference
    resistor of 5.7 kohm left the ss gain at 2.10 and the bias bench's start-up aborted at tt.
 
-Open: clock receiver under mismatch
-   On the offset bench's seeds the clock receiver stops toggling for 2, 10 and 0 of 32 seeds at
-   tt, ss and ff, and its duty-cycle error at clock_vref code 24 reaches 40.9, 29.1 and 57.9 ps.
-   At ss the +-82 mV pad gives only about +-60 mV between the first stage's outputs at 8 GHz, so
-   the offsets of the loads and mirrors behind it count at full weight. At tt the spread of the
-   duty-cycle error (1 sigma) with one group of devices drawn at a time is 11.7 ps for the input
-   pair, 8.1 ps for the mirrors, 7.0 ps for the loads, 3.7 and 3.1 ps for the pull and latch
-   devices, and 2.6 ps with none in the receiver. Attempts, as seeds that stop toggling at tt
-   and ss: less positive feedback (none, a ratio of 2 to 8, the second stage's latch removed)
-   20, 8, 4 and 28, 20, 16; loads and mirrors at higher current density 10 and 26; stage-1
-   and mirror devices at l=40n 4 and 14; source resistors under the loads, cross pair and
-   mirrors 3 and 17. Drawing the matched devices of the first two stages as several parallel
-   device lines with the same total fins (33 lines become 85) leaves the nominal circuit
-   unchanged and every seed toggling at tt, ss and ff (duty-cycle error -19.1 to +14.8, -43.6
-   to +23.3 and -16.5 to +10.5 ps, inside the +-41 to +-45 ps that clock_vref can train), but
-   the whole lane's operating point then fails at tt (trouble at the serializer's divider), as
-   the one-stage spine's did, so it is not used. At ss two seeds still sit at the edge of their
-   toggling window of 12 to 18 codes, mostly through the bias block (vbp 256 mV on seed 19). The
-   receiver's DC hysteresis comes from its hold latch: without it the trip spread falls from
+Clock receiver under mismatch
+   With 11 mV sigma on every device line, the receiver of the sign-off run of commit 035a678
+   stopped toggling for 2, 8 and 0 of the offset bench's 32 seeds at tt, ss and ff, and its
+   duty-cycle error at clock_vref code 24 reached 32.1, 47.1 and 44.0 ps on the seeds that
+   toggled. At ss the +-82 mV pad gives only about +-60 mV between the first stage's outputs at
+   8 GHz, so the offsets of the loads and mirrors behind it count at full weight. At tt the
+   spread of the duty-cycle error (1 sigma) with one group of devices drawn at a time was
+   11.7 ps for the input pair, 8.1 ps for the mirrors, 7.0 ps for the loads, 3.7 and 3.1 ps for
+   the pull and latch devices, and 2.6 ps with none in the receiver. Less positive feedback,
+   denser loads and mirrors, longer devices and source resistors all left more seeds stuck.
+
+   Every matched device of the first two stages is now drawn as units, each on its own device
+   line with its own draw, as the front end's pairs are (see Offset under mismatch). The input
+   pair has 9 and 8 units of 2 fins, and the loads and pulls have 6 a side, the cross pair and
+   latch 4 a side and the mirrors 12 a side, all of 1 fin, so the receiver has 102 device lines
+   instead of 33. The converters, hold devices and drivers stay whole, because units there
+   changed nothing. Without mismatch the circuit is unchanged, and the block bench's offset, trip
+   spread, duty-cycle errors and supply current moved by 0.012 % or less at tt, ss and ff
+   (runs/blocks, commit c95b962). The offset bench, run outside the sign-off at commit c95b962,
+   now finds a clock on every seed at every corner, and the duty-cycle errors lie well inside
+   the +-41 to +-45 ps that clock_vref can train.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Seeds without a clock
+        - Duty-cycle error at code 24 (ps)
+        - Worst residual (mV)
+        - Worst untrimmed (mV)
+        - CPU s
+      * - tt
+        - 0
+        - -12.1 to +11.7
+        - 4.15
+        - 17.71
+        - 503
+      * - ss
+        - 0
+        - -19.0 to +19.2
+        - 5.52
+        - 22.13
+        - 499
+      * - ff
+        - 0
+        - -11.4 to +8.3
+        - 5.50
+        - 16.75
+        - 533
+
+   The sampler offsets are those of the sign-off run, because the samplers' draws do not depend
+   on the receiver. The CPU seconds come from another host than the sign-off run's (613 to
+   652 CPU s there), and the load there moved them by up to a factor of two (1059 to 1127 CPU
+   s a corner for the 1-fin drawing). With 1-fin units in the input pair too (commit 31bfafc)
+   the errors were -6.6 to +10.5, -11.3 to +16.3 and -6.6 to +7.7 ps, but the bias bench's
+   start-up from zero then stopped at tt with timestep too small at its vref source, about
+   0.7 ns in, and the bias test's stand-in deck lost its operating point. 2-fin units for the
+   input pair and the mirrors gave -37.7 to +19.1 ps at ss on the clock deck alone, with one
+   seed far out, and 2-fin units throughout reached +51.0 ps. Units at first broke the whole
+   lane's held operating point (see Held operating point lost by gmin stepping).
+
+   Still open: with the receiver in units the bias test's stand-in deck loses its operating
+   point. Gmin stepping, source stepping and ngspice's transient start all fail, and
+   ``tests/test_bias.py`` errors on its five stand-in tests and fails the unsettled-node test.
+   The same deck passes with the first stage alone, the mirrors alone, or the pulls and latch
+   alone in units, and with KLU, which then stops the bias bench's own start-up at every
+   corner. The lane's held start does not apply, because the bias bench measures this
+   operating point.
+
+   The receiver's DC hysteresis comes from its hold latch. Without it the trip spread falls from
    11.8 to 6.2 mV at tt and from 18.0 to 7.9 mV at ss, but the mismatch deck's sine then starts
    on the trip point and its operating point failed on two seeds.
 
@@ -734,6 +785,33 @@ Held start stopped at coarse steps
    A first settled start ran the deck with its sources held, and with steps of 5 ps or more it
    stopped with "timestep too small" where a clock edge met a divider held in reset. The rest
    state is now solved as an operating point.
+
+Held operating point lost by gmin stepping
+   With the clock receiver's matched devices drawn as 1-fin units (commit 31bfafc), the whole
+   lane's held operating point failed at tt. Dynamic gmin, true gmin and source stepping all
+   failed, and ngspice's own transient start, in 100 ns steps, ran for more than 13 CPU minutes
+   without an answer, or with node sets or a larger rshunt stopped with timestep too small at
+   rst_rx or ck8. The circuit is the same as before, and the held deck with the earlier
+   receiver converged by gmin stepping in 17 CPU s. On that deck gmin stepping also passed with
+   the input stage, the latch or the pulls in units, with the tail in two halves and with two
+   device lines swapped, and it failed whenever the mirrors were in units. Whether it passes
+   depends on the netlist, not on the circuit. A transient start that follows a failed stepping
+   begins from where the stepping left off and stopped with timestep too small, while one from
+   zero in 2 ps steps over 4 ns completed in 151 CPU s, and 10 ps steps over 20 ns had not
+   finished after 7 CPU minutes.
+
+   The held deck now always settles that way (``optran 0 0 0 2p 4n 0``) with no Newton, gmin or
+   source stepping, and the run's own operating point starts from its node sets. The 4 ns state
+   is not a DC solution (the clock_vref ladder is still 8 mV short), so it only gives the start.
+   With it, the lane at tt with doubled wire loads gave every figure of runs/doubled/lane_tt.txt
+   and the lane at ss and ff every figure of runs/benches/lane_ss.txt and lane_ff.txt within the
+   last digit, but for CPU (commit 8e04a1f, outside the sign-off). With the input pair in 2-fin
+   units (commit 25819aa) the lane at tt, with single and with doubled wire loads, again gave
+   every figure of its record. The lane at ff with doubled wire loads, whose held operating
+   point was lost the same way at ck8 (runs/doubled/lane_ff.txt), now runs to its end with 0 of
+   128 bits wrong, a pad eye of 128.7 mV and 0.935 UI and 0.154 pJ a bit (signoff sim with
+   wire_scale=2, commit 8e04a1f). The held deck now costs 72 to 172 CPU s, with the load,
+   against 17 CPU s for gmin stepping on the same host.
 
 Odd deserialiser counted first
    With the RX reset released early, the clock pad still rested high, the first sampling
