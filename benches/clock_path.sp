@@ -53,10 +53,13 @@ Xretime rclk retime vb 0 drive fins=6
 
 .option klu
 .save v(vdd) v(pad) v(spine) v(xline.n4) v(xline.n8) v(xline.n12) v(clk) v(clkb) i(vpath) i(vline)
-.save @n.xpath.xreceiver.ntail[ids] @n.xpath.xreceiver.npull_t[ids] @n.xpath.xreceiver.npull_c[ids]
-.save @n.xpath.xreceiver.nlatch_t[ids] @n.xpath.xreceiver.nlatch_c[ids] @n.xpath.xreceiver.nctail_p[ids]
-.save @n.xpath.xreceiver.nttail_p[ids] @n.xpath.xreceiver.nhold_tp[ids] @n.xpath.xreceiver.nhold_cp[ids]
-.save @n.xpath.xreceiver.nout_p[ids] @n.xpath.xreceiver.noutb_p[ids]
+.save @n.xpath.xreceiver.ntail[ids] @n.xpath.xreceiver.nctail_p[ids] @n.xpath.xreceiver.nttail_p[ids] @n.xpath.xreceiver.nhold_tp[ids]
+.save @n.xpath.xreceiver.nhold_cp[ids] @n.xpath.xreceiver.nout_p[ids] @n.xpath.xreceiver.noutb_p[ids] @n.xpath.xreceiver.npull_t_1[ids]
+.save @n.xpath.xreceiver.npull_t_2[ids] @n.xpath.xreceiver.npull_t_3[ids] @n.xpath.xreceiver.npull_t_4[ids] @n.xpath.xreceiver.npull_t_5[ids]
+.save @n.xpath.xreceiver.npull_t_6[ids] @n.xpath.xreceiver.npull_c_1[ids] @n.xpath.xreceiver.npull_c_2[ids] @n.xpath.xreceiver.npull_c_3[ids]
+.save @n.xpath.xreceiver.npull_c_4[ids] @n.xpath.xreceiver.npull_c_5[ids] @n.xpath.xreceiver.npull_c_6[ids] @n.xpath.xreceiver.nlatch_t_1[ids]
+.save @n.xpath.xreceiver.nlatch_t_2[ids] @n.xpath.xreceiver.nlatch_t_3[ids] @n.xpath.xreceiver.nlatch_t_4[ids] @n.xpath.xreceiver.nlatch_c_1[ids]
+.save @n.xpath.xreceiver.nlatch_c_2[ids] @n.xpath.xreceiver.nlatch_c_3[ids] @n.xpath.xreceiver.nlatch_c_4[ids]
 .save @n.xpath.xspine.xfirst1.np[ids] @n.xpath.xspine.xsecond1.np[ids]
 .save @n.xpath.xspine.xlines.np_input[ids] @n.xpath.xspine.xlines.np_stage[ids]
 .tran 1p 950p
@@ -87,11 +90,15 @@ foreach code 0 27 63
   echo clock.complement_skew_$code = $&skew
 
   * supply split by PMOS channel currents over four periods
-  let receiver = @n.xpath.xreceiver.ntail[ids] + @n.xpath.xreceiver.npull_t[ids] + @n.xpath.xreceiver.npull_c[ids]
-  let receiver = receiver + @n.xpath.xreceiver.nlatch_t[ids] + @n.xpath.xreceiver.nlatch_c[ids]
-  let receiver = receiver + @n.xpath.xreceiver.nctail_p[ids] + @n.xpath.xreceiver.nttail_p[ids]
-  let receiver = receiver + @n.xpath.xreceiver.nhold_tp[ids] + @n.xpath.xreceiver.nhold_cp[ids]
-  let receiver = receiver + @n.xpath.xreceiver.nout_p[ids] + @n.xpath.xreceiver.noutb_p[ids]
+  let receiver = @n.xpath.xreceiver.ntail[ids] + @n.xpath.xreceiver.nctail_p[ids] + @n.xpath.xreceiver.nttail_p[ids]
+  let receiver = receiver + @n.xpath.xreceiver.nhold_tp[ids] + @n.xpath.xreceiver.nhold_cp[ids] + @n.xpath.xreceiver.nout_p[ids]
+  let receiver = receiver + @n.xpath.xreceiver.noutb_p[ids] + @n.xpath.xreceiver.npull_t_1[ids] + @n.xpath.xreceiver.npull_t_2[ids]
+  let receiver = receiver + @n.xpath.xreceiver.npull_t_3[ids] + @n.xpath.xreceiver.npull_t_4[ids] + @n.xpath.xreceiver.npull_t_5[ids]
+  let receiver = receiver + @n.xpath.xreceiver.npull_t_6[ids] + @n.xpath.xreceiver.npull_c_1[ids] + @n.xpath.xreceiver.npull_c_2[ids]
+  let receiver = receiver + @n.xpath.xreceiver.npull_c_3[ids] + @n.xpath.xreceiver.npull_c_4[ids] + @n.xpath.xreceiver.npull_c_5[ids]
+  let receiver = receiver + @n.xpath.xreceiver.npull_c_6[ids] + @n.xpath.xreceiver.nlatch_t_1[ids] + @n.xpath.xreceiver.nlatch_t_2[ids]
+  let receiver = receiver + @n.xpath.xreceiver.nlatch_t_3[ids] + @n.xpath.xreceiver.nlatch_t_4[ids] + @n.xpath.xreceiver.nlatch_c_1[ids]
+  let receiver = receiver + @n.xpath.xreceiver.nlatch_c_2[ids] + @n.xpath.xreceiver.nlatch_c_3[ids] + @n.xpath.xreceiver.nlatch_c_4[ids]
   let spine = 4*@n.xpath.xspine.xfirst1.np[ids] + 16*@n.xpath.xspine.xsecond1.np[ids]
   let pins = @n.xpath.xspine.xlines.np_input[ids] + @n.xpath.xspine.xlines.np_stage[ids]
   meas tran path_avg avg i(vpath) from=450p to=950p
