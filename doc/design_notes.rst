@@ -471,15 +471,17 @@ Clock receiver under mismatch
    denser loads and mirrors, longer devices and source resistors all left more seeds stuck.
 
    Every matched device of the first two stages is now drawn as units, each on its own device
-   line with its own draw, as the front end's pairs are (see Offset under mismatch). The input
-   pair has 9 and 8 units of 2 fins, and the loads and pulls have 6 a side, the cross pair and
-   latch 4 a side and the mirrors 12 a side, all of 1 fin, so the receiver has 102 device lines
-   instead of 33. The converters, hold devices and drivers stay whole, because units there
-   changed nothing. Without mismatch the circuit is unchanged, and the block bench's offset, trip
-   spread, duty-cycle errors and supply current moved by 0.012 % or less at tt, ss and ff
-   (runs/blocks, commit c95b962). The offset bench, run outside the sign-off at commit c95b962,
-   now finds a clock on every seed at every corner, and the duty-cycle errors lie well inside
-   the +-41 to +-45 ps that clock_vref can train.
+   line with its own draw, as the front end's pairs are (see Offset under mismatch). The
+   input pair has 9 and 8 units of 2 fins, and the loads and pulls have 6 a side, the cross
+   pair and latch 4 a side and the mirrors 12 a side, all of 1 fin, so the receiver has 102
+   device lines instead of 33. The converters, hold devices and drivers stay whole, because
+   2-fin units in the converters did not narrow the spread at ss. Without mismatch the
+   circuit is unchanged, and the block bench's offset, trip spread, duty-cycle errors and
+   supply current moved by 0.012 % or less at tt, ss and ff (runs/blocks, commit c95b962).
+   The clock path bench's supply split named the receiver's devices and now sums the pull and
+   latch units. The offset bench, run outside the sign-off at commit c95b962, now finds a
+   clock on every seed at every corner, and the duty-cycle errors lie well inside the +-41 to
+   +-45 ps that clock_vref can train.
 
    .. list-table::
       :header-rows: 1
