@@ -803,17 +803,19 @@ Held operating point lost by gmin stepping
    finished after 7 CPU minutes.
 
    The held deck now always settles that way (``optran 0 0 0 2p 4n 0``) with no Newton, gmin or
-   source stepping, and the run's own operating point starts from its node sets. The 4 ns state
-   is not a DC solution (the clock_vref ladder is still 8 mV short), so it only gives the start.
-   With it, the lane at tt with doubled wire loads gave every figure of runs/doubled/lane_tt.txt
-   and the lane at ss and ff every figure of runs/benches/lane_ss.txt and lane_ff.txt within the
-   last digit, but for CPU (commit 8e04a1f, outside the sign-off). With the input pair in 2-fin
-   units (commit 25819aa) the lane at tt, with single and with doubled wire loads, again gave
-   every figure of its record. The lane at ff with doubled wire loads, whose held operating
-   point was lost the same way at ck8 (runs/doubled/lane_ff.txt), now runs to its end with 0 of
-   128 bits wrong, a pad eye of 128.7 mV and 0.935 UI and 0.154 pJ a bit (signoff sim with
-   wire_scale=2, commit 8e04a1f). The held deck now costs 72 to 172 CPU s, with the load,
-   against 17 CPU s for gmin stepping on the same host.
+   source stepping, and the run's own operating point starts from its node sets. The 4 ns
+   state is not a DC solution (the clock_vref ladder is still 8 mV short), so it only gives
+   the start. With it, the lane at tt with doubled wire loads gave every figure of
+   runs/doubled/lane_tt.txt and the lane at ss and ff every figure of
+   runs/benches/lane_ss.txt and lane_ff.txt within the last digit, but for CPU (commit
+   8e04a1f, outside the sign-off). With the input pair in 2-fin units (commit 25819aa) the
+   lane at tt, with single and with doubled wire loads, again gave every figure of its
+   record, and the lane at ss and ff every figure within the last digit. The lane at ff with
+   doubled wire loads, whose held operating point was lost the same way at ck8
+   (runs/doubled/lane_ff.txt), now runs to its end with 0 of 128 bits wrong, a pad eye of
+   128.7 mV and 0.935 UI and 0.154 pJ a bit (signoff sim with wire_scale=2, commit 8e04a1f).
+   The held deck now costs 72 to 172 CPU s, with the load, against 17 CPU s for gmin stepping
+   on the same host.
 
 Odd deserialiser counted first
    With the RX reset released early, the clock pad still rested high, the first sampling
