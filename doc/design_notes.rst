@@ -492,25 +492,76 @@ Offset under mismatch
    device lines instead of 101, and its block bench costs about 580 CPU s a corner. A reference
    resistor of 5.7 kohm left the ss gain at 2.10 and the bias bench's start-up aborted at tt.
 
-Open: clock receiver under mismatch
-   On the offset bench's seeds the clock receiver stops toggling for 2, 10 and 0 of 32 seeds at
-   tt, ss and ff, and its duty-cycle error at clock_vref code 24 reaches 40.9, 29.1 and 57.9 ps.
-   At ss the +-82 mV pad gives only about +-60 mV between the first stage's outputs at 8 GHz, so
-   the offsets of the loads and mirrors behind it count at full weight. At tt the spread of the
-   duty-cycle error (1 sigma) with one group of devices drawn at a time is 11.7 ps for the input
-   pair, 8.1 ps for the mirrors, 7.0 ps for the loads, 3.7 and 3.1 ps for the pull and latch
-   devices, and 2.6 ps with none in the receiver. Attempts, as seeds that stop toggling at tt
-   and ss: less positive feedback (none, a ratio of 2 to 8, the second stage's latch removed)
-   20, 8, 4 and 28, 20, 16; loads and mirrors at higher current density 10 and 26; stage-1
-   and mirror devices at l=40n 4 and 14; source resistors under the loads, cross pair and
-   mirrors 3 and 17. Drawing the matched devices of the first two stages as several parallel
-   device lines with the same total fins (33 lines become 85) leaves the nominal circuit
-   unchanged and every seed toggling at tt, ss and ff (duty-cycle error -19.1 to +14.8, -43.6
-   to +23.3 and -16.5 to +10.5 ps, inside the +-41 to +-45 ps that clock_vref can train), but
-   the whole lane's operating point then fails at tt (trouble at the serializer's divider), as
-   the one-stage spine's did, so it is not used. At ss two seeds still sit at the edge of their
-   toggling window of 12 to 18 codes, mostly through the bias block (vbp 256 mV on seed 19). The
-   receiver's DC hysteresis comes from its hold latch: without it the trip spread falls from
+Clock receiver under mismatch
+   With 11 mV sigma on every device line, the receiver of the sign-off run of commit 035a678
+   stopped toggling for 2, 8 and 0 of the offset bench's 32 seeds at tt, ss and ff, and its
+   duty-cycle error at clock_vref code 24 reached 32.1, 47.1 and 44.0 ps on the seeds that
+   toggled. At ss the +-82 mV pad gives only about +-60 mV between the first stage's outputs at
+   8 GHz, so the offsets of the loads and mirrors behind it count at full weight. At tt the
+   spread of the duty-cycle error (1 sigma) with one group of devices drawn at a time was
+   11.7 ps for the input pair, 8.1 ps for the mirrors, 7.0 ps for the loads, 3.7 and 3.1 ps for
+   the pull and latch devices, and 2.6 ps with none in the receiver. Less positive feedback,
+   denser loads and mirrors, longer devices and source resistors all left more seeds stuck.
+
+   Every matched device of the first two stages is now drawn as units, each on its own device
+   line with its own draw, as the front end's pairs are (see Offset under mismatch). The
+   input pair has 9 and 8 units of 2 fins, and the loads and pulls have 6 a side, the cross
+   pair and latch 4 a side and the mirrors 12 a side, all of 1 fin, so the receiver has 102
+   device lines instead of 33. The converters, hold devices and drivers stay whole, because
+   2-fin units in the converters did not narrow the spread at ss. Without mismatch the
+   circuit is unchanged, and the block bench's offset, trip spread, duty-cycle errors and
+   supply current moved by 0.012 % or less at tt, ss and ff (runs/blocks, commit c95b962).
+   The clock path bench's supply split named the receiver's devices and now sums the pull and
+   latch units. The offset bench, run outside the sign-off at commit c95b962, now finds a
+   clock on every seed at every corner, and the duty-cycle errors lie well inside the +-41 to
+   +-45 ps that clock_vref can train.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Seeds without a clock
+        - Duty-cycle error at code 24 (ps)
+        - Worst residual (mV)
+        - Worst untrimmed (mV)
+        - CPU s
+      * - tt
+        - 0
+        - -12.1 to +11.7
+        - 4.15
+        - 17.71
+        - 503
+      * - ss
+        - 0
+        - -19.0 to +19.2
+        - 5.52
+        - 22.13
+        - 499
+      * - ff
+        - 0
+        - -11.4 to +8.3
+        - 5.50
+        - 16.75
+        - 533
+
+   The sampler offsets are those of the sign-off run, because the samplers' draws do not depend
+   on the receiver. The CPU seconds come from another host than the sign-off run's (613 to
+   652 CPU s there), and the load there moved them by up to a factor of two (1059 to 1127 CPU
+   s a corner for the 1-fin drawing). With 1-fin units in the input pair too (commit 31bfafc)
+   the errors were -6.6 to +10.5, -11.3 to +16.3 and -6.6 to +7.7 ps, but the bias bench's
+   start-up from zero then stopped at tt with timestep too small at its vref source, about
+   0.7 ns in, and the bias test's stand-in deck lost its operating point. 2-fin units for the
+   input pair and the mirrors gave -37.7 to +19.1 ps at ss on the clock deck alone, with one
+   seed far out, and 2-fin units throughout reached +51.0 ps. Units at first broke the whole
+   lane's held operating point (see Held operating point with the receiver in units).
+
+   With the receiver in units the bias test's stand-in deck, whose vbp is an ideal source, lost
+   its operating point with gmin stepping, source stepping and ngspice's transient start. The
+   same deck passes with KLU, which would stop the bias bench's own start-up at every corner, so
+   only the test's stand-in deck runs with KLU, and the bias bench with the bias block itself
+   finds its operating point at tt, ss and ff as before.
+
+   The receiver's DC hysteresis comes from its hold latch. Without it the trip spread falls from
    11.8 to 6.2 mV at tt and from 18.0 to 7.9 mV at ss, but the mismatch deck's sine then starts
    on the trip point and its operating point failed on two seeds.
 
@@ -816,6 +867,22 @@ Held operating point lost at ff
    operating point exactly, and the lane's figures at tt with single and doubled loads and at ff
    with single loads came out identical to their records. Where it runs, the held point takes six
    to ten times the CPU time of one found by stepping.
+
+Held operating point with the receiver in units
+   With the clock receiver's matched devices drawn as 1-fin units (commit 31bfafc), the whole
+   lane's held operating point failed at tt. Dynamic gmin, true gmin and source stepping all
+   failed, and ngspice's own transient start at its default step ran for more than 13 CPU
+   minutes without an answer. On that deck gmin stepping passed with the input stage, the latch
+   or the pulls in units and failed whenever the mirrors were in units, so whether it passes
+   depends on the netlist, not on the circuit. A held start that always settles from zero in
+   2 ps steps over 4 ns (commit 8e04a1f) ran the lane at tt, ss and ff to the figures of their
+   records, but it replaces the DC methods on every deck and costs 72 to 172 CPU s against
+   17. It is not kept. The held start keeps the DC methods first and falls back on a short
+   transient only where they fail (see Held operating point lost at ff). With the input pair in
+   2-fin units (commit c95b962) the DC methods find the held point again at tt, ss and ff
+   (17.5, 12.0 and 12.5 CPU s), and the lane's figures equal runs/benches/lane_*.txt but for the
+   last digit of the contour width at ss and of the model's height error at ff (lane bench
+   outside the sign-off, with this held start and the receiver of commit c95b962).
 
 Odd deserialiser counted first
    With the RX reset released early, the clock pad still rested high, the first sampling

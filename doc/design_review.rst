@@ -42,8 +42,8 @@ First review
      - serious
      - train clock_vref on the median even-less-odd centre
      - logic bench case ``clock_receiver_offset_ss``; the offset bench prints the clock
-       receiver's duty-cycle error over its 32 seeds (``clock_dce_ps``), which is still open
-       (``clock_receiver_mismatch``)
+       receiver's duty-cycle error over its 32 seeds (``clock_dce_ps``), with the receiver
+       drawn in units (L11)
    * - 4
      - Far-end crosstalk spikes on the neighbours' edges close 33 to 46 mV at ss when a
        neighbour arrives 10 to 30 ps off.
@@ -277,8 +277,7 @@ column names the open item that stands for it (see Findings still open).
        logic trains clock_vref on the median even-less-odd centre
      - ``haglane/model/sampling.py`` on the shifts that the block measurements take at
        clock_vref codes 16 to 32 (+0.90 and -1.08 ps a code at tt); logic bench case
-       ``clock_receiver_offset_ss``; the offset bench's 32-seed duty-cycle figure
-       (``clock_receiver_mismatch``)
+       ``clock_receiver_offset_ss``; the offset bench's 32-seed duty-cycle figure (L11)
    * - L6
      - The latch, mux, divider, spine buffer, pad and termination had no testbench of their
        own, and no command ran one block at one corner, so a user of the IP could not check a
@@ -329,14 +328,25 @@ column names the open item that stands for it (see Findings still open).
      - a block deck that skips gmin stepping runs once more with it as its last start
      - ``tests/test_blocks.py``; ``runs/crossed/xtalk_ss_cold.txt`` and
        ``xtalk_ff_passives.txt`` (commit 2f3b2ad)
+   * - L11
+     - With 11 mV sigma on every device line the clock receiver gave no clock for 2, 8 and 0 of
+       the offset bench's 32 seeds at tt, ss and ff, and a duty-cycle error at clock_vref 24 of
+       up to 32.1, 47.1 and 44.0 ps on the others (sign-off run of commit 035a678), so a sample
+       without a clock could not train. Each wide matched device carried one device's offset.
+     - every matched device of the first two stages drawn as units with their own draws (input
+       pair in 2-fin units, loads, cross pair, mirrors, pulls and latch in 1-fin units), totals
+       unchanged
+     - the offset bench's clock figures at every corner (0 seeds without a clock, errors of
+       -12.1 to +11.7, -19.0 to +19.2 and -11.4 to +8.3 ps outside the sign-off at commit
+       c95b962); ``runs/blocks/clock_receiver_*.txt``, within 0.012 % of the whole devices
 
 Findings still open
 -------------------
 
 These findings of the reviews, the crossed corners and the sign-off's own cost are not fixed.
 No sign-off check fails under them. Those that leave a part of the specification not done
-(``clock_receiver_mismatch``, ``deskew_line_duty_cycle`` and the rows at the crossed corners in
-``crossed_corner_rows``) also stand in ``signoff/pending``.
+(``deskew_line_duty_cycle`` and the rows at the crossed corners in ``crossed_corner_rows``)
+also stand in ``signoff/pending``.
 
 ``zero_skew_code_tt``
    The zero-skew code is 23 at tt (2.5 UI point 46 ps after code 0), so the model bench at tt flags pin 6 (-19.8 ps) and pin 9 (-23 ps); the logic bench's tt cases pass on the committed parameters, with no margin; a one-stage spine that fixed it broke the whole lane's operating point.
@@ -349,9 +359,6 @@ No sign-off check fails under them. Those that leave a part of the specification
 
 ``clock_receiver_hysteresis``
    The clock receiver has 5.4 mV of DC hysteresis at tt and 9.2 mV at ss where the design aimed for none.
-
-``clock_receiver_mismatch``
-   With 11 mV sigma on every device the clock receiver stops toggling for 2, 8 and 0 of the offset bench's 32 seeds at tt, ss and ff, and its duty-cycle error at clock_vref code 24 reaches 32.1, 47.1 and 44.0 ps on the seeds that toggle (offset bench with the reworked front end); less positive feedback, denser loads and mirrors, longer devices and source resistors all left more seeds stuck, and matched devices drawn as parallel device lines made every seed toggle but broke the whole lane's operating point at tt (design notes, Open: clock receiver under mismatch).
 
 ``sampler_kick_band``
    Each sampler's trip depends on the other sampler's last decision over 1 to 3.5 mV, and at nonzero trims on the last nanosecond of decisions by up to 2 mV at ff; the model carries neither.

@@ -16,6 +16,8 @@ FIGURES = ["bias.vbp_mv", "bias.vbn_mv", "bias.branch_ua", "bias.supply_ua", "bi
            "bias.startup_leak_na", "bias.vbp_settle_ps", "bias.vbn_settle_ps", "bias.ramp_error_mv"]
 
 # stand-in ringing on vbp, single pole on vbn
+# With vbp ideal, gmin and source stepping lose the operating point of the balanced clock
+# receiver drawn in units, and KLU finds it, so the stand-in deck runs with KLU.
 RING_R, RING_L, RING_C = 7.0, 0.633e-9, 10e-12
 VBN_TAU = 150e-12
 
@@ -34,6 +36,7 @@ Ileak vdd kick 2n
 Nn_kick kick kick vss vss nmos_rvt l=20n nfin=1
 Rload vdd vss 100k
 .ends bias
+.option klu
 """
 
 
