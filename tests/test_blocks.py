@@ -753,29 +753,19 @@ def test_a_deck_that_skips_gmin_stepping_gets_it_back_last(tmp_path, monkeypatch
     assert "gminsteps" not in decks[2] and ".option rshunt=1e9 klu\n" in decks[2]
 
 
-def test_gmin_stepping_is_not_retried_after_a_fault_of_another_kind(tmp_path, monkeypatch):
+@pytest.mark.parametrize("text, error", [
+    ("* deck\n.option gminsteps=0\n.tran 1p 1n\n", "Unable to open input file"),
+    ("* deck\n.tran 1p 1n\n", "Error: The operating point could not be simulated successfully."),
+], ids=["another fault", "gmin stepping already on"])
+def test_no_gmin_attempt_after_another_fault_or_on_a_deck_with_gmin_stepping(tmp_path, monkeypatch, text, error):
     bench = blocks.Bench("tt", tmp_path)
     decks = []
 
     def fail(deck, folder, name):
         decks.append(deck)
-        raise blocks.spice.SimulationError("Unable to open input file")
+        raise blocks.spice.SimulationError(error)
 
     monkeypatch.setattr(blocks.spice, "run", fail)
     with pytest.raises(blocks.spice.SimulationError):
-        bench.run_with_fallbacks("* deck\n.option gminsteps=0\n.tran 1p 1n\n", "patterns", own_start=True)
-    assert len(decks) == 1
-
-
-def test_a_deck_with_gmin_stepping_has_no_extra_attempt(tmp_path, monkeypatch):
-    bench = blocks.Bench("tt", tmp_path)
-    decks = []
-
-    def lose_the_point(deck, folder, name):
-        decks.append(deck)
-        raise blocks.spice.SimulationError("Error: The operating point could not be simulated successfully.")
-
-    monkeypatch.setattr(blocks.spice, "run", lose_the_point)
-    with pytest.raises(blocks.spice.SimulationError):
-        bench.run_with_fallbacks("* deck\n.tran 1p 1n\n", "patterns", own_start=True)
+        bench.run_with_fallbacks(text, "patterns", own_start=True)
     assert len(decks) == 1
