@@ -710,7 +710,7 @@ records in ``runs/crossed/``. None of them is a sign-off corner.
      - 0.42 V
      - 1.2
 
-.. list-table:: Rows at the crossings (schematic unless marked, commits 8c87603, ef7a2c6 and 2f3b2ad)
+.. list-table:: Rows at the crossings (schematic unless marked, commits 8c87603, ef7a2c6, 2f3b2ad and 4e9a9e4)
    :header-rows: 1
 
    * - Row
@@ -732,7 +732,7 @@ records in ``runs/crossed/``. None of them is a sign-off corner.
      - 3.81 mV
      - 4.90 mV
      - 6.53 mV
-     - 3.52 mV, seed 26 without a clock result
+     - 3.52 mV
    * - Deskew step, range early and late
      - 3.20, 74.1, 86.9 ps
      - 2.82, 66.7, 76.2 ps

@@ -565,13 +565,13 @@ Clock receiver under mismatch
    11.8 to 6.2 mV at tt and from 18.0 to 7.9 mV at ss, but the mismatch deck's sine then starts
    on the trip point and its operating point failed on two seeds.
 
-Open: clock receiver at the edge of toggling at ff with 1.2 passives
-   At ff, 0.735 V and 0 C with rscale and cscale 1.2, seed 26 of the offset bench
-   leaves the clock receiver's output low for only about 3.2 ps a period (a duty-cycle error near
-   +60 ps), and its high time moves 1.12 ps between the last two periods, over the 0.5 ps the
-   clock deck accepts. The bench then has no clock result for that seed and fails, although every
-   seed's trims were found and the worst residual offset is 3.52 mV. This is the receiver's
-   mismatch problem above, met at a crossing.
+Clock receiver at the edge of toggling at ff with 1.2 passives
+   At ff, 0.735 V and 0 C with rscale and cscale 1.2, seed 26 of the offset bench left the clock
+   receiver of commit 8c87603 low for only about 3.2 ps a period, and its high time moved 1.12 ps
+   between the last two periods, over the 0.5 ps the clock deck accepts, so the bench failed.
+   This was the receiver's mismatch problem above, met at a crossing. With the receiver drawn in
+   units every seed toggles there, with a worst duty-cycle error of 10.1 ps at clock_vref 24
+   (runs/crossed/offset_ff_passives.txt, commit 4e9a9e4).
 
 Measurements
 ------------

@@ -373,4 +373,4 @@ also stand in ``signoff/pending``.
    At the top codes the deskew line grows the spine's duty-cycle error, because its nodes no longer settle within a half period. At ss with doubled wires the deskew bench now runs to its end (largest step 3.86 ps, 94.7 and 93.1 ps of range, no reversal) but fails at code 63, where the odd divider toggles 64.2 ps after clkb against a UI: the spine's -2.9 ps became -17.9 ps at clk. Held at code 63 outside the sign-off, the line lost the clock at n16 from +3.4 ps at the spine, the clock receiver's error at ss before clock_vref training. Delay stages of 12 fins instead of 10 kept the clock there and left 45.6 ps from code 0 to 32 at ff; they are not adopted, because the line's delay also moves the lane's training, the model and the energy (design notes, Open: line grows the duty-cycle error at code 63 with doubled wires).
 
 ``crossed_corner_rows``
-   The row benches were run at the four crossings outside the sign-off (``make crossed-rows``, runs/crossed/summary.txt). The lane compares 128 bits without error at ss and 0 C and at ff, 0.665 V and 105 C, and the deskew and residual offset rows hold at all four. Three runs stop in block measurements: at ss_passives the clock pad swings 0 to 142 mV and the receiver gives no spine edge at clock_vref 26 and 28 of the fixed codes 20 to 28; at ff_passives the front end's delay search (reach about +2.8 ps) misses the samplers' 3.2 ps; and the offset bench at ff_passives has no clock result for seed 26. Trials with the codes 16 to 24 and with an extra 8 ps search step ran both lanes with no bit error, and are not adopted until the locked corners are run with them. The crosstalk loss exceeds 35 mV at ss_cold (35.95 mV), ff_hot_low (42.78 mV) and ff_passives (64.77 mV), and is 46.15 mV at the locked ff corner, where the row does not apply. The contour falls under 60 mV at ff_hot_low (58.70 mV) and, on the codes trial, at ss_passives (56.21 mV).
+   The row benches were run at the four crossings outside the sign-off (``make crossed-rows``, runs/crossed/summary.txt). The lane compares 128 bits without error at ss and 0 C and at ff, 0.665 V and 105 C, and the deskew and residual offset rows hold at all four. Runs stopped in block measurements: at ss_passives the clock pad swings 0 to 142 mV and the receiver gives no spine edge at clock_vref 26 and 28 of the fixed codes 20 to 28; at ff_passives the front end's delay search (reach about +2.8 ps) misses the samplers' 3.2 ps; and the offset bench at ff_passives had no clock result for seed 26 until the clock receiver was drawn in units (L11), after which every seed toggles at ff_passives and ss_passives. Trials with the codes 16 to 24 and with an extra 8 ps search step ran both lanes with no bit error, and are not adopted until the locked corners are run with them. The crosstalk loss exceeds 35 mV at ss_cold (35.95 mV), ff_hot_low (42.78 mV) and ff_passives (64.77 mV), and is 46.15 mV at the locked ff corner, where the row does not apply. The contour falls under 60 mV at ff_hot_low (58.70 mV) and, on the codes trial, at ss_passives (56.21 mV).
