@@ -750,9 +750,9 @@ records in ``runs/crossed/``. None of them is a sign-off corner.
      - stopped
 
 The lane, deskew and offset rows hold wherever their benches complete. The crosstalk loss, set
-at ss in the specification, is 46.15 mV already at the locked ff corner. The three stopped runs,
-the crosstalk loss and the contour stand in ``signoff/pending``, and ``runs/crossed/summary.txt``
-has the trials that ran past each stop.
+at ss in the specification, is 46.15 mV already at the locked ff corner. The two stopped lane
+runs, the crosstalk loss and the contour stand in ``signoff/pending``, and
+``runs/crossed/summary.txt`` has the trials that ran past each stop.
 
 Logic through OpenROAD
 ----------------------
