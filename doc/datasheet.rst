@@ -472,7 +472,7 @@ transistor lane on the victim's trained codes: one victim pin with both neighbou
 (bench drivers with a 50 ohm source, PRBS7 advanced 11 bits for each pin index), the forwarded
 clock on its own driver and line, the reference receiver on the clock pad, and the other 16
 deskew lines as loads on the spine. Every figure below comes from the whole sign-off run of
-commit 035a678 recorded in ``runs/signoff.txt``, bench by bench in ``runs/benches/``. A short run
+commit 4e9a9e4 recorded in ``runs/signoff.txt``, bench by bench in ``runs/benches/``. A short run
 proves no low error rate: the bit counts are the bits compared after settling.
 
 .. list-table:: Lane and model at each corner
@@ -557,7 +557,7 @@ full swing and are reported for comparison.
 Offset, deskew and crosstalk
 ----------------------------
 
-.. list-table:: Receiver benches at each corner (schematic, sign-off run of commit 035a678)
+.. list-table:: Receiver benches at each corner (schematic, sign-off run of commit 4e9a9e4)
    :header-rows: 1
 
    * - Figure
@@ -581,7 +581,6 @@ Offset, deskew and crosstalk
      - 85.3 to 114.7 uA
      -
    * - Clock receiver: seeds that do not toggle, worst duty-cycle error at clock_vref 24
-       (offset bench outside the sign-off, commit c95b962)
      - 0, 12.1 ps
      - 0, 19.2 ps
      - 0, 11.4 ps
@@ -617,7 +616,7 @@ commit 4a0ad87, the deskew run at ss at 71dd7b2, the lane and model runs at tt a
 at ff at e6ae40c, the lane run at ff at 29cd90a, and those at ss at 035a678. Between these
 commits the clock receiver's codes deck changed, which moves the model's clock_vref plant and no
 transistor figure, and the deskew reader and the lane's held start changed, which move no figure
-where the earlier run completed. ``runs/doubled/moves.txt`` holds every figure against the sign-off run of commit 035a678.
+where the earlier run completed. ``runs/doubled/moves.txt`` holds every figure against the sign-off run of commit 4e9a9e4.
 
 .. list-table:: Rows with wire loads doubled (schematic unless marked)
    :header-rows: 1
@@ -660,7 +659,7 @@ where the earlier run completed. ``runs/doubled/moves.txt`` holds every figure a
      - 19.7 mV, 0.169 UI (63.6 mV, 0.377 UI)
      - 70.6 mV, 0.434 UI
 
-Figures in brackets are those with wire_scale 1 from the sign-off run of commit 035a678. With
+Figures in brackets are those with wire_scale 1 from the sign-off run of commit 4e9a9e4. With
 doubled wires at ss the forwarded clock's pad swings only to 158 mV and the trained deskew code
 rises to 38, where the odd deserialiser's outputs change about 22 ps before the retime clock,
 which does not pass through the deskew line, so the odd half of each word is retimed a cycle

@@ -364,7 +364,7 @@ also stand in ``signoff/pending``.
    Each sampler's trip depends on the other sampler's last decision over 1 to 3.5 mV, and at nonzero trims on the last nanosecond of decisions by up to 2 mV at ff; the model carries neither.
 
 ``bench_cpu_budgets``
-   The whole sign-off of commit 035a678 (runs/signoff.txt) took 136.2 CPU minutes and 29 min 45 s of wall time, within its 150 and 30, but four benches are still over their own budgets in the architecture: the offset bench (613, 622 and 652 CPU s at tt, ss and ff against 480; its searches were cut from about 55 to about 37 periods a seed, and each period is device evaluation of 531 device lines), the deskew bench (328 to 361 against 120, and 314 to 365 again under its fault; two passes showed that a longer time-step cap moves the delays by 0.95 to 4.8 ps and that an earlier read edge misses the settled delay by up to 0.36 ps at ss, see the design notes, Deskew bench cost), the lane bench (786 to 837 against 720) and the model bench at ss (293 against 240). The crosstalk bench (103) and the logic bench (238, on Verilator) are within theirs. The OpenROAD flow took about 216 CPU minutes against 12 and is not in the sign-off. On a slower host the sign-off is over its cap: ``.ci/run`` on a clean clone of commit 5bafbd6 gave the same figures in 256.6 CPU minutes and 56 min 25 s of wall time on 8 cores, and the vref_dac block bench there took 132 CPU s against the 57.1 of its record, so the 150 CPU minutes hold only on a host about as fast as the one of the recorded run.
+   The whole sign-off of commit 4e9a9e4 (runs/signoff.txt) took 130.0 CPU minutes, within its 150, and 30 min 11 s of wall time, 11 s over the 30 minutes that CI aims at. Four benches are still over their own budgets in the architecture: the offset bench (629, 635 and 678 CPU s at tt, ss and ff against 480; its searches were cut from about 55 to about 37 periods a seed, and each period is device evaluation of 531 device lines), the deskew bench (315 to 337 against 120, and 258 to 267 again under its fault; two passes showed that a longer time-step cap moves the delays by 0.95 to 4.8 ps and that an earlier read edge misses the settled delay by up to 0.36 ps at ss, see the design notes, Deskew bench cost), the lane bench (765 to 834 against 720) and the model bench at ss (270 against 240). The crosstalk bench (104) and the logic bench (182, on Verilator) are within theirs. The clock receiver drawn in units added about 15 to 25 CPU s to each offset run against the run of commit 035a678 (613 to 652 CPU s). The OpenROAD flow took about 216 CPU minutes against 12 and is not in the sign-off. On a slower host the sign-off is over its cap: ``.ci/run`` on a clean clone of commit 5bafbd6 gave the same figures in 256.6 CPU minutes and 56 min 25 s of wall time on 8 cores, and the vref_dac block bench there took 132 CPU s against the 57.1 of its record, so the 150 CPU minutes hold only on a host about as fast as the one of the recorded run.
 
 ``crossed_corner_margins``
    At the crossed corners (runs/crossed/summary.txt) the driver's far-end high level is 187.3 mV at ss with 0.8 passives against the voltage budget's 190 mV, and at a fixed clock_vref the clock receiver's duty-cycle error reaches +4.55 ps at ss and 0 C and the clock path's -16.6 ps at code 63 at ss with 0.8 passives; clock_vref training is meant to null them, and the lane at ss and 0 C trains them out with no bit error (``crossed_corner_rows``). With the front end reworked for mismatch, its crossings were run again: the preamplifier's gain falls to 1.76 at ss_passives against 2, and the sampler's trim range to +-56 mV at ff_passives against 64 mV; no block bench stopped working there.

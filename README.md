@@ -28,7 +28,7 @@ the transistor lane then runs on the codes that the logic found.
 
 ## Results
 
-Each figure below comes from the whole sign-off run of commit 035a678 recorded in
+Each figure below comes from the whole sign-off run of commit 4e9a9e4 recorded in
 `runs/signoff.txt`, bench by bench in `runs/benches/` (`lane_*.txt`, `model_ss.txt`,
 `offset_*.txt`, `deskew_*.txt`, `xtalk_ss.txt`, `logic.txt`). The tag says whether a figure comes
 from the transistor schematic in ngspice or from the statistical model. The limits are the
@@ -48,7 +48,7 @@ compared after settling.
 | Deskew range early and late of mid-code (`range_early_ps`, `range_late_ps`) | schematic | 66.3, 78.5 ps | 83.2, 92.4 ps | 57.6, 69.4 ps | at least 35 ps each |
 | Deskew reversals (`reversals`) | schematic | 0 | 0 | 0 | 0 |
 | Energy (`pj_per_bit`) | schematic | 0.113 pJ/bit | 0.103 | 0.147 | at most 0.8 at tt (stretch 0.5) |
-| Model pad eye height error (`model_height_error_pct`) | model against schematic | 0.01 % | 0.66 % | 0.14 % | at most 20 % |
+| Model pad eye height error (`model_height_error_pct`) | model against schematic | 0.01 % | 0.66 % | 0.13 % | at most 20 % |
 | Model pad eye width error (`model_width_error_pct`) | model against schematic | 0.00 % | 0.88 % | 0.05 % | at most 20 % |
 | 1e-16 contour height at the trained codes (`contour_height_mv`) | model | | 63.6 mV | | at least 60 mV at ss |
 | 1e-16 contour width (`contour_width_ui`) | model | | 0.377 UI | | at least 0.2 UI at ss |
@@ -68,18 +68,18 @@ Other figures of the same runs:
 | 1e-16 contour with the lane's bench neighbours (model) | 48.0 mV, 0.366 UI | 21.0 mV, 0.176 UI | 51.3 mV, 0.438 UI |
 | Residual sampler offset at the trained trims without mismatch, even and odd (schematic) | 2.12, 1.93 mV | 2.48, 2.31 mV | 1.94, 1.94 mV |
 | Energy by supply: serializer, driver rail, receiver, deskew line, clock path share (fJ/bit) | 9.4, 50.3, 19.3, 26.1, 7.6 | 8.9, 45.5, 16.2, 25.3, 6.9 | 10.8, 59.9, 24.6, 42.5, 9.1 |
-| Whole lane bench CPU, model bench included (`cpu_s`) | 791 s | 786 s | 837 s |
+| Whole lane bench CPU, model bench included (`cpu_s`) | 788 s | 765 s | 834 s |
 
-The whole sign-off of this design (`.ci/run` on a clean clone of commit 035a678, which runs the
+The whole sign-off of this design (`.ci/run` on a clean clone of commit 4e9a9e4, which runs the
 unit tests and then `signoff run signoff/haglane.toml`) ended `SIGNOFF OPEN` with every failed
 check listed in `signoff/pending`, and all three planted faults in the sign-off were caught. The
 list also holds the parts of the specification not yet built or done, which no check of the
 sign-off fails. At the crossed corners of the specification's ranges, which are not
 sign-off corners, the lane's block measurements stop at two crossings and the crosstalk loss
 exceeds 35 mV at three (the `crossed_` rows, and `runs/crossed/summary.txt`). The sign-off run
-took 29 min 45 s of wall time on 8 cores and 136.2 CPU minutes (8138 s user, 35 s system), faults and
-the doubled-wire stretch lane included, within the 30 minutes and 150 CPU minutes it must stay
-under. The OpenROAD flow of the logic is not part of it: one run took about 216 CPU minutes, so
+took 30 min 11 s of wall time on 8 cores and 130.0 CPU minutes (7752 s user, 49 s system), faults and
+the doubled-wire stretch lane included. That is within the 150 CPU minutes it must stay under,
+and 11 s over the 30 minutes of wall time that CI aims at. The OpenROAD flow of the logic is not part of it: one run took about 216 CPU minutes, so
 its rows stay open (see `flow/README.md`). Benches over their own budgets in the architecture are
 listed under `bench_cpu_budgets` in Findings still open of `doc/design_review.rst`.
 
