@@ -1,15 +1,8 @@
 #!/bin/bash
 # Block testbenches at the crossed corners
 # Usage: runs/crossed.sh [RUN_FOLDER] [JOBS] [BLOCK ...]; writes runs/crossed/BLOCK_CROSSING.txt.
-set -u
-cd "$(dirname "$0")/.."
-folder=${1:-build/crossed}
-jobs=${2:-2}
-shift $(( $# < 2 ? $# : 2 ))
-mkdir -p runs/crossed "$folder"
-
-# take the crossings from haglane/spice.py so they are defined once
-crossings=$(python3 -c "from haglane.spice import CROSSINGS; print(' '.join(CROSSINGS))") || exit 1
+default_folder=build/crossed
+source "$(dirname "$0")/crossed_common.sh"
 
 # every bench that names its cells, longest first so two jobs finish together
 if [ $# -gt 0 ]; then
@@ -59,7 +52,7 @@ record() {
       grep -E '^[A-Za-z_][A-Za-z0-9_]*\.[A-Za-z0-9_.]+ = ' "$folder/$name.log"
     else
       echo "# result: failed (exit $status)"
-      grep -v '^running ' "$folder/$name.log" | sed 's/^/# /'
+      grep -v '^running ' "$folder/$name.log" | local_paths "$folder" | sed 's/^/# /'
     fi
   } > "runs/crossed/${block}_$crossing.txt"
   echo "$block $crossing: exit $status, $cpu CPU s"

@@ -1,16 +1,8 @@
 #!/bin/bash
 # Row benches at the crossed corners
 # Usage: runs/crossed_rows.sh [RUN_FOLDER] [JOBS] [BENCH:CROSSING ...]; writes runs/crossed/BENCH_CROSSING.txt.
-set -u
-cd "$(dirname "$0")/.."
-folder=${1:-build/crossed_rows}
-jobs=${2:-2}
-shift $(( $# < 2 ? $# : 2 ))
-mkdir -p runs/crossed "$folder"
-folder=$(cd "$folder" && pwd)
-
-# take the crossings from haglane/spice.py so they are defined once
-crossings=$(python3 -c "from haglane.spice import CROSSINGS; print(' '.join(CROSSINGS))") || exit 1
+default_folder=build/crossed_rows
+source "$(dirname "$0")/crossed_common.sh"
 
 # every row bench at every crossing, longest bench first (the model bench only when named)
 if [ $# -gt 0 ]; then
@@ -70,7 +62,7 @@ record() {
     else
       echo "# result: failed (exit $status)"
       grep -E '^[A-Za-z_][A-Za-z0-9_]* = ' "$folder/$name.log"
-      grep -vE '^[A-Za-z_][A-Za-z0-9_]* = |^running ' "$folder/$name.log" | tail -40 | sed 's/^/# /'
+      grep -vE '^[A-Za-z_][A-Za-z0-9_]* = |^running ' "$folder/$name.log" | tail -40 | local_paths "$folder" | sed 's/^/# /'
     fi
   } > "runs/crossed/${bench}_$crossing.txt"
   echo "$bench $crossing: exit $status, $cpu CPU s"

@@ -296,11 +296,15 @@ def run_one(tree, bench, corner, lock):
         for name, values in log_figures(log.read_text(errors="replace")).items():
             figures.setdefault(name, []).extend(values)
     completed, error = judge(returncode, stdout, figures)
+
+    # name the copy's files from its own root, so no record holds a path of this machine
+    stdout = stdout.replace(f"{tree}/", "")
+    error = error and error.replace(f"{tree}/", "")
     with lock:
         print(f"{bench} {corner}: {'completed' if completed else 'failed'}, {cpu:.1f} CPU s", flush=True)
     return {"bench": bench, "corner": corner, "command": " ".join(command), "date": started,
             "cpu": cpu, "completed": completed, "error": error, "stdout": stdout, "figures": figures,
-            "folders": [str(log.parent) for log in logs] or [str(Path(tree, out))]}
+            "folders": [str(log.parent.relative_to(tree)) for log in logs] or [out]}
 
 
 def record_text(result, tree_note):
@@ -372,7 +376,7 @@ def main():
             for future in futures:
                 result = future.result()
                 path = records / f"{result['bench']}_{result['corner']}.txt"
-                path.write_text(record_text(result, f"{tree_note} (copied to {tree})"))
+                path.write_text(record_text(result, f"{tree_note} (run on a copy of it)"))
 
     # compare with the last whole sign-off
     try:

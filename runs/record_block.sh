@@ -34,7 +34,7 @@ if git diff --quiet HEAD -- "benches/$block.sp" $sources $includes; then state="
     grep -E '^[A-Za-z_][A-Za-z0-9_]*\.[A-Za-z0-9_.]+ = ' "$folder/$block-$corner.log"
   else
     echo "# result: failed (exit $status)"
-    grep -v '^running ' "$folder/$block-$corner.log" | sed 's/^/# /'
+    grep -v '^running ' "$folder/$block-$corner.log" | sed -e "s|$PWD/||g" -e "s|$folder/|RUN_FOLDER/|g" -e 's/^/# /'
   fi
 } > "runs/blocks/${block}_$corner.txt"
 echo "$block $corner: exit $status, $cpu CPU s"
