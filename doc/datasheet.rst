@@ -750,8 +750,8 @@ records in ``runs/crossed/``. None of them is a sign-off corner.
 
 The lane, deskew and offset rows hold wherever their benches complete. The crosstalk loss, set
 at ss in the specification, is 46.15 mV already at the locked ff corner. The two stopped lane
-runs, the crosstalk loss and the contour stand in ``signoff/pending``, and
-``runs/crossed/summary.txt`` has the trials that ran past each stop.
+runs, the crosstalk loss and the contour are open findings of the design review
+(``crossed_corner_rows``), and ``runs/crossed/summary.txt`` has the trials that ran past each stop.
 
 Logic through OpenROAD
 ----------------------

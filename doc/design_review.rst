@@ -345,8 +345,8 @@ Findings still open
 
 These findings of the reviews, the crossed corners and the sign-off's own cost are not fixed.
 No sign-off check fails under them. Those that leave a part of the specification not done
-(``deskew_line_duty_cycle`` and the rows at the crossed corners in ``crossed_corner_rows``)
-also stand in ``signoff/pending``.
+(``deskew_line_duty_cycle``) also stand in ``signoff/pending``. The crossings of
+``crossed_corner_rows`` are not sign-off corners, so their misses are listed here only.
 
 ``zero_skew_code_tt``
    The zero-skew code is 23 at tt (2.5 UI point 46 ps after code 0), so the model bench at tt flags pin 6 (-19.8 ps) and pin 9 (-23 ps); the logic bench's tt cases pass on the committed parameters, with no margin; a one-stage spine that fixed it broke the whole lane's operating point.

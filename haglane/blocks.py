@@ -241,6 +241,14 @@ def progress(text):
     print(f"# {text}", flush=True)
 
 
+def require_corner(name):
+    """Stop a bench's command line on a name that is neither a locked corner nor a crossing."""
+    try:
+        spice.setting(name)
+    except ValueError as error:
+        sys.exit(str(error))
+
+
 def command_bench(parser, cells, source_stepping=False):
     """Parse a bench's command line and build its Bench from the sign-off's header and netlist.
 
@@ -252,10 +260,7 @@ def command_bench(parser, cells, source_stepping=False):
     args = parser.parse_args()
     if not args.dir:
         sys.exit("give --dir, or run under the sign-off")
-    try:
-        spice.setting(args.corner)
-    except ValueError as error:
-        sys.exit(str(error))
+    require_corner(args.corner)
     sys.stdout.reconfigure(line_buffering=True)
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if netlist is None:

@@ -1042,10 +1042,7 @@ def main():
     args = parser.parse_args()
     if not args.dir:
         sys.exit("give --dir, or run under the sign-off")
-    try:
-        spice.setting(args.corner)
-    except ValueError as error:
-        sys.exit(str(error))
+    blocks.require_corner(args.corner)
     sys.stdout.reconfigure(line_buffering=True)
     folder = Path(args.dir).resolve()
     folder.mkdir(parents=True, exist_ok=True)

@@ -76,7 +76,9 @@ check listed in `signoff/pending`, and all three planted faults in the sign-off 
 list also holds the parts of the specification not yet built or done, which no check of the
 sign-off fails. At the crossed corners of the specification's ranges, which are not
 sign-off corners, the lane's block measurements stop at two crossings and the crosstalk loss
-exceeds 35 mV at three (the `crossed_` rows, and `runs/crossed/summary.txt`). The sign-off run
+exceeds 35 mV at three (`runs/crossed/summary.txt`, and `crossed_corner_rows` in Findings still
+open of `doc/design_review.rst`). Since no sign-off corner holds them, they are not in
+`signoff/pending`. The sign-off run
 took 30 min 11 s of wall time on 8 cores and 130.0 CPU minutes (7752 s user, 49 s system), faults and
 the doubled-wire stretch lane included. That is within the 150 CPU minutes it must stay under,
 and 11 s over the 30 minutes of wall time that CI aims at. The OpenROAD flow of the logic is not part of it: one run took about 216 CPU minutes, so
