@@ -584,7 +584,8 @@ Offset, deskew and crosstalk
      - 0, 12.1 ps
      - 0, 19.2 ps
      - 0, 11.4 ps
-     - within the +-41 ps that clock_vref trains
+     - at ss, errors of this size stop the sampling clock at the top deskew codes before
+       clock_vref is trained, so training fails on such samples (open)
    * - Deskew step, largest
      - 2.92 ps
      - 3.50 ps

@@ -513,8 +513,10 @@ Clock receiver under mismatch
    supply current moved by 0.012 % or less at tt, ss and ff (runs/blocks, commit c95b962).
    The clock path bench's supply split named the receiver's devices and now sums the pull and
    latch units. The offset bench, run outside the sign-off at commit c95b962, now finds a
-   clock on every seed at every corner, and the duty-cycle errors lie well inside the +-41 to
-   +-45 ps that clock_vref can train.
+   clock on every seed at every corner. The duty-cycle errors lie inside the +-41 to +-45 ps
+   that clock_vref can train, but training sweeps the deskew codes at clock_vref 24 before it
+   trains clock_vref, and at ss an error of this size stops the sampling clock at the top
+   deskew codes, so a sample with such a draw does not train (open).
 
    .. list-table::
       :header-rows: 1
