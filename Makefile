@@ -5,7 +5,7 @@ CORNER ?= tt
 RUNS ?= build/runs
 JOBS ?= 2
 
-.PHONY: all channel lane model logic flow doubled crossed crossed-rows test unit signoff clean
+.PHONY: all channel lane model logic flow doubled crossed crossed-rows clock-walk test unit signoff clean
 
 # plain make is the whole sign-off, as CI runs it
 all: test
@@ -57,6 +57,12 @@ crossed:
 # the lane, offset, deskew and crosstalk benches at the crossed corners; records in runs/crossed
 crossed-rows:
 	bash runs/crossed_rows.sh $(RUNS)/crossed_rows $(JOBS)
+
+# the deskew code walk behind the worst receiver samples at tt, ss and ff; records in runs/clock_walk
+# CENTRING=reset holds clock_vref at its reset code, CENTRING=detector where the duty walk stops.
+CENTRING ?= reset
+clock-walk:
+	bash runs/clock_walk.sh $(RUNS)/clock_walk $(CENTRING)
 
 # unit tests of the measurements, the channel and the lane's own checks
 unit:

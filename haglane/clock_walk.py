@@ -1,0 +1,329 @@
+"""Clock walk bench"""
+
+import argparse
+import os
+import re
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from haglane import blocks, deskew, offset, spice, stimulus
+from haglane.stimulus import CLOCK_PERIOD, UI
+
+CELLS = ["pad", "termination", "bias", "vref_dac", "clock_receiver", "clock_buffer", "deskew_line", "divider2",
+         "sampler", "dlatch"]
+CODES = 64
+RESET_CODE = blocks.CLOCK_VREF_CODE
+SEEDS = offset.SEEDS
+PARALLEL = int(os.environ.get("HAGLANE_WALK_JOBS", "2"))
+
+# The receiver's front end carries the offset bench's draws under the offset bench's instance
+# names. The spine, the line and the loads are drawn without mismatch.
+DRAWN = ("Xpad", "Xterm", "Xbias", "Xcvref", "Xreceiver")
+
+# pad clock, held low while the dividers reset
+CLOCK_START = 100e-12
+RESET_END = 60e-12
+
+# duty decks
+DUTY_PERIODS = 5
+DUTY_READ = 2
+
+# walk timing
+WARM = 4 * CLOCK_PERIOD
+HOLD = 2 * CLOCK_PERIOD
+LAST_HOLD = 8 * CLOCK_PERIOD
+FIRST_READ = WARM + CLOCK_PERIOD / 2
+
+# A gap of more than LOST_GAP periods between like edges is a lost period, and a divider
+# output that changes within SHORT_GAP periods of its last change has an extra count.
+LOST_GAP = 1.5
+SHORT_GAP = 0.5
+
+# The training walks clock_vref by one code at a time, for at most this many codes.
+CENTRING_STEPS = 32
+
+
+# draws
+
+def drawn_body(body, netlist_text, seed):
+    """A deck body whose front-end instances carry the offset bench's draws for a seed."""
+    definitions = offset.subcircuits(netlist_text)
+    copies, lines, found = [], [], set()
+    for line in body.splitlines():
+        instance = line.split()[0] if line.strip() else ""
+        if instance in DRAWN:
+            cell = offset.instance_cell(line)
+            name, text = offset.mismatched_copy(cell, instance, seed, definitions)
+            copies.append(text)
+            fields = line.split()
+            position = max(index for index, field in enumerate(fields) if field == cell)
+            line = " ".join(fields[:position] + [name] + fields[position + 1:])
+            found.add(instance)
+        lines.append(line)
+    missing = sorted(set(DRAWN) - found)
+    if missing:
+        raise ValueError(f"the deck has no instance {', '.join(missing)}")
+    return "".join(copies) + "\n".join(lines) + "\n"
+
+
+# sources
+
+def clock_source(bench):
+    """The offset bench's pad clock about the ladder level of the reset code, held low before CLOCK_START."""
+    middle = bench.vref_step * RESET_CODE
+    omega = 2 * np.pi / CLOCK_PERIOD
+    amplitude = offset.CLOCK_SLOPE / omega
+    swing = f"sin({omega:.9g}*(time-{CLOCK_START:.6e}))"
+    level = f"(time<{CLOCK_START:.6e} ? {middle - amplitude:.6g} : {middle:.6g}+{amplitude:.6g}*{swing})"
+    return f"Bclock pad_src 0 V={level}*(1+1/rscale)\n"
+
+
+def walk_plan():
+    """Step times of codes 1 to 63 and the stop time."""
+    steps = CLOCK_START + WARM + HOLD * np.arange(CODES - 1)
+    return steps, steps[-1] + LAST_HOLD
+
+
+def walk_sources(bench, clock_vref):
+    steps, stop = walk_plan()
+    holds = [{"code": 0, "step": 0.0, "late": 0.0, "order": None}]
+    holds += [{"code": code, "step": moment, "late": moment, "order": None}
+              for code, moment in zip(range(1, CODES), steps)]
+    vdd = bench.vdd
+    text = blocks.clock_load(Path(bench.netlist).read_text())
+    text += clock_source(bench) + stimulus.codes("cv", clock_vref, 6, vdd)
+    text += f"Vrst rst_rx_src 0 PWL(0 {vdd} 20p {vdd} {RESET_END * 1e12:g}p 0)\nRrst rst_rx_src rst_rx {stimulus.SOURCE_OHMS}\n"
+    text += deskew.control_sources(holds, vdd)
+    text += f".ic v(xreceiver.level_c)={vdd}\n"
+    text += "".join(f".ic v({node})={vdd} v({node}b)=0\n" for node in ("qe", "qo"))
+    return text + f".tran 0.5p {np.ceil(stop * 1e12):.0f}p 0 {blocks.LINE_STEP * 1e12:g}p\n"
+
+
+def duty_sources(bench, clock_vref):
+    stop = CLOCK_START + DUTY_PERIODS * CLOCK_PERIOD
+    text = clock_source(bench) + stimulus.codes("cv", clock_vref, 6, bench.vdd)
+    text += f".ic v(xreceiver.level_c)={bench.vdd}\n"
+    return text + f".tran 0.5p {np.ceil(stop * 1e12):.0f}p 0 {blocks.MAX_STEP * 1e12:g}p\n"
+
+
+# measurements
+
+def duty_error(time, volts, vdd, start):
+    """Mean high time less a UI over the whole high phases that begin after start, which must agree."""
+    rises = blocks.crossings(time, volts, vdd / 2, True)
+    falls = blocks.crossings(time, volts, vdd / 2, False)
+    rises = rises[rises > start]
+    highs = [falls[falls > edge][0] - edge for edge in rises if np.any(falls > edge)]
+    if len(highs) < 2:
+        raise ValueError(f"{len(highs)} whole high phases after {start * 1e12:.0f} ps, two are needed")
+    blocks.check_period(rises, "spine, rising")
+    blocks.check_stable(highs[-2], highs[-1], "spine high time")
+    return float(np.mean(highs[-2:]) - UI)
+
+
+def lost_periods(edges, start, stop, period=CLOCK_PERIOD):
+    """Periods without an edge between start and stop, and edges closer than SHORT_GAP periods.
+
+    edges holds the times of one kind of edge, which must come once a period. The span from
+    start to the first edge and from the last edge to stop counts as a gap too.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if not np.all(np.isfinite(edges)):
+        raise ValueError("an edge time is not finite")
+    inside = edges[(edges >= start) & (edges <= stop)]
+    bounds = np.concatenate([[start], inside, [stop]])
+    gaps = np.diff(bounds) / period
+    lost = [(bounds[index], int(round(gap)) - 1) for index, gap in enumerate(gaps) if gap > LOST_GAP]
+    extra = int(np.count_nonzero(np.diff(inside) / period < SHORT_GAP))
+    return lost, extra
+
+
+def high_phases(time, volts, vdd, start):
+    """Widths of the whole high phases that begin after start."""
+    rises = blocks.crossings(time, volts, vdd / 2, True)
+    falls = blocks.crossings(time, volts, vdd / 2, False)
+    rises = rises[rises > start]
+    return np.array([falls[falls > edge][0] - edge for edge in rises if np.any(falls > edge)])
+
+
+def code_at(moment, steps):
+    """Code applied to the line at a moment of the walk."""
+    return int(np.searchsorted(steps, moment, side="right"))
+
+
+def entry_code(moment, steps, delay):
+    """Code in effect when an edge that leaves the line at moment entered it, from the planned delay."""
+    code = code_at(moment, steps)
+    for _ in range(3):
+        code = code_at(moment - delay(code), steps)
+    return code
+
+
+def judge_walk(time, waves, vdd, process, wire_scale):
+    """Lost periods, extra divider counts, the first code that lost a period and the narrowest clock pulse."""
+    steps, stop = walk_plan()
+    start = CLOCK_START + FIRST_READ
+    _, _, delay = deskew.estimate(process, wire_scale)
+    figures = {"dce_ps": 1e12 * duty_error(time, waves["spine"], vdd, CLOCK_START + CLOCK_PERIOD)}
+    lost_codes, lost_total, extra_total = [], 0, 0
+    for name in ("clk", "clkb"):
+        edges = blocks.crossings(time, waves[name], vdd / 2, True)
+        lost, extra = lost_periods(edges, start + delay(0), stop)
+        lost_total += sum(count for _, count in lost)
+        extra_total += extra
+        lost_codes += [entry_code(moment + CLOCK_PERIOD, steps, delay) for moment, _ in lost]
+    for name in ("div_even", "div_odd"):
+        edges = np.sort(np.concatenate([blocks.crossings(time, waves[name], vdd / 2, rising)
+                                        for rising in (True, False)]))
+        lost, extra = lost_periods(edges, start + delay(0), stop)
+        lost_total += sum(count for _, count in lost)
+        extra_total += extra
+        lost_codes += [entry_code(moment + CLOCK_PERIOD, steps, delay) for moment, _ in lost]
+    widths = np.concatenate([high_phases(time, waves[name], vdd, start) for name in ("clk", "clkb")])
+    figures["lost_periods"] = lost_total
+    figures["extra_counts"] = extra_total
+    figures["first_lost_code"] = min(lost_codes) if lost_codes else -1
+    figures["narrowest_pulse_ps"] = 1e12 * float(widths.min()) if widths.size else 0.0
+    return figures
+
+
+def worst_seeds(errors):
+    """The seeds with the most negative and the most positive duty-cycle error, in that order."""
+    if not errors:
+        raise ValueError("no seed has a duty-cycle error")
+    ordered = sorted(errors.items(), key=lambda item: (item[1], item[0]))
+    return [ordered[0][0], ordered[-1][0]]
+
+
+def centred_code(error_at, start=RESET_CODE, steps=CENTRING_STEPS):
+    """The clock_vref code at which training's duty walk stops, and the errors it read.
+
+    The walk reads the sign of the spine's duty-cycle error, steps one code up while the high
+    phase is longer and down while it is shorter, and stops at the first code whose sign
+    differs from the first one, or at a rail.
+    """
+    code = start
+    first = error_at(code)
+    read = {code: first}
+    up = first > 0
+    for _ in range(steps):
+        if (up and code == CODES - 1) or (not up and code == 0):
+            break
+        code += 1 if up else -1
+        read[code] = error_at(code)
+        if (read[code] > 0) != up:
+            break
+    return code, read
+
+
+# runs
+
+def run_duty(bench, seed, clock_vref, body, netlist_text):
+    name = f"duty{seed}_{clock_vref}"
+    (bench.folder / f"{name}.stimulus.spice").write_text(duty_sources(bench, clock_vref))
+    text = body.replace(".include stimulus.spice", f".include {name}.stimulus.spice")
+    text = text.replace("wrdata duty.txt", f"wrdata {name}.txt")
+    spice.run(f"* clock walk duty, seed {seed}, clock_vref {clock_vref}\n.include {bench.header}\n"
+              f".include {bench.netlist}\n{drawn_body(text, netlist_text, seed)}", bench.folder, name)
+    time, waves = bench.wave(f"{name}.txt", 2)
+    return duty_error(time, waves[0], bench.vdd, CLOCK_START + (DUTY_PERIODS - DUTY_READ - 1) * CLOCK_PERIOD)
+
+
+def run_walk(bench, seed, clock_vref, netlist_text):
+    name = f"walk{seed}"
+    body = offset.deck_body("clock_walk").replace("wrdata walk.txt", f"wrdata {name}.txt")
+    (bench.folder / f"{name}.stimulus.spice").write_text(walk_sources(bench, clock_vref))
+    body = body.replace(".include stimulus.spice", f".include {name}.stimulus.spice")
+    spice.run(f"* clock walk, seed {seed}, clock_vref {clock_vref}\n.include {bench.header}\n"
+              f".include {bench.netlist}\n{drawn_body(body, netlist_text, seed)}", bench.folder, name)
+    time, columns = bench.wave(f"{name}.txt", 5)
+    if time[-1] < walk_plan()[1] - 1e-12:
+        raise ValueError(f"{name}.txt ends at {time[-1]:g} s, before the planned stop")
+    return time, dict(zip(("spine", "clk", "clkb", "div_even", "div_odd"), columns))
+
+
+def seed_error(corner, folder, header, netlist, seed):
+    """Spine duty-cycle error of one seed at the reset code; runs in a worker process."""
+    bench = blocks.Bench(corner, Path(folder) / f"seed{seed:02d}", header, netlist)
+    text = Path(netlist).read_text()
+    return seed, run_duty(bench, seed, RESET_CODE, offset.deck_body("clock_walk_duty"), text)
+
+
+def seed_walk(corner, folder, header, netlist, seed, centring):
+    """Held clock_vref and walk figures of one seed; runs in a worker process."""
+    bench = blocks.Bench(corner, Path(folder) / f"seed{seed:02d}", header, netlist)
+    text = Path(netlist).read_text()
+    body = offset.deck_body("clock_walk_duty")
+    code, read = RESET_CODE, {}
+    if centring:
+        code, read = centred_code(lambda value: run_duty(bench, seed, value, body, text))
+    process = spice.corners().get(corner, {}).get("process", os.environ.get("SIGNOFF_PROCESS", corner))
+    time, waves = run_walk(bench, seed, code, text)
+    figures = judge_walk(time, waves, bench.vdd, process, bench.wire_scale)
+    return {"seed": seed, "clock_vref": code, "read": read, **figures}
+
+
+# the bench
+
+def walk_line(figures):
+    read = " ".join(f"{code}:{error * 1e12:+.2f}" for code, error in figures["read"].items())
+    text = (f"seed {figures['seed']}: clock_vref {figures['clock_vref']}, spine duty-cycle error "
+            f"{figures['dce_ps']:+.2f} ps, {figures['lost_periods']} lost periods, {figures['extra_counts']} extra "
+            f"counts, first lost at code {figures['first_lost_code']}, narrowest pulse {figures['narrowest_pulse_ps']:.1f} ps")
+    return text + (f"; duty walk {read} ps" if read else "")
+
+
+def measure(args, bench):
+    """Duty-cycle errors of every seed, then the walks of the two worst."""
+    header, netlist = str(bench.header), str(bench.netlist)
+    seeds = args.seeds or SEEDS
+    with ProcessPoolExecutor(max_workers=args.jobs) as pool:
+        errors = dict(pool.map(seed_error, *zip(*[(bench.corner, bench.folder, header, netlist, seed)
+                                                  for seed in seeds])))
+    for seed in seeds:
+        blocks.progress(f"seed {seed}: spine duty-cycle error {errors[seed] * 1e12:+.2f} ps at clock_vref {RESET_CODE}")
+    walked = list(seeds) if args.walk_all else worst_seeds(errors)
+    with ProcessPoolExecutor(max_workers=args.jobs) as pool:
+        results = list(pool.map(seed_walk, *zip(*[(bench.corner, bench.folder, header, netlist, seed, args.centring)
+                                                  for seed in walked])))
+    for figures in results:
+        blocks.progress(walk_line(figures))
+    return errors, results
+
+
+def main():
+    parser = argparse.ArgumentParser(description="haglane clock walk bench at one corner")
+    parser.add_argument("--seeds", type=int, nargs="*", help="seeds to rank, all of the offset bench's by default")
+    parser.add_argument("--jobs", type=int, default=PARALLEL)
+    parser.add_argument("--centring", choices=("reset", "detector"), default="reset",
+                        help="clock_vref during the sweeps: the reset code, or where the duty walk stops")
+    parser.add_argument("--walk-all", action="store_true", help="walk every seed, not only the two worst")
+    args, bench = blocks.command_bench(parser, CELLS)
+    args.centring = args.centring == "detector"
+    try:
+        errors, results = measure(args, bench)
+    except (ValueError, spice.SimulationError) as error:
+        sys.exit(f"clock walk bench at {args.corner} failed: {error}")
+
+    for seed, error in errors.items():
+        print(f"seed{seed}_spine_dce_ps = {error * 1e12:.3f}")
+    print(f"seeds = {len(errors)}")
+    print(f"spine_dce_min_ps = {min(errors.values()) * 1e12:.3f}")
+    print(f"spine_dce_max_ps = {max(errors.values()) * 1e12:.3f}")
+    for figures in results:
+        seed = figures["seed"]
+        print(f"seed{seed}_clock_vref = {figures['clock_vref']}")
+        print(f"seed{seed}_held_dce_ps = {figures['dce_ps']:.3f}")
+        print(f"seed{seed}_lost_periods = {figures['lost_periods']}")
+        print(f"seed{seed}_first_lost_code = {figures['first_lost_code']}")
+    print(f"walks = {len(results)}")
+    print(f"lost_periods = {sum(item['lost_periods'] + item['extra_counts'] for item in results)}")
+    print(f"narrowest_pulse_ps = {min(item['narrowest_pulse_ps'] for item in results):.2f}")
+    blocks.print_cpu()
+
+
+if __name__ == "__main__":
+    main()

@@ -80,7 +80,8 @@ exceeds 35 mV at three (`runs/crossed/summary.txt`, and `crossed_corner_rows` in
 open of `doc/design_review.rst`). Since no sign-off corner holds them, they are not in
 `signoff/pending`. At ss, a sample whose clock receiver carries one of the larger allowed
 mismatch draws does not train: before clock_vref is trained, its duty-cycle error stops the
-sampling clock at the top deskew codes that training sweeps (open, in `signoff/pending`). The sign-off run
+sampling clock at the top deskew codes that training sweeps. The clock walk bench shows it as the
+row `training_clock` (open, in `signoff/pending`). The sign-off run
 took 30 min 11 s of wall time on 8 cores and 130.0 CPU minutes (7752 s user, 49 s system), faults and
 the doubled-wire stretch lane included. That is within the 150 CPU minutes it must stay under,
 and 11 s over the 30 minutes of wall time that CI aims at. The OpenROAD flow of the logic is not part of it: one run took about 216 CPU minutes, so
@@ -111,6 +112,7 @@ at the end.
 | `make crossed` | every block testbench at the four crossed corners, records in `runs/crossed/` (about two CPU hours) |
 | `make crossed-rows` | the lane, offset, deskew and crosstalk benches at the four crossed corners, records in `runs/crossed/` (about four CPU hours here, `JOBS=3` runs three at once) |
 | `make doubled` | every transistor bench at tt, ss and ff with wire loads doubled, records and the table of moves in `runs/doubled/` (`JOBS=3` runs three at once) |
+| `make clock-walk` | the deskew code walk behind the two worst of the offset bench's 32 clock receiver samples at tt, ss and ff, records in `runs/clock_walk/` (`CENTRING=reset` holds clock_vref at its reset code) |
 | `runs/record_block.sh BLOCK CORNER` | the same, recorded under `runs/blocks/` with its command, date and CPU time |
 | `make unit` | the unit tests of the measurements, the model and the benches |
 | `make channel` | regenerates `channel/channel.sp` from its RLGC values |
