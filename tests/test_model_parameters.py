@@ -29,6 +29,7 @@ def test_synthetic_set_loads(tmp_path):
 @pytest.mark.parametrize("path", [("ui_s",), ("pulse", "victim_v"), ("pulse", "neighbour_b_v"), ("pulse", "low_v"),
                                   ("pulse", "run_length"), ("pulse", "victim_run_v"),
                                   ("clock_pad", "period_v"), ("clock_receiver", "mv_per_code"),
+                                  ("clock_receiver", "spine_duty_cycle_error_s"),
                                   ("sampling", "odd_s"), ("sampling", "clock_vref_code"),
                                   ("front_end", "trim_step_v"), ("vref",), ("vref", "levels_v")])
 def test_missing_key_is_named(tmp_path, path):

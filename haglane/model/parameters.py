@@ -25,6 +25,8 @@ class ClockReceiver(NamedTuple):
     fall_shift: np.ndarray
     volts_per_code: float
     offset: float
+    spine_duty_cycle_error: float
+    """The spine's high time less half the clock period at the reference clock_vref code."""
 
 
 class Sampling(NamedTuple):
@@ -171,6 +173,7 @@ def check(data):
     if step > LARGEST_LADDER_STEP:
         raise ParameterError(f"clock_receiver.mv_per_code is {step!r}; give the ladder step in volts per code")
     offset = _number(receiver, "offset_v", "clock_receiver")
+    spine_error = _number(receiver, "spine_duty_cycle_error_s", "clock_receiver")
 
     # read sampling and front end
     sampling = _field(data, "sampling", "")
@@ -187,7 +190,7 @@ def check(data):
 
     return Parameters(corner, conditions, ui, Record(start, dt, victim), Record(start, dt, run), int(length),
                       tuple(neighbours), low, Record(clock_start, clock_dt, period),
-                      ClockReceiver(receiver_codes, rise, fall, step, offset), instants, front_end, levels,
+                      ClockReceiver(receiver_codes, rise, fall, step, offset, spine_error), instants, front_end, levels,
                       str(generated_by))
 
 
