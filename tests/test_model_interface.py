@@ -255,3 +255,55 @@ def test_a_window_of_every_pin_takes_about_a_millisecond(params):
     spent = (time.perf_counter() - started) / calls
     print(f"decide() for {PINS} pins and 64 samples: {spent * 1e3:.2f} ms")
     assert spent < 5e-3
+
+
+def receiver_set(rise_per_code, fall_per_code, base_s):
+    data = synthetic.parameter_set()
+    receiver = data["clock_receiver"]
+    steps = np.array(receiver["codes"]) - synthetic.CLOCK_VREF_CODE
+    receiver.update({"rise_shift_s": (rise_per_code * steps).tolist(), "fall_shift_s": (fall_per_code * steps).tolist(),
+                     "spine_duty_cycle_error_s": base_s})
+    return parameters.check(data)
+
+
+def test_spine_duty_cycle_error_follows_the_fall_less_the_rise():
+    params = receiver_set(0.5e-12, -1.5e-12, 2e-12)
+    code = synthetic.CLOCK_VREF_CODE
+    print("spine duty-cycle error at codes 22 to 26:",
+          [round(float(sampling.spine_duty_cycle_error(params, step)) * 1e12, 3) for step in range(code - 2, code + 3)])
+
+    # high time 2 ps long at the reference code, 2 ps shorter a code higher
+    assert sampling.spine_duty_cycle_error(params, code) == pytest.approx(2e-12, abs=1e-15)
+    assert sampling.spine_duty_cycle_error(params, code + 2) == pytest.approx(-2e-12, abs=1e-15)
+    assert sampling.spine_duty_cycle_error(params, code - 1) == pytest.approx(4e-12, abs=1e-15)
+
+    # a receiver offset acts as a clock_vref change
+    offset = 2 * params.clock_receiver.volts_per_code
+    assert sampling.spine_duty_cycle_error(params, code, offset) == pytest.approx(-2e-12, abs=1e-15)
+
+
+def test_detector_reads_the_longer_phase_with_its_own_error():
+    params = receiver_set(0.5e-12, -1.5e-12, 2e-12)
+    code = synthetic.CLOCK_VREF_CODE
+    plain = PinArray(params, SKEWS)
+    assert [plain.duty_high(step) for step in (code, code + 1, code + 2)] == [True, False, False]
+
+    # the error is added to the spine's: +1.5 ps holds code 25 high, -2.5 ps turns code 24 low
+    assert PinArray(params, SKEWS, detector_error_s=1.5e-12).duty_high(code + 1)
+    assert not PinArray(params, SKEWS, detector_error_s=-2.5e-12).duty_high(code)
+
+    # an offset that lengthens the low phase turns the reading low
+    assert not PinArray(params, SKEWS, clock_offset_v=2 * params.clock_receiver.volts_per_code).duty_high(code)
+    assert PinArray(params, SKEWS, clock_offset_v=-2 * params.clock_receiver.volts_per_code).duty_high(code + 2)
+
+
+@pytest.mark.parametrize("error", [float("nan"), float("inf")])
+def test_a_garbled_detector_error_is_refused(params, error):
+    with pytest.raises(ValueError, match="detector_error_s"):
+        PinArray(params, SKEWS, detector_error_s=error)
+
+
+@pytest.mark.parametrize("code", [-1, 64, 24.5])
+def test_the_detector_refuses_a_code_out_of_range(params, code):
+    with pytest.raises(ValueError, match="clock_vref"):
+        PinArray(params, SKEWS).duty_high(code)

@@ -95,7 +95,8 @@ class _Source:
 class PinArray:
     """The 16 data pins and the reference receiver, answering whole windows of sampler decisions."""
 
-    def __init__(self, params, skews_s, trips_v=None, clock_offset_v=0.0, seed=1, noise_v=1e-3, jitter_s=1e-12):
+    def __init__(self, params, skews_s, trips_v=None, clock_offset_v=0.0, seed=1, noise_v=1e-3, jitter_s=1e-12,
+                 detector_error_s=0.0):
         self.params = params
         skews = np.asarray(skews_s, dtype=float)
         if skews.shape != (DATA_PINS,) or not np.all(np.isfinite(skews)):
@@ -109,7 +110,10 @@ class PinArray:
         self.steps = np.array([params.front_end.trim_step[sampler] for sampler in SAMPLERS])
         if not np.isfinite(clock_offset_v) or noise_v < 0 or jitter_s < 0:
             raise ValueError("clock_offset_v must be finite and noise_v and jitter_s not negative")
+        if not np.isfinite(detector_error_s):
+            raise ValueError("detector_error_s must be finite")
         self.clock_offset = float(clock_offset_v)
+        self.detector_error = float(detector_error_s)
         self.seed = int(seed)
         self.noise = float(noise_v)
         self.jitter = float(jitter_s)
@@ -134,6 +138,11 @@ class PinArray:
                                 for sampler in SAMPLERS])
         self.earliest = self.tables.min() + self.shifts.min()
         self.latest = self.tables.max() + self.shifts.max()
+
+    def duty_high(self, clock_vref):
+        """The duty-cycle detector's bit: whether the spine's high phase, read with the detector's own error, is the longer."""
+        error = sampling.spine_duty_cycle_error(self.params, clock_vref, self.clock_offset)
+        return bool(error + self.detector_error > 0)
 
     def _draws(self, first_sample, count):
         """Standard normal draws for samples first_sample onwards, the same whatever the window.

@@ -60,6 +60,17 @@ def clock_shift(params, sampler, clock_vref, clock_offset_v=0.0):
     return np.where(code < codes[0], below, np.where(code > codes[-1], above, inside))
 
 
+def spine_duty_cycle_error(params, clock_vref, clock_offset_v=0.0):
+    """The spine's high time less half the clock period, at a clock_vref code and an extra receiver offset.
+
+    The spine is high from its rise, which the even sampler follows, to its fall, which the odd
+    one follows, so the error moves by the fall's shift less the rise's from the reference code.
+    """
+    base = params.clock_receiver.spine_duty_cycle_error
+    return base + clock_shift(params, "odd", clock_vref, clock_offset_v) - clock_shift(params, "even", clock_vref,
+                                                                                       clock_offset_v)
+
+
 def instant(params, sampler, deskew, clock_vref, clock_offset_v=0.0):
     """Pad time a sampler effectively samples for sample 0, on the launch grid (bit n launched at n UI)."""
     deskew = _codes(deskew, "deskew", 0, CODES - 1)
