@@ -73,6 +73,10 @@ set_max_delay 1000 -ignore_clock_latency -from $rx_clocks -to $tx_clocks
 set_false_path -hold -from $tx_clocks -to $rx_clocks
 set_false_path -hold -from $rx_clocks -to $tx_clocks
 
+# The duty-cycle detector's bit has no clock and enters through a two-flop synchroniser, and the
+# sequencer reads it only after a dwell.
+set_false_path -from [get_ports duty_high]
+
 # The reset asserts asynchronously and is released through a synchroniser in each domain.
 set_max_delay 1000 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]

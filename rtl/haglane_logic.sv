@@ -21,6 +21,7 @@ module haglane_logic #(
   output logic [(PINS+1)*6-1:0]  trim_even,
   output logic [(PINS+1)*6-1:0]  trim_odd,
   output logic [5:0]             clock_vref,
+  input  logic                   duty_high,
   output logic [7:0]             segments,
   input  logic                   reg_write,
   input  logic                   reg_read,
@@ -76,6 +77,7 @@ module haglane_logic #(
   logic                   request;
   logic                   acknowledge;
   logic                   acknowledge_synced;
+  logic                   duty_high_synced;
   logic [2:0]             window_mode;
   logic [15:0]            window_words;
   logic [6:0]             common_phase;
@@ -209,6 +211,7 @@ module haglane_logic #(
     .check_words      (check_words),
     .flush_words      (flush_words),
     .clock_vref       (clock_vref),
+    .duty_high        (duty_high_synced),
     .pattern_write    (pattern_write),
     .pattern_value    (pattern_value),
     .clock_vref_write (clock_vref_write),
@@ -266,6 +269,14 @@ module haglane_logic #(
     .rst_n (tx_word_rst_n),
     .in    (acknowledge),
     .out   (acknowledge_synced)
+  );
+
+  // synchronise the duty-cycle detector
+  haglane_bit_sync duty_sync (
+    .clk   (clk_tx_word),
+    .rst_n (tx_word_rst_n),
+    .in    (duty_high),
+    .out   (duty_high_synced)
   );
 
   // control the RX windows

@@ -14,6 +14,7 @@ module haglane_sequencer #(
   input  logic [15:0]           check_words,
   input  logic [7:0]            flush_words,
   input  logic [5:0]            clock_vref,
+  input  logic                  duty_high,
   output logic                  pattern_write,
   output logic [1:0]            pattern_value,
   output logic                  clock_vref_write,
@@ -99,6 +100,14 @@ module haglane_sequencer #(
   localparam logic [1:0] MARKS = 2'd1;
   localparam logic [1:0] DATA  = 2'd2;
 
+  // The duty-cycle detector settles within 64 word cycles of a clock_vref step, the clock_vref
+  // ladder within about 10 more, and its bit then takes two cycles through the synchroniser.
+  localparam logic [6:0] DUTY_DWELL = 7'd96;
+
+  // From the reset code 24 the walk reaches the lower rail, and at least 2.2 ps of duty-cycle
+  // error a code at every corner covers the receiver's whole reach of about 45 ps.
+  localparam logic [4:0] DUTY_STEPS = 5'd24;
+
   // status bits
   localparam int CAL_DONE = 0;
   localparam int CAL_FAIL = 1;
@@ -125,6 +134,10 @@ module haglane_sequencer #(
     RESET_RX,
     RELEASE_RX,
     RUN_CLOCK,
+    DUTY_START,
+    DUTY_FIRST,
+    DUTY_STEP,
+    DUTY_CHECK,
     CAL_START,
     CAL_WINDOW,
     CAL_NEXT,
@@ -166,6 +179,7 @@ module haglane_sequencer #(
   logic [6:0]        delay_left;
   logic [15:0]       timer;
   logic              error;
+  logic              duty_limit;
   logic [30:0]       word_cycles;
   logic              window_done;
   logic              row_end;
@@ -244,7 +258,7 @@ module haglane_sequencer #(
   assign lock_limit = 8'(({7'd0, window} * {8'd0, codes_per_ui}) >> 7);
 
   assign result = {3'd0, codes_per_ui, zero_skew};
-  assign phase  = {step, 1'b0, busy, done, error, 1'b0, common_phase};
+  assign phase  = {step, duty_high, busy, done, error, duty_limit, common_phase};
   assign cycles = {word_cycles, 1'b0};
 
   // decode strobes
@@ -261,8 +275,9 @@ module haglane_sequencer #(
   assign pattern_value = (state == MARKER_START) ? MARKS : (state == CHECK_DONE) ? DATA : PRBS7;
 
   // step clock_vref
-  assign clock_step = state == CLOCK_STEP && !force_codes && clock_steps != 5'd16
-                   && !(clock_up && clock_vref == 6'd63) && !(!clock_up && clock_vref == 6'd0);
+  assign clock_step = ((state == CLOCK_STEP && clock_steps != 5'd16)
+                    || (state == DUTY_STEP && clock_steps != DUTY_STEPS))
+                   && !force_codes && !(clock_up && clock_vref == 6'd63) && !(!clock_up && clock_vref == 6'd0);
   assign clock_park = state == CLOCK_PARK && !force_codes && clock_vref != best_code;
 
   assign clock_vref_write = clock_step || clock_park;
@@ -311,6 +326,7 @@ module haglane_sequencer #(
       delay_left       <= 7'd0;
       timer            <= 16'd0;
       error            <= 1'b0;
+      duty_limit       <= 1'b0;
       word_cycles      <= 31'd0;
       busy             <= 1'b0;
       done             <= 1'b0;
@@ -350,6 +366,7 @@ module haglane_sequencer #(
             busy        <= 1'b1;
             done        <= 1'b0;
             error       <= 1'b0;
+            duty_limit  <= 1'b0;
             word_cycles <= 31'd0;
             step        <= 4'd1;
             state       <= HOLD_CLOCK;
@@ -441,9 +458,41 @@ module haglane_sequencer #(
         RUN_CLOCK: begin
           clock_run  <= 1'b1;
           delay_left <= 7'd64;
-          after      <= CAL_START;
+          after      <= DUTY_START;
           state      <= DELAY;
           if (force_codes) after <= MARKER_START;
+        end
+
+        // centre clock_vref on the duty-cycle detector
+        DUTY_START: begin
+          step       <= 4'd2;
+          delay_left <= DUTY_DWELL;
+          after      <= DUTY_FIRST;
+          state      <= DELAY;
+        end
+
+        // The first reading sets the direction, and the walk stops at the first reading against it.
+        DUTY_FIRST: begin
+          clock_up    <= duty_high;
+          clock_steps <= 5'd0;
+          state       <= DUTY_STEP;
+        end
+
+        DUTY_STEP: begin
+          if (clock_vref_write) begin
+            clock_steps <= clock_steps + 5'd1;
+            delay_left  <= DUTY_DWELL;
+            after       <= DUTY_CHECK;
+            state       <= DELAY;
+          end else begin
+            duty_limit <= 1'b1;
+            state      <= CAL_START;
+          end
+        end
+
+        DUTY_CHECK: begin
+          if (duty_high != clock_up) state <= CAL_START;
+          else state <= DUTY_STEP;
         end
 
         // calibrate offsets

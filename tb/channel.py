@@ -90,18 +90,22 @@ class ModelChannel:
             words = decisions.reshape(LANES, LOAD, 8).transpose(1, 0, 2)
         else:
             words = np.zeros((LOAD, LANES, 8), dtype=np.uint8)
+
+        # A held forwarded clock leaves the spine low, so the detector reads 0.
+        duty_high = settings["running"] and self.pins.duty_high(settings["clock_vref"])
         self.seconds += time.process_time() - begun
-        return pack(words.ravel()), base
+        return pack(words.ravel()), base, duty_high
 
     async def run(self):
         while True:
             await self.dut.request.value_change
             await ReadOnly()
-            load, base = self.window()
+            load, base, duty_high = self.window()
 
             # write after the read-only phase, well before the next clock edge
             await Timer(1, "ps")
             self.dut.load.value = load
             self.dut.load_base.value = base
+            self.dut.duty_answer.value = int(duty_high)
             self.dut.load_toggle.value = int(not self.dut.load_toggle.value)
             self.loads += 1

@@ -7,6 +7,7 @@ module harness;
   localparam int HISTORY = 64;
   localparam int DEPTH = 64;
   localparam int LOAD = 48;
+  localparam int DUTY_SETTLE = 128;
   localparam int CODES = 8 + 6 + 1 + 1 + 6 * LANES * 3 + 7 * LANES + 3 * LANES;
 
   // clocks: 2 GHz TX, 1 GHz word, RX a fixed phase later
@@ -40,6 +41,7 @@ module harness;
   logic [LANES*7-1:0] deskew_g;
   logic [LANES*6-1:0] vref, trim_even, trim_odd;
   logic [5:0] clock_vref;
+  logic duty_high = 0;
   logic [7:0] segments;
   logic reg_write = 0, reg_read = 0;
   logic [8:0] reg_addr = '0;
@@ -49,7 +51,7 @@ module harness;
   haglane_logic #(.PINS(PINS)) dut (
     .clk_tx, .clk_tx_word, .rst_n, .clk_rx, .clk_rx_word,
     .tx_data, .rx_data, .tx_word, .clock_word, .rx_word,
-    .rx_reset, .cal, .deskew_c, .deskew_g, .vref, .trim_even, .trim_odd, .clock_vref, .segments,
+    .rx_reset, .cal, .deskew_c, .deskew_g, .vref, .trim_even, .trim_odd, .clock_vref, .duty_high, .segments,
     .reg_write, .reg_read, .reg_addr, .reg_wdata, .reg_rdata, .busy, .done);
 
   // count TX cycles
@@ -98,6 +100,21 @@ module harness;
     end
   end
   assign rx_word = buffer[cycle % DEPTH];
+
+  // pass the model's detector bit on once it has settled
+  // The testbench writes the bit for the codes of each load, and it reaches duty_high only
+  // DUTY_SETTLE TX cycles (64 ns) after clock_vref or the forwarded clock last changed.
+  logic duty_answer = 0;
+  logic [6:0] duty_codes = '0;
+  logic [31:0] duty_settled = 0;
+  always @(posedge clk_tx) begin
+    if ({rx_run, clock_vref} != duty_codes) begin
+      duty_codes <= {rx_run, clock_vref};
+      duty_settled <= cycle + DUTY_SETTLE;
+    end else if (cycle == duty_settled) begin
+      duty_high <= duty_answer;
+    end
+  end
 
   // ask for a new load on any change of the settings and before the buffer runs dry
   // Changes are counted as they happen, so no cycle compares the whole vector.

@@ -120,6 +120,8 @@ def reset_test(folder):
     done = subprocess.run(["bash", str(ROOT / "tb" / "reset" / "run.sh"), str(folder)], capture_output=True,
                           text=True, cwd=ROOT)
     print(done.stdout + done.stderr, end="")
+    if done.returncode:
+        raise RuntimeError(f"the Icarus tests of tb/reset failed with exit code {done.returncode}")
     for line in done.stdout.splitlines():
         name, _, value = line.partition("=")
         if name.strip() == "reset_unknown_outputs":
@@ -154,6 +156,10 @@ def main():
         state = "did not finish" if entry is None else ("FAIL" if entry["failures"] else "pass")
         cycles = "" if entry is None else f", {entry['cycles']} TX cycles"
         print(f"# case {name}: {state}{cycles}")
+        if entry is not None and entry.get("clock_vref_steps"):
+            held, walk = cases.held_clock_vref(entry)
+            print(f"#   clock_vref walked {' '.join(map(str, walk))}, held {held} in steps 3 to 5, "
+                  f"trained {entry['clock_vref']}")
         for message in (entry or {}).get("failures", []):
             print(f"#   {message}")
     print(f"failures = {len(failures) + len(missing)}")

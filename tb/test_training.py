@@ -16,7 +16,8 @@ async def training(dut):
         setup = json.load(handle)
     params = parameters.load(setup["parameters"])
     pins = PinArray(params, np.array(setup["skews_s"]), trips_v=np.array(setup["trips_v"]),
-                    clock_offset_v=setup.get("clock_offset_v", 0.0), seed=setup.get("seed", 1))
+                    clock_offset_v=setup.get("clock_offset_v", 0.0), seed=setup.get("seed", 1),
+                    detector_error_s=setup.get("detector_error_s", 0.0))
     points = []
     if setup.get("trace_pin") is not None:
         cocotb.start_soon(trace(dut, setup["trace_pin"], points))

@@ -36,6 +36,16 @@ async def trace(dut, pin, points):
         points.append((int(dut.dut.point_deskew.value), int(dut.dut.point_vref.value), even, odd))
 
 
+async def watch_clock_vref(dut, changes):
+    """Record (step, clock_vref) whenever either changes."""
+    while True:
+        await ReadOnly()
+        pair = (int(dut.dut.step.value), int(dut.clock_vref.value))
+        if not changes or changes[-1] != pair:
+            changes.append(pair)
+        await First(dut.dut.step.value_change, dut.clock_vref.value_change)
+
+
 async def write(dut, address, value):
     """One register write on the word clock."""
     await RisingEdge(dut.clk_tx_word)
@@ -76,7 +86,8 @@ async def results(dut):
     phase = await read(dut, PHASE)
     cycles = await read(dut, CYCLES_LOW) | await read(dut, CYCLES_HIGH) << 16
     return {"pins": pins, "zero_skew": result & 63, "codes_per_ui": result >> 6 & 127,
-            "common_phase": phase & 127, "sequence_error": bool(phase >> 8 & 1), "done": bool(phase >> 9 & 1),
+            "common_phase": phase & 127, "duty_limit": bool(phase >> 7 & 1), "sequence_error": bool(phase >> 8 & 1),
+            "done": bool(phase >> 9 & 1), "duty_high": bool(phase >> 11 & 1),
             "cycles": cycles, "clock_vref": await read(dut, CLOCK_VREF)}
 
 
@@ -95,6 +106,8 @@ async def train(dut, pins, registers=(), limit=CYCLE_LIMIT):
     await ClockCycles(dut.clk_tx, 16)
     await Timer(1, "ps")
     dut.rst_n.value = 1
+    changes = []
+    watcher = cocotb.start_soon(watch_clock_vref(dut, changes))
 
     # Icarus and Verilator disagree on whether a word clock edge in the time step of the TX edge
     # just awaited is still ahead, so the first write starts 1 ps after the TX edge before.
@@ -106,10 +119,12 @@ async def train(dut, pins, registers=(), limit=CYCLE_LIMIT):
 
     # bound the wait by a cycle count, as simulated time so that no Python runs every cycle
     await First(RisingEdge(dut.done), Timer(limit * TX_PERIOD_PS, "ps"))
+    watcher.cancel()
     if not dut.done.value:
         server.cancel()
         raise AssertionError(f"training did not finish within {limit} TX cycles")
     found = await results(dut)
+    found["clock_vref_steps"] = changes
     found["loads"] = channel.loads
     found["channel"] = channel
     found["server"] = server

@@ -13,6 +13,7 @@ module reset_test;
   reg                   clk_rx_word;
   reg  [PINS*16-1:0]    tx_data;
   reg  [(PINS+1)*8-1:0] rx_word;
+  reg                   duty_high;
   reg                   reg_write;
   reg                   reg_read;
   reg  [8:0]            reg_addr;
@@ -56,6 +57,7 @@ module reset_test;
     .trim_even   (trim_even),
     .trim_odd    (trim_odd),
     .clock_vref  (clock_vref),
+    .duty_high   (duty_high),
     .segments    (segments),
     .reg_write   (reg_write),
     .reg_read    (reg_read),
@@ -125,6 +127,7 @@ module reset_test;
     clk_rx_word = 1'b0;
     tx_data     = {PINS*16{1'bx}};
     rx_word     = {(PINS+1)*8{1'bx}};
+    duty_high   = 1'bx;
     reg_write   = 1'b0;
     reg_read    = 1'b0;
     reg_addr    = 9'bx;

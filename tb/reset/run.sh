@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Build and run the Icarus reset and marker tests of haglane_logic
+# Build and run the Icarus reset, marker and duty-cycle walk tests of haglane_logic
 set -euo pipefail
 here="$(cd "$(dirname "$0")" && pwd)"
 rtl="$here/../../rtl"
@@ -15,3 +15,8 @@ echo "compiling the marker test"
 iverilog -g2012 -o "$build/marker_test.vvp" -s marker_test "$here/marker_test.v" "$rtl"/*.sv
 echo "running the marker test"
 vvp -n "$build/marker_test.vvp"
+
+echo "compiling the duty-cycle walk test"
+iverilog -g2012 -o "$build/duty_test.vvp" -s duty_test "$here/duty_test.v" "$rtl"/*.sv
+echo "running the duty-cycle walk test"
+vvp -n "$build/duty_test.vvp"
