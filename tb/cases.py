@@ -23,6 +23,10 @@ TRIP_SPREAD = 20e-3
 CYCLE_BUDGET = 200_000
 CHECK_SAMPLES = 512
 EVEN_ODD_LIMIT = 2e-12
+CLOCK_VREF_RESET = 24
+DETECTOR_ERROR = 1e-12
+SPINE_ERROR = 25e-12
+OFFSET_SEARCH = 0.2
 
 
 class Case(NamedTuple):
@@ -31,6 +35,7 @@ class Case(NamedTuple):
     skews: np.ndarray
     trips: np.ndarray
     clock_offset: float = 0.0
+    detector_error: float = DETECTOR_ERROR
     cal_fail: tuple = ()
     flagged: tuple = ()
     data_check: bool = False
@@ -61,6 +66,31 @@ def beyond_range(params, trips, pin):
     return trips
 
 
+def offset_for_spine_error(params, error_s, clock_vref=CLOCK_VREF_RESET):
+    """The extra clock receiver offset that gives the spine this duty-cycle error at a clock_vref code."""
+    def error(offset):
+        return float(sampling.spine_duty_cycle_error(params, clock_vref, offset))
+
+    # the error falls as the offset rises, like a higher clock_vref
+    low, high = -OFFSET_SEARCH, OFFSET_SEARCH
+    if not error(high) < error_s < error(low):
+        raise ValueError(f"no offset within +-{OFFSET_SEARCH} V gives {error_s * 1e12:.1f} ps at code {clock_vref}")
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if error(middle) > error_s:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def code_worth(params, clock_vref, clock_offset_v):
+    """The larger change of the spine's duty-cycle error over one clock_vref step either side of a code."""
+    codes = np.clip([clock_vref - 1, clock_vref, clock_vref + 1], 0, 63)
+    errors = sampling.spine_duty_cycle_error(params, codes, clock_offset_v)
+    return float(np.abs(np.diff(errors)).max())
+
+
 def build(names=None):
     """The cases of the logic bench, in order; names narrows them."""
     found = []
@@ -85,6 +115,13 @@ def build(names=None):
     found.append(Case("clock_receiver_offset_ss", "ss", np.zeros(PINS), trips, clock_offset=15e-3,
                       even_odd_check=True))
     found.append(Case("unskewed_tt", "tt", np.zeros(PINS), spread_trips(model_parameters("tt"))))
+
+    # spine duty-cycle errors of +-25 ps at the reset clock_vref, from a receiver offset
+    found.append(Case("spine_duty_high_ss", "ss", legal_skews(), trips,
+                      clock_offset=offset_for_spine_error(params, SPINE_ERROR), even_odd_check=True))
+    found.append(Case("spine_duty_low_ss", "ss", legal_skews(), trips,
+                      clock_offset=offset_for_spine_error(params, -SPINE_ERROR), detector_error=-DETECTOR_ERROR,
+                      even_odd_check=True))
     if names:
         found = [case for case in found if case.name in names]
     return found
@@ -93,7 +130,8 @@ def build(names=None):
 def pin_model(case, noise=True):
     params = model_parameters(case.corner)
     extra = {} if noise else {"noise_v": 0.0, "jitter_s": 0.0}
-    return PinArray(params, case.skews, trips_v=case.trips, clock_offset_v=case.clock_offset, seed=11, **extra)
+    return PinArray(params, case.skews, trips_v=case.trips, clock_offset_v=case.clock_offset, seed=11,
+                    detector_error_s=case.detector_error, **extra)
 
 
 def latency(model, settings, pin, first_sample=4000):
@@ -125,6 +163,36 @@ def even_odd_skew(params, case, settings, pin):
     even = sampling.instant(params, "even", deskew, settings["clock_vref"], case.clock_offset)
     odd = sampling.instant(params, "odd", deskew, settings["clock_vref"], case.clock_offset)
     return float(odd - even - UI)
+
+
+def held_clock_vref(found):
+    """The clock_vref codes seen in steps 3 to 5, and the walk of step 2, from the recorded (step, code) changes."""
+    changes = found.get("clock_vref_steps")
+    if not changes:
+        raise ValueError("the training recorded no clock_vref changes")
+    held = sorted({code for step, code in changes if 3 <= step <= 5})
+    walk = [code for step, code in changes if step == 2]
+    return held, walk
+
+
+def spine_check(case, found):
+    """Failures of the clock_vref held through the deskew sweeps, judged on the spine's duty-cycle error."""
+    params = model_parameters(case.corner)
+    if not found.get("clock_vref_steps"):
+        return ["the training recorded no clock_vref changes"]
+    held, _ = held_clock_vref(found)
+    if not held:
+        return ["no clock_vref was held in steps 3 to 5"]
+    failures = []
+    if found.get("duty_limit"):
+        failures.append("the duty-cycle walk stopped at a rail or its step bound")
+    for code in held:
+        error = float(sampling.spine_duty_cycle_error(params, code, case.clock_offset))
+        bound = code_worth(params, code, case.clock_offset) + abs(case.detector_error)
+        if abs(error) > bound:
+            failures.append(f"clock_vref {code} in steps 3 to 5 leaves {error * 1e12:+.2f} ps of spine duty-cycle "
+                            f"error, over {bound * 1e12:.2f} ps")
+    return failures
 
 
 def judge(case, found):
@@ -173,6 +241,8 @@ def judge(case, found):
             if value is not None and value != common:
                 failures.append(f"pin {index}: locked {value - common:+d} UI from the other pins")
 
+    failures += spine_check(case, found)
+
     if case.even_odd_check:
         params = model_parameters(case.corner)
         trained = [index for index, pin in enumerate(pins[:PINS]) if pin["trained"]]
@@ -189,6 +259,7 @@ def record(case, found, failures, path):
     """Append one case's results to a JSON lines file."""
     entry = {"case": case.name, "corner": case.corner, "failures": failures, "cycles": found.get("cycles"),
              "clock_vref": found.get("clock_vref"), "zero_skew": found.get("zero_skew"),
+             "clock_vref_steps": found.get("clock_vref_steps"), "duty_limit": found.get("duty_limit"),
              "codes_per_ui": found.get("codes_per_ui"),
              "pins": [{key: value for key, value in pin.items()} for pin in found.get("pins", [])],
              "trace": found.get("trace")}
