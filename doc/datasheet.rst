@@ -203,6 +203,80 @@ All are schematic figures with no mismatch (vt_sigma = 0), in the form tt / ss /
 
 Every record in ``runs/blocks/`` also holds the block's other figures.
 
+Logic ports
+-----------
+
+The training logic (haglane_logic) runs its sequencer and registers on clk_tx_word. Widths are
+for 16 data pins, and the per-pin buses carry the reference receiver as pin 16, in the top field.
+
+.. list-table:: Ports of haglane_logic
+   :header-rows: 1
+   :widths: 16 10 8 66
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - clk_tx, clk_tx_word
+     - in
+     - 1, 1
+     - 2 GHz TX clock and the 1 GHz word clock divided from it
+   * - clk_rx, clk_rx_word
+     - in
+     - 1, 1
+     - 2 GHz retime clock from the spine and its 1 GHz word clock, held while the forwarded
+       clock is held
+   * - rst_n
+     - in
+     - 1
+     - reset, asserted low, released through a synchroniser in each domain
+   * - tx_data, rx_data
+     - in, out
+     - 256, 256
+     - user words, 16 bits a pin, on clk_tx_word and clk_rx_word
+   * - tx_word, clock_word
+     - out
+     - 128, 8
+     - 8 bits a pin and the forwarded clock's 8 bits (0x55 while it runs) to the serializers,
+       on clk_tx
+   * - rx_word
+     - in
+     - 136
+     - retimed 8 bits a pin from the deserialisers, on clk_rx
+   * - rx_reset, cal
+     - out
+     - 1, 1
+     - RX reset (dividers and deserialisers) and the preamplifiers' CAL
+   * - deskew_c, deskew_g
+     - out
+     - 51, 119
+     - deskew line controls, 3 binary bits and 7 group flops a pin
+   * - vref, trim_even, trim_odd
+     - out
+     - 102 each
+     - reference DAC and sampler trim codes, 6 bits a pin
+   * - clock_vref
+     - out
+     - 6
+     - clock receiver reference code
+   * - duty_high
+     - in
+     - 1
+     - duty-cycle detector on the spine, 1 while its high phase is the longer. It has no clock
+       and passes a two-flop synchroniser on clk_tx_word
+   * - segments
+     - out
+     - 8
+     - driver segment enables en0..en7
+   * - reg_write, reg_read, reg_addr, reg_wdata, reg_rdata
+     - in, reg_rdata out
+     - 1, 1, 9, 16, 16
+     - host register port on clk_tx_word (see Registers)
+   * - busy, done
+     - out
+     - 1, 1
+     - training running, training ended
+
 Registers
 ---------
 
@@ -287,7 +361,8 @@ of pins 17 to 31 read 0 and ignore writes.
      - clock_vref
      - 6
      - 24
-     - clock receiver reference code
+     - clock receiver reference code, centred on the duty-cycle detector in step 2 and trained in
+       step 6
    * - 0x102
      - timeout
      - 16
@@ -322,8 +397,9 @@ of pins 17 to 31 read 0 and ignore writes.
      - phase
      - 16
      - 0
-     - read only, common word phase in bits 6:0, sequence error bit 8, done bit 9, busy bit 10,
-       current step in bits 15:12
+     - read only, common word phase in bits 6:0, duty limit bit 7, sequence error bit 8, done
+       bit 9, busy bit 10, duty_high after its synchroniser bit 11, current step in bits 15:12.
+       Duty limit is set when the walk of step 2 ends at a rail or after 24 steps
    * - 0x109
      - cycles (low)
      - 16
@@ -363,8 +439,15 @@ for. The sequence ends with done set and busy cleared, and cycles then holds its
 
 1. Start-up. The forwarded clock pattern is held low for 16 word cycles, rx_reset (asserted
    since reset) is held for 16 more and then released, and 16 cycles later the forwarded clock
-   sends 1010. Calibration starts 64 word cycles after that.
-2. Offset calibration. cal is asserted, and the trim of every sampler (17 pins, even and odd)
+   sends 1010. Step 2 starts 64 word cycles after that.
+2. Offset calibration. clock_vref is first centred on the duty-cycle detector, so that the
+   deskew sweeps of steps 3 to 5 run on a spine whose high and low phases nearly match. The
+   detector is read after a dwell of 96 word cycles, and clock_vref then steps one code at a
+   time, up while the reading is 1 and down while it is 0, with the same dwell after each step.
+   The walk stops at the first code whose reading differs from the first, which leaves the
+   spine's duty-cycle error within one code's worth plus the detector's own error. It also
+   stops at code 0 or 63 or after 24 steps, and then sets duty limit. cal is then asserted,
+   and the trim of every sampler (17 pins, even and odd)
    starts at -31 and steps up one code a window of scan_words words. The side of the first
    window (ones above half the bits or not) is noted, and the trim stops at the first code
    whose side differs, whichever the trim's polarity. A sampler that reaches +31 without
@@ -394,7 +477,8 @@ for. The sequence ends with done set and busy cleared, and cycles then holds its
    bounding box of the points where both samplers pass and the deskew extent where each
    sampler passes alone. A pin with no point where both pass is flagged.
 6. Clock reference centring. The median over unflagged pins of the even extent's centre less
-   the odd extent's centre is nulled by stepping clock_vref one code at a time, upward first.
+   the odd extent's centre is nulled by stepping clock_vref one code at a time from where step 2
+   left it, upward first.
    After each step every pin goes to the central row of its box and sweeps deskew to measure
    the two extents again. The direction is reversed once if the median grows before it has
    shrunk, and stepping stops when the median reaches zero or changes sign, grows again,
@@ -454,13 +538,16 @@ code or step 4 no common phase.
      - a data pin found no run in step 4, no passing point in step 5, did not lock in step 7 or
        found no marker in step 8, or any pin without trained when the sequence ends with an error
 
-.. list-table:: Training on the statistical model (logic bench, model parameters of tt, ss and ff)
+.. list-table:: Training on the statistical model (logic bench, model parameters of tt, ss and ff, ``make logic`` on commit d3a7601)
    :header-rows: 1
 
    * - Figure
      - Value
    * - Training length with the default registers
-     - 162k to 176k TX cycles (81 to 88 us at 2 GHz)
+     - 162.5k to 168.6k TX cycles (81 to 84 us at 2 GHz)
+   * - clock_vref after the walk of step 2, spine duty-cycle error +25 ps and -25 ps at code 24
+       (ss, cases spine_duty_high_ss and spine_duty_low_ss)
+     - 33 and 15, leaving -2.43 and +3.15 ps; every legal pin trained
 
 
 Lane results
@@ -584,8 +671,9 @@ Offset, deskew and crosstalk
      - 0, 12.1 ps
      - 0, 19.2 ps
      - 0, 11.4 ps
-     - at ss, errors of this size stop the sampling clock at the top deskew codes before
-       clock_vref is trained, so training fails on such samples (open)
+     - at ss, errors of this size stop the sampling clock at the top deskew codes unless
+       clock_vref is centred first. The logic walks clock_vref on a duty-cycle detector before
+       the sweeps, and the detector is not yet built (open)
    * - Deskew step, largest
      - 2.92 ps
      - 3.50 ps

@@ -514,9 +514,11 @@ Clock receiver under mismatch
    The clock path bench's supply split named the receiver's devices and now sums the pull and
    latch units. The offset bench, run outside the sign-off at commit c95b962, now finds a
    clock on every seed at every corner. The duty-cycle errors lie inside the +-41 to +-45 ps
-   that clock_vref can train, but training sweeps the deskew codes at clock_vref 24 before it
-   trains clock_vref, and at ss an error of this size stops the sampling clock at the top
-   deskew codes, so a sample with such a draw does not train (open).
+   that clock_vref can train, but training swept the deskew codes at clock_vref 24 before it
+   trained clock_vref, and at ss an error of this size stops the sampling clock at the top
+   deskew codes, so a sample with such a draw did not train. The logic now centres clock_vref
+   on a duty-cycle detector first (see clock_vref centred before the deskew sweeps), and the
+   detector itself is not yet built, so such a sample still does not train (open).
 
    .. list-table::
       :header-rows: 1
@@ -974,6 +976,85 @@ Forwarded clock lost with a large pad
    spine stays still under a toggling pad, no bit can be sampled, so the model bench prints
    ``clock_received = 0`` with the pad's swing and a closed contour, and the lane bench fails.
    Any other failure of a measurement still stops the bench.
+
+clock_vref centred before the deskew sweeps
+   Steps 3 to 5 swept every pin's deskew codes at the reset clock_vref (24), and clock_vref was
+   trained only in step 6. Under mismatch the spine carries up to about 25 ps of duty-cycle
+   error at that code at ss, and the deskew line passes no clock at its top codes once the
+   spine's error exceeds about 8 ps, so such a sample did not train. The sequencer now walks
+   clock_vref on a duty-cycle detector at the start of step 2, before the sampler calibration.
+   duty_high is 1 while the spine's high phase is the longer, and a higher code moves the rise
+   later and the fall earlier, so the walk steps up on a 1 and down on a 0 and stops at the
+   first code whose reading differs from the first. That leaves the error within one code's
+   worth (about 3.1 ps at ss, 2.4 ps at tt and 2.2 ps at ff) plus the detector's own error,
+   against the about 5 ps that the line tolerates at ss. Step 6 then trims clock_vref from
+   there as before.
+
+   The dwell after each step is 96 word cycles, set for a detector that settles within 64 ns
+   (assumed until the detector is designed), with the clock_vref ladder's time constant of
+   about 2 ns and the synchroniser's two cycles on top. The Icarus walk test
+   (``tb/reset/duty_test.v``) shows that a detector answering 95 cycles after a step is still
+   followed and one answering a cycle later stops the walk a code late. The walk is bounded at
+   24 steps, which reaches the lower rail from 24 and covers the receiver's reach of about
+   45 ps at 2.2 ps a code or more. A walk that ends at a rail or at the bound sets duty limit
+   (phase bit 7), and the training goes on. Because the walk always takes at least one step,
+   it moves clock_vref even where the error at code 24 is small.
+
+   The model answers the detector from the spine's duty-cycle error at the code: the clock
+   receiver bench's error at code 24 on the model's own clock pad waveform (+3.15, -2.48 and
+   -6.55 ps at ss, tt and ff, now a model parameter), plus the fall shift less the rise shift
+   from code 24, with the case's receiver offset taken as a clock_vref change. Each case adds a
+   detector error of +1 ps (-1 ps in ``spine_duty_low_ss``), and the testbench passes the bit on
+   64 ns after each clock_vref change. Receiver offsets of -27.03 and +34.09 mV give +25 and
+   -25 ps at code 24 at ss. Note that the model does not stop the sampling clock at large
+   errors, so these cases show where the walk leaves clock_vref, and not the failure that it
+   removes.
+
+   .. list-table:: The walk in the logic bench (model, ``make logic`` on commit d3a7601)
+      :header-rows: 1
+
+      * - Cases
+        - Error at code 24
+        - Walk
+        - Error held in steps 3 to 5, bound
+        - Trained clock_vref, pins trained
+      * - legal_skew_tt, late_pin_tt, unskewed_tt
+        - -2.47 ps
+        - 24 to 23
+        - -0.14 ps, 3.34 ps
+        - 24, every legal pin
+      * - the six cases at ss without offset
+        - +3.15 ps
+        - 24 to 26
+        - -2.83 ps, 4.17 ps
+        - 26, every legal pin
+      * - legal_skew_ff, late_pin_ff
+        - -6.55 ps
+        - 24 to 21
+        - -0.31 ps, 3.08 ps
+        - 22 and 21, every legal pin
+      * - clock_receiver_offset_ss (+15 mV)
+        - -9.04 ps
+        - 24 to 21
+        - +0.28 ps, 3.99 ps
+        - 22, 16 pins
+      * - spine_duty_high_ss (-27.03 mV)
+        - +25.00 ps
+        - 24 to 33
+        - -2.43 ps, 4.14 ps
+        - 33, 16 pins
+      * - spine_duty_low_ss (+34.09 mV)
+        - -25.00 ps
+        - 24 to 15
+        - +3.15 ps, 3.99 ps
+        - 17, 16 pins
+
+   The 14 cases took 162.5k to 168.6k TX cycles and the bench 195.8 CPU s, against 162.0k to
+   173.8k TX cycles and 156.7 CPU s for the 12 cases before on the same host. The training of
+   the model and lane benches, run on its own in Icarus on the regenerated parameters, walked
+   to 22, 26 and 20 at tt, ss and ff and left the victim with the codes of the sign-off run of
+   commit 4e9a9e4 at every corner. Its zero-skew code and codes per UI moved to 24 and 29, 29
+   and 21, and 36 and 30, because the reference is now swept at another clock_vref.
 
 Simulator
 ---------
