@@ -134,7 +134,7 @@ each; `doc/design_notes.rst` records every design failure with its cause and fix
 | `haglane/model/` | the statistical model: parameters, pulse and cursors, densities, sampling instants, statistical eye, pin interface |
 | `rtl/` | the training logic, one module a file, top `haglane_logic` |
 | `flow/` | the OpenROAD flow of the logic: config, constraints, script and its README |
-| `tb/` | the cocotb logic bench around the model (Verilator), its cases, and the Icarus reset and marker tests |
+| `tb/` | the cocotb logic bench around the model (Verilator), its cases, and the Icarus reset, marker and duty-cycle walk tests |
 | `tests/` | unit tests; `tests/cases/` the committed model parameters; `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configuration, the limits and the list of open items |
 | `runs/` | recorded runs: every block testbench at tt, ss and ff and at the crossed corners, the benches with wire loads doubled, and the whole sign-off |
