@@ -361,7 +361,7 @@ of pins 17 to 31 read 0 and ignore writes.
      - clock_vref
      - 6
      - 24
-     - clock receiver reference code, centred on the duty-cycle detector in step 2 and trained in
+     - clock receiver reference code, centred on the duty-cycle detector in step 1 and trained in
        step 6
    * - 0x102
      - timeout
@@ -399,7 +399,7 @@ of pins 17 to 31 read 0 and ignore writes.
      - 0
      - read only, common word phase in bits 6:0, duty limit bit 7, sequence error bit 8, done
        bit 9, busy bit 10, duty_high after its synchroniser bit 11, current step in bits 15:12.
-       Duty limit is set when the walk of step 2 ends at a rail or after 24 steps
+       Duty limit is set when the walk of step 1 ends at a rail or after 24 steps
    * - 0x109
      - cycles (low)
      - 16
@@ -437,17 +437,20 @@ a step run it together, and every code moves one step at a time while the clocks
 measurement is a window that waits settle_words words and then counts the words its step asks
 for. The sequence ends with done set and busy cleared, and cycles then holds its length.
 
-1. Start-up. The forwarded clock pattern is held low for 16 word cycles, rx_reset (asserted
-   since reset) is held for 16 more and then released, and 16 cycles later the forwarded clock
-   sends 1010. Step 2 starts 64 word cycles after that.
-2. Offset calibration. clock_vref is first centred on the duty-cycle detector, so that the
-   deskew sweeps of steps 3 to 5 run on a spine whose high and low phases nearly match. The
-   detector is read after a dwell of 96 word cycles, and clock_vref then steps one code at a
-   time, up while the reading is 1 and down while it is 0, with the same dwell after each step.
-   The walk stops at the first code whose reading differs from the first, which leaves the
-   spine's duty-cycle error within one code's worth plus the detector's own error. It also
-   stops at code 0 or 63 or after 24 steps, and then sets duty limit. cal is then asserted,
-   and the trim of every sampler (17 pins, even and odd)
+1. Start-up. The forwarded clock pattern is held low for 16 word cycles, and rx_reset (asserted
+   since reset) is held for 16 more. clock_vref is then centred on the duty-cycle detector
+   while every divider is still held in reset, so that the deskew sweeps of steps 3 to 5 run
+   on a spine whose high and low phases nearly match, and so that no divider can lose a count
+   while the clock_vref of the reset code still stops a deskewed clock. The forwarded clock
+   sends 1010, the detector is read after a dwell of 96 word cycles, and clock_vref then steps
+   one code at a time, up while the reading is 1 and down while it is 0, with the same dwell
+   after each step. The walk stops at the first code whose reading differs from the first,
+   which leaves the spine's duty-cycle error within one code's worth plus the detector's own
+   error. It also stops at code 0 or 63 or after 24 steps, and then sets duty limit. The
+   forwarded clock is then held low for 16 word cycles, rx_reset is released, and 16 cycles
+   later the forwarded clock sends 1010 again. Step 2 starts 64 word cycles after that. Force
+   codes skips the walk.
+2. Offset calibration. cal is asserted, and the trim of every sampler (17 pins, even and odd)
    starts at -31 and steps up one code a window of scan_words words. The side of the first
    window (ones above half the bits or not) is noted, and the trim stops at the first code
    whose side differs, whichever the trim's polarity. A sampler that reaches +31 without
@@ -477,7 +480,7 @@ for. The sequence ends with done set and busy cleared, and cycles then holds its
    bounding box of the points where both samplers pass and the deskew extent where each
    sampler passes alone. A pin with no point where both pass is flagged.
 6. Clock reference centring. The median over unflagged pins of the even extent's centre less
-   the odd extent's centre is nulled by stepping clock_vref one code at a time from where step 2
+   the odd extent's centre is nulled by stepping clock_vref one code at a time from where step 1
    left it, upward first.
    After each step every pin goes to the central row of its box and sweeps deskew to measure
    the two extents again. The direction is reversed once if the median grows before it has
@@ -545,7 +548,7 @@ code or step 4 no common phase.
      - Value
    * - Training length with the default registers
      - 162.5k to 168.6k TX cycles (81 to 84 us at 2 GHz)
-   * - clock_vref after the walk of step 2, spine duty-cycle error +25 ps and -25 ps at code 24
+   * - clock_vref after the walk of step 1, spine duty-cycle error +25 ps and -25 ps at code 24
        (ss, cases spine_duty_high_ss and spine_duty_low_ss)
      - 33 and 15, leaving -2.43 and +3.15 ps; every legal pin trained
 

@@ -982,8 +982,11 @@ clock_vref centred before the deskew sweeps
    trained only in step 6. Under mismatch the spine carries up to about 25 ps of duty-cycle
    error at that code at ss, and the deskew line passes no clock at its top codes once the
    spine's error exceeds about 8 ps, so such a sample did not train. The sequencer now walks
-   clock_vref on a duty-cycle detector at the start of step 2, before the sampler calibration.
-   duty_high is 1 while the spine's high phase is the longer, and a higher code moves the rise
+   clock_vref on a duty-cycle detector in step 1, with the forwarded clock running and every
+   divider still held in reset, and then holds the clock again and releases the reset as
+   before. A first version walked at the start of step 2, with the dividers already counting
+   and every deskew code at its reset value of 32, where the clock walk bench finds the worst
+   samples' line only three to six codes from losing the clock at clock_vref 24. duty_high is 1 while the spine's high phase is the longer, and a higher code moves the rise
    later and the fall earlier, so the walk steps up on a 1 and down on a 0 and stops at the
    first code whose reading differs from the first. That leaves the error within one code's
    worth (about 3.1 ps at ss, 2.4 ps at tt and 2.2 ps at ff) plus the detector's own error,

@@ -138,6 +138,7 @@ module haglane_sequencer #(
     DUTY_FIRST,
     DUTY_STEP,
     DUTY_CHECK,
+    DUTY_END,
     CAL_START,
     CAL_WINDOW,
     CAL_NEXT,
@@ -444,28 +445,16 @@ module haglane_sequencer #(
           rx_reset   <= 1'b1;
           request    <= 1'b0;
           delay_left <= 7'd16;
-          after      <= RELEASE_RX;
-          state      <= DELAY;
-        end
-
-        RELEASE_RX: begin
-          rx_reset   <= 1'b0;
-          delay_left <= 7'd16;
-          after      <= RUN_CLOCK;
-          state      <= DELAY;
-        end
-
-        RUN_CLOCK: begin
-          clock_run  <= 1'b1;
-          delay_left <= 7'd64;
           after      <= DUTY_START;
           state      <= DELAY;
-          if (force_codes) after <= MARKER_START;
+          if (force_codes) after <= RELEASE_RX;
         end
 
         // centre clock_vref on the duty-cycle detector
+        // The clock runs while every divider is still held in reset, because a receiver sample's
+        // duty-cycle error at the reset code can stop the deskewed clocks and cost them counts.
         DUTY_START: begin
-          step       <= 4'd2;
+          clock_run  <= 1'b1;
           delay_left <= DUTY_DWELL;
           after      <= DUTY_FIRST;
           state      <= DELAY;
@@ -486,13 +475,36 @@ module haglane_sequencer #(
             state       <= DELAY;
           end else begin
             duty_limit <= 1'b1;
-            state      <= CAL_START;
+            state      <= DUTY_END;
           end
         end
 
         DUTY_CHECK: begin
-          if (duty_high != clock_up) state <= CAL_START;
+          if (duty_high != clock_up) state <= DUTY_END;
           else state <= DUTY_STEP;
+        end
+
+        // hold the clock again before the dividers leave reset
+        DUTY_END: begin
+          clock_run  <= 1'b0;
+          delay_left <= 7'd16;
+          after      <= RELEASE_RX;
+          state      <= DELAY;
+        end
+
+        RELEASE_RX: begin
+          rx_reset   <= 1'b0;
+          delay_left <= 7'd16;
+          after      <= RUN_CLOCK;
+          state      <= DELAY;
+        end
+
+        RUN_CLOCK: begin
+          clock_run  <= 1'b1;
+          delay_left <= 7'd64;
+          after      <= CAL_START;
+          state      <= DELAY;
+          if (force_codes) after <= MARKER_START;
         end
 
         // calibrate offsets

@@ -42,6 +42,8 @@ module duty_test;
   reg  [5:0]            seen;
   integer               changes;
   reg  [5:0]            stopped;
+  reg                   calibrating;
+  integer               released;
   integer               failures;
 
   haglane_logic #(.PINS(PINS)) dut (
@@ -100,9 +102,15 @@ module duty_test;
     end
   end
 
-  // count clock_vref steps and note the code when calibration starts
-  always @(clock_vref) changes = changes + 1;
-  always @(posedge cal) stopped = clock_vref;
+  // count clock_vref steps, and those taken with the dividers out of reset before calibration
+  always @(clock_vref) begin
+    changes = changes + 1;
+    if (!rx_reset && !calibrating) released = released + 1;
+  end
+  always @(posedge cal) begin
+    stopped     = clock_vref;
+    calibrating = 1'b1;
+  end
 
   task write_register;
     input [8:0]  address;
@@ -145,7 +153,9 @@ module duty_test;
       stopped = start;
       write_register(VREF, {10'd0, start});
       write_register(TIMEOUT, 16'd64);
-      changes = 0;
+      changes     = 0;
+      released    = 0;
+      calibrating = 1'b0;
       write_register(CONTROL, {4'd0, force_codes, 8'hFF, 2'd0, 1'b1});
       @(posedge done);
       read_register(PHASE, phase);
@@ -159,6 +169,10 @@ module duty_test;
         $display("  expected duty limit %0d", expected_limit);
         failures = failures + 1;
       end
+      if (released != 0) begin
+        $display("  %0d clock_vref steps with the dividers out of reset", released);
+        failures = failures + 1;
+      end
       if (force_codes && changes != 0) begin
         $display("  clock_vref moved under force codes");
         failures = failures + 1;
@@ -169,6 +183,8 @@ module duty_test;
   initial begin
     failures  = 0;
     changes   = 0;
+    released  = 0;
+    calibrating = 1'b0;
     seen      = 6'd0;
     since     = 0;
     duty_high = 1'b0;
