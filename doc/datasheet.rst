@@ -541,7 +541,7 @@ code or step 4 no common phase.
      - a data pin found no run in step 4, no passing point in step 5, did not lock in step 7 or
        found no marker in step 8, or any pin without trained when the sequence ends with an error
 
-.. list-table:: Training on the statistical model (logic bench, model parameters of tt, ss and ff, ``make logic`` on commit d3a7601)
+.. list-table:: Training on the statistical model (logic bench, model parameters of tt, ss and ff, ``make logic`` on commit b9d98e7)
    :header-rows: 1
 
    * - Figure

@@ -1013,7 +1013,7 @@ clock_vref centred before the deskew sweeps
    errors, so these cases show where the walk leaves clock_vref, and not the failure that it
    removes.
 
-   .. list-table:: The walk in the logic bench (model, ``make logic`` on commit d3a7601)
+   .. list-table:: The walk in the logic bench (model, ``make logic`` on commit b9d98e7)
       :header-rows: 1
 
       * - Cases
@@ -1035,7 +1035,7 @@ clock_vref centred before the deskew sweeps
         - -6.55 ps
         - 24 to 21
         - -0.31 ps, 3.08 ps
-        - 22 and 21, every legal pin
+        - 21, every legal pin
       * - clock_receiver_offset_ss (+15 mV)
         - -9.04 ps
         - 24 to 21
@@ -1052,7 +1052,7 @@ clock_vref centred before the deskew sweeps
         - +3.15 ps, 3.99 ps
         - 17, 16 pins
 
-   The 14 cases took 162.5k to 168.6k TX cycles and the bench 195.8 CPU s, against 162.0k to
+   The 14 cases took 162.5k to 168.6k TX cycles and the bench 204.8 CPU s, against 162.0k to
    173.8k TX cycles and 156.7 CPU s for the 12 cases before on the same host. The training of
    the model and lane benches, run on its own in Icarus on the regenerated parameters, walked
    to 22, 26 and 20 at tt, ss and ff and left the victim with the codes of the sign-off run of

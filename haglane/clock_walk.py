@@ -42,8 +42,11 @@ FIRST_READ = WARM + CLOCK_PERIOD / 2
 LOST_GAP = 1.5
 SHORT_GAP = 0.5
 
-# The training walks clock_vref by one code at a time, for at most this many codes.
+# The training walks clock_vref by one code at a time, for at most this many codes. The duty
+# detector's own error is taken at its bound, in the direction of the first reading, because
+# that carries the walk furthest past the null.
 CENTRING_STEPS = 32
+DETECTOR_ERROR = 1.5e-12
 
 
 # draws
@@ -198,23 +201,25 @@ def worst_seeds(errors):
     return [ordered[0][0], ordered[-1][0]]
 
 
-def centred_code(error_at, start=RESET_CODE, steps=CENTRING_STEPS):
+def centred_code(error_at, start=RESET_CODE, steps=CENTRING_STEPS, detector_error=0.0):
     """The clock_vref code at which training's duty walk stops, and the errors it read.
 
-    The walk reads the sign of the spine's duty-cycle error, steps one code up while the high
-    phase is longer and down while it is shorter, and stops at the first code whose sign
-    differs from the first one, or at a rail.
+    The walk reads the sign of the spine's duty-cycle error plus the detector's error, steps one
+    code up while the high phase reads longer and down while it reads shorter, and stops at the
+    first code whose reading differs from the first one, or at a rail. The detector's error
+    takes the sign of the first error.
     """
     code = start
     first = error_at(code)
     read = {code: first}
-    up = first > 0
+    bias = detector_error if first > 0 else -detector_error
+    up = first + bias > 0
     for _ in range(steps):
         if (up and code == CODES - 1) or (not up and code == 0):
             break
         code += 1 if up else -1
         read[code] = error_at(code)
-        if (read[code] > 0) != up:
+        if (read[code] + bias > 0) != up:
             break
     return code, read
 
@@ -259,7 +264,8 @@ def seed_walk(corner, folder, header, netlist, seed, centring):
     body = offset.deck_body("clock_walk_duty")
     code, read = RESET_CODE, {}
     if centring:
-        code, read = centred_code(lambda value: run_duty(bench, seed, value, body, text))
+        code, read = centred_code(lambda value: run_duty(bench, seed, value, body, text),
+                                  detector_error=DETECTOR_ERROR)
     process = spice.corners().get(corner, {}).get("process", os.environ.get("SIGNOFF_PROCESS", corner))
     time, waves = run_walk(bench, seed, code, text)
     figures = judge_walk(time, waves, bench.vdd, process, bench.wire_scale)

@@ -90,6 +90,13 @@ def test_the_duty_walk_steps_towards_the_null_and_stops_past_it():
     assert list(read) == list(range(24, 33))
 
 
+def test_the_detector_error_carries_the_walk_further_in_either_direction():
+    code, read = clock_walk.centred_code(lambda value: 19e-12 - 2.6e-12 * (value - 24), detector_error=2e-12)
+    assert code == 33 and read[32] > -2e-12 > read[33]
+    code, read = clock_walk.centred_code(lambda value: -19e-12 - 2.6e-12 * (value - 24), detector_error=2e-12)
+    assert code == 15 and read[16] < 2e-12 < read[15]
+
+
 def test_the_duty_walk_goes_down_for_a_short_high_phase_and_stops_at_a_rail():
     code, read = clock_walk.centred_code(lambda value: -1e-12 - 0 * value, start=3)
     assert code == 0 and list(read) == [3, 2, 1, 0]
