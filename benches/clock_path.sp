@@ -1,5 +1,5 @@
 * clock_path testbench
-* cells: bias clock_receiver clock_buffer divider2 deskew_line pad termination
+* cells: bias clock_receiver clock_buffer divider2 deskew_line pad termination duty_detector
 .param vt_sigma=0
 .param code=0
 .option rshunt=1e9
@@ -43,7 +43,7 @@ Vg5 g5 0 {floor(code/8) > 5 ? vdd : 0}
 Vg6 g6 0 {floor(code/8) > 6 ? vdd : 0}
 
 * clock path and the victim's deskew line on its own supply
-Xpath pad cvref vbp rst spine rclk vdd 0 clock_path
+Xpath pad cvref vbp rst spine rclk duty vdd 0 clock_path
 Xline spine c0 c1 c2 g0 g1 g2 g3 g4 g5 g6 clk clkb vline 0 deskew_line
 
 * samplers and dividers on clk and clkb, retime flops on rclk
@@ -62,6 +62,9 @@ Xretime rclk retime vb 0 drive fins=6
 .save @n.xpath.xreceiver.nlatch_c_2[ids] @n.xpath.xreceiver.nlatch_c_3[ids] @n.xpath.xreceiver.nlatch_c_4[ids]
 .save @n.xpath.xspine.xfirst1.np[ids] @n.xpath.xspine.xsecond1.np[ids]
 .save @n.xpath.xspine.xlines.np_input[ids] @n.xpath.xspine.xlines.np_stage[ids]
+.save @r.xpath.xduty.rload_first_m[i] @r.xpath.xduty.rload_first_p[i] @r.xpath.xduty.rload_second_m[i] @r.xpath.xduty.rload_second_p[i]
+.save @n.xpath.xduty.nmirror_d_1[ids] @n.xpath.xduty.nmirror_d_2[ids] @n.xpath.xduty.nmirror_o_1[ids] @n.xpath.xduty.nmirror_o_2[ids]
+.save @n.xpath.xduty.np_buffer[ids] @n.xpath.xduty.np_out[ids]
 .tran 1p 950p
 .control
 foreach code 0 27 63
@@ -101,22 +104,30 @@ foreach code 0 27 63
   let receiver = receiver + @n.xpath.xreceiver.nlatch_c_2[ids] + @n.xpath.xreceiver.nlatch_c_3[ids] + @n.xpath.xreceiver.nlatch_c_4[ids]
   let spine = 4*@n.xpath.xspine.xfirst1.np[ids] + 16*@n.xpath.xspine.xsecond1.np[ids]
   let pins = @n.xpath.xspine.xlines.np_input[ids] + @n.xpath.xspine.xlines.np_stage[ids]
+  let detector = abs(@r.xpath.xduty.rload_first_m[i]) + abs(@r.xpath.xduty.rload_first_p[i])
+  let detector = detector + abs(@r.xpath.xduty.rload_second_m[i]) + abs(@r.xpath.xduty.rload_second_p[i])
+  let detector = detector + abs(@n.xpath.xduty.nmirror_d_1[ids]) + abs(@n.xpath.xduty.nmirror_d_2[ids])
+  let detector = detector + abs(@n.xpath.xduty.nmirror_o_1[ids]) + abs(@n.xpath.xduty.nmirror_o_2[ids])
+  let detector = detector + abs(@n.xpath.xduty.np_buffer[ids]) + abs(@n.xpath.xduty.np_out[ids])
   meas tran path_avg avg i(vpath) from=450p to=950p
   meas tran line_avg avg i(vline) from=450p to=950p
   meas tran receiver_avg avg receiver from=450p to=950p
   meas tran spine_avg avg spine from=450p to=950p
   meas tran pins_avg avg pins from=450p to=950p
+  meas tran detector_avg avg detector from=450p to=950p
   let path_ua = -path_avg*1e6
   let line_ua = -line_avg*1e6
   let receiver_ua = abs(receiver_avg)*1e6
   let spine_ua = abs(spine_avg)*1e6
   let pins_ua = abs(pins_avg)*1e6
-  let retime_ua = path_ua - receiver_ua - spine_ua - pins_ua
+  let detector_ua = detector_avg*1e6
+  let retime_ua = path_ua - receiver_ua - spine_ua - pins_ua - detector_ua
   echo clock.path_ua_$code = $&path_ua
   echo clock.receiver_ua_$code = $&receiver_ua
   echo clock.spine_ua_$code = $&spine_ua
   echo clock.other_pins_ua_$code = $&pins_ua
   echo clock.retime_divider_ua_$code = $&retime_ua
+  echo clock.duty_detector_ua_$code = $&detector_ua
   echo clock.line_ua_$code = $&line_ua
   destroy $curplot
 end

@@ -1,5 +1,5 @@
 * clock_path
-.subckt clock_path pad vref vbp rst spine rclk vdd vss
+.subckt clock_path pad vref vbp rst spine rclk duty vdd vss
 
 * receiver, its complement output unused
 Xreceiver pad vref vbp rx_out rx_outb vdd vss clock_receiver
@@ -11,9 +11,13 @@ Xspine rx_out spine rtap rtapb vdd vss clock_spine
 Xrdiv2 rtap rtapb rst rhalf rhalfb vdd vss divider2
 Xrdiv4 rhalf rhalfb rst rclk rclkb vdd vss divider2
 
+* duty-cycle detector on the retime taps, read by the logic while it trains clock_vref
+Xduty rtap rtapb duty vdd vss duty_detector
+
 Cw_rhalf rhalf vss {2f*wire_scale}
 Cw_rhalfb rhalfb vss {2f*wire_scale}
 Cw_rclk rclk vss {2f*wire_scale}
+Cw_duty duty vss {2f*wire_scale}
 .ends clock_path
 
 * clock_spine

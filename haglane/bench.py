@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 from tb.logic_bench import run_training  # noqa: E402
 
 CELLS = ["dlatch", "mux2", "divider2", "driver", "pad", "termination", "bias", "vref_dac", "preamp", "sampler",
-         "clock_receiver", "clock_buffer", "deskew_line", "retime"]
+         "clock_receiver", "clock_buffer", "deskew_line", "retime", "duty_detector"]
 PINS = 16
 VICTIM = 8
 SKEW_SEED = 7

@@ -16,7 +16,7 @@ from haglane.stimulus import CLOCK_PERIOD, DATA_ADVANCE, EDGE, SOURCE_OHMS, UI, 
 
 ROOT = spice.ROOT
 CELLS = ["dlatch", "mux2", "divider2", "driver", "pad", "termination", "bias", "vref_dac", "preamp", "sampler",
-         "clock_receiver", "clock_buffer", "deskew_line"]
+         "clock_receiver", "clock_buffer", "deskew_line", "duty_detector"]
 
 # The pulse deck's time step is capped at 2 ps, with KLU where the operating point allows it.
 # Against 1 ps, 2 ps moved the victim pulse by 0.93 mV and the spine edges by 0.24 ps, where 4 ps

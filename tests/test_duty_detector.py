@@ -1,0 +1,145 @@
+"""Duty-cycle detector threshold: conversion, crossing, worst seed and deck"""
+
+import re
+
+import numpy as np
+import pytest
+
+from haglane import duty_detector, spice
+
+VDD = 0.7
+
+
+def sweep(flip, falling=False, step=25e-6, span=20e-3):
+    """A detector transfer curve: the tap level, and an output that flips where the tap difference is flip."""
+    tap = np.arange(VDD / 2 - span, VDD / 2 + span + step / 2, step)
+    difference = 2 * tap - VDD
+    output = VDD / 2 * (1 + np.tanh((difference - flip) / 0.3e-3))
+    return tap, (VDD - output) if falling else output
+
+
+def write_sweep(path, tap, output):
+    path.write_text("".join(f" {x:.9e}  {y:.9e}\n" for x, y in zip(tap, output)))
+
+
+# conversion
+
+def test_one_ps_of_duty_cycle_error_moves_the_tap_difference_by_twice_vdd_over_the_period():
+    assert duty_detector.duty_error(2 * VDD / 125, VDD) == pytest.approx(1e-12, rel=1e-9)
+    assert duty_detector.duty_error(-0.0112, VDD) == pytest.approx(-1e-12, rel=1e-9)
+    assert duty_detector.duty_error(0.0112, 0.665) == pytest.approx(1.0526e-12, rel=1e-4)
+
+
+# threshold
+
+@pytest.mark.parametrize("flip", [4.5e-3, -7.2e-3, 0.0])
+def test_the_threshold_is_where_the_output_crosses_half_the_supply(flip):
+    tap, output = sweep(flip)
+    assert duty_detector.threshold(tap, output, VDD) == pytest.approx(flip, abs=2e-6)
+
+
+def test_an_output_that_falls_as_the_tap_rises_fails():
+    tap, output = sweep(1e-3, falling=True)
+    with pytest.raises(ValueError, match="does not flip from low to high"):
+        duty_detector.threshold(tap, output, VDD)
+
+
+def test_an_output_that_never_flips_inside_the_sweep_fails():
+    tap, output = sweep(45e-3)
+    with pytest.raises(ValueError, match="does not flip"):
+        duty_detector.threshold(tap, output, VDD)
+
+
+def test_an_output_that_crosses_more_than_once_fails():
+    tap, output = sweep(-5e-3)
+    output = output.copy()
+    output[(2 * tap - VDD > 0) & (2 * tap - VDD < 2e-3)] = 0.0
+    with pytest.raises(ValueError, match="3 times"):
+        duty_detector.threshold(tap, output, VDD)
+
+
+def test_a_sweep_that_is_not_finite_short_or_out_of_order_fails():
+    tap, output = sweep(1e-3)
+    broken = output.copy()
+    broken[10] = np.nan
+    with pytest.raises(ValueError, match="not finite"):
+        duty_detector.threshold(tap, broken, VDD)
+    with pytest.raises(ValueError, match="no transfer curve"):
+        duty_detector.threshold(tap[:1], output[:1], VDD)
+    with pytest.raises(ValueError, match="no transfer curve"):
+        duty_detector.threshold(tap, output[:-1], VDD)
+    with pytest.raises(ValueError, match="does not rise"):
+        duty_detector.threshold(tap[::-1], output, VDD)
+
+
+def test_a_threshold_file_is_read_and_a_missing_or_garbled_one_fails(tmp_path):
+    tap, output = sweep(3e-3)
+    write_sweep(tmp_path / "threshold.dat", tap, output)
+    assert duty_detector.read_threshold(tmp_path / "threshold.dat", VDD) == pytest.approx(3e-3, abs=2e-6)
+    with pytest.raises(ValueError, match="cannot read"):
+        duty_detector.read_threshold(tmp_path / "absent.dat", VDD)
+    (tmp_path / "garbled.dat").write_text("0.35 0.1\n0.36 zero\n")
+    with pytest.raises(ValueError, match="not a table"):
+        duty_detector.read_threshold(tmp_path / "garbled.dat", VDD)
+    (tmp_path / "two.dat").write_text("".join(f"{x} {y} {y}\n" for x, y in zip(tap, output)))
+    with pytest.raises(ValueError, match="2 outputs"):
+        duty_detector.read_threshold(tmp_path / "two.dat", VDD)
+
+
+# seeds
+
+@pytest.mark.parametrize("errors, seed, worst", [({1: 0.5e-12, 2: -0.8e-12, 3: 0.1e-12}, 2, -0.8),
+                                                 ({1: -0.8e-12, 2: 0.5e-12, 3: 0.1e-12}, 1, -0.8),
+                                                 ({1: 0.3e-12, 2: -0.2e-12, 3: 0.9e-12}, 3, 0.9)])
+def test_the_worst_seed_is_the_largest_error_of_either_sign(errors, seed, worst):
+    figures = duty_detector.summary(errors)
+    assert figures["worst_seed"] == seed
+    assert figures["worst_ps"] == pytest.approx(worst)
+    assert figures["seeds"] == 3
+    assert figures["mean_ps"] == pytest.approx(np.mean(list(errors.values())) * 1e12, abs=1e-3)
+    assert figures["sigma_ps"] == pytest.approx(np.std(list(errors.values()), ddof=1) * 1e12, abs=1e-3)
+
+
+def test_no_seeds_or_a_seed_that_is_not_finite_fails():
+    with pytest.raises(ValueError):
+        duty_detector.summary({})
+    with pytest.raises(ValueError, match="not finite"):
+        duty_detector.summary({1: 0.2e-12, 2: float("nan")})
+
+
+def test_each_seed_draws_every_detector_device_once_and_repeats_its_draws():
+    netlist = spice.cells_text(duty_detector.CELLS)
+    devices = len(re.findall(r"^N", netlist.split(".subckt duty_detector", 1)[1], re.M))
+    first = duty_detector.seed_deck("* header\n", netlist, 3)
+    draws = re.findall(r"delvtrand=\{vt_sigma\*\((-?[0-9.]+)\)\}", first)
+    assert len(draws) == devices
+    assert len(set(draws)) == devices
+    assert duty_detector.seed_deck("* header\n", netlist, 3) == first
+    assert duty_detector.seed_deck("* header\n", netlist, 4) != first
+    assert re.search(r"^Xdetector rtap rtapb duty vdd 0 duty_detector__xdetector$", first, re.M)
+    assert ".param vt_sigma=11m" in first
+
+
+def stand_in_run(monkeypatch, log, flip=2e-3):
+    def run(deck, folder, name, minutes=None):
+        tap, output = sweep(flip)
+        folder.mkdir(parents=True, exist_ok=True)
+        write_sweep(folder / "threshold.dat", tap, output)
+        return log
+    monkeypatch.setattr(spice, "run", run)
+
+
+def test_a_seed_reads_its_threshold_as_a_duty_cycle_error(monkeypatch, tmp_path):
+    stand_in_run(monkeypatch, "duty_detector.supply_volts = 0.7\n")
+    error = duty_detector.run_seed(tmp_path, "* header\n", spice.cells_text(duty_detector.CELLS), 5, VDD)
+    assert error == pytest.approx(2e-3 * 125e-12 / (2 * VDD), rel=1e-3)
+
+
+def test_a_seed_run_at_another_supply_or_without_its_supply_line_fails(monkeypatch, tmp_path):
+    netlist = spice.cells_text(duty_detector.CELLS)
+    stand_in_run(monkeypatch, "duty_detector.supply_volts = 0.665\n")
+    with pytest.raises(ValueError, match="not the corner's"):
+        duty_detector.run_seed(tmp_path, "* header\n", netlist, 5, VDD)
+    stand_in_run(monkeypatch, "no values here\n")
+    with pytest.raises(spice.SimulationError, match="supply_volts"):
+        duty_detector.run_seed(tmp_path, "* header\n", netlist, 5, VDD)
