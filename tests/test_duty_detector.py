@@ -5,7 +5,7 @@ import re
 import numpy as np
 import pytest
 
-from haglane import duty_detector, spice
+from haglane import duty_detector, offset, spice
 
 VDD = 0.7
 
@@ -109,7 +109,7 @@ def test_no_seeds_or_a_seed_that_is_not_finite_fails():
 
 def test_each_seed_draws_every_detector_device_once_and_repeats_its_draws():
     netlist = spice.cells_text(duty_detector.CELLS)
-    devices = len(re.findall(r"^N", netlist.split(".subckt duty_detector", 1)[1], re.M))
+    devices = len(re.findall(r"^N", offset.subcircuits(netlist)["duty_detector"][1], re.M))
     first = duty_detector.seed_deck("* header\n", netlist, 3)
     draws = re.findall(r"delvtrand=\{vt_sigma\*\((-?[0-9.]+)\)\}", first)
     assert len(draws) == devices
@@ -143,3 +143,41 @@ def test_a_seed_run_at_another_supply_or_without_its_supply_line_fails(monkeypat
     stand_in_run(monkeypatch, "no values here\n")
     with pytest.raises(spice.SimulationError, match="supply_volts"):
         duty_detector.run_seed(tmp_path, "* header\n", netlist, 5, VDD)
+
+
+# retime taps
+
+def clock_wave(highs, period=125e-12, first=100e-12, step=0.1e-12, edge=6e-12, complement=False):
+    """A clock whose successive high times cycle through highs, with linear edges centred on its crossings."""
+    time = np.arange(0, first + 9 * period, step)
+    volts = np.zeros(time.size)
+    for index in range(8):
+        rise = first + index * period
+        fall = rise + highs[index % len(highs)]
+        up = np.clip((time - rise) / edge + 0.5, 0, 1)
+        down = np.clip((time - fall) / edge + 0.5, 0, 1)
+        volts += VDD * (up - down)
+    return time, (VDD - volts) if complement else volts
+
+
+@pytest.mark.parametrize("highs, expected", [((64.0e-12,), 64.0e-12), ((64.6e-12, 64.0e-12), 64.3e-12)])
+def test_a_tap_high_time_averages_the_dividers_two_states(highs, expected):
+    time, volts = clock_wave(highs)
+    assert duty_detector.high_time(time, volts, VDD, "rtap") == pytest.approx(expected, abs=0.02e-12)
+
+
+def test_a_tap_high_time_that_drifts_or_stops_fails():
+    time, volts = clock_wave((62e-12, 62e-12, 63e-12, 63e-12))
+    with pytest.raises(ValueError, match="rtap high time"):
+        duty_detector.high_time(time, volts, VDD, "rtap")
+    time, volts = clock_wave((62e-12,))
+    volts[time > 400e-12] = 0.0
+    with pytest.raises(ValueError, match="five are needed"):
+        duty_detector.high_time(time, volts, VDD, "rtap")
+
+
+def test_the_tap_error_is_half_the_complements_high_time_less_the_in_phase_taps():
+    time, rtap = clock_wave((64.5e-12,))
+    _, rtapb = clock_wave((60.5e-12,), first=100e-12 + 64.5e-12)
+    assert duty_detector.tap_error(time, rtap, rtapb, VDD) == pytest.approx(-2.0e-12, abs=0.02e-12)
+    assert duty_detector.tap_error(time, rtapb, rtap, VDD) == pytest.approx(2.0e-12, abs=0.02e-12)
