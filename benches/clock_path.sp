@@ -64,7 +64,7 @@ Xretime rclk retime vb 0 drive fins=6
 .save @n.xpath.xspine.xlines.np_input[ids] @n.xpath.xspine.xlines.np_stage[ids]
 .save @r.xpath.xduty.rload_first_m[i] @r.xpath.xduty.rload_first_p[i] @r.xpath.xduty.rload_second_m[i] @r.xpath.xduty.rload_second_p[i]
 .save @n.xpath.xduty.nmirror_d_1[ids] @n.xpath.xduty.nmirror_d_2[ids] @n.xpath.xduty.nmirror_o_1[ids] @n.xpath.xduty.nmirror_o_2[ids]
-.save @n.xpath.xduty.np_buffer[ids] @n.xpath.xduty.np_out[ids]
+.save @n.xpath.xduty.np_buffer[ids] @n.xpath.xduty.np_out[ids] @r.xpath.xduty.rupper_n[i]
 .tran 1p 950p
 .control
 foreach code 0 27 63
@@ -109,6 +109,7 @@ foreach code 0 27 63
   let detector = detector + abs(@n.xpath.xduty.nmirror_d_1[ids]) + abs(@n.xpath.xduty.nmirror_d_2[ids])
   let detector = detector + abs(@n.xpath.xduty.nmirror_o_1[ids]) + abs(@n.xpath.xduty.nmirror_o_2[ids])
   let detector = detector + abs(@n.xpath.xduty.np_buffer[ids]) + abs(@n.xpath.xduty.np_out[ids])
+  let detector = detector + abs(@r.xpath.xduty.rupper_n[i])
   meas tran path_avg avg i(vpath) from=450p to=950p
   meas tran line_avg avg i(vline) from=450p to=950p
   meas tran receiver_avg avg receiver from=450p to=950p

@@ -4,83 +4,58 @@
 .csparam supply={vdd}
 .option rshunt=1e9 klu
 
-* Each copy's taps are an ideal 8 GHz clock and its exact complement with 8 ps edges. A copy holds
-* one duty-cycle error d (high time less 62.5 ps) until the clock period that starts at switch,
-* from which its falling edges move to another. The move is a trapezoid in series with the clock,
-* because a switched or behavioural source stalled the time step.
+* Each copy's spine is an ideal 8 GHz clock with 8 ps edges. A copy holds one duty-cycle error d
+* (high time less 62.5 ps) until the clock period that starts at switch, from which its falling
+* edges move to another. The move is a trapezoid in series with the clock, because a switched
+* or behavioural source stalled the time step.
 .param period=125p edge=8p launch=20p switch={launch + 24*period}
 .param start_a=-3p final_a=1p
 .param start_b=3p final_b=-1p
 .param start_c=-2.5p final_c=0.1p
 
-.subckt stepped_clock tap vdd vss start=0 final=0
+.subckt stepped_clock spine vdd vss start=0 final=0
 Vclock held vss pulse(0 {vdd} {launch} {edge} {edge} {period/2 + start - edge} {period})
-Vmove tap held pulse(0 {vdd*(final - start)/edge} {switch + period/2 + min(start, final)} {abs(final - start)}
+Vmove spine held pulse(0 {vdd*(final - start)/edge} {switch + period/2 + min(start, final)} {abs(final - start)}
 + {abs(final - start)} {edge - abs(final - start)} {period})
 .ends stepped_clock
 
 * copy a, -3 ps then +1 ps
-Xclock_a tap_a vdd_a 0 stepped_clock start={start_a} final={final_a}
-Etapb_a tapb_a 0 vdd_a tap_a 1
+Xclock_a spine_a vdd_a 0 stepped_clock start={start_a} final={final_a}
 Vdd_a vdd_a 0 {vdd}
-Xdetector_a tap_a tapb_a duty_a vdd_a 0 duty_detector
+Xdetector_a spine_a duty_a vdd_a 0 duty_detector
 
 * copy b, +3 ps then -1 ps
-Xclock_b tap_b vdd_b 0 stepped_clock start={start_b} final={final_b}
-Etapb_b tapb_b 0 vdd_b tap_b 1
+Xclock_b spine_b vdd_b 0 stepped_clock start={start_b} final={final_b}
 Vdd_b vdd_b 0 {vdd}
-Xdetector_b tap_b tapb_b duty_b vdd_b 0 duty_detector
+Xdetector_b spine_b duty_b vdd_b 0 duty_detector
 
 * copy c, one slow-corner clock_vref code up to 0.1 ps past the threshold
-Xclock_c tap_c vdd_c 0 stepped_clock start={start_c} final={final_c}
-Etapb_c tapb_c 0 vdd_c tap_c 1
+Xclock_c spine_c vdd_c 0 stepped_clock start={start_c} final={final_c}
 Vdd_c vdd_c 0 {vdd}
-Xdetector_c tap_c tapb_c duty_c vdd_c 0 duty_detector
+Xdetector_c spine_c duty_c vdd_c 0 duty_detector
 
-* The averaging nodes start at their ideal averages for the first duty cycle, because from
-* half the supply they would take some 40 ns to settle.
+* The spine's averaging nodes start at their ideal averages for the first duty cycle, because
+* from half the supply they would take some 40 ns to settle.
 .ic v(xdetector_a.pole_p)={vdd*(0.5 + start_a/period)} v(xdetector_a.average_p)={vdd*(0.5 + start_a/period)}
-.ic v(xdetector_a.pole_n)={vdd*(0.5 - start_a/period)} v(xdetector_a.average_n)={vdd*(0.5 - start_a/period)}
 .ic v(xdetector_b.pole_p)={vdd*(0.5 + start_b/period)} v(xdetector_b.average_p)={vdd*(0.5 + start_b/period)}
-.ic v(xdetector_b.pole_n)={vdd*(0.5 - start_b/period)} v(xdetector_b.average_n)={vdd*(0.5 - start_b/period)}
 .ic v(xdetector_c.pole_p)={vdd*(0.5 + start_c/period)} v(xdetector_c.average_p)={vdd*(0.5 + start_c/period)}
-.ic v(xdetector_c.pole_n)={vdd*(0.5 - start_c/period)} v(xdetector_c.average_n)={vdd*(0.5 - start_c/period)}
 
-* static copy for the threshold sweep, its taps' sum held apart from its supply
+* static copy for the threshold sweep
 Vdd_s vdd_s 0 {vdd}
-Vsum_s sum_s 0 {vdd}
-Vtap_s tap_s 0 {vdd/2}
-Etapb_s tapb_s 0 sum_s tap_s 1
-Xdetector_s tap_s tapb_s duty_s vdd_s 0 duty_detector
+Vspine_s spine_s 0 {vdd/2}
+Xdetector_s spine_s duty_s vdd_s 0 duty_detector
 
 .control
 let half = supply/2
-let volts_per_ps = 2*supply/125
+let volts_per_ps = supply/125
 
-* threshold without mismatch: the tap difference, 0.02 mV a step, at which the output flips
+* threshold without mismatch: the spine level, 0.01 mV a step, at which the output flips
 let low = supply/2 - 5m
 let high = supply/2 + 5m
-dc vtap_s $&low $&high 10u
-meas dc tap_flip when v(duty_s)=$&half rise=1
-let threshold_ps = 2*(tap_flip - supply/2)/volts_per_ps
+dc vspine_s $&low $&high 10u
+meas dc spine_flip when v(duty_s)=$&half rise=1
+let threshold_ps = (spine_flip - supply/2)/volts_per_ps
 echo duty_detector.threshold_ps = $&threshold_ps
-
-* the same with the taps' common level 20 mV off half the supply
-alter vsum_s = $&supply - 40m
-let low = supply/2 - 25m
-let high = supply/2 - 15m
-dc vtap_s $&low $&high 10u
-meas dc tap_flip_low when v(duty_s)=$&half rise=1
-let threshold_low_ps = (2*tap_flip_low - supply + 40m)/volts_per_ps
-echo duty_detector.threshold_common_low_ps = $&threshold_low_ps
-alter vsum_s = $&supply + 40m
-let low = supply/2 + 15m
-let high = supply/2 + 25m
-dc vtap_s $&low $&high 10u
-meas dc tap_flip_high when v(duty_s)=$&half rise=1
-let threshold_high_ps = (2*tap_flip_high - supply - 40m)/volts_per_ps
-echo duty_detector.threshold_common_high_ps = $&threshold_high_ps
-alter vsum_s = $&supply
 
 * clocked copies: decisions just before the step and 60 ns after it
 tran 2p 63n 0 10p
@@ -103,15 +78,13 @@ echo duty_detector.output_plus1 = $&output_plus1
 echo duty_detector.output_minus1 = $&output_minus1
 echo duty_detector.output_plus0p1 = $&output_plus0p1
 
-* settling after each step: the output's flip, and the averages' difference to within
-* 0.1 ps of its final value
+* settling after each step: the output's flip, and the spine average to within 0.1 ps of its
+* final value, which for copy c is the half-supply reference
 meas tran flip_a when v(duty_a)=$&half rise=1 td=3.02n
 meas tran flip_b when v(duty_b)=$&half fall=1 td=3.02n
 meas tran flip_c when v(duty_c)=$&half rise=1 td=3.02n
-let within = 0.1*volts_per_ps
-let near_c = supply*2*0.1/125 - within
 let difference_c = v(xdetector_c.average_p) - v(xdetector_c.average_n)
-meas tran average_c when difference_c=$&near_c rise=1 td=3.02n
+meas tran average_c when difference_c=0 rise=1 td=3.02n
 let flip_a_ns = (flip_a - 3.02n)*1e9
 let flip_b_ns = (flip_b - 3.02n)*1e9
 let flip_c_ns = (flip_c - 3.02n)*1e9
@@ -121,20 +94,18 @@ echo duty_detector.flip_plus3_to_minus1_ns = $&flip_b_ns
 echo duty_detector.flip_one_code_ns = $&flip_c_ns
 echo duty_detector.average_one_code_ns = $&average_c_ns
 
-* supply with the output high and low, and the ripple left on the averages
+* supply with the output high and low, and the ripple left on the spine average
 meas tran supply_high avg i(vdd_a) from=53n to=63n
 meas tran supply_low avg i(vdd_b) from=53n to=63n
-meas tran ripple_p pp v(xdetector_a.average_p) from=53n to=63n
-let difference_a = v(xdetector_a.average_p) - v(xdetector_a.average_n)
-meas tran ripple_difference pp difference_a from=53n to=63n
+meas tran ripple pp v(xdetector_a.average_p) from=53n to=63n
 let supply_high_ua = -1e6*supply_high
 let supply_low_ua = -1e6*supply_low
-let ripple_mv = 1000*ripple_p
-let ripple_difference_ps = ripple_difference/volts_per_ps
+let ripple_mv = 1000*ripple
+let ripple_ps = ripple/volts_per_ps
 echo duty_detector.supply_high_ua = $&supply_high_ua
 echo duty_detector.supply_low_ua = $&supply_low_ua
 echo duty_detector.ripple_mv = $&ripple_mv
-echo duty_detector.ripple_difference_ps = $&ripple_difference_ps
+echo duty_detector.ripple_ps = $&ripple_ps
 quit
 .endc
 .end

@@ -3,17 +3,16 @@
 .csparam supply={vdd}
 .option rshunt=1e9
 
-* taps held at complementary levels about half the supply
+* spine held at a level about half the supply
 Vdd vdd 0 {vdd}
-Vtap rtap 0 {vdd/2}
-Etapb rtapb 0 vdd rtap 1
-Xdetector rtap rtapb duty vdd 0 duty_detector
+Vspine spine 0 {vdd/2}
+Xdetector spine duty vdd 0 duty_detector
 
 .control
-* sweep the difference over 40 mV each way, 0.05 mV a step
+* sweep the spine level 20 mV each way, 0.025 mV a step
 let low = supply/2 - 20m
 let high = supply/2 + 20m
-dc vtap $&low $&high 25u
+dc vspine $&low $&high 25u
 wrdata threshold.dat v(duty)
 echo duty_detector.supply_volts = $&supply
 quit

@@ -11,8 +11,10 @@ Xspine rx_out spine rtap rtapb vdd vss clock_spine
 Xrdiv2 rtap rtapb rst rhalf rhalfb vdd vss divider2
 Xrdiv4 rhalf rhalfb rst rclk rclkb vdd vss divider2
 
-* duty-cycle detector on the retime taps, read by the logic while it trains clock_vref
-Xduty rtap rtapb duty vdd vss duty_detector
+* duty-cycle detector on the spine, read by the logic while it trains clock_vref
+* It reads the spine itself, because the retime taps' own buffers put about -1.6 ps into the
+* taps' balance at ss, with a spread of 0.6 ps under mismatch.
+Xduty spine duty vdd vss duty_detector
 
 Cw_rhalf rhalf vss {2f*wire_scale}
 Cw_rhalfb rhalfb vss {2f*wire_scale}

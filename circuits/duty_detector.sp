@@ -1,24 +1,27 @@
 * duty_detector
-.subckt duty_detector rtap rtapb duty vdd vss
+.subckt duty_detector spine duty vdd vss
 
-* tap averages, two poles each
-Rfirst_p rtap pole_p {100k*rscale} $ 100 kohm: under 4 uA from each tap
+* spine average, two poles
+Rfirst_p spine pole_p {100k*rscale} $ 100 kohm: under 4 uA from the spine
 Cfirst_p pole_p vss {40f*cscale} $ 4 ns: leaves about 5 mV of ripple for the second pole
 Rsecond_p pole_p average_p {100k*rscale}
 Csecond_p average_p vss {10f*cscale} $ 1 ns: takes the ripple below 0.1 mV
-Rfirst_n rtapb pole_n {100k*rscale} $ matches its pair
-Cfirst_n pole_n vss {40f*cscale} $ matches its pair
-Rsecond_n pole_n average_n {100k*rscale} $ matches its pair
-Csecond_n average_n vss {10f*cscale} $ matches its pair
+
+* half the supply through the same network, so a supply step reaches both sides alike
+Rupper_n vdd pole_n {200k*rscale} $ with its pair, 100 kohm from half the supply
+Rlower_n pole_n vss {200k*rscale}
+Cfirst_n pole_n vss {40f*cscale} $ matches the spine side
+Rsecond_n pole_n average_n {100k*rscale} $ matches the spine side
+Csecond_n average_n vss {10f*cscale} $ matches the spine side
 
 * first stage, resistor loads
 * The pairs are drawn as 1-fin units, each with its own threshold draw, so their offset averages
 * down as a drawn pair's does. Only the first stage's pair matters much: the stages behind it are
-* divided by its gain of about 8. The loads and tails are resistors, which carry no threshold.
+* divided by its gain of 6 to 11. The loads and tails are resistors, which carry no threshold.
 Rtail_first tail_first vss {18k*rscale} $ about 8 uA: the pair runs near weak inversion, gm/I near 25 /V
 Rload_first_m first_m vdd {80k*rscale} $ drops about 0.3 V, so the next pair sits near half the supply
 Rload_first_p first_p vdd {80k*rscale} $ matches its pair
-Ninput_p_1 first_m average_p tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)} $ 24 units: 3.2 mV of offset sigma, about 0.3 ps
+Ninput_p_1 first_m average_p tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)} $ 48 units: 2.2 mV of offset sigma, about 0.4 ps
 Ninput_p_2 first_m average_p tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
 Ninput_p_3 first_m average_p tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
 Ninput_p_4 first_m average_p tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
@@ -42,6 +45,30 @@ Ninput_p_21 first_m average_p tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt
 Ninput_p_22 first_m average_p tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
 Ninput_p_23 first_m average_p tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
 Ninput_p_24 first_m average_p tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
+Ninput_p_25 first_m average_p tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
+Ninput_p_26 first_m average_p tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
+Ninput_p_27 first_m average_p tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
+Ninput_p_28 first_m average_p tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
+Ninput_p_29 first_m average_p tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
+Ninput_p_30 first_m average_p tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
+Ninput_p_31 first_m average_p tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
+Ninput_p_32 first_m average_p tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
+Ninput_p_33 first_m average_p tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
+Ninput_p_34 first_m average_p tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
+Ninput_p_35 first_m average_p tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
+Ninput_p_36 first_m average_p tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
+Ninput_p_37 first_m average_p tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
+Ninput_p_38 first_m average_p tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
+Ninput_p_39 first_m average_p tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
+Ninput_p_40 first_m average_p tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
+Ninput_p_41 first_m average_p tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
+Ninput_p_42 first_m average_p tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
+Ninput_p_43 first_m average_p tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
+Ninput_p_44 first_m average_p tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
+Ninput_p_45 first_m average_p tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
+Ninput_p_46 first_m average_p tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
+Ninput_p_47 first_m average_p tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
+Ninput_p_48 first_m average_p tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
 Ninput_n_1 first_p average_n tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)} $ matches its pair
 Ninput_n_2 first_p average_n tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
 Ninput_n_3 first_p average_n tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
@@ -66,6 +93,30 @@ Ninput_n_21 first_p average_n tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt
 Ninput_n_22 first_p average_n tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
 Ninput_n_23 first_p average_n tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
 Ninput_n_24 first_p average_n tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
+Ninput_n_25 first_p average_n tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
+Ninput_n_26 first_p average_n tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
+Ninput_n_27 first_p average_n tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
+Ninput_n_28 first_p average_n tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
+Ninput_n_29 first_p average_n tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
+Ninput_n_30 first_p average_n tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
+Ninput_n_31 first_p average_n tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
+Ninput_n_32 first_p average_n tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
+Ninput_n_33 first_p average_n tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
+Ninput_n_34 first_p average_n tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
+Ninput_n_35 first_p average_n tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
+Ninput_n_36 first_p average_n tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
+Ninput_n_37 first_p average_n tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
+Ninput_n_38 first_p average_n tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
+Ninput_n_39 first_p average_n tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
+Ninput_n_40 first_p average_n tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
+Ninput_n_41 first_p average_n tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
+Ninput_n_42 first_p average_n tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
+Ninput_n_43 first_p average_n tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
+Ninput_n_44 first_p average_n tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
+Ninput_n_45 first_p average_n tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
+Ninput_n_46 first_p average_n tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
+Ninput_n_47 first_p average_n tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
+Ninput_n_48 first_p average_n tail_first vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
 
 * second stage, resistor loads
 Rtail_second tail_second vss {36k*rscale} $ half the first stage's current
@@ -89,7 +140,7 @@ Nsecond_m_7 second_p first_m tail_second vss nmos_lvt l=20n nfin=1 delvtrand={vt
 Nsecond_m_8 second_p first_m tail_second vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
 
 * third stage, mirror load
-Rtail_third tail_third vss {36k*rscale} $ swings rail to rail behind a gain near 60, so its offset is negligible
+Rtail_third tail_third vss {36k*rscale} $ swings rail to rail behind a gain of 30 to 100, so its offset is negligible
 Nthird_p_1 mirror second_p tail_third vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)} $ 2 units each, as are the mirror's
 Nthird_p_2 mirror second_p tail_third vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}
 Nthird_m_1 third second_m tail_third vss nmos_lvt l=20n nfin=1 delvtrand={vt_sigma*agauss(0,1,1)}

@@ -15,39 +15,37 @@ from haglane.measure import read_wrdata
 from haglane.stimulus import CLOCK_PERIOD
 
 ROOT = spice.ROOT
-CELLS = ["duty_detector", "clock_buffer", "divider2"]
+CELLS = ["duty_detector"]
 SEEDS = offset.SEEDS
 PARALLEL = int(os.environ.get("HAGLANE_OFFSET_JOBS", "2"))
 DECK = "duty_detector_offset"
-TAPS_DECK = "duty_detector_taps"
 
 # A decided output is within a tenth of the supply of its rail.
 DECIDED = 0.1
 
 
-def duty_error(differential, vdd):
-    """The spine duty-cycle error whose tap averages differ by this many volts.
+def duty_error(offset_volts, vdd):
+    """The spine duty-cycle error whose average lies this many volts above half the supply.
 
-    The in-phase tap's average is vdd times its high time over the period, and the complement's
-    is vdd times its low time, so a high time longer by d moves their difference by 2 vdd d / T.
+    The spine's average is vdd times its high time over the period, so a high time longer by d
+    raises it by vdd d / T.
     """
-    return differential * CLOCK_PERIOD / (2 * vdd)
+    return offset_volts * CLOCK_PERIOD / vdd
 
 
-def threshold(tap, output, vdd):
-    """The tap difference at which a swept detector output crosses half the supply.
+def threshold(spine, output, vdd):
+    """The spine level, less half the supply, at which a swept detector output crosses half the supply.
 
-    tap is the in-phase tap's level, swept upwards with the complement at vdd less it. The output
-    must start low, end high and cross half the supply exactly once.
+    The output must start low, end high and cross half the supply exactly once.
     """
-    tap = np.asarray(tap, dtype=float)
+    spine = np.asarray(spine, dtype=float)
     output = np.asarray(output, dtype=float)
-    if tap.size < 2 or tap.shape != output.shape:
+    if spine.size < 2 or spine.shape != output.shape:
         raise ValueError("the sweep holds no transfer curve")
-    if not (np.all(np.isfinite(tap)) and np.all(np.isfinite(output))):
+    if not (np.all(np.isfinite(spine)) and np.all(np.isfinite(output))):
         raise ValueError("the sweep is not finite")
-    if np.any(np.diff(tap) <= 0):
-        raise ValueError("the tap level does not rise through the sweep")
+    if np.any(np.diff(spine) <= 0):
+        raise ValueError("the spine level does not rise through the sweep")
     if output[0] > DECIDED * vdd or output[-1] < (1 - DECIDED) * vdd:
         raise ValueError(f"the output runs from {output[0]:.3f} V to {output[-1]:.3f} V, so it does not flip "
                          "from low to high inside the sweep")
@@ -57,60 +55,29 @@ def threshold(tap, output, vdd):
         raise ValueError(f"the output crosses half the supply {changes.size} times, expected one")
     index = changes[0]
     share = (vdd / 2 - output[index]) / (output[index + 1] - output[index])
-    level = tap[index] + share * (tap[index + 1] - tap[index])
-    return 2 * level - vdd
+    return spine[index] + share * (spine[index + 1] - spine[index]) - vdd / 2
 
 
 def read_threshold(path, vdd):
-    """The threshold, in volts of tap difference, from a sweep's wrdata file."""
-    tap, columns = read_wrdata(path)
+    """The threshold, in volts above half the supply, from a sweep's wrdata file."""
+    spine, columns = read_wrdata(path)
     if len(columns) != 1:
         raise ValueError(f"{path} holds {len(columns)} outputs, expected one")
-    return threshold(tap, columns[0], vdd)
+    return threshold(spine, columns[0], vdd)
 
 
-def high_time(time, volts, vdd, what):
-    """High time of a clock over its last four whole periods.
-
-    The first divider's input load changes with its state, so a tap's high time alternates from
-    one period to the next. Each high time must repeat two periods later, and the four are averaged.
-    """
-    rising = blocks.crossings(time, volts, vdd / 2, rising=True)
-    falling = blocks.crossings(time, volts, vdd / 2, rising=False)
-    rising = rising[rising < (falling[-1] if falling.size else -np.inf)]
-    if rising.size < 5:
-        raise ValueError(f"{what} rises {rising.size} times before its last fall, five are needed")
-    blocks.check_period(rising[-5:], what)
-    highs = [falling[falling > edge][0] - edge for edge in rising[-4:]]
-    for first, second in zip(highs[:2], highs[2:]):
-        blocks.check_stable(first, second, f"{what} high time")
-    return float(np.mean(highs))
-
-
-def tap_error(time, rtap, rtapb, vdd):
-    """The spine duty-cycle error at which the taps' averages balance, from taps run off an exact spine.
-
-    Each tap buffer stretches its output's high time by its own fall delay less its rise delay.
-    With e1 for the complement's buffer and e2 for the in-phase tap's, the taps differ in high time
-    by 2 s - 2 e1 + e2 for a spine error s, so they balance at s = e1 - e2 / 2, which is half the
-    complement's high time less the in-phase tap's when s is zero.
-    """
-    return 0.5 * (high_time(time, rtapb, vdd, "rtapb") - high_time(time, rtap, vdd, "rtap"))
-
-
-def summary(errors, prefix=""):
-    """Figures over the seeds from each seed's duty-cycle error in seconds."""
+def summary(errors):
+    """Figures over the seeds from each seed's threshold as a duty-cycle error in seconds."""
     seed, value = offset.worst(errors)
     values = np.array(list(errors.values()))
-    return {f"{prefix}seeds": len(errors), f"{prefix}worst_seed": seed, f"{prefix}worst_ps": round(value * 1e12, 3),
-            f"{prefix}mean_ps": round(float(values.mean()) * 1e12, 3),
-            f"{prefix}sigma_ps": round(float(values.std(ddof=1)) * 1e12, 3)}
+    return {"seeds": len(errors), "worst_seed": seed, "worst_ps": round(value * 1e12, 3),
+            "mean_ps": round(float(values.mean()) * 1e12, 3), "sigma_ps": round(float(values.std(ddof=1)) * 1e12, 3)}
 
 
-def seed_deck(header, netlist_text, seed, deck=DECK):
-    """A deck of one seed, every instance with the offset bench's draws for that seed."""
-    body = offset.deck_body(deck)
-    return f"* {deck} seed {seed}\n{header}{netlist_text}{offset.with_mismatch(body, netlist_text, seed)}"
+def seed_deck(header, netlist_text, seed):
+    """The threshold deck of one seed: the detector with the offset bench's draws for that seed."""
+    body = offset.deck_body(DECK)
+    return f"* {DECK} seed {seed}\n{header}{netlist_text}{offset.with_mismatch(body, netlist_text, seed)}"
 
 
 def run_seed(folder, header, netlist_text, seed, vdd):
@@ -123,25 +90,10 @@ def run_seed(folder, header, netlist_text, seed, vdd):
     return duty_error(read_threshold(where / "threshold.dat", vdd), vdd)
 
 
-def run_taps(folder, header, netlist_text, seed, vdd):
-    """One seed's tap error, the spine duty-cycle error at which its taps balance, in seconds."""
-    where = Path(folder) / f"seed{seed:02d}"
-    spice.run(seed_deck(header, netlist_text, seed, TAPS_DECK), where, TAPS_DECK)
-    time, columns = read_wrdata(where / "taps.txt")
-    if len(columns) != 2:
-        raise ValueError(f"taps.txt of seed {seed} holds {len(columns)} vectors, expected 2")
-    return tap_error(time, columns[0], columns[1], vdd)
-
-
-def both(folder, header, netlist_text, seed, vdd):
-    return run_seed(folder, header, netlist_text, seed, vdd), run_taps(folder, header, netlist_text, seed, vdd)
-
-
 def record(corner, figures, cpu, lines):
     """Write the seeds' figures to runs/blocks in the form of the block records."""
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout
-    sources = [f"benches/{DECK}.sp", f"benches/{TAPS_DECK}.sp", "haglane/duty_detector.py",
-               *[f"circuits/{cell}.sp" for cell in CELLS]]
+    sources = [f"benches/{DECK}.sp", "haglane/duty_detector.py", *[f"circuits/{cell}.sp" for cell in CELLS]]
     clean = subprocess.run(["git", "diff", "--quiet", "HEAD", "--", *sources], cwd=ROOT).returncode == 0
     text = [f"# generated by python3 -m haglane.duty_detector --corner {corner} --record",
             f"# command: python3 -m haglane.duty_detector --corner {corner} --dir RUN_FOLDER --record",
@@ -169,29 +121,27 @@ def main():
     netlist_text = spice.cells_text(CELLS)
     vdd = float(spice.setting(args.corner)["vdd"])
     sigma = offset.stated_sigma(offset.deck_body(DECK))
-    if offset.stated_sigma(offset.deck_body(TAPS_DECK)) != sigma:
-        sys.exit("the duty_detector decks state different mismatch sigmas")
     blocks.progress(f"duty_detector threshold at {args.corner}: {len(args.seeds)} seeds, {sigma * 1e3:g} mV "
                     f"threshold sigma on every device, {PARALLEL} seeds at a time")
 
     # run the seeds
-    errors, taps, lines, failed = {}, {}, [], []
+    errors, lines, failed = {}, [], []
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-        jobs = {seed: pool.submit(both, folder, header, netlist_text, seed, vdd) for seed in args.seeds}
+        jobs = {seed: pool.submit(run_seed, folder, header, netlist_text, seed, vdd) for seed in args.seeds}
         for seed, job in jobs.items():
             try:
-                errors[seed], taps[seed] = job.result()
+                errors[seed] = job.result()
             except (ValueError, spice.SimulationError) as error:
                 failed.append(seed)
                 line = f"seed {seed}: failed: {error}"
             else:
-                line = f"seed {seed}: threshold {errors[seed] * 1e12:+.3f} ps, taps {taps[seed] * 1e12:+.3f} ps"
+                line = f"seed {seed}: threshold {errors[seed] * 1e12:+.3f} ps"
             blocks.progress(line)
             lines.append(line)
     if failed:
         sys.exit(f"duty_detector: no threshold for seed {', '.join(map(str, failed))}")
 
-    figures = {**summary(errors), **summary(taps, "taps_")}
+    figures = summary(errors)
     for name, value in figures.items():
         print(f"duty_detector.{name} = {value}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -11,77 +11,76 @@ VDD = 0.7
 
 
 def sweep(flip, falling=False, step=25e-6, span=20e-3):
-    """A detector transfer curve: the tap level, and an output that flips where the tap difference is flip."""
-    tap = np.arange(VDD / 2 - span, VDD / 2 + span + step / 2, step)
-    difference = 2 * tap - VDD
-    output = VDD / 2 * (1 + np.tanh((difference - flip) / 0.3e-3))
-    return tap, (VDD - output) if falling else output
+    """A detector transfer curve: the spine level, and an output that flips flip above half the supply."""
+    spine = np.arange(VDD / 2 - span, VDD / 2 + span + step / 2, step)
+    output = VDD / 2 * (1 + np.tanh((spine - VDD / 2 - flip) / 0.3e-3))
+    return spine, (VDD - output) if falling else output
 
 
-def write_sweep(path, tap, output):
-    path.write_text("".join(f" {x:.9e}  {y:.9e}\n" for x, y in zip(tap, output)))
+def write_sweep(path, spine, output):
+    path.write_text("".join(f" {x:.9e}  {y:.9e}\n" for x, y in zip(spine, output)))
 
 
 # conversion
 
-def test_one_ps_of_duty_cycle_error_moves_the_tap_difference_by_twice_vdd_over_the_period():
-    assert duty_detector.duty_error(2 * VDD / 125, VDD) == pytest.approx(1e-12, rel=1e-9)
-    assert duty_detector.duty_error(-0.0112, VDD) == pytest.approx(-1e-12, rel=1e-9)
-    assert duty_detector.duty_error(0.0112, 0.665) == pytest.approx(1.0526e-12, rel=1e-4)
+def test_one_ps_of_duty_cycle_error_moves_the_spine_average_by_vdd_over_the_period():
+    assert duty_detector.duty_error(VDD / 125, VDD) == pytest.approx(1e-12, rel=1e-9)
+    assert duty_detector.duty_error(-0.0056, VDD) == pytest.approx(-1e-12, rel=1e-9)
+    assert duty_detector.duty_error(0.0056, 0.665) == pytest.approx(1.0526e-12, rel=1e-4)
 
 
 # threshold
 
 @pytest.mark.parametrize("flip", [4.5e-3, -7.2e-3, 0.0])
 def test_the_threshold_is_where_the_output_crosses_half_the_supply(flip):
-    tap, output = sweep(flip)
-    assert duty_detector.threshold(tap, output, VDD) == pytest.approx(flip, abs=2e-6)
+    spine, output = sweep(flip)
+    assert duty_detector.threshold(spine, output, VDD) == pytest.approx(flip, abs=2e-6)
 
 
-def test_an_output_that_falls_as_the_tap_rises_fails():
-    tap, output = sweep(1e-3, falling=True)
+def test_an_output_that_falls_as_the_spine_rises_fails():
+    spine, output = sweep(1e-3, falling=True)
     with pytest.raises(ValueError, match="does not flip from low to high"):
-        duty_detector.threshold(tap, output, VDD)
+        duty_detector.threshold(spine, output, VDD)
 
 
 def test_an_output_that_never_flips_inside_the_sweep_fails():
-    tap, output = sweep(45e-3)
+    spine, output = sweep(45e-3)
     with pytest.raises(ValueError, match="does not flip"):
-        duty_detector.threshold(tap, output, VDD)
+        duty_detector.threshold(spine, output, VDD)
 
 
 def test_an_output_that_crosses_more_than_once_fails():
-    tap, output = sweep(-5e-3)
+    spine, output = sweep(-5e-3)
     output = output.copy()
-    output[(2 * tap - VDD > 0) & (2 * tap - VDD < 2e-3)] = 0.0
+    output[(spine - VDD / 2 > 0) & (spine - VDD / 2 < 1e-3)] = 0.0
     with pytest.raises(ValueError, match="3 times"):
-        duty_detector.threshold(tap, output, VDD)
+        duty_detector.threshold(spine, output, VDD)
 
 
 def test_a_sweep_that_is_not_finite_short_or_out_of_order_fails():
-    tap, output = sweep(1e-3)
+    spine, output = sweep(1e-3)
     broken = output.copy()
     broken[10] = np.nan
     with pytest.raises(ValueError, match="not finite"):
-        duty_detector.threshold(tap, broken, VDD)
+        duty_detector.threshold(spine, broken, VDD)
     with pytest.raises(ValueError, match="no transfer curve"):
-        duty_detector.threshold(tap[:1], output[:1], VDD)
+        duty_detector.threshold(spine[:1], output[:1], VDD)
     with pytest.raises(ValueError, match="no transfer curve"):
-        duty_detector.threshold(tap, output[:-1], VDD)
+        duty_detector.threshold(spine, output[:-1], VDD)
     with pytest.raises(ValueError, match="does not rise"):
-        duty_detector.threshold(tap[::-1], output, VDD)
+        duty_detector.threshold(spine[::-1], output, VDD)
 
 
 def test_a_threshold_file_is_read_and_a_missing_or_garbled_one_fails(tmp_path):
-    tap, output = sweep(3e-3)
-    write_sweep(tmp_path / "threshold.dat", tap, output)
+    spine, output = sweep(3e-3)
+    write_sweep(tmp_path / "threshold.dat", spine, output)
     assert duty_detector.read_threshold(tmp_path / "threshold.dat", VDD) == pytest.approx(3e-3, abs=2e-6)
     with pytest.raises(ValueError, match="cannot read"):
         duty_detector.read_threshold(tmp_path / "absent.dat", VDD)
     (tmp_path / "garbled.dat").write_text("0.35 0.1\n0.36 zero\n")
     with pytest.raises(ValueError, match="not a table"):
         duty_detector.read_threshold(tmp_path / "garbled.dat", VDD)
-    (tmp_path / "two.dat").write_text("".join(f"{x} {y} {y}\n" for x, y in zip(tap, output)))
+    (tmp_path / "two.dat").write_text("".join(f"{x} {y} {y}\n" for x, y in zip(spine, output)))
     with pytest.raises(ValueError, match="2 outputs"):
         duty_detector.read_threshold(tmp_path / "two.dat", VDD)
 
@@ -116,15 +115,15 @@ def test_each_seed_draws_every_detector_device_once_and_repeats_its_draws():
     assert len(set(draws)) == devices
     assert duty_detector.seed_deck("* header\n", netlist, 3) == first
     assert duty_detector.seed_deck("* header\n", netlist, 4) != first
-    assert re.search(r"^Xdetector rtap rtapb duty vdd 0 duty_detector__xdetector$", first, re.M)
+    assert re.search(r"^Xdetector spine duty vdd 0 duty_detector__xdetector$", first, re.M)
     assert ".param vt_sigma=11m" in first
 
 
 def stand_in_run(monkeypatch, log, flip=2e-3):
     def run(deck, folder, name, minutes=None):
-        tap, output = sweep(flip)
+        spine, output = sweep(flip)
         folder.mkdir(parents=True, exist_ok=True)
-        write_sweep(folder / "threshold.dat", tap, output)
+        write_sweep(folder / "threshold.dat", spine, output)
         return log
     monkeypatch.setattr(spice, "run", run)
 
@@ -132,7 +131,7 @@ def stand_in_run(monkeypatch, log, flip=2e-3):
 def test_a_seed_reads_its_threshold_as_a_duty_cycle_error(monkeypatch, tmp_path):
     stand_in_run(monkeypatch, "duty_detector.supply_volts = 0.7\n")
     error = duty_detector.run_seed(tmp_path, "* header\n", spice.cells_text(duty_detector.CELLS), 5, VDD)
-    assert error == pytest.approx(2e-3 * 125e-12 / (2 * VDD), rel=1e-3)
+    assert error == pytest.approx(2e-3 * 125e-12 / VDD, rel=1e-3)
 
 
 def test_a_seed_run_at_another_supply_or_without_its_supply_line_fails(monkeypatch, tmp_path):
@@ -144,40 +143,3 @@ def test_a_seed_run_at_another_supply_or_without_its_supply_line_fails(monkeypat
     with pytest.raises(spice.SimulationError, match="supply_volts"):
         duty_detector.run_seed(tmp_path, "* header\n", netlist, 5, VDD)
 
-
-# retime taps
-
-def clock_wave(highs, period=125e-12, first=100e-12, step=0.1e-12, edge=6e-12, complement=False):
-    """A clock whose successive high times cycle through highs, with linear edges centred on its crossings."""
-    time = np.arange(0, first + 9 * period, step)
-    volts = np.zeros(time.size)
-    for index in range(8):
-        rise = first + index * period
-        fall = rise + highs[index % len(highs)]
-        up = np.clip((time - rise) / edge + 0.5, 0, 1)
-        down = np.clip((time - fall) / edge + 0.5, 0, 1)
-        volts += VDD * (up - down)
-    return time, (VDD - volts) if complement else volts
-
-
-@pytest.mark.parametrize("highs, expected", [((64.0e-12,), 64.0e-12), ((64.6e-12, 64.0e-12), 64.3e-12)])
-def test_a_tap_high_time_averages_the_dividers_two_states(highs, expected):
-    time, volts = clock_wave(highs)
-    assert duty_detector.high_time(time, volts, VDD, "rtap") == pytest.approx(expected, abs=0.02e-12)
-
-
-def test_a_tap_high_time_that_drifts_or_stops_fails():
-    time, volts = clock_wave((62e-12, 62e-12, 63e-12, 63e-12))
-    with pytest.raises(ValueError, match="rtap high time"):
-        duty_detector.high_time(time, volts, VDD, "rtap")
-    time, volts = clock_wave((62e-12,))
-    volts[time > 400e-12] = 0.0
-    with pytest.raises(ValueError, match="five are needed"):
-        duty_detector.high_time(time, volts, VDD, "rtap")
-
-
-def test_the_tap_error_is_half_the_complements_high_time_less_the_in_phase_taps():
-    time, rtap = clock_wave((64.5e-12,))
-    _, rtapb = clock_wave((60.5e-12,), first=100e-12 + 64.5e-12)
-    assert duty_detector.tap_error(time, rtap, rtapb, VDD) == pytest.approx(-2.0e-12, abs=0.02e-12)
-    assert duty_detector.tap_error(time, rtapb, rtap, VDD) == pytest.approx(2.0e-12, abs=0.02e-12)
