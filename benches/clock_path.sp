@@ -46,6 +46,10 @@ Vg6 g6 0 {floor(code/8) > 6 ? vdd : 0}
 Xpath pad cvref vbp rst spine rclk duty vdd 0 clock_path
 Xline spine c0 c1 c2 g0 g1 g2 g3 g4 g5 g6 clk clkb vline 0 deskew_line
 
+* The detector's spine average starts at half the supply, where it sits once the clock has run
+* for some 40 ns. From the operating point's static spine it would load the spine unevenly here.
+.ic v(xpath.xduty.pole_p)={vdd/2} v(xpath.xduty.average_p)={vdd/2}
+
 * samplers and dividers on clk and clkb, retime flops on rclk
 Xload clk sink vb 0 drive fins=8
 Xloadb clkb sinkb vb 0 drive fins=8

@@ -42,6 +42,8 @@ Xrpad_c rpad_c 0 pad
 Xterm_c rpad_c 0 termination
 Xcvref cv0 cv1 cv2 cv3 cv4 cv5 cvref vdd_clk 0 vref_dac
 Xclk rpad_c cvref vbp rst_rx spine rclk duty vdd_clk 0 clock_path
+* The detector's spine average starts at half the supply, where the running clock holds it.
+.ic v(xclk.xduty.pole_p)={vdd/2} v(xclk.xduty.average_p)={vdd/2}
 
 * reference receiver's preamplifier on the clock pad
 Xrvref rv0 rv1 rv2 rv3 rv4 rv5 rvref vdd_clk 0 vref_dac

@@ -38,6 +38,8 @@ Xterm_c rpad_c 0 termination
 * clock path, with the reference receiver's line as the spine's 17th input
 Xcvref cv0 cv1 cv2 cv3 cv4 cv5 cvref vdd 0 vref_dac
 Xclk rpad_c cvref vbp rst_rx spine rclk duty vdd 0 clock_path
+* The detector's spine average starts at half the supply, where the running clock holds it.
+.ic v(xclk.xduty.pole_p)={vdd/2} v(xclk.xduty.average_p)={vdd/2}
 Xreference_line spine vdd 0 line_input
 
 * reference receiver's preamplifier on the clock pad, on the victim's reference, which has the same code

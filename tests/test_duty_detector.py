@@ -143,3 +143,29 @@ def test_a_seed_run_at_another_supply_or_without_its_supply_line_fails(monkeypat
     with pytest.raises(spice.SimulationError, match="supply_volts"):
         duty_detector.run_seed(tmp_path, "* header\n", netlist, 5, VDD)
 
+
+
+# committed records
+
+TOLERANCE_PS = 1.5
+
+
+def record_values(path):
+    text = path.read_text()
+    assert "# result: completed" in text, f"{path.name} did not complete"
+    return {name: float(value) for name, value in re.findall(r"^duty_detector\.(\w+) = (\S+)$", text, re.M)}
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_the_committed_records_decide_every_known_error_and_stay_within_the_tolerance(corner):
+    folder = duty_detector.ROOT / "runs" / "blocks"
+    bench = record_values(folder / f"duty_detector_{corner}.txt")
+    for name in ("output_minus3", "output_minus2p5", "output_minus1"):
+        assert bench[name] < 0.1, name
+    for name in ("output_plus0p1", "output_plus1", "output_plus3"):
+        assert bench[name] > 0.9, name
+    assert abs(bench["threshold_ps"]) < TOLERANCE_PS
+    seeds = record_values(folder / f"duty_detector_seeds_{corner}.txt")
+    assert seeds["seeds"] == len(duty_detector.SEEDS)
+    assert abs(seeds["worst_ps"]) < TOLERANCE_PS
+    assert "(cells duty_detector)" in (folder / f"duty_detector_seeds_{corner}.txt").read_text()
