@@ -58,6 +58,7 @@ let threshold_ps = (spine_flip - supply/2)/volts_per_ps
 echo duty_detector.threshold_ps = $&threshold_ps
 
 * clocked copies: decisions just before the step and 60 ns after it
+* A 20 or 25 ps cap stopped on a time step too small near 12.7 ns, so the cap is 10 ps.
 tran 2p 63n 0 10p
 meas tran before_a avg v(duty_a) from=2.5n to=3.0n
 meas tran before_b avg v(duty_b) from=2.5n to=3.0n

@@ -131,6 +131,10 @@ Blocks
    * - retime
      - d0..d7 clk q0..q7 vdd vss
      - eight positive-edge flip-flops on the 2 GHz spine phase
+   * - duty_detector
+     - spine duty vdd vss
+     - duty high while the spine's high phase is longer than its low phase; the spine averaged
+       by two RC poles against half the supply, static comparator, not clocked
 
 Block characterisation
 ----------------------
@@ -200,6 +204,13 @@ All are schematic figures with no mismatch (vt_sigma = 0), in the form tt / ss /
    * - rx_timing
      - sampler aperture against the clock edge, receiver current
      - -0.14 / -1.85 / +1.04 ps; 365 / 357 / 428 uA
+   * - duty_detector
+     - threshold as spine duty-cycle error, output flip after a step from -2.5 to +0.1 ps,
+       current with the output high and low
+     - -0.01 / -0.03 / -0.01 ps; 19.3 / 24.3 / 13.3 ns; 22.1, 15.2 / 17.0, 14.7 / 29.9, 19.6 uA
+   * - duty_detector (32 mismatch seeds, ``runs/blocks/duty_detector_seeds_CORNER.txt``)
+     - worst threshold, sigma
+     - +0.78, 0.34 / -0.82, 0.36 / +0.76, 0.32 ps
 
 Every record in ``runs/blocks/`` also holds the block's other figures.
 

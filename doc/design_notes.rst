@@ -1698,3 +1698,105 @@ Odd word retimed a cycle late with doubled wire loads at ss
    without the deskew line, so a long deskew delay (code 38 here) moves the deserialisers'
    outputs towards its edge. The stretch row stays open until the retime's capture window
    covers the deskew range at this corner.
+
+Duty-cycle detector
+-------------------
+
+Spine read against half the supply
+   The duty-cycle detector (``circuits/duty_detector.sp``, placed in ``clock_path``) gives the
+   logic a level, ``duty``, that is high while the spine's high phase is longer than its low
+   phase, so that training can walk clock_vref to the spine's balance before any deskew sweep.
+   It averages the spine through two RC poles (100 kohm with 40 fF, then 100 kohm with 10 fF,
+   scaled by rscale and cscale) and compares the average with half the supply, taken from a
+   200 kohm divider through an identical network so that a supply step reaches both inputs
+   alike. One picosecond of spine duty-cycle error moves the average by vdd/125, which is 5.3 mV
+   at ss. The spine sees 100 kohm, and the ripple left on the average is under 0.04 ps.
+
+   The comparator is static: two NMOS stages with resistor loads and tails, a mirror-loaded
+   third stage and two inverters. A latch clocked from rclk was not used, because its kickback
+   would land on the 10 fF averaging node and its latch devices would add offset of their own.
+   The resistor tails follow the common mode near half the supply at every corner, where the
+   first tail sits at 0.16 to 0.18 V, and the first stage's gain is 10, 5.8 and 11 at tt, ss and
+   ff. Its input pair is drawn as 48 one-fin units a side, each with its own threshold draw. At
+   ss the output goes from 10 % to 90 % of the supply within 2 uV of spine average (under
+   0.001 ps), but it is not synchronous to any clock and can sit between the rails at the
+   balance, so the logic must take it through a synchroniser.
+
+   The threshold over 32 mismatch seeds comes from a DC sweep of the spine level on each seed,
+   with the offset bench's draws (``python3 -m haglane.duty_detector --corner CORNER --record``
+   at commit f67a4fb, records ``runs/blocks/duty_detector_seeds_CORNER.txt``). The RC network
+   is ideal and carries no mismatch, so the comparator's threshold, converted at vdd/125 per
+   picosecond, is the detector's whole error. The other figures are from the block testbench
+   (``make block BLOCK=duty_detector``, records ``runs/blocks/duty_detector_CORNER.txt``), whose
+   clocked copies step an ideal 8 GHz spine between known duty-cycle errors. At every corner the
+   output was low at -3, -2.5 and -1 ps and high at +0.1, +1 and +3 ps. All are schematic
+   figures.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss
+        - ff
+      * - threshold without mismatch
+        - -0.010 ps
+        - -0.033 ps
+        - -0.008 ps
+      * - threshold over 32 seeds: worst, sigma
+        - +0.78, 0.34 ps
+        - -0.82, 0.36 ps
+        - +0.76, 0.32 ps
+      * - output flip after a step from -2.5 to +0.1 ps
+        - 19.3 ns
+        - 24.3 ns
+        - 13.3 ns
+      * - output flip after a step from -3 to +1 ps, +3 to -1 ps
+        - 9.7, 10.5 ns
+        - 12.7, 13.9 ns
+        - 6.7, 7.3 ns
+      * - supply current, output high and low
+        - 22.1, 15.2 uA
+        - 17.0, 14.7 uA
+        - 29.9, 19.6 uA
+
+   The step from -2.5 to +0.1 ps is one clock_vref code at ss ending 0.1 ps past the threshold.
+   After each clock_vref step the logic must wait 48 cycles of its 1 GHz clock before it reads
+   ``duty``, which covers the 24.3 ns at ss, the clock_vref ladder's settling of about 3 ns and
+   the synchroniser. The threshold sweep deck holds 1600 points a seed, and the seeds took 79 to
+   81 CPU s a corner. The block testbench took 189 to 195 CPU s a corner, most of it in the 63 ns
+   transient of its three clocked copies.
+
+Retime taps put their own error into the balance
+   The detector first compared the averages of the two retime taps (rtap and rtapb), which
+   doubles its gain. Each tap is driven by a single 4-fin clock_buffer, and each buffer's rise
+   and fall delays differ, so the taps balance at a spine duty-cycle error of its own. Driven by
+   an exact 8 GHz spine stand-in with 12 ps edges, and loaded by the first divider and the
+   detector, the taps balanced at -0.98, -1.58 and -0.74 ps on average at tt, ss and ff over the
+   32 seeds, with a sigma of 0.45, 0.61 and 0.36 ps and a worst seed of -1.70, -2.52 and -1.33 ps
+   (commit a8b3660, records of commit 5f23ea1). Added to the comparator's own error, the trained
+   spine would have been off by up to about 3 ps at ss, where the deskew line tolerates about
+   5 ps and one clock_vref code is 2.6 ps. The detector now reads the spine itself, where the
+   deskew lines take it, and compares it with half the supply. Its gain is halved, so its input
+   pair went from 24 to 48 units a side.
+
+Clock path with the detector in place
+   The clock path bench (``make block BLOCK=clock_path``) was run at tt on commit c156963
+   without the detector and on commit b72425f with it. The spine delay moved from 50.404 to
+   50.392 ps, the pad-to-clock delays by -0.010 ps and the sampling clock's duty-cycle error by
+   under 0.003 ps at codes 0, 27 and 63. At ss and ff, against the records of commit c156963, the
+   same figures moved by -0.018, -0.016 and under 0.008 ps and by -0.008, -0.007 and under
+   0.003 ps. The clock path's supply rose by 18.2, 16.7 and 22.2 uA at tt, ss and ff, of which
+   the detector's own is 17.2, 16.1 and 20.6 uA (``clock.duty_detector_ua``) and the rest is the
+   spine's drive into the averaging network.
+
+   The model bench at ss (``make model CORNER=ss`` at commit b72425f, outside the sign-off)
+   trained the same codes as the sign-off record ``runs/benches/model_ss.txt`` (deskew 32, vref
+   24, trims +1 and +1, clock_vref 26). Its 1e-16 contour moved from 63.57 mV and 0.3769 UI to
+   63.66 mV and 0.3776 UI, the sampling instants by -0.02 ps, and its CPU time from 270 to 282 s.
+   The lane bench was not run.
+
+   The bench starts the detector's spine average at half the supply, where the running clock
+   holds it, and so do the lane and pulse decks. Started from the operating point, with the spine
+   static, the average lay near a rail for the whole 950 ps bench and loaded the spine unevenly,
+   which moved the sampling clock's duty-cycle error by up to -0.21 ps (ss, code 63).
