@@ -60,7 +60,7 @@ crossed-rows:
 
 # the deskew code walk behind the worst receiver samples at tt, ss and ff; records in runs/clock_walk
 # CENTRING=reset holds clock_vref at its reset code, CENTRING=detector where the duty walk stops.
-CENTRING ?= reset
+CENTRING ?= detector
 clock-walk:
 	bash runs/clock_walk.sh $(RUNS)/clock_walk $(CENTRING)
 

@@ -43,10 +43,15 @@ LOST_GAP = 1.5
 SHORT_GAP = 0.5
 
 # The training walks clock_vref by one code at a time, for at most this many codes. The duty
-# detector's own error is taken at its bound, in the direction of the first reading, because
-# that carries the walk furthest past the null.
-CENTRING_STEPS = 32
-DETECTOR_ERROR = 1.5e-12
+# detector's own error is taken at 1 ps, over the worst of its 32 mismatch seeds (0.82 ps at
+# ss), and in the direction of the first reading, because that carries the walk furthest.
+CENTRING_STEPS = 24
+DETECTOR_ERROR = 1.0e-12
+
+# The walk counts periods, so it takes a 2.5 ps cap on the time step. Against 1.25 ps at ss, the
+# worst samples' narrowest pulse moved by 0.07 ps and their lost periods from 393 to 391, at half
+# the CPU time.
+WALK_STEP = 2.5e-12
 
 
 # draws
@@ -102,7 +107,7 @@ def walk_sources(bench, clock_vref):
     text += deskew.control_sources(holds, vdd)
     text += f".ic v(xreceiver.level_c)={vdd}\n"
     text += "".join(f".ic v({node})={vdd} v({node}b)=0\n" for node in ("qe", "qo"))
-    return text + f".tran 0.5p {np.ceil(stop * 1e12):.0f}p 0 {blocks.LINE_STEP * 1e12:g}p\n"
+    return text + f".tran 0.5p {np.ceil(stop * 1e12):.0f}p 0 {WALK_STEP * 1e12:g}p\n"
 
 
 def duty_sources(bench, clock_vref):
@@ -257,17 +262,20 @@ def seed_error(corner, folder, header, netlist, seed):
     return seed, run_duty(bench, seed, RESET_CODE, offset.deck_body("clock_walk_duty"), text)
 
 
-def seed_walk(corner, folder, header, netlist, seed, centring):
-    """Held clock_vref and walk figures of one seed; runs in a worker process."""
+def seed_centre(corner, folder, header, netlist, seed):
+    """Where the duty walk stops for one seed, and the errors it read; runs in a worker process."""
     bench = blocks.Bench(corner, Path(folder) / f"seed{seed:02d}", header, netlist)
     text = Path(netlist).read_text()
     body = offset.deck_body("clock_walk_duty")
-    code, read = RESET_CODE, {}
-    if centring:
-        code, read = centred_code(lambda value: run_duty(bench, seed, value, body, text),
-                                  detector_error=DETECTOR_ERROR)
+    code, read = centred_code(lambda value: run_duty(bench, seed, value, body, text), detector_error=DETECTOR_ERROR)
+    return seed, code, read
+
+
+def seed_walk(corner, folder, header, netlist, seed, code, read):
+    """Walk figures of one seed at a clock_vref code; runs in a worker process."""
+    bench = blocks.Bench(corner, Path(folder) / f"seed{seed:02d}", header, netlist)
     process = spice.corners().get(corner, {}).get("process", os.environ.get("SIGNOFF_PROCESS", corner))
-    time, waves = run_walk(bench, seed, code, text)
+    time, waves = run_walk(bench, seed, code, Path(netlist).read_text())
     figures = judge_walk(time, waves, bench.vdd, process, bench.wire_scale)
     return {"seed": seed, "clock_vref": code, "read": read, **figures}
 
@@ -275,7 +283,7 @@ def seed_walk(corner, folder, header, netlist, seed, centring):
 # the bench
 
 def walk_line(figures):
-    read = " ".join(f"{code}:{error * 1e12:+.2f}" for code, error in figures["read"].items())
+    read = " ".join(f"{code}:{error * 1e12:+.2f}" for code, error in figures["read"].items() if len(figures["read"]) > 1)
     text = (f"seed {figures['seed']}: clock_vref {figures['clock_vref']}, spine duty-cycle error "
             f"{figures['dce_ps']:+.2f} ps, {figures['lost_periods']} lost periods, {figures['extra_counts']} extra "
             f"counts, first lost at code {figures['first_lost_code']}, narrowest pulse {figures['narrowest_pulse_ps']:.1f} ps")
@@ -283,39 +291,53 @@ def walk_line(figures):
 
 
 def measure(args, bench):
-    """Duty-cycle errors of every seed, then the walks of the two worst."""
+    """Duty-cycle errors of every seed at the reset code and where the duty walk stops, then the walks of the two worst."""
     header, netlist = str(bench.header), str(bench.netlist)
     seeds = args.seeds or SEEDS
+    common = lambda items: zip(*[(bench.corner, bench.folder, header, netlist, *item) for item in items])
     with ProcessPoolExecutor(max_workers=args.jobs) as pool:
-        errors = dict(pool.map(seed_error, *zip(*[(bench.corner, bench.folder, header, netlist, seed)
-                                                  for seed in seeds])))
-    for seed in seeds:
-        blocks.progress(f"seed {seed}: spine duty-cycle error {errors[seed] * 1e12:+.2f} ps at clock_vref {RESET_CODE}")
-    walked = list(seeds) if args.walk_all else worst_seeds(errors)
-    with ProcessPoolExecutor(max_workers=args.jobs) as pool:
-        results = list(pool.map(seed_walk, *zip(*[(bench.corner, bench.folder, header, netlist, seed, args.centring)
-                                                  for seed in walked])))
+
+        # The walk is judged at the code training holds, so the worst seeds are those it leaves worst.
+        if args.centring:
+            held = {seed: (code, read) for seed, code, read in pool.map(seed_centre, *common([(seed,) for seed in seeds]))}
+            errors = {seed: read[RESET_CODE] for seed, (_, read) in held.items()}
+        else:
+            errors = dict(pool.map(seed_error, *common([(seed,) for seed in seeds])))
+            held = {seed: (RESET_CODE, {RESET_CODE: errors[seed]}) for seed in seeds}
+        for seed, (code, read) in held.items():
+            blocks.progress(f"seed {seed}: spine duty-cycle error {errors[seed] * 1e12:+.2f} ps at clock_vref "
+                            f"{RESET_CODE}, held at {code} with {read[code] * 1e12:+.2f} ps")
+        left = {seed: read[code] for seed, (code, read) in held.items()}
+        walked = list(seeds) if args.walk_all else worst_seeds(left)
+        results = list(pool.map(seed_walk, *common([(seed, *held[seed]) for seed in walked])))
     for figures in results:
         blocks.progress(walk_line(figures))
-    return errors, results
+    return errors, held, results
 
 
 def main():
     parser = argparse.ArgumentParser(description="haglane clock walk bench at one corner")
     parser.add_argument("--seeds", type=int, nargs="*", help="seeds to rank, all of the offset bench's by default")
     parser.add_argument("--jobs", type=int, default=PARALLEL)
-    parser.add_argument("--centring", choices=("reset", "detector"), default="reset",
+    parser.add_argument("--centring", choices=("reset", "detector"), default="detector",
                         help="clock_vref during the sweeps: the reset code, or where the duty walk stops")
     parser.add_argument("--walk-all", action="store_true", help="walk every seed, not only the two worst")
     args, bench = blocks.command_bench(parser, CELLS)
     args.centring = args.centring == "detector"
     try:
-        errors, results = measure(args, bench)
+        errors, held, results = measure(args, bench)
     except (ValueError, spice.SimulationError) as error:
         sys.exit(f"clock walk bench at {args.corner} failed: {error}")
 
     for seed, error in errors.items():
         print(f"seed{seed}_spine_dce_ps = {error * 1e12:.3f}")
+    if args.centring:
+        for seed, (code, read) in held.items():
+            print(f"seed{seed}_centred_code = {code}")
+            print(f"seed{seed}_centred_dce_ps = {read[code] * 1e12:.3f}")
+        residuals = [read[code] for code, read in held.values()]
+        print(f"centred_dce_min_ps = {min(residuals) * 1e12:.3f}")
+        print(f"centred_dce_max_ps = {max(residuals) * 1e12:.3f}")
     print(f"seeds = {len(errors)}")
     print(f"spine_dce_min_ps = {min(errors.values()) * 1e12:.3f}")
     print(f"spine_dce_max_ps = {max(errors.values()) * 1e12:.3f}")
