@@ -48,6 +48,10 @@ SHORT_GAP = 0.5
 CENTRING_STEPS = 24
 DETECTOR_ERROR = 1.0e-12
 
+# A code moves the spine's duty-cycle error by about this much. It only guides where the stop of
+# the duty walk is looked for first.
+CODE_GUESS = 3e-12
+
 # The walk counts periods, so it takes a 2.5 ps cap on the time step. Against 1.25 ps at ss, the
 # worst samples' narrowest pulse moved by 0.07 ps and their lost periods from 393 to 391, at half
 # the CPU time.
@@ -207,26 +211,42 @@ def worst_seeds(errors):
 
 
 def centred_code(error_at, start=RESET_CODE, steps=CENTRING_STEPS, detector_error=0.0):
-    """The clock_vref code at which training's duty walk stops, and the errors it read.
+    """The clock_vref code at which training's duty walk stops, and the errors read to find it.
 
     The walk reads the sign of the spine's duty-cycle error plus the detector's error, steps one
     code up while the high phase reads longer and down while it reads shorter, and stops at the
-    first code whose reading differs from the first one, or at a rail. The detector's error
-    takes the sign of the first error.
+    first code whose reading differs from the first one, at a rail or after steps codes. The
+    detector's error takes the sign of the first error. The error falls as the code rises, so
+    the stop is the code whose reading differs while the one before it does not, and only
+    those two are read once a guess from CODE_GUESS has put the search near them.
     """
-    code = start
-    first = error_at(code)
-    read = {code: first}
+    first = error_at(start)
+    read = {start: first}
     bias = detector_error if first > 0 else -detector_error
     up = first + bias > 0
-    for _ in range(steps):
-        if (up and code == CODES - 1) or (not up and code == 0):
-            break
-        code += 1 if up else -1
-        read[code] = error_at(code)
-        if (read[code] + bias > 0) != up:
-            break
-    return code, read
+    step = 1 if up else -1
+    last = int(np.clip(start + step * steps, 0, CODES - 1))
+    if last == start:
+        return start, read
+
+    def differs(code):
+        if code not in read:
+            read[code] = error_at(code)
+        return (read[code] + bias > 0) != up
+
+    # guess, then move until the stop is bracketed
+    reach = max(1, int(np.ceil(abs(first + bias) / CODE_GUESS)))
+    code = start + step * min(reach, abs(last - start))
+    while True:
+        if differs(code):
+            before = code - step
+            if before == start or not differs(before):
+                return code, read
+            code = before
+        elif code == last:
+            return code, read
+        else:
+            code += step
 
 
 # runs
@@ -283,7 +303,8 @@ def seed_walk(corner, folder, header, netlist, seed, code, read):
 # the bench
 
 def walk_line(figures):
-    read = " ".join(f"{code}:{error * 1e12:+.2f}" for code, error in figures["read"].items() if len(figures["read"]) > 1)
+    codes = sorted(figures["read"], key=lambda code: abs(code - RESET_CODE))
+    read = " ".join(f"{code}:{figures['read'][code] * 1e12:+.2f}" for code in codes if len(codes) > 1)
     text = (f"seed {figures['seed']}: clock_vref {figures['clock_vref']}, spine duty-cycle error "
             f"{figures['dce_ps']:+.2f} ps, {figures['lost_periods']} lost periods, {figures['extra_counts']} extra "
             f"counts, first lost at code {figures['first_lost_code']}, narrowest pulse {figures['narrowest_pulse_ps']:.1f} ps")

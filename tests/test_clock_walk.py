@@ -83,11 +83,25 @@ def test_the_worst_seeds_are_the_two_extremes_in_either_order():
         clock_walk.worst_seeds({})
 
 
+def linear_walk(error, start, steps, detector_error=0.0):
+    """Training's duty walk one code at a time, as the sequencer runs it."""
+    bias = detector_error if error(start) > 0 else -detector_error
+    up = error(start) + bias > 0
+    code = start
+    for _ in range(steps):
+        if (up and code == 63) or (not up and code == 0):
+            break
+        code += 1 if up else -1
+        if (error(code) + bias > 0) != up:
+            break
+    return code
+
+
 def test_the_duty_walk_steps_towards_the_null_and_stops_past_it():
     # a higher code shortens the high phase by 2.6 ps
     code, read = clock_walk.centred_code(lambda value: 19e-12 - 2.6e-12 * (value - 24))
     assert code == 32 and read[32] < 0 < read[31]
-    assert list(read) == list(range(24, 33))
+    assert len(read) <= 4
 
 
 def test_the_detector_error_carries_the_walk_further_in_either_direction():
@@ -97,11 +111,28 @@ def test_the_detector_error_carries_the_walk_further_in_either_direction():
     assert code == 15 and read[16] < 2e-12 < read[15]
 
 
-def test_the_duty_walk_goes_down_for_a_short_high_phase_and_stops_at_a_rail():
+def test_the_duty_walk_goes_down_for_a_short_high_phase_and_stops_at_a_rail_or_its_bound():
     code, read = clock_walk.centred_code(lambda value: -1e-12 - 0 * value, start=3)
-    assert code == 0 and list(read) == [3, 2, 1, 0]
+    assert code == 0
     code, _ = clock_walk.centred_code(lambda value: -5e-12 + 2.6e-12 * (24 - value))
     assert code == 22
+    code, _ = clock_walk.centred_code(lambda value: 200e-12 - 2.6e-12 * (value - 24))
+    assert code == 24 + clock_walk.CENTRING_STEPS
+    code, read = clock_walk.centred_code(lambda value: -1e-12 - 0 * value, start=0)
+    assert code == 0 and list(read) == [0]
+
+
+def test_the_stop_matches_a_walk_one_code_at_a_time_whatever_the_slope():
+    rng = np.random.default_rng(3)
+    for _ in range(200):
+        slopes = rng.uniform(0.5e-12, 8e-12, 64)
+        offset = rng.uniform(-40e-12, 40e-12)
+        levels = offset - np.concatenate([[0.0], np.cumsum(slopes[1:])]) + np.cumsum(slopes)[24] - slopes[0]
+        error = lambda value: float(levels[value])
+        for detector_error in (0.0, 1e-12):
+            expected = linear_walk(error, 24, clock_walk.CENTRING_STEPS, detector_error)
+            code, read = clock_walk.centred_code(error, detector_error=detector_error)
+            assert code == expected
 
 
 def test_draws_need_every_front_end_instance():
