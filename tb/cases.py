@@ -91,6 +91,11 @@ def code_worth(params, clock_vref, clock_offset_v):
     return float(np.abs(np.diff(errors)).max())
 
 
+def spine_error(case, clock_vref):
+    """The spine's duty-cycle error of a case at a clock_vref code, on its corner's parameters."""
+    return float(sampling.spine_duty_cycle_error(model_parameters(case.corner), clock_vref, case.clock_offset))
+
+
 def build(names=None):
     """The cases of the logic bench, in order; names narrows them."""
     found = []
@@ -166,12 +171,12 @@ def even_odd_skew(params, case, settings, pin):
 
 
 def held_clock_vref(found):
-    """The clock_vref codes seen in steps 3 to 5, and the walk of step 2, from the recorded (step, code) changes."""
+    """The clock_vref codes seen in steps 3 to 5, and the walk of step 1, from the recorded (step, code) changes."""
     changes = found.get("clock_vref_steps")
     if not changes:
         raise ValueError("the training recorded no clock_vref changes")
     held = sorted({code for step, code in changes if 3 <= step <= 5})
-    walk = [code for step, code in changes if step == 2]
+    walk = [code for step, code in changes if step == 1]
     return held, walk
 
 

@@ -138,7 +138,8 @@ def main():
     args = parser.parse_args()
     folder = Path(args.dir).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    expected = [case.name for case in cases.build(args.cases)]
+    by_name = {case.name: case for case in cases.build(args.cases)}
+    expected = list(by_name)
     print(f"# logic bench: {len(expected)} cases on {args.simulator} in {folder}", flush=True)
 
     start = time.process_time()
@@ -158,8 +159,10 @@ def main():
         print(f"# case {name}: {state}{cycles}")
         if entry is not None and entry.get("clock_vref_steps"):
             held, walk = cases.held_clock_vref(entry)
-            print(f"#   clock_vref walked {' '.join(map(str, walk))}, held {held} in steps 3 to 5, "
-                  f"trained {entry['clock_vref']}")
+            error = lambda code: f"{cases.spine_error(by_name[name], code) * 1e12:+.2f} ps"
+            print(f"#   clock_vref walked {' '.join(map(str, walk))}, held {held} in steps 3 to 5 "
+                  f"({', '.join(error(code) for code in held)}), trained {entry['clock_vref']} "
+                  f"({error(entry['clock_vref'])})")
         for message in (entry or {}).get("failures", []):
             print(f"#   {message}")
     print(f"failures = {len(failures) + len(missing)}")
