@@ -685,9 +685,8 @@ Offset, deskew and crosstalk
      - 0, 12.1 ps
      - 0, 19.2 ps
      - 0, 11.4 ps
-     - at ss, errors of this size stop the sampling clock at the top deskew codes unless
-       clock_vref is centred first. The logic walks clock_vref on a duty-cycle detector before
-       the sweeps, and the detector is not yet built (open)
+     - training centres clock_vref on the spine's duty-cycle detector before any deskew
+       sweep, because at ss errors of this size stop the sampling clock at the upper codes
    * - Deskew step, largest
      - 2.92 ps
      - 3.50 ps

@@ -513,12 +513,9 @@ Clock receiver under mismatch
    supply current moved by 0.012 % or less at tt, ss and ff (runs/blocks, commit c95b962).
    The clock path bench's supply split named the receiver's devices and now sums the pull and
    latch units. The offset bench, run outside the sign-off at commit c95b962, now finds a
-   clock on every seed at every corner. The duty-cycle errors lie inside the +-41 to +-45 ps
-   that clock_vref can train, but training swept the deskew codes at clock_vref 24 before it
-   trained clock_vref, and at ss an error of this size stops the sampling clock at the top
-   deskew codes, so a sample with such a draw did not train. The logic now centres clock_vref
-   on a duty-cycle detector first (see clock_vref centred before the deskew sweeps), and the
-   detector itself is not yet built, so such a sample still does not train (open).
+   clock on every seed at every corner. At ss an error of this size at clock_vref 24 stops the
+   sampling clock at the upper deskew codes, so training now centres clock_vref on the spine's
+   duty-cycle detector before any deskew sweep (see Training at ss under receiver mismatch).
 
    .. list-table::
       :header-rows: 1
@@ -976,6 +973,35 @@ Forwarded clock lost with a large pad
    spine stays still under a toggling pad, no bit can be sampled, so the model bench prints
    ``clock_received = 0`` with the pad's swing and a closed contour, and the lane bench fails.
    Any other failure of a measurement still stops the bench.
+
+Training at ss under receiver mismatch
+   Steps 3 to 5 swept every pin's deskew code from 0 to 63 at the reset clock_vref (24). At ss
+   the offset bench's receiver samples put -20.3 to +19.0 ps of duty-cycle error on the spine
+   at that code, and the deskew line grows the shorter phase at its upper codes until it is
+   lost. The clock walk bench (``signoff sim signoff/haglane.toml clock_walk --corner ss`` at
+   commit ab712d1, schematic) walked seeds 18 and 20 from code 0 to 63 at clock_vref 24 and
+   lost 393 periods of clk, clkb and the first deserialiser dividers, from codes 35 and 38 up.
+
+   Three changes of the line were tried in held decks outside the sign-off, at ss and code 63
+   with a bench clock of known duty cycle: transmission gates of 4 fins instead of 2, 32 delay
+   stages with half-size cells, and unit loads split between NMOS and PMOS capacitors. Each
+   passed no clock at +-18 or +-19 ps, as the line as built passes none at +-10 ps. At code 63
+   the line as built keeps the clock from -6.5 ps, with a 37.4 ps pulse, to about +5 ps, and at
+   +6.5 ps the even divider loses counts. At +25 ps the even divider lost counts from code 16,
+   where the line still passes the clock. So the duty-cycle error must be removed before any
+   bit counts, and the line cannot be made to carry it.
+
+   Training now walks clock_vref on a duty-cycle detector on the spine in step 1, while every
+   divider is held in reset, so steps 3 to 5 run on a spine within one code's worth plus the
+   detector's error of its balance. At ss the clock walk bench (``signoff sim`` at commit
+   5d26e53) held every one of the 32 seeds within -3.77 and +3.63 ps, with the detector's error
+   taken at 1 ps against it, and walked the two it left worst, seeds 24 and 31, from code 0 to 63
+   with no period lost and a narrowest pulse of 38.2 ps. Step 6 then moves clock_vref by at
+   most two codes, to where the model puts the spine at -2.4 to -2.8 ps at tt and ss and
+   -0.3 ps at ff (``make logic`` at commit 5570db2), inside the range held in steps 3 to 5, so
+   its sweeps meet no larger error. At code 63 the line keeps the clock from about -6.5 to
+   +5 ps, which leaves about 1.4 ps above the largest held error and 2.7 ps below the smallest.
+   The bench walks the codes held in steps 3 to 5, and not those of step 6.
 
 clock_vref centred before the deskew sweeps
    Steps 3 to 5 swept every pin's deskew codes at the reset clock_vref (24), and clock_vref was

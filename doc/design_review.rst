@@ -339,6 +339,11 @@ column names the open item that stands for it (see Findings still open).
      - the offset bench's clock figures at every corner (0 seeds without a clock, errors of
        -12.1 to +11.7, -19.0 to +19.2 and -11.4 to +8.3 ps outside the sign-off at commit
        c95b962); ``runs/blocks/clock_receiver_*.txt``, within 0.012 % of the whole devices
+   * - L12
+     - At ss the clock receiver's duty-cycle error under mismatch stopped the deskewed clocks
+       during the sweeps at clock_vref 24.
+     - clock_vref walked on a spine duty-cycle detector in step 1, dividers held in reset
+     - row ``training_clock``; logic cases ``spine_duty_high_ss`` and ``spine_duty_low_ss``
 
 Findings still open
 -------------------

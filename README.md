@@ -78,10 +78,10 @@ sign-off fails. At the crossed corners of the specification's ranges, which are 
 sign-off corners, the lane's block measurements stop at two crossings and the crosstalk loss
 exceeds 35 mV at three (`runs/crossed/summary.txt`, and `crossed_corner_rows` in Findings still
 open of `doc/design_review.rst`). Since no sign-off corner holds them, they are not in
-`signoff/pending`. At ss, a sample whose clock receiver carries one of the larger allowed
-mismatch draws does not train: before clock_vref is trained, its duty-cycle error stops the
-sampling clock at the top deskew codes that training sweeps. The clock walk bench shows it as the
-row `training_clock` (open, in `signoff/pending`). The sign-off run
+`signoff/pending`. Training centres clock_vref on the spine's duty-cycle detector before any
+deskew sweep, because at ss the clock receiver's duty-cycle error under mismatch would otherwise
+stop the sampling clock at the upper deskew codes. The clock walk bench holds this as the row
+`training_clock`. The sign-off run
 took 30 min 11 s of wall time on 8 cores and 130.0 CPU minutes (7752 s user, 49 s system), faults and
 the doubled-wire stretch lane included. That is within the 150 CPU minutes it must stay under,
 and 11 s over the 30 minutes of wall time that CI aims at. The OpenROAD flow of the logic is not part of it: one run took about 216 CPU minutes, so
