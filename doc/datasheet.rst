@@ -708,6 +708,46 @@ Offset, deskew and crosstalk
      -
      - at most 35 mV at ss
 
+The clock walk bench runs each of the offset bench's 32 clock receiver samples through the
+spine, finds where the duty walk of training step 1 leaves clock_vref (with the detector's
+error taken at 1 ps against it), and walks one deskew line behind the two samples left worst
+from code 0 to 63, one code every two periods, counting periods lost or added on clk, clkb
+and the first deserialiser dividers.
+
+.. list-table:: Clock walk at each corner (schematic, ``make clock-walk`` at commit eba316d, records in ``runs/clock_walk/``)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Spine duty-cycle error at clock_vref 24 over the 32 samples
+     - -12.6 to +11.3 ps
+     - -20.3 to +19.0 ps
+     - -11.7 to +8.1 ps
+     -
+   * - Spine duty-cycle error where the duty walk leaves clock_vref
+     - -3.41 to +3.18 ps
+     - -3.77 to +3.63 ps
+     - -3.26 to +3.30 ps
+     -
+   * - Samples walked, clock_vref
+     - 20 at 29, 9 at 21
+     - 24 at 28, 31 at 19
+     - 7 at 26, 10 at 20
+     -
+   * - Periods lost or added over the walk
+     - 0
+     - 0
+     - 0
+     - 0 at ss (``training_clock``)
+   * - Narrowest clock pulse over the walk
+     - 48.2 ps
+     - 38.2 ps
+     - 54.4 ps
+     -
+
 Wire loads doubled
 ------------------
 
