@@ -573,7 +573,7 @@ transistor lane on the victim's trained codes: one victim pin with both neighbou
 (bench drivers with a 50 ohm source, PRBS7 advanced 11 bits for each pin index), the forwarded
 clock on its own driver and line, the reference receiver on the clock pad, and the other 16
 deskew lines as loads on the spine. Every figure below comes from the whole sign-off run of
-commit 4e9a9e4 recorded in ``runs/signoff.txt``, bench by bench in ``runs/benches/``. A short run
+commit e244df6 recorded in ``runs/signoff.txt``, bench by bench in ``runs/benches/``. A short run
 proves no low error rate: the bit counts are the bits compared after settling.
 
 .. list-table:: Lane and model at each corner
@@ -624,20 +624,20 @@ proves no low error rate: the bit counts are the bits compared after settling.
    * - 1e-16 contour at the trained codes, product's driver on the neighbours
      - model
      -
-     - 63.6 mV, 0.377 UI
+     - 63.7 mV, 0.378 UI
      -
      - at least 60 mV and 0.2 UI at ss
    * - 1e-16 contour with the lane's bench neighbours
      - model
      - 48.0 mV, 0.366 UI
-     - 21.0 mV, 0.176 UI
+     - 21.1 mV, 0.176 UI
      - 51.3 mV, 0.438 UI
      - reported
    * - Trained codes: deskew, vref, trims, clock_vref
      - logic on the model
      - 24, 22, +1 and +1, 24
      - 32, 24, +1 and +1, 26
-     - 36, 20, +1 and +1, 22
+     - 36, 20, +1 and +1, 21
      -
    * - Residual offset at the trained trims, even and odd (no mismatch)
      - schematic
@@ -658,7 +658,7 @@ full swing and are reported for comparison.
 Offset, deskew and crosstalk
 ----------------------------
 
-.. list-table:: Receiver benches at each corner (schematic, sign-off run of commit 4e9a9e4)
+.. list-table:: Receiver benches at each corner (schematic, sign-off run of commit e244df6)
    :header-rows: 1
 
    * - Figure

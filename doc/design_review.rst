@@ -369,13 +369,13 @@ No sign-off check fails under them. Those that leave a part of the specification
    Each sampler's trip depends on the other sampler's last decision over 1 to 3.5 mV, and at nonzero trims on the last nanosecond of decisions by up to 2 mV at ff; the model carries neither.
 
 ``bench_cpu_budgets``
-   The whole sign-off of commit 4e9a9e4 (runs/signoff.txt) took 130.0 CPU minutes, within its 150, and 30 min 11 s of wall time, 11 s over the 30 minutes that CI aims at. Four benches are still over their own budgets in the architecture: the offset bench (629, 635 and 678 CPU s at tt, ss and ff against 480; its searches were cut from about 55 to about 37 periods a seed, and each period is device evaluation of 531 device lines), the deskew bench (315 to 337 against 120, and 258 to 267 again under its fault; two passes showed that a longer time-step cap moves the delays by 0.95 to 4.8 ps and that an earlier read edge misses the settled delay by up to 0.36 ps at ss, see the design notes, Deskew bench cost), the lane bench (765 to 834 against 720) and the model bench at ss (270 against 240). The crosstalk bench (104) and the logic bench (182, on Verilator) are within theirs. The clock receiver drawn in units added about 15 to 25 CPU s to each offset run against the run of commit 035a678 (613 to 652 CPU s). The OpenROAD flow took about 216 CPU minutes against 12 and is not in the sign-off. On a slower host the sign-off is over its cap: ``.ci/run`` on a clean clone of commit 5bafbd6 gave the same figures in 256.6 CPU minutes and 56 min 25 s of wall time on 8 cores, and the vref_dac block bench there took 132 CPU s against the 57.1 of its record, so the 150 CPU minutes hold only on a host about as fast as the one of the recorded run.
+   The whole sign-off of commit e244df6 (runs/signoff.txt) took 140.0 CPU minutes with the unit tests, within its 150, and 29 min 41 s of wall time, within the 30 minutes that CI aims at. Four benches are still over their own budgets in the architecture: the offset bench (584, 582 and 616 CPU s at tt, ss and ff against 480; its searches were cut from about 55 to about 37 periods a seed, and each period is device evaluation of 531 device lines), the deskew bench (302 to 311 against 120, and 288 to 308 again under its fault; two passes showed that a longer time-step cap moves the delays by 0.95 to 4.8 ps and that an earlier read edge misses the settled delay by up to 0.36 ps at ss, see the design notes, Deskew bench cost), the lane bench (785 to 886 against 720) and the model bench at ss (268 against 240). The crosstalk bench (106) and the logic bench (199, on Verilator, now 14 cases) are within theirs. The clock walk bench (481 CPU s at ss) has no budget in the architecture. The lane runs took 17 to 52 CPU s more than in the run of commit 4e9a9e4, with the duty-cycle detector's 124 devices now in their decks, and the offset runs, which did not change, took 45 to 62 CPU s less, so part of either move is the host. The OpenROAD flow took about 216 CPU minutes against 12 and is not in the sign-off. On a slower host the sign-off is over its cap: ``.ci/run`` on a clean clone of commit 5bafbd6 gave the same figures in 256.6 CPU minutes and 56 min 25 s of wall time on 8 cores, and the vref_dac block bench there took 132 CPU s against the 57.1 of its record, so the 150 CPU minutes hold only on a host about as fast as the one of the recorded run.
 
 ``crossed_corner_margins``
    At the crossed corners (runs/crossed/summary.txt) the driver's far-end high level is 187.3 mV at ss with 0.8 passives against the voltage budget's 190 mV, and at a fixed clock_vref the clock receiver's duty-cycle error reaches +4.55 ps at ss and 0 C and the clock path's -16.6 ps at code 63 at ss with 0.8 passives; clock_vref training is meant to null them, and the lane at ss and 0 C trains them out with no bit error (``crossed_corner_rows``). With the front end reworked for mismatch, its crossings were run again: the preamplifier's gain falls to 1.76 at ss_passives against 2, and the sampler's trim range to +-56 mV at ff_passives against 64 mV; no block bench stopped working there.
 
 ``deskew_line_duty_cycle``
-   At the top codes the deskew line grows the spine's duty-cycle error, because its nodes no longer settle within a half period. At ss with doubled wires the deskew bench now runs to its end (largest step 3.86 ps, 94.7 and 93.1 ps of range, no reversal) but fails at code 63, where the odd divider toggles 64.2 ps after clkb against a UI: the spine's -2.9 ps became -17.9 ps at clk. Held at code 63 outside the sign-off, the line lost the clock at n16 from +3.4 ps at the spine, the clock receiver's error at ss before clock_vref training. Delay stages of 12 fins instead of 10 kept the clock there and left 45.6 ps from code 0 to 32 at ff; they are not adopted, because the line's delay also moves the lane's training, the model and the energy (design notes, Open: line grows the duty-cycle error at code 63 with doubled wires).
+   At the top codes the deskew line grows the spine's duty-cycle error, because its nodes no longer settle within a half period. At ss with doubled wires the deskew bench now runs to its end (largest step 3.86 ps, 94.7 and 93.1 ps of range, no reversal) but fails at code 63, where the odd divider toggles 64.2 ps after clkb against a UI: the spine's -2.9 ps became -17.9 ps at clk. Held at code 63 outside the sign-off, the line lost the clock at n16 from +3.4 ps at the spine, the clock receiver's error at ss before clock_vref training. Delay stages of 12 fins instead of 10 kept the clock there and left 45.6 ps from code 0 to 32 at ff; they are not adopted, because the line's delay also moves the lane's training, the model and the energy (design notes, Open: line grows the duty-cycle error at code 63 with doubled wires). With single wire loads at ss the line keeps the clock at code 63 only for spine errors from about -6.5 to +5 ps, so training centres clock_vref on the spine's duty-cycle detector before its sweeps (L12).
 
 ``crossed_corner_rows``
    The row benches were run at the four crossings outside the sign-off (``make crossed-rows``, runs/crossed/summary.txt). The lane compares 128 bits without error at ss and 0 C and at ff, 0.665 V and 105 C, and the deskew and residual offset rows hold at all four. Runs stopped in block measurements: at ss_passives the clock pad swings 0 to 142 mV and the receiver gives no spine edge at clock_vref 26 and 28 of the fixed codes 20 to 28; at ff_passives the front end's delay search (reach about +2.8 ps) misses the samplers' 3.2 ps; and the offset bench at ff_passives had no clock result for seed 26 until the clock receiver was drawn in units (L11), after which every seed toggles at ff_passives and ss_passives. Trials with the codes 16 to 24 and with an extra 8 ps search step ran both lanes with no bit error, and are not adopted until the locked corners are run with them. The crosstalk loss exceeds 35 mV at ss_cold (35.95 mV), ff_hot_low (42.78 mV) and ff_passives (64.77 mV), and is 46.15 mV at the locked ff corner, where the row does not apply. The contour falls under 60 mV at ff_hot_low (58.70 mV) and, on the codes trial, at ss_passives (56.21 mV).

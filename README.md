@@ -28,9 +28,9 @@ the transistor lane then runs on the codes that the logic found.
 
 ## Results
 
-Each figure below comes from the whole sign-off run of commit 4e9a9e4 recorded in
+Each figure below comes from the whole sign-off run of commit e244df6 recorded in
 `runs/signoff.txt`, bench by bench in `runs/benches/` (`lane_*.txt`, `model_ss.txt`,
-`offset_*.txt`, `deskew_*.txt`, `xtalk_ss.txt`, `logic.txt`). The tag says whether a figure comes
+`offset_*.txt`, `deskew_*.txt`, `xtalk_ss.txt`, `clock_walk_ss.txt`, `logic.txt`). The tag says whether a figure comes
 from the transistor schematic in ngspice or from the statistical model. The limits are the
 specification's; a short run proves no low error rate, and the bit count is the number of bits
 compared after settling.
@@ -50,9 +50,10 @@ compared after settling.
 | Energy (`pj_per_bit`) | schematic | 0.113 pJ/bit | 0.103 | 0.147 | at most 0.8 at tt (stretch 0.5) |
 | Model pad eye height error (`model_height_error_pct`) | model against schematic | 0.01 % | 0.66 % | 0.13 % | at most 20 % |
 | Model pad eye width error (`model_width_error_pct`) | model against schematic | 0.00 % | 0.88 % | 0.05 % | at most 20 % |
-| 1e-16 contour height at the trained codes (`contour_height_mv`) | model | | 63.6 mV | | at least 60 mV at ss |
-| 1e-16 contour width (`contour_width_ui`) | model | | 0.377 UI | | at least 0.2 UI at ss |
-| Logic bench failures, cases (`failures`, `cases`) | logic on the model | 0 of 12 over tt, ss and ff parameters | | | 0 failures, 12 cases |
+| 1e-16 contour height at the trained codes (`contour_height_mv`) | model | | 63.7 mV | | at least 60 mV at ss |
+| 1e-16 contour width (`contour_width_ui`) | model | | 0.378 UI | | at least 0.2 UI at ss |
+| Clock periods lost while the deskew code walks 0 to 63, two worst of 32 receiver samples (`lost_periods`) | schematic | | 0 | | 0 at ss (project row `training_clock`) |
+| Logic bench failures, cases (`failures`, `cases`) | logic on the model | 0 of 14 over tt, ss and ff parameters | | | 0 failures, at least 3 cases |
 | Unknown outputs after reset (`reset_unknown_outputs`) | logic | 0 | | | 0 |
 | PRBS7 at ss with wire loads doubled (stretch) | schematic | | 34 of 128 bits wrong (missed) | | 0 errors |
 | Flow setup slack, hold slack, routing violations | logic, routed | -1461 ps, 14.1 ps, 0 from one routed run of the flow bench outside the sign-off | | | at least 0 ps, 0 ps; 0 |
@@ -62,15 +63,15 @@ Other figures of the same runs:
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Driver segments chosen by calibration, pull-up and pull-down resistance | 6, 48.3 and 49.9 ohm | 8, 47.5 and 47.7 ohm | 5, 45.4 and 48.0 ohm |
-| Training time (`training_cycles`, TX cycles at 2 GHz) | 161758 | 166416 | 173484 |
-| Zero-skew code and codes per UI found by the logic | 23, 27 | 30, 22 | 34, 26 |
-| Victim's trained codes: deskew, vref, trims, clock_vref | 24, 22, +1 and +1, 24 | 32, 24, +1 and +1, 26 | 36, 20, +1 and +1, 22 |
-| 1e-16 contour with the lane's bench neighbours (model) | 48.0 mV, 0.366 UI | 21.0 mV, 0.176 UI | 51.3 mV, 0.438 UI |
+| Training time (`training_cycles`, TX cycles at 2 GHz) | 167090 | 162346 | 167446 |
+| Zero-skew code and codes per UI found by the logic | 24, 29 | 29, 21 | 36, 30 |
+| Victim's trained codes: deskew, vref, trims, clock_vref | 24, 22, +1 and +1, 24 | 32, 24, +1 and +1, 26 | 36, 20, +1 and +1, 21 |
+| 1e-16 contour with the lane's bench neighbours (model) | 48.0 mV, 0.366 UI | 21.1 mV, 0.176 UI | 51.3 mV, 0.438 UI |
 | Residual sampler offset at the trained trims without mismatch, even and odd (schematic) | 2.12, 1.93 mV | 2.48, 2.31 mV | 1.94, 1.94 mV |
-| Energy by supply: serializer, driver rail, receiver, deskew line, clock path share (fJ/bit) | 9.4, 50.3, 19.3, 26.1, 7.6 | 8.9, 45.5, 16.2, 25.3, 6.9 | 10.8, 59.9, 24.6, 42.5, 9.1 |
-| Whole lane bench CPU, model bench included (`cpu_s`) | 788 s | 765 s | 834 s |
+| Energy by supply: serializer, driver rail, receiver, deskew line, clock path share (fJ/bit) | 9.4, 50.3, 19.3, 26.1, 7.6 | 8.9, 45.5, 16.2, 25.3, 7.0 | 10.8, 59.9, 24.6, 42.5, 9.2 |
+| Whole lane bench CPU, model bench included (`cpu_s`) | 818 s | 785 s | 886 s |
 
-The whole sign-off of this design (`.ci/run` on a clean clone of commit 4e9a9e4, which runs the
+The whole sign-off of this design (`.ci/run` on a clean clone of commit e244df6, which runs the
 unit tests and then `signoff run signoff/haglane.toml`) ended `SIGNOFF OPEN` with every failed
 check listed in `signoff/pending`, and all three planted faults in the sign-off were caught. The
 list also holds the parts of the specification not yet built or done, which no check of the
@@ -81,10 +82,10 @@ open of `doc/design_review.rst`). Since no sign-off corner holds them, they are 
 `signoff/pending`. Training centres clock_vref on the spine's duty-cycle detector before any
 deskew sweep, because at ss the clock receiver's duty-cycle error under mismatch would otherwise
 stop the sampling clock at the upper deskew codes. The clock walk bench holds this as the row
-`training_clock`. The sign-off run
-took 30 min 11 s of wall time on 8 cores and 130.0 CPU minutes (7752 s user, 49 s system), faults and
-the doubled-wire stretch lane included. That is within the 150 CPU minutes it must stay under,
-and 11 s over the 30 minutes of wall time that CI aims at. The OpenROAD flow of the logic is not part of it: one run took about 216 CPU minutes, so
+`training_clock`. The sign-off run took 29 min 41 s of wall time on 8 cores and 140.0 CPU
+minutes (8349 s user, 54 s system), unit tests, faults and the doubled-wire stretch lane
+included. That is within the 150 CPU minutes it must stay under and the 30 minutes of wall
+time that CI aims at. The OpenROAD flow of the logic is not part of it: one run took about 216 CPU minutes, so
 its rows stay open (see `flow/README.md`). Benches over their own budgets in the architecture are
 listed under `bench_cpu_budgets` in Findings still open of `doc/design_review.rst`.
 
