@@ -31,9 +31,11 @@ DUTY_PERIODS = 5
 DUTY_READ = 2
 
 # walk timing
+# A code is held for one period, as long as the line takes to pass an edge at its upper codes,
+# so every edge meets at most about two codes on its way.
 WARM = 4 * CLOCK_PERIOD
-HOLD = 2 * CLOCK_PERIOD
-LAST_HOLD = 8 * CLOCK_PERIOD
+HOLD = CLOCK_PERIOD
+LAST_HOLD = 6 * CLOCK_PERIOD
 FIRST_READ = WARM + CLOCK_PERIOD / 2
 
 # A gap of more than LOST_GAP periods between like edges is a lost period, and a divider
