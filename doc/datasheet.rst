@@ -711,10 +711,10 @@ Offset, deskew and crosstalk
 The clock walk bench runs each of the offset bench's 32 clock receiver samples through the
 spine, finds where the duty walk of training step 1 leaves clock_vref (with the detector's
 error taken at 1 ps against it), and walks one deskew line behind the two samples left worst
-from code 0 to 63, one code every two periods, counting periods lost or added on clk, clkb
-and the first deserialiser dividers.
+from code 0 to 63, one code a period, counting periods lost or added on clk, clkb and the
+first deserialiser dividers.
 
-.. list-table:: Clock walk at each corner (schematic, ``make clock-walk`` at commit eba316d, records in ``runs/clock_walk/``)
+.. list-table:: Clock walk at each corner (schematic, ``make clock-walk`` at commit 36dc5b2, records in ``runs/clock_walk/``)
    :header-rows: 1
 
    * - Figure
@@ -743,9 +743,9 @@ and the first deserialiser dividers.
      - 0
      - 0 at ss (``training_clock``)
    * - Narrowest clock pulse over the walk
-     - 48.2 ps
-     - 38.2 ps
-     - 54.4 ps
+     - 47.8 ps
+     - 37.1 ps
+     - 54.0 ps
      -
 
 Wire loads doubled

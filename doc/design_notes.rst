@@ -993,10 +993,12 @@ Training at ss under receiver mismatch
 
    Training now walks clock_vref on a duty-cycle detector on the spine in step 1, while every
    divider is held in reset, so steps 3 to 5 run on a spine within one code's worth plus the
-   detector's error of its balance. At ss the clock walk bench (``signoff sim`` at commit
-   5d26e53) held every one of the 32 seeds within -3.77 and +3.63 ps, with the detector's error
-   taken at 1 ps against it, and walked the two it left worst, seeds 24 and 31, from code 0 to 63
-   with no period lost and a narrowest pulse of 38.2 ps. Step 6 then moves clock_vref by at
+   detector's error of its balance. At ss the clock walk bench (``make clock-walk`` at commit
+   36dc5b2, one code a period) held every one of the 32 seeds within -3.77 and +3.63 ps, with the
+   detector's error taken at 1 ps against it, and walked the two it left worst, seeds 24 and 31,
+   from code 0 to 63 with no period lost and a narrowest pulse of 37.1 ps. At tt and ff the seeds
+   were held within -3.41 and +3.18 ps and within -3.26 and +3.30 ps, and the walks lost no period
+   either (narrowest pulses 47.8 and 54.0 ps). Step 6 then moves clock_vref by at
    most two codes, to where the model puts the spine at -2.4 to -2.8 ps at tt and ss and
    -0.3 ps at ff (``make logic`` at commit 5570db2), inside the range held in steps 3 to 5, so
    its sweeps meet no larger error. At code 63 the line keeps the clock from about -6.5 to
