@@ -369,7 +369,7 @@ No sign-off check fails under them. Those that leave a part of the specification
    Each sampler's trip depends on the other sampler's last decision over 1 to 3.5 mV, and at nonzero trims on the last nanosecond of decisions by up to 2 mV at ff; the model carries neither.
 
 ``bench_cpu_budgets``
-   The whole sign-off of commit e244df6 (runs/signoff.txt) took 140.0 CPU minutes with the unit tests, within its 150, and 29 min 41 s of wall time, within the 30 minutes that CI aims at. Four benches are still over their own budgets in the architecture: the offset bench (584, 582 and 616 CPU s at tt, ss and ff against 480; its searches were cut from about 55 to about 37 periods a seed, and each period is device evaluation of 531 device lines), the deskew bench (302 to 311 against 120, and 288 to 308 again under its fault; two passes showed that a longer time-step cap moves the delays by 0.95 to 4.8 ps and that an earlier read edge misses the settled delay by up to 0.36 ps at ss, see the design notes, Deskew bench cost), the lane bench (785 to 886 against 720) and the model bench at ss (268 against 240). The crosstalk bench (106) and the logic bench (199, on Verilator, now 14 cases) are within theirs. The clock walk bench (481 CPU s at ss) has no budget in the architecture. The lane runs took 17 to 52 CPU s more than in the run of commit 4e9a9e4, with the duty-cycle detector's 124 devices now in their decks, and the offset runs, which did not change, took 45 to 62 CPU s less, so part of either move is the host. The OpenROAD flow took about 216 CPU minutes against 12 and is not in the sign-off. On a slower host the sign-off is over its cap: ``.ci/run`` on a clean clone of commit 5bafbd6 gave the same figures in 256.6 CPU minutes and 56 min 25 s of wall time on 8 cores, and the vref_dac block bench there took 132 CPU s against the 57.1 of its record, so the 150 CPU minutes hold only on a host about as fast as the one of the recorded run.
+   The whole sign-off of commit e244df6 (runs/signoff.txt) took 140.0 CPU minutes with the unit tests, within its 150, and 29 min 41 s of wall time, within the 30 minutes that CI aims at. Four benches are still over their own budgets in the architecture: the offset bench (584, 582 and 616 CPU s at tt, ss and ff against 480; its searches were cut from about 55 to about 37 periods a seed, and each period is device evaluation of 531 device lines), the deskew bench (302 to 311 against 120, and 288 to 308 again under its fault; two passes showed that a longer time-step cap moves the delays by 0.95 to 4.8 ps and that an earlier read edge misses the settled delay by up to 0.36 ps at ss, see the design notes, Deskew bench cost), the lane bench (785 to 886 against 720) and the model bench at ss (268 against 240). The crosstalk bench (106) and the logic bench (199, on Verilator, now 14 cases) are within theirs. The clock walk bench (481 CPU s at ss) has no budget in the architecture. The lane runs took 17 to 52 CPU s more than in the run of commit 4e9a9e4, with the duty-cycle detector's 124 devices now in their decks, and the offset runs, which did not change, took 45 to 62 CPU s less, so part of either move is the host. The same run of commit 2aabcb1 (documents, records and an unused import changed) gave the same figures in 153.9 CPU minutes and 33 min 51 s, over both caps, with every bench 1 to 32 % slower on the same host (the deskew fault's runs 288 to 413 CPU s, the clock walk 634), so the sign-off now sits at its cap and the 150 CPU minutes hold only on a quiet host. The clock walk then held each code for one period instead of two, which took its run at ss under ``make clock-walk`` from 571 to 382 CPU s. The OpenROAD flow took about 216 CPU minutes against 12 and is not in the sign-off. On a slower host the sign-off is over its cap: ``.ci/run`` on a clean clone of commit 5bafbd6 gave the same figures in 256.6 CPU minutes and 56 min 25 s of wall time on 8 cores, and the vref_dac block bench there took 132 CPU s against the 57.1 of its record, so the 150 CPU minutes hold only on a host about as fast as the one of the recorded run.
 
 ``crossed_corner_margins``
    At the crossed corners (runs/crossed/summary.txt) the driver's far-end high level is 187.3 mV at ss with 0.8 passives against the voltage budget's 190 mV, and at a fixed clock_vref the clock receiver's duty-cycle error reaches +4.55 ps at ss and 0 C and the clock path's -16.6 ps at code 63 at ss with 0.8 passives; clock_vref training is meant to null them, and the lane at ss and 0 C trains them out with no bit error (``crossed_corner_rows``). With the front end reworked for mismatch, its crossings were run again: the preamplifier's gain falls to 1.76 at ss_passives against 2, and the sampler's trim range to +-56 mV at ff_passives against 64 mV; no block bench stopped working there.

@@ -85,7 +85,9 @@ stop the sampling clock at the upper deskew codes. The clock walk bench holds th
 `training_clock`. The sign-off run took 29 min 41 s of wall time on 8 cores and 140.0 CPU
 minutes (8349 s user, 54 s system), unit tests, faults and the doubled-wire stretch lane
 included. That is within the 150 CPU minutes it must stay under and the 30 minutes of wall
-time that CI aims at. The OpenROAD flow of the logic is not part of it: one run took about 216 CPU minutes, so
+time that CI aims at, but with little room: the same run of commit 2aabcb1, whose only changes
+are documents, records and an unused import, gave the same figures in 153.9 CPU minutes and
+33 min 51 s on the same host, over both (see `bench_cpu_budgets`). The OpenROAD flow of the logic is not part of it: one run took about 216 CPU minutes, so
 its rows stay open (see `flow/README.md`). Benches over their own budgets in the architecture are
 listed under `bench_cpu_budgets` in Findings still open of `doc/design_review.rst`.
 
