@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from haglane import blocks, deskew, offset, spice, stimulus
-from haglane.stimulus import CLOCK_PERIOD, UI
+from haglane.stimulus import CLOCK_PERIOD
 
 CELLS = ["pad", "termination", "bias", "vref_dac", "clock_receiver", "clock_buffer", "deskew_line", "divider2",
          "sampler", "dlatch"]
@@ -28,7 +28,6 @@ RESET_END = 60e-12
 
 # duty decks
 DUTY_PERIODS = 5
-DUTY_READ = 2
 
 # walk timing
 # A code is held for one period, as long as the line takes to pass an edge at its upper codes,
@@ -59,40 +58,7 @@ CODE_GUESS = 3e-12
 WALK_STEP = 2.5e-12
 
 
-# draws
-
-def drawn_body(body, netlist_text, seed):
-    """A deck body whose front-end instances carry the offset bench's draws for a seed."""
-    definitions = offset.subcircuits(netlist_text)
-    copies, lines, found = [], [], set()
-    for line in body.splitlines():
-        instance = line.split()[0] if line.strip() else ""
-        if instance in DRAWN:
-            cell = offset.instance_cell(line)
-            name, text = offset.mismatched_copy(cell, instance, seed, definitions)
-            copies.append(text)
-            fields = line.split()
-            position = max(index for index, field in enumerate(fields) if field == cell)
-            line = " ".join(fields[:position] + [name] + fields[position + 1:])
-            found.add(instance)
-        lines.append(line)
-    missing = sorted(set(DRAWN) - found)
-    if missing:
-        raise ValueError(f"the deck has no instance {', '.join(missing)}")
-    return "".join(copies) + "\n".join(lines) + "\n"
-
-
 # sources
-
-def clock_source(bench):
-    """The offset bench's pad clock about the ladder level of the reset code, held low before CLOCK_START."""
-    middle = bench.vref_step * RESET_CODE
-    omega = 2 * np.pi / CLOCK_PERIOD
-    amplitude = offset.CLOCK_SLOPE / omega
-    swing = f"sin({omega:.9g}*(time-{CLOCK_START:.6e}))"
-    level = f"(time<{CLOCK_START:.6e} ? {middle - amplitude:.6g} : {middle:.6g}+{amplitude:.6g}*{swing})"
-    return f"Bclock pad_src 0 V={level}*(1+1/rscale)\n"
-
 
 def walk_plan():
     """Step times of codes 1 to 63 and the stop time."""
@@ -107,7 +73,7 @@ def walk_sources(bench, clock_vref):
               for code, moment in zip(range(1, CODES), steps)]
     vdd = bench.vdd
     text = blocks.clock_load(Path(bench.netlist).read_text())
-    text += clock_source(bench) + stimulus.codes("cv", clock_vref, 6, vdd)
+    text += offset.pad_clock(bench, CLOCK_START) + stimulus.codes("cv", clock_vref, 6, vdd)
     text += f"Vrst rst_rx_src 0 PWL(0 {vdd} 20p {vdd} {RESET_END * 1e12:g}p 0)\nRrst rst_rx_src rst_rx {stimulus.SOURCE_OHMS}\n"
     text += deskew.control_sources(holds, vdd)
     text += f".ic v(xreceiver.level_c)={vdd}\n"
@@ -117,25 +83,12 @@ def walk_sources(bench, clock_vref):
 
 def duty_sources(bench, clock_vref):
     stop = CLOCK_START + DUTY_PERIODS * CLOCK_PERIOD
-    text = clock_source(bench) + stimulus.codes("cv", clock_vref, 6, bench.vdd)
+    text = offset.pad_clock(bench, CLOCK_START) + stimulus.codes("cv", clock_vref, 6, bench.vdd)
     text += f".ic v(xreceiver.level_c)={bench.vdd}\n"
     return text + f".tran 0.5p {np.ceil(stop * 1e12):.0f}p 0 {blocks.MAX_STEP * 1e12:g}p\n"
 
 
 # measurements
-
-def duty_error(time, volts, vdd, start):
-    """Mean high time less a UI over the whole high phases that begin after start, which must agree."""
-    rises = blocks.crossings(time, volts, vdd / 2, True)
-    falls = blocks.crossings(time, volts, vdd / 2, False)
-    rises = rises[rises > start]
-    highs = [falls[falls > edge][0] - edge for edge in rises if np.any(falls > edge)]
-    if len(highs) < 2:
-        raise ValueError(f"{len(highs)} whole high phases after {start * 1e12:.0f} ps, two are needed")
-    blocks.check_period(rises, "spine, rising")
-    blocks.check_stable(highs[-2], highs[-1], "spine high time")
-    return float(np.mean(highs[-2:]) - UI)
-
 
 def lost_periods(edges, start, stop, period=CLOCK_PERIOD):
     """Periods without an edge between start and stop, and edges closer than SHORT_GAP periods.
@@ -180,7 +133,7 @@ def judge_walk(time, waves, vdd, process, wire_scale):
     steps, stop = walk_plan()
     start = CLOCK_START + FIRST_READ
     _, _, delay = deskew.estimate(process, wire_scale)
-    figures = {"dce_ps": 1e12 * duty_error(time, waves["spine"], vdd, CLOCK_START + CLOCK_PERIOD)}
+    figures = {"dce_ps": 1e12 * offset.duty_cycle_error(time, waves["spine"], vdd)}
     lost_codes, lost_total, extra_total = [], 0, 0
     for name in ("clk", "clkb"):
         edges = blocks.crossings(time, waves[name], vdd / 2, True)
@@ -258,9 +211,9 @@ def run_duty(bench, seed, clock_vref, body, netlist_text):
     text = body.replace(".include stimulus.spice", f".include {name}.stimulus.spice")
     text = text.replace("wrdata duty.txt", f"wrdata {name}.txt")
     spice.run(f"* clock walk duty, seed {seed}, clock_vref {clock_vref}\n.include {bench.header}\n"
-              f".include {bench.netlist}\n{drawn_body(text, netlist_text, seed)}", bench.folder, name)
+              f".include {bench.netlist}\n{offset.with_mismatch(text, netlist_text, seed, only=DRAWN)}", bench.folder, name)
     time, waves = bench.wave(f"{name}.txt", 2)
-    return duty_error(time, waves[0], bench.vdd, CLOCK_START + (DUTY_PERIODS - DUTY_READ - 1) * CLOCK_PERIOD)
+    return offset.duty_cycle_error(time, waves[0], bench.vdd)
 
 
 def run_walk(bench, seed, clock_vref, netlist_text):
@@ -269,7 +222,7 @@ def run_walk(bench, seed, clock_vref, netlist_text):
     (bench.folder / f"{name}.stimulus.spice").write_text(walk_sources(bench, clock_vref))
     body = body.replace(".include stimulus.spice", f".include {name}.stimulus.spice")
     spice.run(f"* clock walk, seed {seed}, clock_vref {clock_vref}\n.include {bench.header}\n"
-              f".include {bench.netlist}\n{drawn_body(body, netlist_text, seed)}", bench.folder, name)
+              f".include {bench.netlist}\n{offset.with_mismatch(body, netlist_text, seed, only=DRAWN)}", bench.folder, name)
     time, columns = bench.wave(f"{name}.txt", 5)
     if time[-1] < walk_plan()[1] - 1e-12:
         raise ValueError(f"{name}.txt ends at {time[-1]:g} s, before the planned stop")

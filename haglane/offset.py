@@ -63,25 +63,30 @@ def mismatched_copy(cell, instance, seed, definitions):
     return name, f".subckt {name}{header}\n" + "\n".join(lines) + f"\n.ends {name}\n"
 
 
-def with_mismatch(body, netlist, seed):
+def with_mismatch(body, netlist, seed, only=None):
     """A deck body in which every instance of a subcircuit uses its own copy with fixed draws.
 
     The copies come from the netlist's cells and the deck's own subcircuits. The header's seed is
-    left alone, because a second .option seed does not override it.
+    left alone, because a second .option seed does not override it. With only, just the named
+    instances are drawn, and each of them must be in the deck.
     """
     definitions = subcircuits(netlist)
     definitions.update(subcircuits(body))
-    copies, lines = [], []
+    copies, lines, drawn = [], [], set()
     for line in body.splitlines():
-        if line[:1].lower() == "x":
-            instance = line.split()[0]
+        instance = line.split()[0] if line[:1].lower() == "x" else None
+        if instance and (only is None or instance in only):
             cell = instance_cell(line)
             name, text = mismatched_copy(cell, instance, seed, definitions)
             copies.append(text)
+            drawn.add(instance)
             fields = line.split()
             position = max(index for index, field in enumerate(fields) if field == cell)
             line = " ".join(fields[:position] + [name] + fields[position + 1:])
         lines.append(line)
+    missing = sorted(set(only or ()) - drawn)
+    if missing:
+        raise ValueError(f"the deck has no instance {', '.join(missing)}")
     return "".join(copies) + "\n".join(lines) + "\n"
 
 
@@ -886,16 +891,25 @@ CLOCK_SLOPE = 4.1e-3 / 1e-12
 STABLE = 0.5e-12
 
 
-def clock_sources(bench):
+def pad_clock(bench, start=None):
     """A 1010 forwarded clock as a sine about the ladder's level at clock_vref code 24.
 
     At 8 GHz the unequalised line leaves the clock pad close to a sine, and its amplitude is set
-    by the slope of the slow corner's clock pad at its crossing, 4.1 mV/ps.
+    by the slope of the slow corner's clock pad at its crossing, 4.1 mV/ps. Given a start, the
+    pad is held at its low level until then, and the sine rises from its middle at the start.
     """
     middle = bench.vref_step * blocks.CLOCK_VREF_CODE
     omega = 2 * np.pi / CLOCK_PERIOD
     amplitude = CLOCK_SLOPE / omega
-    text = f"Bclock pad_src 0 V=({middle:.6g}+{amplitude:.6g}*sin({omega:.9g}*time))*(1+1/rscale)\n"
+    if start is None:
+        return f"Bclock pad_src 0 V=({middle:.6g}+{amplitude:.6g}*sin({omega:.9g}*time))*(1+1/rscale)\n"
+    swing = f"{middle:.6g}+{amplitude:.6g}*sin({omega:.9g}*(time-{start:.6e}))"
+    return f"Bclock pad_src 0 V=(time<{start:.6e} ? {middle - amplitude:.6g} : {swing})*(1+1/rscale)\n"
+
+
+def clock_sources(bench):
+    """The pad clock, the ladder at clock_vref code 24 and the analysis of the receiver deck."""
+    text = pad_clock(bench)
     text += stimulus.codes("cv", blocks.CLOCK_VREF_CODE, 6, bench.vdd)
     text += f".ic v(xreceiver.level_c)={bench.vdd}\n"
     return text + f".tran 0.5p {(CLOCK_PERIODS + 0.25) * CLOCK_PERIOD:.6e} 0 {CLOCK_STEP:.4e}\n"

@@ -192,7 +192,7 @@ def spine_check(case, found):
     if found.get("duty_limit"):
         failures.append("the duty-cycle walk stopped at a rail or its step bound")
     for code in held:
-        error = float(sampling.spine_duty_cycle_error(params, code, case.clock_offset))
+        error = spine_error(case, code)
         bound = code_worth(params, code, case.clock_offset) + abs(case.detector_error)
         if abs(error) > bound:
             failures.append(f"clock_vref {code} in steps 3 to 5 leaves {error * 1e12:+.2f} ps of spine duty-cycle "

@@ -1,4 +1,4 @@
-"""Clock walk bench: duty-cycle error, lost periods, worst seeds, duty walk and draws"""
+"""Clock walk bench: lost periods, worst seeds and the duty walk"""
 
 import numpy as np
 import pytest
@@ -17,19 +17,6 @@ def clock(time, high, delay=30e-12, edge=4e-12, drop=()):
                                         rises + high + edge / 2]))
     levels = np.tile([0.0, VDD, VDD, 0.0], rises.size)
     return np.interp(time, corners, levels, left=0.0, right=0.0)
-
-
-def test_duty_error_reads_the_high_time_less_a_ui_with_its_sign():
-    time = np.arange(0, 1.2e-9, 0.1e-12)
-    for high in (UI + 9e-12, UI - 9e-12):
-        error = clock_walk.duty_error(time, clock(time, high), VDD, 0.3e-9)
-        assert error == pytest.approx(high - UI, abs=0.05e-12)
-
-
-def test_duty_error_of_a_clock_that_stops_fails():
-    time = np.arange(0, 1.2e-9, 0.1e-12)
-    with pytest.raises(ValueError):
-        clock_walk.duty_error(time, clock(time, UI, drop=range(3, 20)), VDD, 0.3e-9)
 
 
 def test_lost_periods_counts_each_missing_edge_once():
@@ -133,10 +120,3 @@ def test_the_stop_matches_a_walk_one_code_at_a_time_whatever_the_slope():
             expected = linear_walk(error, 24, clock_walk.CENTRING_STEPS, detector_error)
             code, read = clock_walk.centred_code(error, detector_error=detector_error)
             assert code == expected
-
-
-def test_draws_need_every_front_end_instance():
-    body = "Xbias vbp vbn vdd 0 bias\n"
-    with pytest.raises(ValueError):
-        clock_walk.drawn_body(body, ".subckt bias vbp vbn vdd vss\nNa a b vss vss nmos_rvt l=20n nfin=1 "
-                                    "delvtrand={vt_sigma*agauss(0,1,1)}\n.ends bias\n", 1)

@@ -60,6 +60,16 @@ def test_an_instance_keeps_its_draws_whatever_else_the_deck_holds():
     assert device_values(alone, "pair__xleft") == device_values(together, "pair__xleft")
 
 
+def test_only_the_named_instances_are_drawn_and_each_must_be_there():
+    print("checking draws on named instances alone")
+    text = offset.with_mismatch(DECK + "Xspine a b vdd 0 spine_cell\n", NETLIST, 9, only=("Xleft",))
+    assert device_values(text, "pair__xleft") == device_values(offset.with_mismatch(DECK, NETLIST, 9), "pair__xleft")
+    assert "pair__xright" not in text and "Xright y x vdd 0 pair\n" in text
+    assert "Xspine a b vdd 0 spine_cell" in text
+    with pytest.raises(ValueError, match="no instance Xabsent"):
+        offset.with_mismatch(DECK, NETLIST, 9, only=("Xleft", "Xabsent"))
+
+
 def test_draws_have_unit_spread_over_many_instances():
     print("checking the spread of the draws")
     values = np.concatenate([offset.draws(seed, f"x{index}", 10) for seed in range(20) for index in range(20)])
